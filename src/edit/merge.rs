@@ -1,0 +1,4 @@
+// placeholder
+#[derive(clap::Args)]
+pub struct Args {}
+pub fn run(_args: Args) -> anyhow::Result<()> { anyhow::bail!("not built") }

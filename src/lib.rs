@@ -1,0 +1,9 @@
+// ----------------------------------------------------------------------
+// lib.rs      alder-leak crate root
+// ----------------------------------------------------------------------
+
+pub mod characterise;
+pub mod edit;
+pub mod liberty;
+pub mod report;
+pub mod spice;

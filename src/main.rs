@@ -1,0 +1,43 @@
+// ----------------------------------------------------------------------
+// main.rs     alder-leak command line
+// ----------------------------------------------------------------------
+
+use clap::{Parser, Subcommand};
+
+use alder_leak::{characterise, edit, liberty, report};
+
+#[derive(Parser)]
+#[command(name = "alder-leak", version, about = "Liberty toolkit and leakage characteriser")]
+struct Command {
+    #[command(subcommand)]
+    action: Action,
+}
+
+#[derive(Subcommand)]
+enum Action {
+    /// Characterise one cell's state-dependent leakage in libngspice
+    Characterise(characterise::Args),
+    /// Merge single-cell libraries into one library
+    Merge(edit::merge::Args),
+    /// Parse Liberty files and report the first syntax error
+    Parse(liberty::parser::Args),
+    /// Compare written leakage with independent ngspice -b runs
+    DirectRuns(report::direct_runs::Args),
+    /// Compare written leakage with the kit's shipped Liberty
+    KitLeakage(report::kit_leakage::Args),
+}
+
+fn main() {
+    let command = Command::parse();
+    let outcome = match command.action {
+        Action::Characterise(args) => characterise::run(args),
+        Action::Merge(args) => edit::merge::run(args),
+        Action::Parse(args) => liberty::parser::run(args),
+        Action::DirectRuns(args) => report::direct_runs::run(args),
+        Action::KitLeakage(args) => report::kit_leakage::run(args),
+    };
+    if let Err(error) = outcome {
+        eprintln!("alder-leak: {error:#}");
+        std::process::exit(1);
+    }
+}
