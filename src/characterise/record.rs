@@ -1,0 +1,87 @@
+// ----------------------------------------------------------------------
+// record.rs   Measured leakage record of one cell and scenario
+// ----------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+
+/// Everything measured for one cell in one scenario, written next to its Liberty file.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellRecord {
+    pub cell: String,
+    pub scenario: String,
+    pub corner: Corner,
+    /// Model file and section loaded into ngspice.
+    pub models: String,
+    pub section: String,
+    /// Kit netlist the subcircuit was taken from.
+    pub netlist: String,
+    pub ngspice: String,
+    /// The header's leakage_power_unit, as written (e.g. "1nW").
+    pub leakage_power_unit: String,
+    /// Liberty name of the output that shows the stored value.
+    pub output: String,
+    pub inputs: Vec<String>,
+    pub step_time_s: f64,
+    pub edge_time_s: f64,
+    pub states: Vec<StateRecord>,
+    /// Mean of the states' values, in leakage_power_unit.
+    pub cell_leakage_power: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub voltage: f64,
+    pub temperature: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct StateRecord {
+    /// Liberty when string, inputs in pin order then the output.
+    pub when: String,
+    pub inputs: BTreeMap<String, bool>,
+    pub stored: bool,
+    /// Input vectors from power-up, one a step; the first is the power-up vector.
+    pub sequence: Vec<BTreeMap<String, bool>>,
+    /// Branch currents as ngspice reports them (positive from the + node through
+    /// the source), in A: VPWR, VPB, VGND, VNB and one entry per input pin.
+    pub currents: BTreeMap<String, f64>,
+    /// Power delivered by VPWR, VPB and the inputs held high, in W.
+    pub power_w: f64,
+    /// power_w in leakage_power_unit, rounded to six significant digits.
+    pub value: f64,
+    /// Output voltage at the end of the sequence and at the end of the hold.
+    pub output_v: [f64; 2],
+    pub windows: Vec<Window>,
+}
+
+/// One settle window: a fresh transient to `stop_s`, averaged over its last tenth.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Window {
+    pub stop_s: f64,
+    pub points: usize,
+    pub power_w: f64,
+    pub currents: BTreeMap<String, f64>,
+}
+
+impl CellRecord {
+    pub fn read(path: &Path) -> Result<CellRecord> {
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("reading record {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("parsing record {}", path.display()))
+    }
+
+    pub fn write(&self, path: &Path) -> Result<()> {
+        let text = serde_json::to_string_pretty(self)?;
+        std::fs::write(path, text + "\n").with_context(|| format!("writing {}", path.display()))
+    }
+}
