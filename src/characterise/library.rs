@@ -1,0 +1,97 @@
+// ----------------------------------------------------------------------
+// library.rs  Single-cell Liberty from measured states
+// ----------------------------------------------------------------------
+
+use anyhow::{bail, Result};
+
+use crate::liberty::{Group, Value};
+
+use super::cell::{Cell, Direction};
+use super::record::CellRecord;
+
+/// Per-cell files must stay under this size.
+pub const MAX_FILE_BYTES: usize = 50 * 1024;
+
+/// Rounds to six significant digits.
+pub fn significant(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    let text = format!("{value:.5e}");
+    text.parse().unwrap_or(value)
+}
+
+/// Mean of the state values, each state equally likely.
+pub fn mean(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no leakage states to average");
+    }
+    Ok(significant(values.iter().sum::<f64>() / values.len() as f64))
+}
+
+/// The cell group: area, leakage, storage, supply pins and pins.
+pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
+    let mut group = Group::new("cell", vec![Value::quoted(&cell.name)]);
+    group.push_simple("area", Value::number(significant(area)));
+    group.push_simple("cell_leakage_power", Value::number(record.cell_leakage_power));
+
+    for state in &record.states {
+        let mut leakage = Group::new("leakage_power", Vec::new());
+        leakage.push_simple("related_pg_pin", Value::quoted("VPWR"));
+        leakage.push_simple("value", Value::number(state.value));
+        leakage.push_simple("when", Value::quoted(&state.when));
+        group.push_group(leakage);
+    }
+
+    group.push_group(cell.storage.clone());
+
+    for pg_pin in &cell.pg_pins {
+        let mut supply = Group::new("pg_pin", vec![Value::quoted(&pg_pin.name)]);
+        supply.push_simple("pg_type", Value::bare(&pg_pin.pg_type));
+        if let Some(bias) = &pg_pin.related_bias_pin {
+            supply.push_simple("related_bias_pin", Value::quoted(bias));
+        }
+        supply.push_simple("voltage_name", Value::quoted(&pg_pin.name));
+        group.push_group(supply);
+    }
+
+    for pin in &cell.pins {
+        let mut signal = Group::new("pin", vec![Value::quoted(&pin.name)]);
+        match pin.direction {
+            Direction::Input => {
+                if pin.clock {
+                    signal.push_simple("clock", Value::bare("true"));
+                }
+                signal.push_simple("direction", Value::bare("input"));
+            }
+            Direction::Output => {
+                signal.push_simple("direction", Value::bare("output"));
+                signal.push_simple("function", Value::quoted(pin.function.as_deref().unwrap_or("")));
+            }
+        }
+        signal.push_simple("related_ground_pin", Value::quoted("VGND"));
+        signal.push_simple("related_power_pin", Value::quoted("VPWR"));
+        group.push_group(signal);
+    }
+    group
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn six_significant_digits() {
+        assert_eq!(significant(0.0239123456), 0.0239123);
+        assert_eq!(significant(23.9123456e-12), 23.9123e-12);
+        assert_eq!(significant(-1.23456789), -1.23457);
+        assert_eq!(significant(0.0), 0.0);
+    }
+
+    #[test]
+    fn mean_of_states() {
+        assert_eq!(mean(&[1.0, 2.0, 4.0]).unwrap(), 2.33333);
+        assert_eq!(mean(&[4.0, 2.0, 1.0]).unwrap(), 2.33333);
+        assert!(mean(&[]).is_err());
+    }
+}
