@@ -25,6 +25,8 @@ enum Action {
     DirectRuns(report::direct_runs::Args),
     /// Compare written leakage with the kit's shipped Liberty
     KitLeakage(report::kit_leakage::Args),
+    /// Hand calculation of one state's written leakage and the cell mean
+    HandCheck(report::hand_check::Args),
 }
 
 fn main() {
@@ -35,6 +37,7 @@ fn main() {
         Action::Parse(args) => liberty::parser::run(args),
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),
+        Action::HandCheck(args) => report::hand_check::run(args),
     };
     if let Err(error) = outcome {
         eprintln!("alder-leak: {error:#}");

@@ -93,6 +93,37 @@ pub fn prepare_netlist(subcircuit: &netlist::Subcircuit) -> String {
     subcircuit.text.clone()
 }
 
+/// Fills the leakage deck for one cell: models, subcircuit, supplies and input sources.
+pub fn leakage_deck(
+    template_text: &str,
+    kit: &KitFiles,
+    section: &str,
+    conditions: &typed::OperatingConditions,
+    vdd: f64,
+    subcircuit: &netlist::Subcircuit,
+    inputs: &[String],
+) -> Result<String> {
+    let sources: Vec<String> = inputs
+        .iter()
+        .map(|pin| format!("{} {} 0 pwl(0 0 1 0)", leakage::source(pin), leakage::node(pin)))
+        .collect();
+    let instance_nodes: Vec<String> = subcircuit.ports.iter().map(|port| leakage::node(port)).collect();
+    let values: BTreeMap<&str, String> = [
+        ("cell", subcircuit.name.clone()),
+        ("corner", conditions.name.clone()),
+        ("models", kit.models.display().to_string()),
+        ("section", section.to_string()),
+        ("subcircuit", prepare_netlist(subcircuit)),
+        ("temperature", format!("{}", conditions.temperature)),
+        ("vdd", format!("{vdd}")),
+        ("input_sources", sources.join("\n")),
+        ("instance_nodes", instance_nodes.join(" ")),
+    ]
+    .into_iter()
+    .collect();
+    template::fill(template_text, &values)
+}
+
 pub fn run(args: Args) -> Result<()> {
     let kit = KitFiles::from_environment()?;
     let output = absolute(&args.output)?;
@@ -117,25 +148,7 @@ pub fn run(args: Args) -> Result<()> {
 
     // deck
     let input_names: Vec<String> = model.inputs.clone();
-    let sources: Vec<String> = input_names
-        .iter()
-        .map(|pin| format!("{} {} 0 pwl(0 0 1 0)", leakage::source(pin), leakage::node(pin)))
-        .collect();
-    let instance_nodes: Vec<String> = subcircuit.ports.iter().map(|port| leakage::node(port)).collect();
-    let values: BTreeMap<&str, String> = [
-        ("cell", cell.name.clone()),
-        ("corner", conditions.name.clone()),
-        ("models", kit.models.display().to_string()),
-        ("section", args.section.clone()),
-        ("subcircuit", prepare_netlist(&subcircuit)),
-        ("temperature", format!("{}", conditions.temperature)),
-        ("vdd", format!("{vdd}")),
-        ("input_sources", sources.join("\n")),
-        ("instance_nodes", instance_nodes.join(" ")),
-    ]
-    .into_iter()
-    .collect();
-    let deck = template::fill(&deck_template, &values)?;
+    let deck = leakage_deck(&deck_template, &kit, &args.section, &conditions, vdd, &subcircuit, &input_names)?;
 
     // one session, circuit loaded once
     let mut session = Session::start(&args.run_dir, SPICEINIT)?;
