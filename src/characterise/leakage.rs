@@ -183,7 +183,11 @@ mod tests {
     fn pwl_points_follow_the_vectors() {
         let stepping = Stepping { step_s: 20e-9, edge_s: 0.1e-9 };
         let points = pwl(&[false, true, true, false], 1.8, stepping);
-        assert_eq!(points, vec![(0.0, 0.0), (20e-9, 0.0), (20.1e-9, 1.8), (60e-9, 1.8), (60.1e-9, 0.0)]);
+        let expected = [(0.0, 0.0), (20e-9, 0.0), (20.1e-9, 1.8), (60e-9, 1.8), (60.1e-9, 0.0)];
+        assert_eq!(points.len(), expected.len());
+        for ((time, level), (want_time, want_level)) in points.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-18 && *level == want_level, "{points:?}");
+        }
         assert_eq!(pwl(&[true], 1.8, stepping), vec![(0.0, 1.8), (20e-9, 1.8)]);
     }
 

@@ -1,4 +1,719 @@
-// placeholder, filled by the Liberty work
+// ----------------------------------------------------------------------
+// parser.rs   Liberty text to syntax tree
+// ----------------------------------------------------------------------
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use anyhow::Context;
+use nom::branch::alt;
+use nom::bytes::complete::{is_not, tag, take_until, take_while, take_while1};
+use nom::character::complete::{anychar, char};
+use nom::combinator::recognize;
+use nom::error::ErrorKind;
+use nom::multi::many0_count;
+use nom::sequence::preceded;
+use nom::IResult;
+
+use super::ast::{ComplexAttribute, Group, Item, SimpleAttribute, Span, Value};
+
+// ----------------------------------------------------------------------
+// Errors
+// ----------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct ParseError {
+    pub file: String,
+    pub line: u32,
+    pub column: u32,
+    pub message: String,
+}
+
+impl fmt::Display for ParseError {
+    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(formatter, "{}:{}:{}: {}", self.file, self.line, self.column, self.message)
+    }
+}
+
+impl std::error::Error for ParseError {}
+
+/// A syntax fault and the text where it starts.
+#[derive(Debug)]
+struct Fault<'a> {
+    at: &'a str,
+    message: String,
+}
+
+impl<'a> nom::error::ParseError<&'a str> for Fault<'a> {
+    fn from_error_kind(input: &'a str, _kind: ErrorKind) -> Self {
+        Fault { at: input, message: format!("unexpected {}", describe(input)) }
+    }
+
+    fn append(_input: &'a str, _kind: ErrorKind, other: Self) -> Self {
+        other
+    }
+}
+
+type Res<'a, T> = IResult<&'a str, T, Fault<'a>>;
+
+fn fail<'a, T>(at: &'a str, message: impl Into<String>) -> Res<'a, T> {
+    Err(nom::Err::Failure(Fault { at, message: message.into() }))
+}
+
+fn into_fault(error: nom::Err<Fault<'_>>) -> Fault<'_> {
+    match error {
+        nom::Err::Error(fault) | nom::Err::Failure(fault) => fault,
+        nom::Err::Incomplete(_) => Fault { at: "", message: "incomplete input".to_string() },
+    }
+}
+
+/// Next token as an error message shows it.
+fn describe(input: &str) -> String {
+    match input.chars().next() {
+        None => "end of file".to_string(),
+        Some('\n') | Some('\r') => "end of line".to_string(),
+        Some(first) if !first.is_alphanumeric() && first != '_' => format!("'{first}'"),
+        Some(_) => {
+            let token: String = input
+                .chars()
+                .take_while(|c| c.is_alphanumeric() || *c == '_' || *c == '.')
+                .take(40)
+                .collect();
+            format!("'{token}'")
+        }
+    }
+}
+
+fn heading(kind: &str, args: &[Value]) -> String {
+    let args: Vec<&str> = args.iter().map(Value::text).collect();
+    format!("{kind} ({})", args.join(", "))
+}
+
+// ----------------------------------------------------------------------
+// Tokens
+// ----------------------------------------------------------------------
+
+fn is_blank(c: char) -> bool {
+    c == ' ' || c == '\t' || c == '\r'
+}
+
+fn is_name_char(c: char) -> bool {
+    c.is_ascii_alphanumeric() || c == '_' || c == '.'
+}
+
+/// A backslash that ends its line.
+fn continuation(input: &str) -> Option<&str> {
+    input.strip_prefix('\\')?.trim_start_matches(is_blank).strip_prefix('\n')
+}
+
+/// Blanks and continuations on the current line.
+fn inline_blank(input: &str) -> &str {
+    let mut rest = input;
+    loop {
+        rest = rest.trim_start_matches(is_blank);
+        match continuation(rest) {
+            Some(after) => rest = after,
+            None => return rest,
+        }
+    }
+}
+
+/// Blanks, newlines and continuations.
+fn blank(input: &str) -> &str {
+    let mut rest = input;
+    loop {
+        rest = rest.trim_start_matches(|c| is_blank(c) || c == '\n');
+        match continuation(rest) {
+            Some(after) => rest = after,
+            None => return rest,
+        }
+    }
+}
+
+fn block_comment(input: &str) -> Res<'_, &str> {
+    let (rest, _) = tag("/*")(input)?;
+    match take_until::<_, _, Fault>("*/")(rest) {
+        Ok((rest, text)) => Ok((&rest[2..], text)),
+        Err(_) => fail(input, "comment is not closed before end of file"),
+    }
+}
+
+fn line_comment(input: &str) -> Res<'_, &str> {
+    let (rest, text) = preceded(tag("//"), take_while(|c| c != '\n'))(input)?;
+    Ok((rest, text.trim_end_matches('\r')))
+}
+
+fn comment(input: &str) -> Res<'_, &str> {
+    alt((block_comment, line_comment))(input)
+}
+
+/// Blanks and comments inside a statement, where comments are dropped.
+fn gap(input: &str) -> Res<'_, ()> {
+    let mut rest = blank(input);
+    while rest.starts_with("/*") || rest.starts_with("//") {
+        let (after, _) = comment(rest)?;
+        rest = blank(after);
+    }
+    Ok((rest, ()))
+}
+
+fn name(input: &str) -> Res<'_, &str> {
+    take_while1(is_name_char)(input)
+}
+
+/// Double-quoted string, escapes kept as written, continuations joined.
+fn quoted(input: &str) -> Res<'_, String> {
+    let (rest, _) = char('"')(input)?;
+    let mut body =
+        recognize(many0_count(alt((is_not("\"\\"), recognize(preceded(char('\\'), anychar))))));
+    let (rest, text) = body(rest)?;
+    match char::<_, Fault>('"')(rest) {
+        Ok((rest, _)) => Ok((rest, join_continuations(text))),
+        Err(_) => fail(input, "string is not closed before end of file"),
+    }
+}
+
+fn join_continuations(text: &str) -> String {
+    if !text.contains('\\') {
+        return text.to_string();
+    }
+    let mut joined = String::with_capacity(text.len());
+    let mut rest = text;
+    while let Some(index) = rest.find('\\') {
+        joined.push_str(&rest[..index]);
+        match continuation(&rest[index..]) {
+            Some(after) => rest = after,
+            None => {
+                let escape_length = rest[index + 1..].chars().next().map_or(0, char::len_utf8);
+                joined.push_str(&rest[index..index + 1 + escape_length]);
+                rest = &rest[index + 1 + escape_length..];
+            }
+        }
+    }
+    joined.push_str(rest);
+    joined
+}
+
+/// Unquoted text up to a stop character, a newline or a comment.
+fn raw_text(input: &str, stop: impl Fn(char) -> bool) -> (&str, String) {
+    let mut text = String::new();
+    let mut rest = input;
+    loop {
+        let end = rest
+            .find(|c: char| c == '\\' || c == '\n' || c == '/' || stop(c))
+            .unwrap_or(rest.len());
+        text.push_str(&rest[..end]);
+        rest = &rest[end..];
+        if let Some(after) = continuation(rest) {
+            text.push(' ');
+            rest = after;
+        } else if (rest.starts_with('/') && !rest.starts_with("/*") && !rest.starts_with("//"))
+            || rest.starts_with('\\')
+        {
+            text.push_str(&rest[..1]);
+            rest = &rest[1..];
+        } else {
+            break;
+        }
+    }
+    let trimmed = text.trim();
+    if trimmed.len() != text.len() {
+        text = trimmed.to_string();
+    }
+    (rest, text)
+}
+
+/// Bare text becomes a number where all of it reads as one.
+fn classify(text: String) -> Value {
+    let numeric = text.starts_with(|c: char| c.is_ascii_digit() || matches!(c, '-' | '+' | '.'));
+    if numeric {
+        if let Ok(value) = text.parse::<f64>() {
+            return Value::Number { text, value };
+        }
+    }
+    Value::Bare(text)
+}
+
+// ----------------------------------------------------------------------
+// Statements and groups
+// ----------------------------------------------------------------------
+
+struct Source<'a> {
+    text: &'a str,
+    line_starts: Vec<usize>,
+}
+
+impl<'a> Source<'a> {
+    fn new(text: &'a str) -> Source<'a> {
+        let mut line_starts = vec![0];
+        line_starts.extend(text.match_indices('\n').map(|(index, _)| index + 1));
+        Source { text, line_starts }
+    }
+
+    fn span(&self, rest: &str) -> Span {
+        let offset = self.text.len() - rest.len();
+        let line = self.line_starts.partition_point(|&start| start <= offset) - 1;
+        let column = self.text[self.line_starts[line]..offset].chars().count() + 1;
+        Span { line: line as u32 + 1, column: column as u32 }
+    }
+
+    fn place(&self, rest: &str) -> String {
+        let span = self.span(rest);
+        format!("line {}, column {}", span.line, span.column)
+    }
+
+    fn error(&self, file: &str, fault: Fault<'_>) -> ParseError {
+        let span = self.span(fault.at);
+        ParseError {
+            file: file.to_string(),
+            line: span.line,
+            column: span.column,
+            message: fault.message,
+        }
+    }
+
+    /// The top group, with comments around it kept as its first and last items.
+    fn library(&self) -> Result<Group, Fault<'a>> {
+        let mut rest = self.text.strip_prefix('\u{feff}').unwrap_or(self.text);
+        let mut leading = Vec::new();
+        loop {
+            rest = blank(rest);
+            match comment(rest) {
+                Ok((after, text)) => {
+                    leading.push(Item::Comment(text.to_string()));
+                    rest = after;
+                }
+                Err(nom::Err::Failure(fault)) => return Err(fault),
+                Err(_) => break,
+            }
+        }
+        if rest.is_empty() {
+            return Err(Fault { at: rest, message: "no library group in the file".to_string() });
+        }
+
+        let start = rest;
+        let (after, item) = self.statement(rest).map_err(into_fault)?;
+        let mut library = match item {
+            Item::Group(group) => group,
+            _ => {
+                return Err(Fault {
+                    at: start,
+                    message: "expected the library group, found an attribute".to_string(),
+                })
+            }
+        };
+        library.items.splice(0..0, leading);
+
+        // Closing brace of the top group
+        let offset = self.text.len() - after.len();
+        let closed = self.place(&self.text[offset - 1..]);
+        rest = after;
+        loop {
+            rest = blank(rest);
+            if rest.is_empty() {
+                return Ok(library);
+            }
+            match comment(rest) {
+                Ok((after, text)) => {
+                    library.items.push(Item::Comment(text.to_string()));
+                    rest = after;
+                }
+                Err(nom::Err::Failure(fault)) => return Err(fault),
+                Err(_) if rest.starts_with('}') => {
+                    return Err(Fault {
+                        at: rest,
+                        message: format!(
+                            "unbalanced brace: '}}' has no matching '{{' (the {} group closed at {closed})",
+                            library.kind
+                        ),
+                    })
+                }
+                Err(_) => {
+                    return Err(Fault {
+                        at: rest,
+                        message: format!(
+                            "unbalanced brace: {} after the end of the {} group, which closed at {closed}, \
+                             so an earlier '}}' is extra",
+                            describe(rest),
+                            library.kind
+                        ),
+                    })
+                }
+            }
+        }
+    }
+
+    /// Items of a group body up to and including its closing brace.
+    fn items(
+        &self,
+        input: &'a str,
+        opened: &'a str,
+        kind: &str,
+        args: &[Value],
+    ) -> Res<'a, Vec<Item>> {
+        let mut items = Vec::new();
+        let mut rest = input;
+        loop {
+            rest = blank(rest);
+            if rest.is_empty() {
+                return fail(
+                    rest,
+                    format!(
+                        "unbalanced brace: end of file inside {} opened at {}, a '}}' is missing",
+                        heading(kind, args),
+                        self.place(opened)
+                    ),
+                );
+            }
+            if let Some(after) = rest.strip_prefix('}') {
+                return Ok((after, items));
+            }
+            if rest.starts_with("/*") || rest.starts_with("//") {
+                let (after, text) = comment(rest)?;
+                items.push(Item::Comment(text.to_string()));
+                rest = after;
+                continue;
+            }
+            let (after, item) = self.statement(rest)?;
+            items.push(item);
+            rest = after;
+        }
+    }
+
+    /// One attribute or group.
+    fn statement(&self, input: &'a str) -> Res<'a, Item> {
+        let span = self.span(input);
+        let (rest, name) = match name(input) {
+            Ok(found) => found,
+            Err(_) => {
+                return fail(
+                    input,
+                    format!("expected an attribute or group name, found {}", describe(input)),
+                )
+            }
+        };
+        let (rest, _) = gap(rest)?;
+
+        // Simple attribute
+        if let Some(after) = rest.strip_prefix(':') {
+            let rest = inline_blank(after);
+            let (rest, value) = if rest.starts_with('"') {
+                let (rest, text) = quoted(rest)?;
+                (rest, Value::Quoted(text))
+            } else {
+                let (after, text) = raw_text(rest, |c| c == ';' || c == '}');
+                if text.is_empty() {
+                    return fail(rest, format!("attribute {name} has no value"));
+                }
+                (after, classify(text))
+            };
+            let rest = end_of_statement(rest, name)?;
+            let attribute = SimpleAttribute { name: name.to_string(), value, span };
+            return Ok((rest, Item::Simple(attribute)));
+        }
+
+        if !rest.starts_with('(') {
+            return fail(
+                rest,
+                format!("expected ':' or '(' after {name}, found {}", describe(rest)),
+            );
+        }
+        let (rest, values) = arguments(rest, name)?;
+
+        // Complex attribute or group
+        let mut rest = inline_blank(rest);
+        while rest.starts_with("/*") {
+            let (after, _) = block_comment(rest)?;
+            rest = inline_blank(after);
+        }
+        if let Some(after) = rest.strip_prefix(';') {
+            let attribute = ComplexAttribute { name: name.to_string(), values, span };
+            return Ok((after, Item::Complex(attribute)));
+        }
+        let brace = if rest.starts_with('{') {
+            Some(rest)
+        } else if rest.is_empty() || rest.starts_with(['\n', '}', '/']) {
+            // The brace can sit on the next line, else the ';' was left out
+            let (ahead, _) = gap(rest)?;
+            ahead.starts_with('{').then_some(ahead)
+        } else {
+            return fail(
+                rest,
+                format!("expected ';' or '{{' after {name} (...), found {}", describe(rest)),
+            );
+        };
+        match brace {
+            Some(brace) => {
+                let (after, items) = self.items(&brace[1..], brace, name, &values)?;
+                let group = Group { kind: name.to_string(), args: values, items, span };
+                Ok((after, Item::Group(group)))
+            }
+            None => {
+                let attribute = ComplexAttribute { name: name.to_string(), values, span };
+                Ok((rest, Item::Complex(attribute)))
+            }
+        }
+    }
+}
+
+/// Optional ';' closing a simple attribute, with blanks and a comment before it.
+fn end_of_statement<'a>(input: &'a str, name: &str) -> Result<&'a str, nom::Err<Fault<'a>>> {
+    let rest = inline_blank(input);
+    if let Some(after) = rest.strip_prefix(';') {
+        return Ok(after);
+    }
+    if rest.starts_with("/*") {
+        let (after, _) = block_comment(rest)?;
+        if let Some(after) = inline_blank(after).strip_prefix(';') {
+            return Ok(after);
+        }
+        return Ok(rest);
+    }
+    if rest.is_empty() || rest.starts_with(['\n', '}']) || rest.starts_with("//") {
+        return Ok(rest);
+    }
+    Err(nom::Err::Failure(Fault {
+        at: rest,
+        message: format!("expected ';' after attribute {name}, found {}", describe(rest)),
+    }))
+}
+
+/// Parenthesised, comma separated values.
+fn arguments<'a>(input: &'a str, name: &str) -> Res<'a, Vec<Value>> {
+    let mut values = Vec::new();
+    let (mut rest, _) = gap(&input[1..])?;
+    if let Some(after) = rest.strip_prefix(')') {
+        return Ok((after, values));
+    }
+    loop {
+        let (after, _) = gap(rest)?;
+        rest = after;
+        if rest.is_empty() {
+            return fail(input, format!("'(' after {name} is not closed before end of file"));
+        }
+        let (after, value) = if rest.starts_with('"') {
+            let (after, text) = quoted(rest)?;
+            (after, Value::Quoted(text))
+        } else {
+            let (after, text) =
+                raw_text(rest, |c| matches!(c, ',' | ')' | '(' | ';' | '{' | '}' | '"'));
+            if text.is_empty() {
+                return fail(
+                    rest,
+                    format!("empty value in the arguments of {name}, found {}", describe(rest)),
+                );
+            }
+            (after, classify(text))
+        };
+        values.push(value);
+
+        let (after, _) = gap(after)?;
+        rest = after;
+        if let Some(after) = rest.strip_prefix(',') {
+            rest = after;
+        } else if let Some(after) = rest.strip_prefix(')') {
+            return Ok((after, values));
+        } else if rest.is_empty() {
+            return fail(input, format!("'(' after {name} is not closed before end of file"));
+        } else {
+            return fail(
+                rest,
+                format!("expected ',' or ')' in the arguments of {name}, found {}", describe(rest)),
+            );
+        }
+    }
+}
+
+// ----------------------------------------------------------------------
+// Entry points
+// ----------------------------------------------------------------------
+
+pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
+    let source = Source::new(text);
+    source.library().map_err(|fault| source.error(file, fault))
+}
+
+pub fn parse_file(path: &Path) -> anyhow::Result<Group> {
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_str(&text, &path.display().to_string()).map_err(|error| anyhow::anyhow!("{error}"))
+}
+
 #[derive(clap::Args)]
-pub struct Args {}
-pub fn run(_args: Args) -> anyhow::Result<()> { anyhow::bail!("not built") }
+pub struct Args {
+    /// Liberty files to parse
+    #[arg(required = true)]
+    pub files: Vec<PathBuf>,
+}
+
+pub fn run(args: Args) -> anyhow::Result<()> {
+    for file in &args.files {
+        let library = parse_file(file)?;
+        println!("{}: {} cells", file.display(), library.groups("cell").count());
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parse(text: &str) -> Group {
+        parse_str(text, "test.lib").unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    fn error(text: &str) -> ParseError {
+        parse_str(text, "test.lib").expect_err("parse should fail")
+    }
+
+    #[test]
+    fn simple_values_by_kind() {
+        let library = parse(
+            "library (demo) {\n  a : 1.0000000000 ;\n  b : \"table_lookup\";\n  c : 1nW;\n  d : top\n  e : -2.5e-3;\n}\n",
+        );
+        assert_eq!(library.kind, "library");
+        assert_eq!(library.args, vec![Value::bare("demo")]);
+        assert_eq!(
+            library.attribute("a"),
+            Some(&Value::Number { text: "1.0000000000".into(), value: 1.0 })
+        );
+        assert_eq!(library.attribute("b"), Some(&Value::quoted("table_lookup")));
+        assert_eq!(library.attribute("c"), Some(&Value::bare("1nW")));
+        assert_eq!(library.attribute("d"), Some(&Value::bare("top")));
+        assert_eq!(library.attribute("e").unwrap().as_f64(), Some(-2.5e-3));
+    }
+
+    #[test]
+    fn group_heads_and_complex_attributes() {
+        let library = parse(concat!(
+            "library(\"x\"){\n",
+            "  define(def_sim_opt,library,string);\n",
+            "  capacitive_load_unit(1.0000000000, \"pf\");\n",
+            "  fanout_length( 1, 23.2746);\n",
+            "  cell (\"inv\") {\n",
+            "    ff (IQ, IQ_N) { next_state : \"D\"; }\n",
+            "    leakage_power () {\n",
+            "      value : 0.5;\n",
+            "    }\n",
+            "    values(\"1, 2\", \\\n        \"3, 4\");\n",
+            "  }\n",
+            "}\n",
+        ));
+        let define = library.complex("define").unwrap();
+        assert_eq!(
+            define.values,
+            vec![Value::bare("def_sim_opt"), Value::bare("library"), Value::bare("string")]
+        );
+        let unit = library.complex("capacitive_load_unit").unwrap();
+        assert_eq!(unit.values[0].as_f64(), Some(1.0));
+        assert_eq!(unit.values[1], Value::quoted("pf"));
+        assert_eq!(library.complex("fanout_length").unwrap().values[0].text(), "1");
+
+        let cell = library.group("cell", "inv").unwrap();
+        let ff = cell.groups("ff").next().unwrap();
+        assert_eq!(ff.args, vec![Value::bare("IQ"), Value::bare("IQ_N")]);
+        assert_eq!(ff.attribute("next_state"), Some(&Value::quoted("D")));
+        let leakage = cell.groups("leakage_power").next().unwrap();
+        assert!(leakage.args.is_empty());
+        let values = cell.complex("values").unwrap();
+        assert_eq!(values.values, vec![Value::quoted("1, 2"), Value::quoted("3, 4")]);
+    }
+
+    #[test]
+    fn spans_and_comments() {
+        let library = parse("/* top */\nlibrary (x) {\n  /* units */\n  // note\n  time_unit : \"1ns\";\n}\n/* tail */\n");
+        assert_eq!(library.span, Span { line: 2, column: 1 });
+        assert_eq!(library.items[0], Item::Comment(" top ".into()));
+        assert_eq!(library.items[1], Item::Comment(" units ".into()));
+        assert_eq!(library.items[2], Item::Comment(" note".into()));
+        match &library.items[3] {
+            Item::Simple(attribute) => assert_eq!(attribute.span, Span { line: 5, column: 3 }),
+            other => panic!("{other:?}"),
+        }
+        assert_eq!(library.items[4], Item::Comment(" tail ".into()));
+    }
+
+    #[test]
+    fn continuation_inside_a_string_is_joined() {
+        let library = parse("library (x) {\n  table : \"L H : - : H,\\\n L L : - : L\";\n}\n");
+        assert_eq!(library.attribute("table"), Some(&Value::quoted("L H : - : H, L L : - : L")));
+    }
+
+    #[test]
+    fn crlf_lines_and_leading_continuation() {
+        let library = parse("library (x) {\r\n  a : top\r\n  values( \\\r\n \"1\", \\\r\n \"2\");\r\n}\r\n");
+        assert_eq!(library.attribute("a"), Some(&Value::bare("top")));
+        let values = library.complex("values").unwrap();
+        assert_eq!(values.values, vec![Value::quoted("1"), Value::quoted("2")]);
+    }
+
+    #[test]
+    fn brace_on_the_next_line_opens_a_group() {
+        let library = parse("library (x)\n{\n  cell (a)\n  {\n    area : 1;\n  }\n}\n");
+        assert_eq!(
+            library.group("cell", "a").unwrap().attribute("area").unwrap().as_f64(),
+            Some(1.0)
+        );
+    }
+
+    #[test]
+    fn missing_brace_names_the_open_group() {
+        let fault = error("library (x) {\n  cell (a) {\n    area : 1;\n}\n");
+        assert_eq!((fault.line, fault.column), (5, 1));
+        assert!(fault.message.contains("unbalanced brace"), "{fault}");
+        assert!(fault.message.contains("library (x) opened at line 1, column 13"), "{fault}");
+    }
+
+    #[test]
+    fn extra_brace_is_placed() {
+        let fault = error("library (x) {\n  area : 1;\n}\n  }\n");
+        assert_eq!((fault.line, fault.column), (4, 3));
+        assert!(fault.message.contains("'}' has no matching '{'"), "{fault}");
+
+        let fault = error("library (x) {\n  cell (a) {\n  }\n  }\n  cell (b) {\n  }\n}\n");
+        assert_eq!((fault.line, fault.column), (5, 3));
+        assert!(fault.message.contains("closed at line 4, column 3"), "{fault}");
+    }
+
+    #[test]
+    fn garbled_statements_fail_with_position() {
+        let fault = error("library (x) {\n  area 1;\n}\n");
+        assert_eq!((fault.line, fault.column), (2, 8));
+        assert!(fault.message.contains("expected ':' or '('"), "{fault}");
+
+        let fault = error("library (x) {\n  area : ;\n}\n");
+        assert!(fault.message.contains("area has no value"), "{fault}");
+
+        let fault = error("library (x) {\n  index_1(\"1, 2\" \"3\");\n}\n");
+        assert_eq!((fault.line, fault.column), (2, 18));
+
+        let fault = error("library (x) {\n  index_1(1, , 2);\n}\n");
+        assert!(fault.message.contains("empty value"), "{fault}");
+
+        let fault = error("library (x) {\n  a : \"open;\n}\n");
+        assert_eq!((fault.line, fault.column), (2, 7));
+        assert!(fault.message.contains("string is not closed"), "{fault}");
+
+        let fault = error("library (x) {\n  /* open\n}\n");
+        assert!(fault.message.contains("comment is not closed"), "{fault}");
+
+        let fault = error("library (x) {\n  a : \"b\" c;\n}\n");
+        assert!(fault.message.contains("expected ';' after attribute a"), "{fault}");
+
+        let fault = error("");
+        assert!(fault.message.contains("no library group"), "{fault}");
+
+        let fault = error("area : 1;\n");
+        assert!(fault.message.contains("expected the library group"), "{fault}");
+    }
+
+    #[test]
+    fn error_text_has_file_line_and_column() {
+        let fault = error("library (x) {\n  a b;\n}\n");
+        assert!(fault.to_string().starts_with("test.lib:2:5: "), "{fault}");
+    }
+}

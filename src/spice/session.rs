@@ -62,17 +62,24 @@ extern "C" fn controlled_exit(
 // Error lines
 // ----------------------------------------------------------------------
 
-/// True for an output line that ngspice uses to report a failure.
+/// True for an output line that ngspice uses to report a failure. A clean run writes
+/// nothing to stderr, so every stderr line counts, warnings included.
 pub fn is_error_line(line: &str) -> bool {
+    if let Some(text) = line.strip_prefix("stderr ") {
+        if !text.trim().is_empty() {
+            return true;
+        }
+    }
     let text = line
         .strip_prefix("stderr ")
         .or_else(|| line.strip_prefix("stdout "))
         .unwrap_or(line)
         .trim();
     let lower = text.to_ascii_lowercase();
-    const MARKS: [&str; 16] = [
+    const MARKS: [&str; 17] = [
         "error",
         "not available",
+        "not yet available",
         "unable",
         "fatal",
         "aborted",
@@ -245,6 +252,15 @@ impl Session {
     }
 }
 
+impl Drop for Session {
+    // Every line ngspice printed stays in the run folder for diagnosis.
+    fn drop(&mut self) {
+        let mut text = self.log.join("\n");
+        text.push('\n');
+        std::fs::write(self.run_dir.join("ngspice.log"), text).ok();
+    }
+}
+
 fn last_lines(lines: &[String]) -> String {
     let start = lines.len().saturating_sub(3);
     lines[start..].join(" | ")
@@ -265,6 +281,7 @@ mod tests {
             "stderr Fatal error: instance x1 is not found",
             "stdout tran simulation(s) aborted",
             "stderr Warning: vector nosuchvector not or not yet available!",
+            "stderr Warning: v(q) has zero length",
         ] {
             assert!(is_error_line(line), "{line}");
         }
@@ -277,6 +294,7 @@ mod tests {
             "stdout No. of Data Rows : 268",
             "stdout Note: Compatibility modes selected: hs a",
             "stdout Circuit: * dfrtp_1 leakage",
+            "stderr ",
         ] {
             assert!(!is_error_line(line), "{line}");
         }

@@ -1,0 +1,150 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Review findings on the plan and their tests
+.. ----------------------------------------------------------------------
+
+=============================
+alder-leak design review
+=============================
+
+1. Scope
+========
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan
+and the measured facts of the machine, and who worked concrete cases in ngspice on the kit. A
+second reading of the plan and the specification, without simulation, added three cases on
+timing and scaling (section 3). Each finding is kept here with its failing case, its severity,
+the fix and the test or run that covers it. A finding whose part is not built yet names the part
+that will bring it, and its row stands in ``signoff/pending`` until then.
+
+2. Findings of the first review
+===============================
+
+The findings are listed in the following table, most serious first. The pending row is given
+where the test does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - dfrtp_1 RESET_B&CLK&!D&Q settled with the trapezoidal method: the source currents swap
+       sign at every step up to 10 ms, and a window with no time point gives 0 from
+       ``meas avg``, so two empty windows agree on 0 pW.
+     - high
+     - ``method=gear`` in the leakage deck. Windows are averaged by the tool on its own time
+       points, at least 20 a window. An empty or short window fails, and so does a window whose
+       power samples change sign.
+     - Unit tests in ``spice::settle`` (empty window, 19 and 20 points, sign-alternating
+       samples, 0.5 % and 0.01 pW either side). In ``make test`` this state settles at
+       15.92 pW and matches its direct run.
+   * - 2
+     - inv_1 with A high draws 1.511 pA from VPB and 4.6 fA through the pMOS channel, so a
+       pMOS shift hardly moves the total and a hand check on the total passes for any shift.
+     - high
+     - Separate VPWR, VPB, VGND and VNB sources, every rail current recorded, direct runs
+       compare each rail within 5 % or 1 fA. Hand check on inv_1's channel currents.
+     - Rail sources, records and the per-rail direct-run bound are built. The inv_1 hand check
+       and the planted exchange come with the WPE scenarios (pending ``review:2``).
+   * - 3
+     - nand2_1 !A&!B entered from A&!B: the stack node moves so slowly that windows at 1 us and
+       10 us agree and 93.9 fW is written against an operating point of 62.0 fW.
+     - high
+     - Windows from 1 ms to 1 s. Direct runs take the value from ``op`` with ``.nodeset`` on
+       every node, a second method that shows an early settle.
+     - ``tests/early_settle.rs`` runs this case through the product's windows (21.2, 41.1,
+       62.15 and 61.96 fW at 1 ms, 10 ms, 100 ms and 1 s) and matches ``op`` (61.98 fW) within
+       0.5 %. Direct runs cover every state of dfrtp_1 and dlxtp_1.
+   * - 4
+     - On 2 cores, Phase 2 bisection on 7 by 7 grids for six cells and four scenarios, signoff's
+       replays and the faults exceed 60 minutes.
+     - high
+     - A budget a stage, constraints on the kit's 3 by 3 grid, Phase 2 in CI on a fixed sample.
+     - ``.ci/run`` prints each stage's wall time. The Phase 2 budget comes with Phase 2
+       (pending ``review:4``).
+   * - 5
+     - Doubling dfrtp_1's X19 length with ``alter`` stops ngspice, so the planted fault fails by
+       a crash and not on value.
+     - high
+     - The patch edits the netlist text loaded into ngspice (``prepare_netlist``).
+     - Comes with the planted faults (pending ``review:5``).
+   * - 6
+     - OpenSTA with ``create_clock`` on CLK warns and averages the two CLK states.
+     - medium
+     - A virtual clock, ``-digits 6``, any warning fails.
+     - Comes with the OpenSTA state check (pending ``review:6``).
+   * - 7
+     - A when swap between states 1.05 times apart is not seen by signoff, and the unit fault is
+       not seen by an OpenSTA check that shares the unit.
+     - medium
+     - Swap dfrtp_1's lowest and highest states (12.43 and 23.89 pW). The unit row names signoff,
+       kit leakage and direct runs.
+     - Comes with the planted faults (pending ``review:7``).
+   * - 8
+     - Yosys ``abc -liberty`` stops on a library whose only combinational cells are inv_1,
+       nand2_1 and nor2_1.
+     - medium
+     - buf_1 joins the support cells.
+     - Comes with the support cells and the Yosys check (pending ``review:8``).
+   * - 9
+     - The 50 % widening cited the hvt pMOS off-current, but the gap is well current, and a
+       pooled median near 40 % leaves only ten points of margin.
+     - medium
+     - The kit report shows each state's rail split and the medians for all states and for Q
+       low and high apart, with their margin.
+     - ``reports/kit_leakage.md`` and the kit-leakage unit tests (a median of 50.1 % fails with
+       the reason holding). The inv_1 row comes with the support cells.
+   * - 10
+     - sdfxtp_1 with Phase 2 tables passes 50 KB at 13 by 13 points with full-precision
+       doubles.
+     - medium
+     - Six significant digits where figures are made, at most 12 points an axis, constraints on
+       3 by 3.
+     - Figures are rounded where they are made and the characteriser refuses a file of 50 KB or
+       more. The sdfxtp_1 size run comes with Phase 2 (pending ``review:10``).
+
+3. Cases of the second reading
+==============================
+
+The cases below were found by reading the plan, with nothing simulated. All three concern parts
+that are not built yet, so no simulation could show them here. Each is held as a rule of the part
+that will bring it, and the part's row in ``signoff/pending`` names the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 30 27
+
+   * - #
+     - failing case
+     - severity
+     - rule for the part
+     - status
+   * - P1
+     - WPE clock-to-Q, setup and hold tables of dfrtp_1 under wpe_p3 have no accuracy check,
+       because signoff replays the unshifted netlist and the direct runs measure leakage only.
+       A missing shift or a 50 ps optimistic hold would pass.
+     - high
+     - Phase 2 brings independent ``ngspice -b`` timing runs with the scenario's shifts.
+       CLK-to-Q is checked at points the fit never saw within 5 % or 2 ps, and capture is
+       checked on both sides of each sampled setup and hold value, nominal and WPE.
+     - Not built (rows ``build:phase2:clock_to_q`` and ``build:phase2:hold``).
+   * - P2
+     - Scaling a library from pF to fF leaves ``internal_power`` values alone, while their
+       derived energy unit changes from pJ to fJ, so dynamic power reads 1000 times low.
+     - high
+     - Scaling converts every value in a derived unit, ``internal_power`` energy included,
+       when the capacitance or voltage unit changes. A test reads the original and the converted
+       library in OpenSTA and compares internal power.
+     - Not built (row ``build:edit:scale``).
+   * - P3
+     - No whole timed path is compared with a transistor-level run, so paths can miss the 10 %
+       bound while every arc is within 5 % or 2 ps.
+     - high
+     - A CI check times fixed multi-stage paths (a flop launch through nand2_1 and inv_1 to a
+       flop once Phase 2 exists) in OpenSTA and in ngspice on the transistor netlists, and
+       fails above 10 %.
+     - Not built (rows ``build:cells:support_timing`` and ``build:phase2:clock_to_q``).
