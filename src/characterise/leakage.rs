@@ -118,6 +118,7 @@ pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Steppi
     names.extend(run.inputs.iter().cloned());
 
     let mut windows: Vec<Window> = Vec::new();
+    let mut last_output = [0.0; 2];
     for stop in settle::WINDOW_STOPS_S {
         let step = stop / 200.0;
         session.command(&format!("tran {step:e} {stop:e} 0 {step:e}"))?;
@@ -134,6 +135,7 @@ pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Steppi
 
         // output on its rail after the sequence and at the end of the hold
         let output_v = [interpolate(&time, &output, sequence_end), *output.last().unwrap()];
+        last_output = output_v;
         for (when, voltage) in ["after the sequence", "at the end of the hold"].iter().zip(output_v) {
             if !on_rail(voltage, run.output_high, vdd) {
                 bail!(
@@ -159,20 +161,28 @@ pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Steppi
         let power_w = delivered_power(vdd, &currents, &high_inputs)?;
         windows.push(Window { stop_s: stop, points: average.points, power_w, currents });
         session.command("destroy all")?;
-
-        let figures: Vec<f64> = windows.iter().map(|window| window.power_w).collect();
-        if let Some(index) = settle::accepted(&figures) {
-            let accepted = &windows[index];
-            return Ok(Measured {
-                currents: accepted.currents.clone(),
-                power_w: accepted.power_w,
-                output_v,
-                windows,
-            });
-        }
     }
-    let figures: Vec<String> = windows.iter().map(|window| format!("{:.4e} W", window.power_w)).collect();
-    bail!("leakage not settled in {} windows: {}", windows.len(), figures.join(", "))
+
+    let rails: Vec<Vec<(&str, f64)>> = windows
+        .iter()
+        .map(|window| SUPPLIES.iter().map(|rail| (*rail, window.currents[*rail])).collect())
+        .collect();
+    let figures: Vec<settle::Figures> = windows
+        .iter()
+        .zip(&rails)
+        .map(|(window, rails)| settle::Figures { power_w: window.power_w, rails })
+        .collect();
+    if let Err(error) = settle::settled(&figures) {
+        let powers: Vec<String> = windows.iter().map(|window| format!("{:.4e} W", window.power_w)).collect();
+        bail!("leakage not settled in {} windows ({}): {error}", windows.len(), powers.join(", "));
+    }
+    let accepted = windows.last().unwrap();
+    Ok(Measured {
+        currents: accepted.currents.clone(),
+        power_w: accepted.power_w,
+        output_v: last_output,
+        windows,
+    })
 }
 
 #[cfg(test)]

@@ -10,6 +10,8 @@ pub const MIN_POINTS: usize = 20;
 pub const AGREE_RELATIVE: f64 = 0.005;
 /// Absolute agreement of two successive windows, in W (0.01 pW).
 pub const AGREE_ABSOLUTE_W: f64 = 0.01e-12;
+/// Absolute agreement of a rail current in two successive windows, in A (0.1 fA).
+pub const AGREE_ABSOLUTE_A: f64 = 0.1e-15;
 /// Window ends, in s: each a fresh transient from t = 0.
 pub const WINDOW_STOPS_S: [f64; 4] = [1e-3, 1e-2, 1e-1, 1.0];
 /// Share of a window, at its end, over which the figures are averaged.
@@ -89,9 +91,48 @@ pub fn agree(earlier_w: f64, later_w: f64) -> bool {
     (later_w - earlier_w).abs() <= bound
 }
 
-/// Index of the first window that agrees with the one before it.
-pub fn accepted(figures_w: &[f64]) -> Option<usize> {
-    (1..figures_w.len()).find(|&index| agree(figures_w[index - 1], figures_w[index]))
+/// Two successive window currents agree within 0.5 % or 0.1 fA, whichever is larger.
+pub fn agree_current(earlier_a: f64, later_a: f64) -> bool {
+    let scale = earlier_a.abs().max(later_a.abs());
+    let bound = (AGREE_RELATIVE * scale).max(AGREE_ABSOLUTE_A);
+    (later_a - earlier_a).abs() <= bound
+}
+
+/// Power and rail currents of one settle window.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figures<'a> {
+    pub power_w: f64,
+    pub rails: &'a [(&'a str, f64)],
+}
+
+/// Every window is run, and the last is accepted when it agrees with the one before in
+/// power and in every rail current. A slow node can hold early windows on a plateau (dfrtp_1
+/// !RESET_B&!CLK&D&!Q agrees at 1 ms and 10 ms in power, then its VPWR and VNB currents move
+/// by 8 % and 28 % before 100 ms), so no earlier pair is taken.
+pub fn settled(windows: &[Figures]) -> Result<()> {
+    if windows.len() < 2 {
+        bail!("{} settle windows, at least 2 are needed", windows.len());
+    }
+    let (earlier, later) = (&windows[windows.len() - 2], &windows[windows.len() - 1]);
+    if !agree(earlier.power_w, later.power_w) {
+        bail!(
+            "power of the last two windows differs: {:.6e} W then {:.6e} W",
+            earlier.power_w,
+            later.power_w
+        );
+    }
+    if earlier.rails.len() != later.rails.len() {
+        bail!("windows hold different rail currents");
+    }
+    for ((name, before), (other, after)) in earlier.rails.iter().zip(later.rails) {
+        if name != other {
+            bail!("windows hold rail {name} against {other}");
+        }
+        if !agree_current(*before, *after) {
+            bail!("{name} current of the last two windows differs: {before:.6e} A then {after:.6e} A");
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -120,10 +161,34 @@ mod tests {
     }
 
     #[test]
-    fn first_agreeing_pair_is_taken() {
-        assert_eq!(accepted(&[10e-12, 12e-12, 12.01e-12, 12.02e-12]), Some(2));
-        assert_eq!(accepted(&[10e-12, 12e-12, 14e-12, 16e-12]), None);
-        assert_eq!(accepted(&[10e-12]), None);
+    fn current_agreement_at_half_a_percent_and_a_tenth_of_a_femtoampere() {
+        assert!(agree_current(-280e-15, -280e-15 * 1.0049));
+        assert!(!agree_current(-280e-15, -280e-15 * 1.0051));
+        assert!(!agree_current(-280e-15 * 1.0051, -280e-15));
+        assert!(agree_current(2e-15, 2.099e-15));
+        assert!(!agree_current(2e-15, 2.101e-15));
+        assert!(!agree_current(2.101e-15, 2e-15));
+    }
+
+    #[test]
+    fn last_pair_decides_in_power_and_rails() {
+        let settled_rails = [("VPWR", -259.08e-15), ("VNB", 58.13e-15)];
+        let plateau = [("VPWR", -282.70e-15), ("VNB", 80.50e-15)];
+        let window = |power_w, rails| Figures { power_w, rails };
+
+        // the dfrtp_1 plateau: power agrees at 1 ms and 10 ms, rails move later
+        let plateau_only = [window(18.2812e-12, &plateau[..]), window(18.2683e-12, &plateau[..])];
+        assert!(settled(&plateau_only).is_ok());
+        let moving = [window(18.2683e-12, &plateau[..]), window(18.2254e-12, &settled_rails[..])];
+        assert!(settled(&moving).unwrap_err().to_string().contains("VPWR"));
+        let still = [window(18.2254e-12, &settled_rails[..]), window(18.2254e-12, &settled_rails[..])];
+        assert!(settled(&still).is_ok());
+
+        // power off by more than 0.5 %, either order
+        let rails = [("VPWR", -1e-12)];
+        assert!(settled(&[window(20e-12, &rails[..]), window(20.2e-12, &rails[..])]).is_err());
+        assert!(settled(&[window(20.2e-12, &rails[..]), window(20e-12, &rails[..])]).is_err());
+        assert!(settled(&[window(20e-12, &rails[..])]).is_err());
     }
 
     #[test]
