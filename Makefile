@@ -54,7 +54,7 @@ $(BUILD)/check/kit_leakage.passing: $(CELL_LIBS) $(RECORDS) $(TOOL)
 	mkdir -p $(BUILD)/check
 	$(TOOL) kit-leakage $(RECORDS) --liberty-dir $(BUILD)/cells/nominal \
 	    --report reports/kit_leakage.md --passing $@ \
-	    --failing $(BUILD)/check/kit_leakage.failing --run-dir $(BUILD)/kit_leakage
+	    --failing $(BUILD)/check/kit_leakage.failing --run-dir $(BUILD)/kit_leakage --jobs $(JOBS)
 
 $(LIBRARY): $(BUILD)/check/kit_leakage.passing
 	mkdir -p $(dir $@)

@@ -1,4 +1,525 @@
-// placeholder
-#[derive(clap::Args)]
-pub struct Args {}
-pub fn run(_args: Args) -> anyhow::Result<()> { anyhow::bail!("not built") }
+// ----------------------------------------------------------------------
+// direct_runs.rs  Written leakage against direct ngspice runs
+// ----------------------------------------------------------------------
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+use anyhow::{bail, Context, Result};
+
+use super::direct::{self, Measured, Probe, Setup, SUPPLIES};
+use super::states::{self, State};
+use super::text::{self, percent, picowatts, shown, table};
+use super::batch;
+use crate::characterise::record::CellRecord;
+
+pub const MODELS: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+pub const NETLIST: &str = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+
+// Limits
+pub const TOTAL_SHARE: f64 = 0.05;
+pub const TOTAL_FLOOR_W: f64 = 1e-12;
+pub const RAIL_SHARE: f64 = 0.05;
+pub const RAIL_FLOOR_A: f64 = 1e-15;
+
+#[derive(clap::Args, Debug, Clone)]
+pub struct Args {
+    /// Cell records written by the characteriser (build/records/nominal/CELL.json)
+    #[arg(required = true)]
+    pub records: Vec<PathBuf>,
+    /// Folder of the one-cell libraries, CELL.lib for each CELL.json
+    #[arg(long, default_value = "build/cells/nominal")]
+    pub liberty_dir: PathBuf,
+    /// Report to write
+    #[arg(long)]
+    pub report: PathBuf,
+    /// Parent of the run folders, one a cell
+    #[arg(long, default_value = "build/direct")]
+    pub run_dir: PathBuf,
+    /// Cells run at once, one ngspice thread each
+    #[arg(long, default_value_t = 1)]
+    pub jobs: usize,
+    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    #[arg(long)]
+    pub netlist: Option<PathBuf>,
+    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
+    #[arg(long)]
+    pub models: Option<PathBuf>,
+    /// Section of the model library
+    #[arg(long, default_value = "tt")]
+    pub section: String,
+}
+
+// ----------------------------------------------------------------------
+// Comparisons
+// ----------------------------------------------------------------------
+
+/// One figure against its direct value, with the allowed difference.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Check {
+    pub ours: f64,
+    pub direct: f64,
+    pub bound: f64,
+}
+
+impl Check {
+    pub fn new(ours: f64, direct: f64, share: f64, floor: f64) -> Check {
+        Check { ours, direct, bound: (share * direct.abs()).max(floor) }
+    }
+
+    pub fn total(ours_w: f64, direct_w: f64) -> Check {
+        Check::new(ours_w, direct_w, TOTAL_SHARE, TOTAL_FLOOR_W)
+    }
+
+    pub fn rail(ours_a: f64, direct_a: f64) -> Check {
+        Check::new(ours_a, direct_a, RAIL_SHARE, RAIL_FLOOR_A)
+    }
+
+    pub fn difference(&self) -> f64 {
+        (self.ours - self.direct).abs()
+    }
+
+    /// Signed error relative to the direct value.
+    pub fn error(&self) -> f64 {
+        (self.ours - self.direct) / self.direct.abs()
+    }
+
+    /// Difference over the bound; above 1 fails.
+    pub fn load(&self) -> f64 {
+        self.difference() / self.bound
+    }
+
+    pub fn passes(&self) -> bool {
+        self.ours.is_finite() && self.direct.is_finite() && self.difference() <= self.bound
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateRow {
+    pub when: String,
+    pub total: Check,
+    pub rails: Vec<(String, Check)>,
+    pub stored: bool,
+    pub output_v: f64,
+    pub transient_output_v: f64,
+    pub output_on_rail: bool,
+}
+
+impl StateRow {
+    /// The rail current furthest out relative to its bound.
+    pub fn worst_rail(&self) -> Option<&(String, Check)> {
+        self.rails.iter().fold(None, |worst: Option<&(String, Check)>, rail| match worst {
+            Some(known) if known.1.load() >= rail.1.load() => Some(known),
+            _ => Some(rail),
+        })
+    }
+
+    /// Each part of the state that misses its limit, in words.
+    pub fn faults(&self) -> Vec<String> {
+        let mut faults = Vec::new();
+        if !self.total.passes() {
+            faults.push(format!(
+                "total {} pW against {} pW (bound {} pW)",
+                picowatts(self.total.ours),
+                picowatts(self.total.direct),
+                picowatts(self.total.bound)
+            ));
+        }
+        for (name, check) in &self.rails {
+            if !check.passes() {
+                faults.push(format!(
+                    "{name} {:.2} fA against {:.2} fA (bound {:.2} fA)",
+                    check.ours * 1e15,
+                    check.direct * 1e15,
+                    check.bound * 1e15
+                ));
+            }
+        }
+        if self.rails.len() != SUPPLIES.len() {
+            faults.push(format!("{} of {} rail currents compared", self.rails.len(), SUPPLIES.len()));
+        }
+        if !self.output_on_rail {
+            faults.push(format!(
+                "output at {:.3} V after the transient and {:.3} V at the operating point, {} expected",
+                self.transient_output_v,
+                self.output_v,
+                if self.stored { "high" } else { "low" }
+            ));
+        }
+        faults
+    }
+
+    pub fn passes(&self) -> bool {
+        self.total.passes()
+            && self.rails.len() == SUPPLIES.len()
+            && self.rails.iter().all(|(_, check)| check.passes())
+            && self.output_on_rail
+    }
+}
+
+/// Every state of one record against the Liberty values and the direct figures,
+/// `pairs[i]` being the Liberty state of record state i.
+pub fn compare(
+    record: &CellRecord,
+    liberty_w: &[f64],
+    pairs: &[usize],
+    measured: &[Measured],
+) -> Result<Vec<StateRow>> {
+    if pairs.len() != record.states.len() || measured.len() != record.states.len() {
+        bail!("{}: {} states, {} matched and {} measured", record.cell, record.states.len(), pairs.len(), measured.len());
+    }
+    let mut rows = Vec::new();
+    for ((state, &pair), direct) in record.states.iter().zip(pairs).zip(measured) {
+        let mut rails = Vec::new();
+        for supply in SUPPLIES {
+            let ours = state
+                .currents
+                .get(supply)
+                .with_context(|| format!("record of {} state {} has no {supply} current", record.cell, state.when))?;
+            let theirs = direct.currents.get(supply).with_context(|| format!("direct run has no {supply} current"))?;
+            rails.push((supply.to_string(), Check::rail(*ours, *theirs)));
+        }
+        let voltage = record.corner.voltage;
+        rows.push(StateRow {
+            when: state.when.clone(),
+            total: Check::total(liberty_w[pair], direct.power_w),
+            rails,
+            stored: state.stored,
+            output_v: direct.output_v,
+            transient_output_v: direct.transient_output_v,
+            output_on_rail: direct::on_rail(direct.output_v, voltage, state.stored)
+                && direct::on_rail(direct.transient_output_v, voltage, state.stored),
+        });
+    }
+    Ok(rows)
+}
+
+/// The state furthest out relative to its bound.
+pub fn worst_state(rows: &[StateRow]) -> Option<&StateRow> {
+    rows.iter().fold(None, |worst: Option<&StateRow>, row| match worst {
+        Some(known) if known.total.load() >= row.total.load() => Some(known),
+        _ => Some(row),
+    })
+}
+
+// ----------------------------------------------------------------------
+// Cells
+// ----------------------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct CellOutcome {
+    pub cell: String,
+    pub record: PathBuf,
+    pub liberty: PathBuf,
+    pub rows: Vec<StateRow>,
+    pub problem: Option<String>,
+}
+
+impl CellOutcome {
+    pub fn passes(&self) -> bool {
+        self.problem.is_none() && !self.rows.is_empty() && self.rows.iter().all(StateRow::passes)
+    }
+}
+
+/// The one-cell library written next to a record of the same name.
+pub fn liberty_for(record: &Path, liberty_dir: &Path) -> PathBuf {
+    let stem = record.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+    liberty_dir.join(format!("{stem}.lib"))
+}
+
+/// Record, Liberty values and their state pairing, all checked before any run.
+pub fn read_inputs(record_path: &Path, liberty_path: &Path) -> Result<(CellRecord, Vec<f64>, Vec<usize>)> {
+    let record = CellRecord::read(record_path)?;
+    let library = states::load(liberty_path)?;
+    let source = liberty_path.display().to_string();
+    let leakage = states::leakage(&library, &record.cell, &source)?;
+    let recorded: Vec<State> = record.states.iter().map(|state| State::parse(&state.when)).collect::<Result<_>>()
+        .with_context(|| format!("record {}", record_path.display()))?;
+    let pairs = states::pair(&format!("record {}", record_path.display()), &recorded, &source, &leakage.states)?;
+    Ok((record, leakage.values_w, pairs))
+}
+
+pub fn check_cell(record_path: &Path, liberty_dir: &Path, run_dir: &Path, setup: &Setup) -> CellOutcome {
+    let liberty = liberty_for(record_path, liberty_dir);
+    let mut outcome = CellOutcome {
+        cell: record_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default(),
+        record: record_path.to_path_buf(),
+        liberty: liberty.clone(),
+        rows: Vec::new(),
+        problem: None,
+    };
+    let result = (|| -> Result<Vec<StateRow>> {
+        let (record, liberty_w, pairs) = read_inputs(record_path, &liberty)?;
+        outcome.cell = record.cell.clone();
+        let probes: Vec<Probe> =
+            (0..record.states.len()).map(|index| Probe::from_record(&record, index)).collect::<Result<_>>()?;
+        let measured = direct::measure(&run_dir.join(&record.cell), setup, &record.cell, &probes)?;
+        compare(&record, &liberty_w, &pairs, &measured)
+    })();
+    match result {
+        Ok(rows) => outcome.rows = rows,
+        Err(error) => outcome.problem = Some(format!("{error:#}")),
+    }
+    outcome
+}
+
+fn check_all(args: &Args, setup: &Setup) -> Vec<CellOutcome> {
+    let next = AtomicUsize::new(0);
+    let outcomes: Mutex<Vec<Option<CellOutcome>>> = Mutex::new(vec![None; args.records.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..args.jobs.min(args.records.len()) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(record) = args.records.get(index) else { break };
+                let outcome = check_cell(record, &args.liberty_dir, &args.run_dir, setup);
+                outcomes.lock().expect("no panics while held")[index] = Some(outcome);
+            });
+        }
+    });
+    outcomes.into_inner().expect("threads joined").into_iter().map(|outcome| outcome.expect("every cell run")).collect()
+}
+
+// ----------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------
+
+pub fn command_line(args: &Args) -> String {
+    let mut words = vec!["alder-leak".to_string(), "direct-runs".to_string()];
+    words.extend(args.records.iter().map(|path| shown(path)));
+    words.extend(["--liberty-dir".to_string(), shown(&args.liberty_dir)]);
+    words.extend(["--report".to_string(), shown(&args.report)]);
+    words.extend(["--run-dir".to_string(), shown(&args.run_dir)]);
+    words.extend(["--jobs".to_string(), args.jobs.to_string()]);
+    if let Some(netlist) = &args.netlist {
+        words.extend(["--netlist".to_string(), shown(netlist)]);
+    }
+    if let Some(models) = &args.models {
+        words.extend(["--models".to_string(), shown(models)]);
+    }
+    words.extend(["--section".to_string(), args.section.clone()]);
+    words.join(" ")
+}
+
+pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutcome]) -> String {
+    let mut text = format!(
+        "Generated by `alder-leak direct-runs`. Run `{command}` with {version}, models `{}` (section {}), netlist `{}`.\n\n",
+        shown(&setup.models),
+        setup.section,
+        shown(&setup.netlist)
+    );
+    text += "# Direct leakage runs\n\n## 1. Method\n\n";
+    text += &format!(
+        "Each state is set by its recorded input sequence in an `ngspice -b` transient. Its direct value is the \
+         operating point at the final input vector, with every node of the cell that no source drives set by \
+         `.nodeset` from the end of that transient. A state passes when the written Liberty value lies within \
+         {} % of the direct power or {} pW, whichever is larger, each recorded rail current (VPWR, VPB, VGND, VNB) \
+         lies within {} % of the direct one or {} fA, and the output sits within {} % of the supply from its rail \
+         at the end of the transient and at the operating point. States are matched by the meaning of their when \
+         strings.\n\n",
+        TOTAL_SHARE * 100.0,
+        TOTAL_FLOOR_W * 1e12,
+        RAIL_SHARE * 100.0,
+        RAIL_FLOOR_A * 1e15,
+        direct::RAIL_SHARE * 100.0
+    );
+
+    for (index, outcome) in outcomes.iter().enumerate() {
+        let _ = writeln!(text, "## {}. {}\n", index + 2, outcome.cell);
+        if let Some(problem) = &outcome.problem {
+            let _ = writeln!(
+                text,
+                "The cell was not compared, so it fails. Record `{}`, library `{}`.\n\n```\n{}\n```\n",
+                shown(&outcome.record),
+                shown(&outcome.liberty),
+                problem
+            );
+            continue;
+        }
+        let _ = writeln!(
+            text,
+            "The states of `{}` and `{}` compare as follows. Errors are relative to the direct run, and the \
+             worst rail is the one nearest its bound.\n",
+            shown(&outcome.record),
+            shown(&outcome.liberty)
+        );
+        let rows: Vec<Vec<String>> = outcome
+            .rows
+            .iter()
+            .map(|row| {
+                let rail = row
+                    .worst_rail()
+                    .map(|(name, check)| format!("{name} {}", percent(check.error())))
+                    .unwrap_or_else(|| "none".to_string());
+                vec![
+                    row.when.clone(),
+                    picowatts(row.total.ours),
+                    picowatts(row.total.direct),
+                    percent(row.total.error()),
+                    picowatts(row.total.bound),
+                    rail,
+                    format!("{:.3}", row.output_v),
+                    if row.passes() { "pass" } else { "fail" }.to_string(),
+                ]
+            })
+            .collect();
+        text += &table(
+            &["when", "written pW", "direct pW", "error %", "bound pW", "worst rail %", "output V", "result"],
+            &rows,
+        );
+        if let Some(worst) = worst_state(&outcome.rows) {
+            let _ = writeln!(
+                text,
+                "\nThe worst state is {} at {} % ({} pW, {:.2} of its bound).",
+                worst.when,
+                percent(worst.total.error()),
+                picowatts(worst.total.ours - worst.total.direct),
+                worst.total.load()
+            );
+        }
+        let failing: Vec<&StateRow> = outcome.rows.iter().filter(|row| !row.passes()).collect();
+        if failing.is_empty() {
+            text += "Every state passes.\n\n";
+        } else {
+            text += "The following states fail.\n\n";
+            for row in failing {
+                let _ = writeln!(text, "- {}: {}", row.when, row.faults().join(", "));
+            }
+            text += "\n";
+        }
+    }
+
+    let _ = writeln!(text, "## {}. Summary\n\nThe cells compare as follows.\n", outcomes.len() + 2);
+    let rows: Vec<Vec<String>> = outcomes
+        .iter()
+        .map(|outcome| {
+            let worst = worst_state(&outcome.rows);
+            vec![
+                outcome.cell.clone(),
+                outcome.rows.len().to_string(),
+                worst.map(|row| row.when.clone()).unwrap_or_else(|| "none".to_string()),
+                worst.map(|row| percent(row.total.error())).unwrap_or_else(|| "none".to_string()),
+                outcome.rows.iter().filter(|row| !row.passes()).count().to_string(),
+                if outcome.passes() { "pass" } else { "fail" }.to_string(),
+            ]
+        })
+        .collect();
+    text += &table(&["cell", "states", "worst state", "worst error %", "failing states", "result"], &rows);
+    text
+}
+
+pub fn run(args: Args) -> Result<()> {
+    if args.jobs == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    let setup = Setup {
+        models: text::kit_file(&args.models, MODELS).context("model library")?,
+        section: args.section.clone(),
+        netlist: text::kit_file(&args.netlist, NETLIST).context("cell netlist")?,
+    };
+    let version = batch::version()?;
+    let outcomes = check_all(&args, &setup);
+
+    let report = render(&command_line(&args), &version, &setup, &outcomes);
+    if let Some(parent) = args.report.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    std::fs::write(&args.report, report).with_context(|| format!("writing {}", args.report.display()))?;
+
+    let failed: Vec<String> = outcomes
+        .iter()
+        .filter(|outcome| !outcome.passes())
+        .map(|outcome| match &outcome.problem {
+            Some(problem) => format!("{}: {problem}", outcome.cell),
+            None => format!("{}: {} of {} states fail", outcome.cell, outcome.rows.iter().filter(|row| !row.passes()).count(), outcome.rows.len()),
+        })
+        .collect();
+    if !failed.is_empty() {
+        bail!("direct runs fail (report {}):\n  {}", args.report.display(), failed.join("\n  "));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(when: &str, ours: f64, direct: f64) -> StateRow {
+        StateRow {
+            when: when.to_string(),
+            total: Check::total(ours, direct),
+            rails: SUPPLIES.iter().map(|name| (name.to_string(), Check::rail(1e-12, 1e-12))).collect(),
+            stored: true,
+            output_v: 1.8,
+            transient_output_v: 1.8,
+            output_on_rail: true,
+        }
+    }
+
+    #[test]
+    fn total_limit_share_and_floor() {
+        // 5 % of 40 pW is 2 pW
+        assert!(Check::total(41.99e-12, 40e-12).passes());
+        assert!(!Check::total(42.01e-12, 40e-12).passes());
+        assert!(Check::total(38.01e-12, 40e-12).passes());
+        assert!(!Check::total(37.99e-12, 40e-12).passes());
+        // below 20 pW the 1 pW floor holds
+        assert!(Check::total(10.99e-12, 10e-12).passes());
+        assert!(!Check::total(11.01e-12, 10e-12).passes());
+        assert!(!Check::total(8.99e-12, 10e-12).passes());
+    }
+
+    #[test]
+    fn rail_limit_share_and_floor() {
+        // 5 % of 100 fA is 5 fA
+        assert!(Check::rail(-104.9e-15, -100e-15).passes());
+        assert!(!Check::rail(-105.1e-15, -100e-15).passes());
+        // below 20 fA the 1 fA floor holds
+        assert!(Check::rail(10.99e-15, 10e-15).passes());
+        assert!(!Check::rail(11.01e-15, 10e-15).passes());
+        assert!(!Check::rail(f64::NAN, 10e-15).passes());
+    }
+
+    #[test]
+    fn worst_state_in_either_order() {
+        let small = row("A", 10.5e-12, 10e-12);
+        let large = row("B", 41.6e-12, 40e-12);
+        let near = row("C", 10.9e-12, 10e-12);
+        // C is nearest its bound, though B is further off in pW
+        assert_eq!(worst_state(&[small.clone(), near.clone(), large.clone()]).unwrap().when, "C");
+        assert_eq!(worst_state(&[large.clone(), near.clone(), small.clone()]).unwrap().when, "C");
+        assert_eq!(worst_state(&[small.clone(), large.clone()]).unwrap().when, "B");
+        assert_eq!(worst_state(&[large, small]).unwrap().when, "B");
+    }
+
+    #[test]
+    fn worst_rail_in_either_order() {
+        let mut state = row("A", 1e-12, 1e-12);
+        state.rails = vec![
+            ("VPWR".into(), Check::rail(-1.02e-12, -1e-12)),
+            ("VPB".into(), Check::rail(-10.4e-12, -10e-12)),
+        ];
+        assert_eq!(state.worst_rail().unwrap().0, "VPB");
+        state.rails.reverse();
+        assert_eq!(state.worst_rail().unwrap().0, "VPB");
+    }
+
+    #[test]
+    fn state_fails_on_any_part() {
+        assert!(row("A", 10e-12, 10e-12).passes());
+        assert!(row("A", 10e-12, 10e-12).faults().is_empty());
+        let total = row("A", 12e-12, 10e-12);
+        assert_eq!(total.faults(), ["total 12.0000 pW against 10.0000 pW (bound 1.0000 pW)"]);
+        let mut off_rail = row("A", 10e-12, 10e-12);
+        off_rail.output_on_rail = false;
+        assert!(!off_rail.passes());
+        let mut rail = row("A", 10e-12, 10e-12);
+        rail.rails[2].1 = Check::rail(3e-12, 2e-12);
+        assert!(!rail.passes());
+        assert_eq!(rail.faults(), ["VGND 3000.00 fA against 2000.00 fA (bound 100.00 fA)"]);
+        let mut missing = row("A", 10e-12, 10e-12);
+        missing.rails.pop();
+        assert!(!missing.passes());
+    }
+}

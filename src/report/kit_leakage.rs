@@ -1,4 +1,871 @@
-// placeholder
-#[derive(clap::Args)]
-pub struct Args {}
-pub fn run(_args: Args) -> anyhow::Result<()> { anyhow::bail!("not built") }
+// ----------------------------------------------------------------------
+// kit_leakage.rs  Nominal leakage against the kit's tt Liberty
+// ----------------------------------------------------------------------
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+use anyhow::{bail, Context, Result};
+
+use super::batch;
+use super::direct::{self, Probe, Setup};
+use super::direct_runs::{self, liberty_for};
+use super::states::{self, State};
+use super::text::{self, percent, picowatts, shown, table};
+use crate::characterise::record::CellRecord;
+use crate::liberty::Group;
+
+pub const KIT: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+pub const OLD_MODELS: &str = "sky130A/libs.tech/ngspice/sky130.lib.spice";
+
+// Bounds on the median |error| and the rail-split threshold of the reason
+pub const BOUND: f64 = 0.25;
+pub const WIDE_BOUND: f64 = 0.50;
+pub const VPB_SHARE_THRESHOLD: f64 = 0.80;
+
+
+#[derive(clap::Args, Debug, Clone)]
+pub struct Args {
+    /// Cell records written by the characteriser (build/records/nominal/CELL.json)
+    #[arg(required = true)]
+    pub records: Vec<PathBuf>,
+    /// Folder of the one-cell libraries, CELL.lib for each CELL.json
+    #[arg(long, default_value = "build/cells/nominal")]
+    pub liberty_dir: PathBuf,
+    /// Kit Liberty, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
+    #[arg(long)]
+    pub kit: Option<PathBuf>,
+    /// Report to write
+    #[arg(long)]
+    pub report: PathBuf,
+    /// List of the cells that pass, one a line
+    #[arg(long)]
+    pub passing: PathBuf,
+    /// List of the cells that fail, with their median error in percent
+    #[arg(long)]
+    pub failing: PathBuf,
+    /// Run folder of the older-model runs
+    #[arg(long, default_value = "build/kit_leakage")]
+    pub run_dir: PathBuf,
+    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    #[arg(long)]
+    pub netlist: Option<PathBuf>,
+    /// Older model library [default: $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice]
+    #[arg(long)]
+    pub old_models: Option<PathBuf>,
+    /// Section of the older model library
+    #[arg(long, default_value = "tt")]
+    pub old_section: String,
+    /// Cells run at once on the older model set, one ngspice thread each
+    #[arg(long, default_value_t = 1)]
+    pub jobs: usize,
+}
+
+// ----------------------------------------------------------------------
+// States and medians
+// ----------------------------------------------------------------------
+
+/// One state: written and kit values in W, and the record's rail split.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateRow {
+    pub when: String,
+    pub stored: bool,
+    pub ours_w: f64,
+    pub kit_w: f64,
+    /// Shares of the state power from VPB, VPWR and the inputs held high.
+    pub vpb_share: f64,
+    pub vpwr_share: f64,
+    pub input_share: f64,
+    /// Shares of the ground current through VGND and VNB.
+    pub vgnd_share: f64,
+    pub vnb_share: f64,
+}
+
+impl StateRow {
+    /// Signed error relative to the kit.
+    pub fn error(&self) -> f64 {
+        (self.ours_w - self.kit_w) / self.kit_w
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellRows {
+    pub cell: String,
+    pub output: String,
+    pub rows: Vec<StateRow>,
+}
+
+/// Median, the mean of the middle two for an even count.
+pub fn median(values: &[f64]) -> Option<f64> {
+    let mut sorted: Vec<f64> = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let count = sorted.len();
+    match count {
+        0 => None,
+        _ if count % 2 == 1 => Some(sorted[count / 2]),
+        _ => Some((sorted[count / 2 - 1] + sorted[count / 2]) / 2.0),
+    }
+}
+
+fn median_error<'a>(rows: impl Iterator<Item = &'a StateRow>) -> Option<f64> {
+    median(&rows.map(|row| row.error().abs()).collect::<Vec<_>>())
+}
+
+/// Index of the state with the largest |error|.
+pub fn worst(rows: &[StateRow]) -> Option<usize> {
+    (0..rows.len()).fold(None, |worst: Option<usize>, index| match worst {
+        Some(known) if rows[known].error().abs() >= rows[index].error().abs() => Some(known),
+        _ => Some(index),
+    })
+}
+
+// ----------------------------------------------------------------------
+// Verdicts
+// ----------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellVerdict {
+    pub median: f64,
+    pub median_low: Option<f64>,
+    pub median_high: Option<f64>,
+    pub worst: usize,
+    pub vpb_median: f64,
+    pub rail_reason: bool,
+    pub bound: f64,
+    pub passes: bool,
+}
+
+/// The cell's own bound: 25 %, or 50 % where its rail split and the model runs both hold.
+pub fn judge_cell(rows: &[StateRow], model_reason: bool) -> Result<CellVerdict> {
+    let (Some(median), Some(worst)) = (median_error(rows.iter()), worst(rows)) else {
+        bail!("no states to judge");
+    };
+    let vpb_median = median_of(rows.iter().map(|row| row.vpb_share)).expect("rows are not empty");
+    let rail_reason = vpb_median > VPB_SHARE_THRESHOLD;
+    let bound = if median <= BOUND || !(rail_reason && model_reason) { BOUND } else { WIDE_BOUND };
+    Ok(CellVerdict {
+        median,
+        median_low: median_error(rows.iter().filter(|row| !row.stored)),
+        median_high: median_error(rows.iter().filter(|row| row.stored)),
+        worst,
+        vpb_median,
+        rail_reason,
+        bound,
+        passes: median <= bound,
+    })
+}
+
+fn median_of(values: impl Iterator<Item = f64>) -> Option<f64> {
+    median(&values.collect::<Vec<_>>())
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ClassVerdict {
+    pub cells: Vec<String>,
+    pub median: Option<f64>,
+    pub vpb_median: Option<f64>,
+    pub rail_reason: bool,
+    pub bound: f64,
+    pub passes: bool,
+}
+
+/// Median over every state of the cells that pass, with the same rule as a cell.
+pub fn judge_class(cells: &[CellRows], verdicts: &[CellVerdict], reasons: &[ModelReason]) -> ClassVerdict {
+    let held: Vec<&CellRows> =
+        cells.iter().zip(verdicts).filter(|(_, verdict)| verdict.passes).map(|(cell, _)| cell).collect();
+    let model_reason = pooled_reason(
+        reasons.iter().zip(verdicts).filter(|(_, verdict)| verdict.passes).map(|(reason, _)| reason),
+    )
+    .holds();
+    let rows = || held.iter().flat_map(|cell| cell.rows.iter());
+    let median = median_error(rows());
+    let vpb_median = median_of(rows().map(|row| row.vpb_share));
+    let rail_reason = vpb_median.is_some_and(|share| share > VPB_SHARE_THRESHOLD);
+    let bound = match median {
+        Some(value) if value > BOUND && rail_reason && model_reason => WIDE_BOUND,
+        _ => BOUND,
+    };
+    ClassVerdict {
+        cells: held.iter().map(|cell| cell.cell.clone()).collect(),
+        median,
+        vpb_median,
+        rail_reason,
+        bound,
+        passes: median.is_some_and(|value| value <= bound),
+    }
+}
+
+// ----------------------------------------------------------------------
+// Older model set
+// ----------------------------------------------------------------------
+
+/// One state on the older model set against the written and the kit value, in W.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ModelCheck {
+    pub cell: String,
+    pub when: String,
+    pub old_w: f64,
+    pub ours_w: f64,
+    pub kit_w: f64,
+}
+
+impl ModelCheck {
+    /// Signed error of the older model set relative to the kit.
+    pub fn error(&self) -> f64 {
+        (self.old_w - self.kit_w) / self.kit_w
+    }
+
+    /// The older set's value lies nearer the written value than the kit's.
+    pub fn nearer_ours(&self) -> bool {
+        (self.old_w - self.ours_w).abs() < (self.old_w - self.kit_w).abs()
+    }
+}
+
+/// The older model set run on every state of one cell.
+#[derive(Debug, Clone, PartialEq)]
+pub enum ModelReason {
+    Measured(Vec<ModelCheck>),
+    NotMeasured(String),
+}
+
+impl ModelReason {
+    /// Median |error| of the older model set against the kit.
+    pub fn median(&self) -> Option<f64> {
+        match self {
+            ModelReason::Measured(checks) => median(&checks.iter().map(|check| check.error().abs()).collect::<Vec<_>>()),
+            ModelReason::NotMeasured(_) => None,
+        }
+    }
+
+    /// The kit's table is missed by more than the plain bound with the older set too.
+    pub fn holds(&self) -> bool {
+        self.median().is_some_and(|value| value > BOUND)
+    }
+}
+
+/// Pooled reason over several cells: the older set's median |error| over all their states.
+pub fn pooled_reason<'a>(reasons: impl Iterator<Item = &'a ModelReason>) -> ModelReason {
+    let mut checks = Vec::new();
+    for reason in reasons {
+        match reason {
+            ModelReason::Measured(cell) => checks.extend(cell.iter().cloned()),
+            ModelReason::NotMeasured(why) => return ModelReason::NotMeasured(why.clone()),
+        }
+    }
+    if checks.is_empty() {
+        return ModelReason::NotMeasured("no cell".to_string());
+    }
+    ModelReason::Measured(checks)
+}
+
+// ----------------------------------------------------------------------
+// Inputs
+// ----------------------------------------------------------------------
+
+/// One cell's record, states and both libraries' values in record order.
+pub struct CellInput {
+    pub record: CellRecord,
+    pub states: Vec<State>,
+    pub ours_w: Vec<f64>,
+    pub kit_w: Vec<f64>,
+}
+
+pub fn read_cell(record_path: &Path, liberty_dir: &Path, kit: &Group, kit_name: &str) -> Result<CellInput> {
+    let record = CellRecord::read(record_path)?;
+    let record_name = format!("record {}", record_path.display());
+    let states: Vec<State> =
+        record.states.iter().map(|state| State::parse(&state.when)).collect::<Result<_>>().context(record_name.clone())?;
+
+    let liberty_path = liberty_for(record_path, liberty_dir);
+    let library = states::load(&liberty_path)?;
+    let liberty_name = liberty_path.display().to_string();
+    let ours = states::leakage(&library, &record.cell, &liberty_name)?;
+    let ours_pairs = states::pair(&record_name, &states, &liberty_name, &ours.states)?;
+
+    let theirs = states::leakage(kit, &record.cell, kit_name)?;
+    let kit_pairs = states::pair(&record_name, &states, kit_name, &theirs.states)?;
+
+    let ours_w: Vec<f64> = ours_pairs.iter().map(|&index| ours.values_w[index]).collect();
+    let kit_w: Vec<f64> = kit_pairs.iter().map(|&index| theirs.values_w[index]).collect();
+    for (state, value) in states.iter().zip(&kit_w) {
+        if value.is_nan() || *value <= 0.0 {
+            bail!("{kit_name}: {} state {} has leakage {value} W, so no relative error exists", record.cell, state.when);
+        }
+    }
+    Ok(CellInput { record, states, ours_w, kit_w })
+}
+
+/// Rows of one cell, with each state's rail split from its record.
+pub fn rows(input: &CellInput) -> Result<CellRows> {
+    let record = &input.record;
+    let mut rows = Vec::new();
+    for (index, state) in record.states.iter().enumerate() {
+        let current = |pin: &str| {
+            state
+                .currents
+                .get(pin)
+                .copied()
+                .with_context(|| format!("record of {} state {} has no {pin} current", record.cell, state.when))
+        };
+        let voltage = record.corner.voltage;
+        let power = state.power_w;
+        if !(power > 0.0 && power.is_finite()) {
+            bail!("record of {} state {}: power_w {power} is not a positive number", record.cell, state.when);
+        }
+        let vpb = -voltage * current("VPB")? / power;
+        let vpwr = -voltage * current("VPWR")? / power;
+        let (vgnd, vnb) = (current("VGND")?, current("VNB")?);
+        let ground = vgnd + vnb;
+        rows.push(StateRow {
+            when: state.when.clone(),
+            stored: state.stored,
+            ours_w: input.ours_w[index],
+            kit_w: input.kit_w[index],
+            vpb_share: vpb,
+            vpwr_share: vpwr,
+            input_share: 1.0 - vpb - vpwr,
+            vgnd_share: vgnd / ground,
+            vnb_share: vnb / ground,
+        });
+    }
+    Ok(CellRows { cell: record.cell.clone(), output: record.output.clone(), rows })
+}
+
+/// Runs every state of one cell on the older model set.
+fn older_model_run(input: &CellInput, run_dir: &Path, setup: &Setup) -> Result<Vec<ModelCheck>> {
+    let record = &input.record;
+    let probes: Vec<Probe> =
+        (0..record.states.len()).map(|index| Probe::from_record(record, index)).collect::<Result<_>>()?;
+    let figures = direct::measure(&run_dir.join(&record.cell), setup, "older model set", &probes)?;
+    let mut checks = Vec::new();
+    for (index, (probe, figure)) in probes.iter().zip(&figures).enumerate() {
+        if !direct::on_rail(figure.output_v, probe.voltage, probe.stored) {
+            bail!("{} {}: output at {:.3} V is off its rail in the older-model run", probe.cell, probe.when, figure.output_v);
+        }
+        checks.push(ModelCheck {
+            cell: probe.cell.clone(),
+            when: probe.when.clone(),
+            old_w: figure.power_w,
+            ours_w: input.ours_w[index],
+            kit_w: input.kit_w[index],
+        });
+    }
+    Ok(checks)
+}
+
+/// Older-model runs of every cell, `jobs` at a time.
+fn older_model_runs(inputs: &[CellInput], run_dir: &Path, setup: &Setup, jobs: usize) -> Vec<ModelReason> {
+    let next = AtomicUsize::new(0);
+    let reasons: Mutex<Vec<Option<ModelReason>>> = Mutex::new(vec![None; inputs.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.min(inputs.len()) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(input) = inputs.get(index) else { break };
+                let reason = match older_model_run(input, run_dir, setup) {
+                    Ok(checks) => ModelReason::Measured(checks),
+                    Err(error) => ModelReason::NotMeasured(format!("{error:#}")),
+                };
+                reasons.lock().expect("no panics while held")[index] = Some(reason);
+            });
+        }
+    });
+    reasons.into_inner().expect("threads joined").into_iter().map(|reason| reason.expect("every cell run")).collect()
+}
+
+// ----------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------
+
+pub struct RunInfo {
+    pub command: String,
+    pub kit: PathBuf,
+    pub old_models: (PathBuf, String, String),
+}
+
+fn verdict_text(verdict: &CellVerdict) -> String {
+    if !verdict.passes {
+        format!("fails (median {:.1} % over its bound of {:.0} %)", verdict.median * 100.0, verdict.bound * 100.0)
+    } else if verdict.bound > BOUND {
+        "passes at 50 % with the measured reason".to_string()
+    } else {
+        "passes at 25 %".to_string()
+    }
+}
+
+fn share(value: f64) -> String {
+    // Adding zero turns a negative zero into a positive one
+    format!("{:.1}", (value * 100.0 * 10.0).round() / 10.0 + 0.0)
+}
+
+fn magnitude(value: Option<f64>) -> String {
+    value.map(|value| format!("{:.1}", value * 100.0)).unwrap_or_else(|| "none".to_string())
+}
+
+fn margin(value: Option<f64>, bound: f64) -> String {
+    value.map(|value| format!("{:+.1}", (bound - value) * 100.0)).unwrap_or_else(|| "none".to_string())
+}
+
+pub fn render(
+    run: &RunInfo,
+    cells: &[CellRows],
+    verdicts: &[CellVerdict],
+    reasons: &[ModelReason],
+    class: &ClassVerdict,
+) -> String {
+    let mut text = format!("Generated by `alder-leak kit-leakage`. Run `{}` against the kit Liberty `{}`", run.command, shown(&run.kit));
+    let (models, section, version) = &run.old_models;
+    let _ = writeln!(text, ", with {version} and the older models `{}` (section {section}).\n", shown(models));
+    text += "# Nominal leakage against the kit\n\n## 1. Method\n\n";
+    let _ = writeln!(
+        text,
+        "The written leakage of every state is compared with the kit's shipped tt Liberty, each converted with \
+         its own header's leakage_power_unit, and states are matched by the meaning of their when strings. The \
+         error of a state is (ours - kit) / kit. A cell passes when the median |error| over its states is at most \
+         {:.0} %. The bound widens to {:.0} % only where both parts of the measured reason (section {}) hold: the \
+         median share of the cell's state power drawn from VPB is over {:.0} %, and the kit's other open model set \
+         (libs.tech/ngspice), run on every state of the cell by the direct-run method, misses the kit's table by a \
+         median |error| over {:.0} % as well. The class median is taken over every state of the cells that pass, \
+         under the same rule. A cell that fails is left out of the library and listed with its median error.\n",
+        BOUND * 100.0,
+        WIDE_BOUND * 100.0,
+        cells.len() + 2,
+        VPB_SHARE_THRESHOLD * 100.0,
+        BOUND * 100.0
+    );
+
+    // Cells
+    for (index, (cell, verdict)) in cells.iter().zip(verdicts).enumerate() {
+        let _ = writeln!(
+            text,
+            "## {}. {}\n\nThe states compare as follows (powers in pW). The rail split comes from the record: \
+             shares of the state power from VPB, VPWR and the inputs held high, and shares of the ground \
+             current through VGND and VNB.\n",
+            index + 2,
+            cell.cell
+        );
+        let rows: Vec<Vec<String>> = cell
+            .rows
+            .iter()
+            .map(|row| {
+                vec![
+                    row.when.clone(),
+                    if row.stored { "1" } else { "0" }.to_string(),
+                    picowatts(row.ours_w),
+                    picowatts(row.kit_w),
+                    percent(row.error()),
+                    share(row.vpb_share),
+                    share(row.vpwr_share),
+                    share(row.input_share),
+                    share(row.vgnd_share),
+                    share(row.vnb_share),
+                ]
+            })
+            .collect();
+        text += &table(
+            &["when", cell.output.as_str(), "ours pW", "kit pW", "error %", "VPB %", "VPWR %", "inputs %", "VGND %", "VNB %"],
+            &rows,
+        );
+        let count = |stored: Option<bool>| {
+            cell.rows.iter().filter(|row| stored.is_none_or(|value| row.stored == value)).count().to_string()
+        };
+        let _ = writeln!(
+            text,
+            "\nThe medians of |error| and their margins to the cell's bound of {:.0} % are as follows.\n",
+            verdict.bound * 100.0
+        );
+        let low = format!("{} low", cell.output);
+        let high = format!("{} high", cell.output);
+        text += &table(
+            &["states", "count", "median abs error %", "margin %"],
+            &[
+                vec!["all".into(), count(None), magnitude(Some(verdict.median)), margin(Some(verdict.median), verdict.bound)],
+                vec![low, count(Some(false)), magnitude(verdict.median_low), margin(verdict.median_low, verdict.bound)],
+                vec![high, count(Some(true)), magnitude(verdict.median_high), margin(verdict.median_high, verdict.bound)],
+            ],
+        );
+        let worst = &cell.rows[verdict.worst];
+        let _ = writeln!(
+            text,
+            "\nThe worst state is {} at {} %. The median VPB share is {} %. The cell {}.\n",
+            worst.when,
+            percent(worst.error()),
+            share(verdict.vpb_median),
+            verdict_text(verdict)
+        );
+    }
+
+    // Reason
+    let section = cells.len() + 2;
+    let _ = writeln!(
+        text,
+        "## {section}. Measured reason\n\n### {section}.1 Rail split\n\nThe median share of the state power \
+         drawn from VPB is given in the following table, against the threshold of {:.0} %.\n",
+        VPB_SHARE_THRESHOLD * 100.0
+    );
+    let mut rows: Vec<Vec<String>> = cells
+        .iter()
+        .zip(verdicts)
+        .map(|(cell, verdict)| {
+            vec![cell.cell.clone(), share(verdict.vpb_median), if verdict.rail_reason { "holds" } else { "does not hold" }.into()]
+        })
+        .collect();
+    rows.push(vec![
+        "class (cells that pass)".into(),
+        magnitude(class.vpb_median),
+        if class.rail_reason { "holds" } else { "does not hold" }.into(),
+    ]);
+    text += &table(&["cell", "median VPB %", "reason"], &rows);
+
+    let _ = writeln!(text, "\n### {section}.2 Older model set\n");
+    text += "Every state run on the older model set compares with the written and the kit values as follows \
+             (powers in pW, value from the operating point after the state-setting transient). The last column \
+             names the value that the older set lies nearer to.\n\n";
+    let mut rows: Vec<Vec<String>> = Vec::new();
+    let mut failures = Vec::new();
+    for (cell, reason) in cells.iter().zip(reasons) {
+        match reason {
+            ModelReason::Measured(checks) => rows.extend(checks.iter().map(|check| {
+                vec![
+                    check.cell.clone(),
+                    check.when.clone(),
+                    picowatts(check.old_w),
+                    picowatts(check.ours_w),
+                    picowatts(check.kit_w),
+                    percent(check.error()),
+                    if check.nearer_ours() { "ours" } else { "kit" }.into(),
+                ]
+            })),
+            ModelReason::NotMeasured(why) => failures.push(format!("{}: {why}", cell.cell)),
+        }
+    }
+    text += &table(&["cell", "when", "older pW", "ours pW", "kit pW", "older vs kit %", "nearer"], &rows);
+    let _ = writeln!(
+        text,
+        "\nThe older set's median |error| against the kit, and this part of the reason, are as follows.\n"
+    );
+    let mut rows: Vec<Vec<String>> = cells
+        .iter()
+        .zip(reasons)
+        .map(|(cell, reason)| {
+            let nearer = match reason {
+                ModelReason::Measured(checks) => {
+                    format!("{} of {}", checks.iter().filter(|check| check.nearer_ours()).count(), checks.len())
+                }
+                ModelReason::NotMeasured(_) => "none".into(),
+            };
+            vec![
+                cell.cell.clone(),
+                magnitude(reason.median()),
+                nearer,
+                if reason.holds() { "holds" } else { "does not hold" }.into(),
+            ]
+        })
+        .collect();
+    let held: Vec<&ModelReason> =
+        reasons.iter().zip(cells).filter(|(_, cell)| class.cells.contains(&cell.cell)).map(|(reason, _)| reason).collect();
+    let pooled = pooled_reason(held.into_iter());
+    rows.push(vec![
+        "class (cells that pass)".into(),
+        magnitude(pooled.median()),
+        String::new(),
+        if pooled.holds() { "holds" } else { "does not hold" }.into(),
+    ]);
+    text += &table(&["cell", "older median abs error %", "states nearer ours", "reason"], &rows);
+    if !failures.is_empty() {
+        let _ = writeln!(
+            text,
+            "\nThe older-model runs failed for some cells, so this part of the reason does not hold for them.\n\n```\n{}\n```",
+            failures.join("\n")
+        );
+    }
+    text += "\n";
+
+    // Verdicts
+    let _ = writeln!(text, "## {}. Verdicts\n\nThe cells and the class are judged as follows.\n", section + 1);
+    let mut rows: Vec<Vec<String>> = cells
+        .iter()
+        .zip(verdicts)
+        .map(|(cell, verdict)| {
+            vec![
+                cell.cell.clone(),
+                magnitude(Some(verdict.median)),
+                format!("{:.0}", verdict.bound * 100.0),
+                margin(Some(verdict.median), verdict.bound),
+                if verdict.passes { "pass" } else { "fail" }.into(),
+            ]
+        })
+        .collect();
+    rows.push(vec![
+        match class.cells.len() {
+            1 => "class (1 cell)".to_string(),
+            count => format!("class ({count} cells)"),
+        },
+        magnitude(class.median),
+        format!("{:.0}", class.bound * 100.0),
+        margin(class.median, class.bound),
+        if class.passes { "pass" } else { "fail" }.into(),
+    ]);
+    text += &table(&["cell", "median abs error %", "bound %", "margin %", "result"], &rows);
+    text
+}
+
+// ----------------------------------------------------------------------
+// Command
+// ----------------------------------------------------------------------
+
+pub fn command_line(args: &Args) -> String {
+    let mut words = vec!["alder-leak".to_string(), "kit-leakage".to_string()];
+    words.extend(args.records.iter().map(|path| shown(path)));
+    words.extend(["--liberty-dir".to_string(), shown(&args.liberty_dir)]);
+    if let Some(kit) = &args.kit {
+        words.extend(["--kit".to_string(), shown(kit)]);
+    }
+    for (flag, path) in [("--report", &args.report), ("--passing", &args.passing), ("--failing", &args.failing)] {
+        words.extend([flag.to_string(), shown(path)]);
+    }
+    words.extend(["--run-dir".to_string(), shown(&args.run_dir)]);
+    if let Some(models) = &args.old_models {
+        words.extend(["--old-models".to_string(), shown(models)]);
+    }
+    words.extend(["--old-section".to_string(), args.old_section.clone(), "--jobs".to_string(), args.jobs.to_string()]);
+    if let Some(netlist) = &args.netlist {
+        words.extend(["--netlist".to_string(), shown(netlist)]);
+    }
+    words.join(" ")
+}
+
+fn write_file(path: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let kit_path = text::kit_file(&args.kit, KIT).context("kit Liberty")?;
+    let kit = states::load(&kit_path)?;
+    let kit_name = shown(&kit_path);
+
+    // Inputs
+    let mut inputs = Vec::new();
+    for record in &args.records {
+        inputs.push(read_cell(record, &args.liberty_dir, &kit, &kit_name)?);
+    }
+    let cells: Vec<CellRows> = inputs.iter().map(rows).collect::<Result<_>>()?;
+
+    // Older model set, every state of every cell
+    if args.jobs == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    let setup = Setup {
+        models: text::kit_file(&args.old_models, OLD_MODELS).context("older model library")?,
+        section: args.old_section.clone(),
+        netlist: text::kit_file(&args.netlist, direct_runs::NETLIST).context("cell netlist")?,
+    };
+    let version = batch::version()?;
+    let reasons = older_model_runs(&inputs, &args.run_dir.join("old_models"), &setup, args.jobs);
+    let run_failure: Vec<String> = reasons
+        .iter()
+        .filter_map(|reason| match reason {
+            ModelReason::NotMeasured(why) => Some(why.clone()),
+            ModelReason::Measured(_) => None,
+        })
+        .collect();
+    let old_models = (setup.models, setup.section, version);
+
+    // Verdicts
+    let verdicts: Vec<CellVerdict> = cells
+        .iter()
+        .zip(&reasons)
+        .map(|(cell, reason)| judge_cell(&cell.rows, reason.holds()).with_context(|| format!("cell {}", cell.cell)))
+        .collect::<Result<_>>()?;
+    let class = judge_class(&cells, &verdicts, &reasons);
+
+    // Outputs
+    let run = RunInfo { command: command_line(&args), kit: kit_path, old_models };
+    write_file(&args.report, &render(&run, &cells, &verdicts, &reasons, &class))?;
+    let mut passing = String::new();
+    let mut failing = String::new();
+    for (cell, verdict) in cells.iter().zip(&verdicts) {
+        if verdict.passes {
+            let _ = writeln!(passing, "{}", cell.cell);
+        } else {
+            let _ = writeln!(failing, "{} {:.1}", cell.cell, verdict.median * 100.0);
+        }
+    }
+    write_file(&args.passing, &passing)?;
+    write_file(&args.failing, &failing)?;
+
+    if !run_failure.is_empty() {
+        bail!("older-model run failed (report {}): {}", args.report.display(), run_failure.join("; "));
+    }
+    if class.cells.is_empty() {
+        bail!("no cell passes its kit median bound (report {})", args.report.display());
+    }
+    if !class.passes {
+        bail!(
+            "class median {} % misses its bound of {:.0} % (report {})",
+            magnitude(class.median),
+            class.bound * 100.0,
+            args.report.display()
+        );
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(when: &str, stored: bool, ours: f64, kit: f64, vpb: f64) -> StateRow {
+        StateRow {
+            when: when.to_string(),
+            stored,
+            ours_w: ours,
+            kit_w: kit,
+            vpb_share: vpb,
+            vpwr_share: 1.0 - vpb,
+            input_share: 0.0,
+            vgnd_share: 0.5,
+            vnb_share: 0.5,
+        }
+    }
+
+    /// Three states whose median |error| is `median`, VPB share `vpb`.
+    fn cell(median: f64, vpb: f64) -> Vec<StateRow> {
+        vec![
+            row("A&B", true, 10.0 * (1.0 + median / 2.0), 10.0, vpb),
+            row("!A&B", false, 10.0 * (1.0 - median), 10.0, vpb),
+            row("A&!B", true, 10.0 * (1.0 + 2.0 * median), 10.0, vpb),
+        ]
+    }
+
+    #[test]
+    fn median_odd_even_and_order() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(&[1.0, 2.0, 3.0]), Some(2.0));
+        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]), Some(2.5));
+        assert_eq!(median(&[]), None);
+    }
+
+    #[test]
+    fn worst_state_in_either_order() {
+        let rows = vec![row("A", true, 12.0, 10.0, 0.9), row("B", false, 6.0, 10.0, 0.9), row("C", true, 13.0, 10.0, 0.9)];
+        assert_eq!(rows[worst(&rows).unwrap()].when, "B");
+        let reversed: Vec<StateRow> = rows.iter().rev().cloned().collect();
+        assert_eq!(reversed[worst(&reversed).unwrap()].when, "B");
+    }
+
+    #[test]
+    fn medians_apart_for_output_low_and_high() {
+        let rows = vec![
+            row("A", true, 12.0, 10.0, 0.9),
+            row("B", false, 11.0, 10.0, 0.9),
+            row("C", true, 14.0, 10.0, 0.9),
+            row("D", false, 9.5, 10.0, 0.9),
+        ];
+        let verdict = judge_cell(&rows, false).unwrap();
+        assert!((verdict.median_high.unwrap() - 0.30).abs() < 1e-12);
+        assert!((verdict.median_low.unwrap() - 0.075).abs() < 1e-12);
+        assert!((verdict.median - 0.15).abs() < 1e-12);
+    }
+
+    #[test]
+    fn narrow_bound_just_inside_and_past() {
+        assert!(judge_cell(&cell(0.249, 0.5), false).unwrap().passes);
+        assert!(!judge_cell(&cell(0.251, 0.5), false).unwrap().passes);
+        let verdict = judge_cell(&cell(0.249, 0.9), true).unwrap();
+        assert!(verdict.passes && verdict.bound == BOUND);
+    }
+
+    #[test]
+    fn wide_bound_needs_both_reasons() {
+        let verdict = judge_cell(&cell(0.499, 0.9), true).unwrap();
+        assert!(verdict.passes && verdict.bound == WIDE_BOUND);
+        assert!(!judge_cell(&cell(0.501, 0.9), true).unwrap().passes);
+        // a median of 50.1 % with the reason holding fails
+        assert!(!judge_cell(&cell(0.501, 0.99), true).unwrap().passes);
+        assert!(!judge_cell(&cell(0.40, 0.9), false).unwrap().passes);
+        assert!(!judge_cell(&cell(0.40, 0.5), true).unwrap().passes);
+    }
+
+    #[test]
+    fn rail_reason_threshold_just_inside_and_past() {
+        assert!(judge_cell(&cell(0.40, 0.801), true).unwrap().passes);
+        assert!(!judge_cell(&cell(0.40, 0.799), true).unwrap().passes);
+        assert!(!judge_cell(&cell(0.40, VPB_SHARE_THRESHOLD), true).unwrap().passes);
+    }
+
+    fn check(old: f64, ours: f64, kit: f64) -> ModelCheck {
+        ModelCheck { cell: "c".into(), when: "A".into(), old_w: old, ours_w: ours, kit_w: kit }
+    }
+
+    #[test]
+    fn older_set_nearer_ours_or_the_kit() {
+        assert!(check(25.9, 23.9, 6.0).nearer_ours());
+        assert!(!check(6.5, 23.9, 6.0).nearer_ours());
+        assert!(check(15.0, 23.9, 6.0).nearer_ours());
+        assert!(!check(14.9, 23.9, 6.0).nearer_ours());
+        // kit above ours
+        assert!(check(8.0, 6.0, 23.9).nearer_ours());
+        assert!(!check(16.0, 6.0, 23.9).nearer_ours());
+    }
+
+    #[test]
+    fn model_reason_just_inside_and_past_the_plain_bound() {
+        // three states whose older-set median |error| is 25.1 % or 24.9 %, high and low of the kit
+        let reason = |error: f64| {
+            ModelReason::Measured(vec![check(10.0 * (1.0 + error), 9.0, 10.0), check(10.0 * (1.0 - error), 9.0, 10.0), check(30.0, 9.0, 10.0)])
+        };
+        assert!(reason(0.251).holds());
+        assert!(!reason(0.249).holds());
+        assert!((reason(0.251).median().unwrap() - 0.251).abs() < 1e-12);
+        let reversed = match reason(0.251) {
+            ModelReason::Measured(mut checks) => {
+                checks.reverse();
+                ModelReason::Measured(checks)
+            }
+            other => other,
+        };
+        assert!(reversed.holds());
+        assert!(!ModelReason::Measured(vec![]).holds());
+        assert!(!ModelReason::NotMeasured("run failed".into()).holds());
+    }
+
+    #[test]
+    fn pooled_reason_fails_with_any_failed_run() {
+        let measured = ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]);
+        let failed = ModelReason::NotMeasured("ngspice printed errors".into());
+        assert!(pooled_reason([&measured, &measured].into_iter()).holds());
+        assert!(!pooled_reason([&measured, &failed].into_iter()).holds());
+        assert!(!pooled_reason(std::iter::empty()).holds());
+    }
+
+    #[test]
+    fn class_median_over_passing_cells() {
+        let cells = vec![
+            CellRows { cell: "a".into(), output: "Q".into(), rows: cell(0.20, 0.9) },
+            CellRows { cell: "b".into(), output: "Q".into(), rows: cell(0.45, 0.9) },
+            CellRows { cell: "c".into(), output: "Q".into(), rows: cell(1.30, 0.9) },
+        ];
+        let holding = vec![ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]); 3];
+        let failing = vec![ModelReason::Measured(vec![check(11.0, 9.0, 10.0)]); 3];
+        let verdicts: Vec<CellVerdict> = cells.iter().map(|cell| judge_cell(&cell.rows, true).unwrap()).collect();
+        assert_eq!(verdicts.iter().map(|verdict| verdict.passes).collect::<Vec<_>>(), [true, true, false]);
+        let class = judge_class(&cells, &verdicts, &holding);
+        assert_eq!(class.cells, ["a", "b"]);
+        assert!(class.passes && class.bound == WIDE_BOUND);
+        assert!(class.median.unwrap() > BOUND);
+
+        let verdicts: Vec<CellVerdict> = cells.iter().map(|cell| judge_cell(&cell.rows, false).unwrap()).collect();
+        let class = judge_class(&cells, &verdicts, &failing);
+        assert_eq!(class.cells, ["a"]);
+        assert!(class.passes && class.bound == BOUND);
+
+        let none = judge_class(&cells[2..], &verdicts[2..], &holding[2..]);
+        assert!(none.cells.is_empty() && !none.passes);
+    }
+}

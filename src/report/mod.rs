@@ -2,5 +2,10 @@
 // mod.rs      Accuracy checks and reports
 // ----------------------------------------------------------------------
 
+pub mod batch;
+pub mod direct;
 pub mod direct_runs;
+pub mod hand_check;
 pub mod kit_leakage;
+pub mod states;
+pub mod text;

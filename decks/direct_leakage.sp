@@ -1,0 +1,23 @@
+* alder-leak direct leakage run: {{title}}
+* ----------------------------------------------------------------------
+* direct_leakage.sp   Independent ngspice -b leakage run of cell states
+* ----------------------------------------------------------------------
+
+.lib {{models}} {{section}}
+.include {{netlist}}
+
+* The default gmin would add about 1.8 pA a reverse-biased junction, and the
+* trapezoidal method rings on a settled state.
+.options gmin=1e-15 method=gear
+.temp {{temperature}}
+
+* States
+{{states}}
+{{nodesets}}
+.control
+set wr_vecnames
+set wr_singlescale
+{{analysis}}
+{{outputs}}
+.endc
+.end
