@@ -9,8 +9,9 @@ alder-leak design review
 1. Scope
 ========
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan
-and the measured facts of the machine, and who worked concrete cases in ngspice on the kit. A
+Before design work, the plan was put to a design review. The reviewers had only the
+specification, the plan and the measured facts of the machine, and worked concrete cases in
+ngspice on the kit. A
 second reading of the plan and the specification, without simulation, added three cases on
 timing and scaling (section 3). Each finding is kept here with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose part is not built yet names the part
@@ -41,7 +42,7 @@ where the test does not exist yet.
        power samples change sign.
      - Unit tests in ``spice::settle`` (empty window, 19 and 20 points, sign-alternating
        samples, 0.5 % and 0.01 pW either side). In ``make test`` this state settles at
-       15.92 pW and matches its direct run.
+       15.92 pW and matches its direct run within 0.01 %.
    * - 2
      - inv_1 with A high draws 1.511 pA from VPB and 4.6 fA through the pMOS channel, so a
        pMOS shift hardly moves the total and a hand check on the total passes for any shift.
@@ -55,10 +56,15 @@ where the test does not exist yet.
        10 us agree and 93.9 fW is written against an operating point of 62.0 fW.
      - high
      - Windows from 1 ms to 1 s. Direct runs take the value from ``op`` with ``.nodeset`` on
-       every node, a second method that shows an early settle.
+       every node, a second method that shows an early settle. The direct runs found one here:
+       dfrtp_1 !RESET_B&!CLK&D&!Q agreed in power at 1 ms and 10 ms while its VPWR and VNB
+       currents moved by 8 % and 28 % before 100 ms. Every state therefore runs all four
+       windows, and the 1 s window is accepted only when it agrees with the 100 ms window in
+       power and in each rail current (each rail's power within 0.5 % or 0.01 pW).
      - ``tests/early_settle.rs`` runs this case through the product's windows (21.2, 41.1,
        62.15 and 61.96 fW at 1 ms, 10 ms, 100 ms and 1 s) and matches ``op`` (61.98 fW) within
-       0.5 %. Direct runs cover every state of dfrtp_1 and dlxtp_1.
+       0.5 %. Direct runs cover every state of dfrtp_1 and dlxtp_1, and a unit test holds the
+       dfrtp_1 plateau.
    * - 4
      - On 2 cores, Phase 2 bisection on 7 by 7 grids for six cells and four scenarios, signoff's
        replays and the faults exceed 60 minutes.
@@ -97,7 +103,9 @@ where the test does not exist yet.
      - The kit report shows each state's rail split and the medians for all states and for Q
        low and high apart, with their margin.
      - ``reports/kit_leakage.md`` and the kit-leakage unit tests (a median of 50.1 % fails with
-       the reason holding). The inv_1 row comes with the support cells.
+       the reason holding). The report also runs every state on the older model set and widens
+       the bound only where that set misses the kit's table by more than 25 % too. The inv_1 row
+       comes with the support cells.
    * - 10
      - sdfxtp_1 with Phase 2 tables passes 50 KB at 13 by 13 points with full-precision
        doubles.

@@ -10,9 +10,9 @@ use alder_leak::characterise::{leakage_deck, KitFiles, SPICEINIT, STEPPING};
 use alder_leak::liberty::typed::OperatingConditions;
 use alder_leak::spice::{netlist, session::Session};
 
-// nand2_1 in !A&!B entered from A&!B: the stack node holds near 0.86 V for milliseconds, so
-// early windows agree with each other well above the operating point. The settled value must
-// match `op` within the 0.5 % agreement rule.
+// nand2_1 in !A&!B entered from A&!B: the stack node discharges for about 100 ms, so the
+// early windows read far from the operating point. The settled value must match `op` within
+// the 0.5 % agreement rule.
 #[test]
 fn nand2_stack_node_settles_to_the_operating_point() {
     let kit = KitFiles::from_environment().expect("PDK_ROOT with sky130A is needed");
@@ -35,7 +35,7 @@ fn nand2_stack_node_settles_to_the_operating_point() {
     let run = StateRun { inputs: &inputs, sequence: &sequence, output: "Y", output_high: true };
     let measured = leakage::measure(&mut session, &run, 1.8, STEPPING).unwrap();
     let windows: Vec<f64> = measured.windows.iter().map(|window| window.power_w).collect();
-    assert!(windows.len() >= 3, "accepted too early: {windows:?}");
+    assert_eq!(windows.len(), 4, "{windows:?}");
 
     // operating point with both inputs at their t = 0 level, low
     session.command("op").unwrap();
@@ -48,5 +48,8 @@ fn nand2_stack_node_settles_to_the_operating_point() {
     let error = (measured.power_w - op_w).abs() / op_w;
     eprintln!("nand2_1 !A&!B: settled {:.4e} W, op {op_w:.4e} W, windows {windows:?}", measured.power_w);
     assert!(error <= 0.005, "settled {:e} W against op {op_w:e} W", measured.power_w);
+    for early in &windows[..2] {
+        assert!((early - op_w).abs() / op_w > 0.2, "early window {early:e} W already near op {op_w:e} W");
+    }
     std::fs::remove_dir_all(&run_dir).ok();
 }

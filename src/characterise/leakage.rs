@@ -172,7 +172,7 @@ pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Steppi
         .zip(&rails)
         .map(|(window, rails)| settle::Figures { power_w: window.power_w, rails })
         .collect();
-    if let Err(error) = settle::settled(&figures) {
+    if let Err(error) = settle::settled(&figures, vdd) {
         let powers: Vec<String> = windows.iter().map(|window| format!("{:.4e} W", window.power_w)).collect();
         bail!("leakage not settled in {} windows ({}): {error}", windows.len(), powers.join(", "));
     }

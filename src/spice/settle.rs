@@ -10,8 +10,6 @@ pub const MIN_POINTS: usize = 20;
 pub const AGREE_RELATIVE: f64 = 0.005;
 /// Absolute agreement of two successive windows, in W (0.01 pW).
 pub const AGREE_ABSOLUTE_W: f64 = 0.01e-12;
-/// Absolute agreement of a rail current in two successive windows, in A (0.1 fA).
-pub const AGREE_ABSOLUTE_A: f64 = 0.1e-15;
 /// Window ends, in s: each a fresh transient from t = 0.
 pub const WINDOW_STOPS_S: [f64; 4] = [1e-3, 1e-2, 1e-1, 1.0];
 /// Share of a window, at its end, over which the figures are averaged.
@@ -91,11 +89,10 @@ pub fn agree(earlier_w: f64, later_w: f64) -> bool {
     (later_w - earlier_w).abs() <= bound
 }
 
-/// Two successive window currents agree within 0.5 % or 0.1 fA, whichever is larger.
-pub fn agree_current(earlier_a: f64, later_a: f64) -> bool {
-    let scale = earlier_a.abs().max(later_a.abs());
-    let bound = (AGREE_RELATIVE * scale).max(AGREE_ABSOLUTE_A);
-    (later_a - earlier_a).abs() <= bound
+/// Two successive rail currents agree when the rail's power (`volts` times the current)
+/// agrees within 0.5 % or 0.01 pW, the rule of the total.
+pub fn agree_current(earlier_a: f64, later_a: f64, volts: f64) -> bool {
+    agree(earlier_a * volts, later_a * volts)
 }
 
 /// Power and rail currents of one settle window.
@@ -109,7 +106,7 @@ pub struct Figures<'a> {
 /// power and in every rail current. A slow node can hold early windows on a plateau (dfrtp_1
 /// !RESET_B&!CLK&D&!Q agrees at 1 ms and 10 ms in power, then its VPWR and VNB currents move
 /// by 8 % and 28 % before 100 ms), so no earlier pair is taken.
-pub fn settled(windows: &[Figures]) -> Result<()> {
+pub fn settled(windows: &[Figures], volts: f64) -> Result<()> {
     if windows.len() < 2 {
         bail!("{} settle windows, at least 2 are needed", windows.len());
     }
@@ -128,7 +125,7 @@ pub fn settled(windows: &[Figures]) -> Result<()> {
         if name != other {
             bail!("windows hold rail {name} against {other}");
         }
-        if !agree_current(*before, *after) {
+        if !agree_current(*before, *after, volts) {
             bail!("{name} current of the last two windows differs: {before:.6e} A then {after:.6e} A");
         }
     }
@@ -161,13 +158,14 @@ mod tests {
     }
 
     #[test]
-    fn current_agreement_at_half_a_percent_and_a_tenth_of_a_femtoampere() {
-        assert!(agree_current(-280e-15, -280e-15 * 1.0049));
-        assert!(!agree_current(-280e-15, -280e-15 * 1.0051));
-        assert!(!agree_current(-280e-15 * 1.0051, -280e-15));
-        assert!(agree_current(2e-15, 2.099e-15));
-        assert!(!agree_current(2e-15, 2.101e-15));
-        assert!(!agree_current(2.101e-15, 2e-15));
+    fn current_agreement_at_half_a_percent_and_a_hundredth_of_a_picowatt() {
+        assert!(agree_current(-2800e-15, -2800e-15 * 1.0049, 1.8));
+        assert!(!agree_current(-2800e-15, -2800e-15 * 1.0051, 1.8));
+        assert!(!agree_current(-2800e-15 * 1.0051, -2800e-15, 1.8));
+        // 0.01 pW at 1.8 V is 5.56 fA
+        assert!(agree_current(0.05e-15, 5.60e-15, 1.8));
+        assert!(!agree_current(0.05e-15, 5.62e-15, 1.8));
+        assert!(!agree_current(5.62e-15, 0.05e-15, 1.8));
     }
 
     #[test]
@@ -178,17 +176,17 @@ mod tests {
 
         // the dfrtp_1 plateau: power agrees at 1 ms and 10 ms, rails move later
         let plateau_only = [window(18.2812e-12, &plateau[..]), window(18.2683e-12, &plateau[..])];
-        assert!(settled(&plateau_only).is_ok());
+        assert!(settled(&plateau_only, 1.8).is_ok());
         let moving = [window(18.2683e-12, &plateau[..]), window(18.2254e-12, &settled_rails[..])];
-        assert!(settled(&moving).unwrap_err().to_string().contains("VPWR"));
+        assert!(settled(&moving, 1.8).unwrap_err().to_string().contains("VPWR"));
         let still = [window(18.2254e-12, &settled_rails[..]), window(18.2254e-12, &settled_rails[..])];
-        assert!(settled(&still).is_ok());
+        assert!(settled(&still, 1.8).is_ok());
 
         // power off by more than 0.5 %, either order
         let rails = [("VPWR", -1e-12)];
-        assert!(settled(&[window(20e-12, &rails[..]), window(20.2e-12, &rails[..])]).is_err());
-        assert!(settled(&[window(20.2e-12, &rails[..]), window(20e-12, &rails[..])]).is_err());
-        assert!(settled(&[window(20e-12, &rails[..])]).is_err());
+        assert!(settled(&[window(20e-12, &rails[..]), window(20.2e-12, &rails[..])], 1.8).is_err());
+        assert!(settled(&[window(20.2e-12, &rails[..]), window(20e-12, &rails[..])], 1.8).is_err());
+        assert!(settled(&[window(20e-12, &rails[..])], 1.8).is_err());
     }
 
     #[test]
