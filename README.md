@@ -43,4 +43,5 @@ state against `ngspice -b` operating points.
 ## 4. Reports
 
 `reports/kit_leakage.md` and `reports/direct_runs.md` are written by `make test` and committed.
-Each names the command and run that made it.
+Each names the command and run that made it. `lib/alder_leak_nominal__tt_025C_1v80.lib` is a
+committed copy of the merged library, and signoff checks that it equals the one just built.

@@ -27,11 +27,11 @@ The states compare as follows (powers in pW). The rail split comes from the reco
 
 The medians of |error| and their margins to the cell's bound of 50 % are as follows.
 
-| states | count | median |error| % | margin % |
-| ------ | ----- | ---------------- | -------- |
-| all    | 12    | 31.4             | +18.6    |
-| Q low  | 8     | 24.5             | +25.5    |
-| Q high | 4     | 196.6            | -146.6   |
+| states | count | median abs error % | margin % |
+| ------ | ----- | ------------------ | -------- |
+| all    | 12    | 31.4               | +18.6    |
+| Q low  | 8     | 24.5               | +25.5    |
+| Q high | 4     | 196.6              | -146.6   |
 
 The worst state is RESET_B&CLK&D&Q at +300.53 %. The median VPB share is 97.3 %. The cell passes at 50 % with the measured reason.
 
@@ -50,11 +50,11 @@ The states compare as follows (powers in pW). The rail split comes from the reco
 
 The medians of |error| and their margins to the cell's bound of 50 % are as follows.
 
-| states | count | median |error| % | margin % |
-| ------ | ----- | ---------------- | -------- |
-| all    | 6     | 29.4             | +20.6    |
-| Q low  | 3     | 39.3             | +10.7    |
-| Q high | 3     | 1.8              | +48.2    |
+| states | count | median abs error % | margin % |
+| ------ | ----- | ------------------ | -------- |
+| all    | 6     | 29.4               | +20.6    |
+| Q low  | 3     | 39.3               | +10.7    |
+| Q high | 3     | 1.8                | +48.2    |
 
 The worst state is D&!GATE&!Q at +45.07 %. The median VPB share is 95.1 %. The cell passes at 50 % with the measured reason.
 
@@ -97,18 +97,18 @@ Every state run on the older model set compares with the written and the kit val
 
 The older set's median |error| against the kit, and this part of the reason, are as follows.
 
-| cell                     | older median |error| % | states nearer ours | reason |
-| ------------------------ | ---------------------- | ------------------ | ------ |
-| sky130_fd_sc_hd__dfrtp_1 | 30.5                   | 10 of 12           | holds  |
-| sky130_fd_sc_hd__dlxtp_1 | 26.7                   | 4 of 6             | holds  |
-| class (cells that pass)  | 30.2                   |                    | holds  |
+| cell                     | older median abs error % | states nearer ours | reason |
+| ------------------------ | ------------------------ | ------------------ | ------ |
+| sky130_fd_sc_hd__dfrtp_1 | 30.5                     | 10 of 12           | holds  |
+| sky130_fd_sc_hd__dlxtp_1 | 26.7                     | 4 of 6             | holds  |
+| class (cells that pass)  | 30.2                     |                    | holds  |
 
 ## 5. Verdicts
 
 The cells and the class are judged as follows.
 
-| cell                     | median |error| % | bound % | margin % | result |
-| ------------------------ | ---------------- | ------- | -------- | ------ |
-| sky130_fd_sc_hd__dfrtp_1 | 31.4             | 50      | +18.6    | pass   |
-| sky130_fd_sc_hd__dlxtp_1 | 29.4             | 50      | +20.6    | pass   |
-| class (2 cells)          | 31.4             | 50      | +18.6    | pass   |
+| cell                     | median abs error % | bound % | margin % | result |
+| ------------------------ | ------------------ | ------- | -------- | ------ |
+| sky130_fd_sc_hd__dfrtp_1 | 31.4               | 50      | +18.6    | pass   |
+| sky130_fd_sc_hd__dlxtp_1 | 29.4               | 50      | +20.6    | pass   |
+| class (2 cells)          | 31.4               | 50      | +18.6    | pass   |
