@@ -2,21 +2,12 @@
 // direct_runs.rs  Direct-run check on hand-made records and decks
 // ----------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+mod common;
+
+use std::path::Path;
 use std::process::{Command, Output};
-use std::sync::Mutex;
 
-const CASES: &str = "tests/cases/report";
-
-// One ngspice at a time
-static NGSPICE: Mutex<()> = Mutex::new(());
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("direct_runs").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
+use common::{fails_with, report_row, CASES, NGSPICE};
 
 fn direct_runs(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
     let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
@@ -33,28 +24,13 @@ fn direct_runs(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -
         .unwrap()
 }
 
-fn fails_with(output: &Output, expected: &str) {
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "run passed, stderr: {stderr}");
-    assert!(stderr.contains(expected), "expected '{expected}' in: {stderr}");
-}
-
-/// Cells of the report row that starts with `when`.
-fn report_row(report: &str, when: &str) -> Vec<String> {
-    let line = report
-        .lines()
-        .find(|line| line.starts_with(&format!("| {when} ")))
-        .unwrap_or_else(|| panic!("no row for {when} in:\n{report}"));
-    line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect()
-}
-
 // ----------------------------------------------------------------------
 // Missing and garbled inputs
 // ----------------------------------------------------------------------
 
 #[test]
 fn missing_record_fails() {
-    let folder = scratch("missing_record");
+    let folder = common::scratch("direct_runs", "missing_record");
     let output = direct_runs(&folder, "nokit.json", "ours", &[]);
     fails_with(&output, "reading record tests/cases/report/nokit.json");
     let report = std::fs::read_to_string(folder.join("direct_runs.md")).unwrap();
@@ -64,27 +40,27 @@ fn missing_record_fails() {
 
 #[test]
 fn garbled_record_fails() {
-    let folder = scratch("garbled_record");
+    let folder = common::scratch("direct_runs", "garbled_record");
     fails_with(&direct_runs(&folder, "garbled.json", "ours", &[]), "parsing record tests/cases/report/garbled.json");
 }
 
 #[test]
 fn liberty_lacking_a_state_fails() {
-    let folder = scratch("lacking_state");
+    let folder = common::scratch("direct_runs", "lacking_state");
     let output = direct_runs(&folder, "dlxtp_1_six.json", "lacking", &[]);
     fails_with(&output, "lacks state !D&!GATE&Q");
 }
 
 #[test]
 fn state_matched_twice_fails() {
-    let folder = scratch("matched_twice");
+    let folder = common::scratch("direct_runs", "matched_twice");
     let output = direct_runs(&folder, "dlxtp_1_six.json", "twice", &[]);
     fails_with(&output, "state D&GATE&Q of record tests/cases/report/dlxtp_1_six.json is matched twice");
 }
 
 #[test]
 fn missing_netlist_fails() {
-    let folder = scratch("missing_netlist");
+    let folder = common::scratch("direct_runs", "missing_netlist");
     let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &["--netlist", "tests/cases/report/nokit.spice"]);
     fails_with(&output, "nokit.spice does not exist");
 }
@@ -95,14 +71,14 @@ fn missing_netlist_fails() {
 
 #[test]
 fn missing_model_section_fails() {
-    let folder = scratch("missing_section");
+    let folder = common::scratch("direct_runs", "missing_section");
     let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &["--section", "nokit"]);
     fails_with(&output, "section definition nokit not found");
 }
 
 #[test]
 fn unknown_model_name_fails() {
-    let folder = scratch("unknown_model");
+    let folder = common::scratch("direct_runs", "unknown_model");
     let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &["--netlist", "tests/cases/report/nokit_netlist.spice"]);
     fails_with(&output, "printed errors");
     let stderr = String::from_utf8_lossy(&output.stderr);
@@ -118,7 +94,7 @@ fn unknown_model_name_fails() {
 /// matches the currents that ngspice printed.
 #[test]
 fn direct_value_matches_printed_currents() {
-    let folder = scratch("real_run");
+    let folder = common::scratch("direct_runs", "real_run");
     let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &[]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "a made-up 100 pW value passed");

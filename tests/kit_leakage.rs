@@ -2,21 +2,12 @@
 // kit_leakage.rs  Kit comparison on hand-made records and libraries
 // ----------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+mod common;
+
+use std::path::Path;
 use std::process::{Command, Output};
-use std::sync::Mutex;
 
-const CASES: &str = "tests/cases/report";
-
-// One ngspice at a time
-static NGSPICE: Mutex<()> = Mutex::new(());
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("kit_leakage").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
+use common::{fails_with, read, report_row, CASES, NGSPICE};
 
 fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
     let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
@@ -37,29 +28,11 @@ fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -
         .unwrap()
 }
 
-fn fails_with(output: &Output, expected: &str) {
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "run passed, stderr: {stderr}");
-    assert!(stderr.contains(expected), "expected '{expected}' in: {stderr}");
-}
-
-fn report_row(report: &str, first: &str) -> Vec<String> {
-    let line = report
-        .lines()
-        .find(|line| line.starts_with(&format!("| {first} ")))
-        .unwrap_or_else(|| panic!("no row for {first} in:\n{report}"));
-    line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect()
-}
-
 /// The combined models stand in for the older set where only the comparison is tested,
 /// because they load several times faster.
 fn combined_models() -> String {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for these tests");
     format!("{root}/sky130A/libs.tech/combined/sky130.lib.spice")
-}
-
-fn read(path: PathBuf) -> String {
-    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
 }
 
 // ----------------------------------------------------------------------
@@ -70,7 +43,7 @@ fn read(path: PathBuf) -> String {
 /// units of 1nW (the shipped tt file).
 #[test]
 fn error_matches_hand_calculation() {
-    let folder = scratch("hand");
+    let folder = common::scratch("kit_leakage", "hand");
     let output = kit_leakage(&folder, "dlxtp_1_six.json", "ours", &["--old-models", &combined_models()]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
 
@@ -98,7 +71,7 @@ fn error_matches_hand_calculation() {
 
 #[test]
 fn cell_past_its_bound_is_listed() {
-    let folder = scratch("double");
+    let folder = common::scratch("kit_leakage", "double");
     let output = kit_leakage(&folder, "dlxtp_1_six.json", "double", &["--old-models", &combined_models()]);
     fails_with(&output, "no cell passes");
     assert_eq!(read(folder.join("passing")), "");
@@ -114,19 +87,19 @@ fn cell_past_its_bound_is_listed() {
 
 #[test]
 fn missing_record_fails() {
-    let folder = scratch("missing_record");
+    let folder = common::scratch("kit_leakage", "missing_record");
     fails_with(&kit_leakage(&folder, "nokit.json", "ours", &[]), "reading record tests/cases/report/nokit.json");
 }
 
 #[test]
 fn garbled_record_fails() {
-    let folder = scratch("garbled");
+    let folder = common::scratch("kit_leakage", "garbled");
     fails_with(&kit_leakage(&folder, "garbled.json", "ours", &[]), "parsing record");
 }
 
 #[test]
 fn kit_lacking_a_state_fails() {
-    let folder = scratch("kit_lacking");
+    let folder = common::scratch("kit_leakage", "kit_lacking");
     let kit = format!("{CASES}/lacking/dlxtp_1_six.lib");
     let output = kit_leakage(&folder, "dlxtp_1_six.json", "ours", &["--kit", &kit]);
     fails_with(&output, "lacks state !D&!GATE&Q");
@@ -134,13 +107,13 @@ fn kit_lacking_a_state_fails() {
 
 #[test]
 fn state_matched_twice_fails() {
-    let folder = scratch("twice");
+    let folder = common::scratch("kit_leakage", "twice");
     fails_with(&kit_leakage(&folder, "dlxtp_1_six.json", "twice", &[]), "matched twice");
 }
 
 #[test]
 fn missing_kit_fails() {
-    let folder = scratch("missing_kit");
+    let folder = common::scratch("kit_leakage", "missing_kit");
     let output = kit_leakage(&folder, "dlxtp_1_six.json", "ours", &["--kit", "tests/cases/report/nokit.lib"]);
     fails_with(&output, "nokit.lib does not exist");
 }
@@ -151,7 +124,7 @@ fn missing_kit_fails() {
 
 #[test]
 fn failed_older_model_run_fails() {
-    let folder = scratch("old_section");
+    let folder = common::scratch("kit_leakage", "old_section");
     let output = kit_leakage(
         &folder,
         "dlxtp_1_six.json",

@@ -1,0 +1,41 @@
+// ----------------------------------------------------------------------
+// mod.rs      Helpers shared by the check tests
+// ----------------------------------------------------------------------
+
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::process::Output;
+use std::sync::Mutex;
+
+pub const CASES: &str = "tests/cases/report";
+
+// One ngspice at a time
+pub static NGSPICE: Mutex<()> = Mutex::new(());
+
+/// An empty folder of this test binary's own.
+pub fn scratch(group: &str, name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+pub fn fails_with(output: &Output, expected: &str) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "run passed, stderr: {stderr}");
+    assert!(stderr.contains(expected), "expected '{expected}' in: {stderr}");
+}
+
+/// Cells of the report row whose first cell is `first`.
+pub fn report_row(report: &str, first: &str) -> Vec<String> {
+    let line = report
+        .lines()
+        .find(|line| line.starts_with(&format!("| {first} ")))
+        .unwrap_or_else(|| panic!("no row for {first} in:\n{report}"));
+    line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect()
+}
+
+pub fn read(path: PathBuf) -> String {
+    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
