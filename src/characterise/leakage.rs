@@ -94,7 +94,7 @@ pub fn on_rail(voltage: f64, high: bool, vdd: f64) -> bool {
     if high { voltage >= 0.9 * vdd } else { voltage <= 0.1 * vdd }
 }
 
-/// Sets the state through its sequence and settles it over up to four windows.
+/// Sets the state through its sequence and settles it over all four windows.
 pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Stepping) -> Result<Measured> {
     // input waveforms
     for (index, pin) in run.inputs.iter().enumerate() {
