@@ -11,9 +11,8 @@ alder-leak design review
 
 Before design work, the plan was put to a design review. The reviewers had only the
 specification, the plan and the measured facts of the machine, and worked concrete cases in
-ngspice on the kit. A
-second reading of the plan and the specification, without simulation, added three cases on
-timing and scaling (section 3). Each finding is kept here with its failing case, its severity,
+ngspice on the kit. A second reading of the plan and the specification, without simulation,
+added three cases on timing and scaling (section 3). Each finding is kept here with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose part is not built yet names the part
 that will bring it, and its row stands in ``signoff/pending`` until then.
 
