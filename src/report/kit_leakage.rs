@@ -25,7 +25,6 @@ pub const BOUND: f64 = 0.25;
 pub const WIDE_BOUND: f64 = 0.50;
 pub const VPB_SHARE_THRESHOLD: f64 = 0.80;
 
-
 #[derive(clap::Args, Debug, Clone)]
 pub struct Args {
     /// Cell records written by the characteriser (build/records/nominal/CELL.json)
@@ -167,6 +166,9 @@ pub struct ClassVerdict {
     pub median: Option<f64>,
     pub vpb_median: Option<f64>,
     pub rail_reason: bool,
+    /// The older set's median |error| over the held cells' states, and whether it holds.
+    pub model_median: Option<f64>,
+    pub model_reason: bool,
     pub bound: f64,
     pub passes: bool,
 }
@@ -175,10 +177,10 @@ pub struct ClassVerdict {
 pub fn judge_class(cells: &[CellRows], verdicts: &[CellVerdict], reasons: &[ModelReason]) -> ClassVerdict {
     let held: Vec<&CellRows> =
         cells.iter().zip(verdicts).filter(|(_, verdict)| verdict.passes).map(|(cell, _)| cell).collect();
-    let model_reason = pooled_reason(
+    let pooled = pooled_reason(
         reasons.iter().zip(verdicts).filter(|(_, verdict)| verdict.passes).map(|(reason, _)| reason),
-    )
-    .holds();
+    );
+    let model_reason = pooled.holds();
     let rows = || held.iter().flat_map(|cell| cell.rows.iter());
     let median = median_error(rows());
     let vpb_median = median_of(rows().map(|row| row.vpb_share));
@@ -192,6 +194,8 @@ pub fn judge_class(cells: &[CellRows], verdicts: &[CellVerdict], reasons: &[Mode
         median,
         vpb_median,
         rail_reason,
+        model_median: pooled.median(),
+        model_reason,
         bound,
         passes: median.is_some_and(|value| value <= bound),
     }
@@ -564,14 +568,11 @@ pub fn render(
             ]
         })
         .collect();
-    let held: Vec<&ModelReason> =
-        reasons.iter().zip(cells).filter(|(_, cell)| class.cells.contains(&cell.cell)).map(|(reason, _)| reason).collect();
-    let pooled = pooled_reason(held.into_iter());
     rows.push(vec![
         "class (cells that pass)".into(),
-        magnitude(pooled.median()),
+        magnitude(class.model_median),
         String::new(),
-        if pooled.holds() { "holds" } else { "does not hold" }.into(),
+        if class.model_reason { "holds" } else { "does not hold" }.into(),
     ]);
     text += &table(&["cell", "older median abs error %", "states nearer ours", "reason"], &rows);
     if !failures.is_empty() {
