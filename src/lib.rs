@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 
 pub mod characterise;
+pub mod check;
 pub mod edit;
 pub mod liberty;
 pub mod report;
