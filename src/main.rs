@@ -4,7 +4,7 @@
 
 use clap::{Parser, Subcommand};
 
-use alder_leak::{characterise, edit, liberty, report};
+use alder_leak::{characterise, check, edit, liberty, report};
 
 #[derive(Parser)]
 #[command(name = "alder-leak", version, about = "Liberty toolkit and leakage characteriser")]
@@ -27,6 +27,8 @@ enum Action {
     KitLeakage(report::kit_leakage::Args),
     /// Hand calculation of one state's written leakage and the cell mean
     HandCheck(report::hand_check::Args),
+    /// Read each library in OpenSTA and compare every state's leakage
+    OpenstaStates(check::opensta_states::Args),
 }
 
 fn main() {
@@ -38,6 +40,7 @@ fn main() {
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),
         Action::HandCheck(args) => report::hand_check::run(args),
+        Action::OpenstaStates(args) => check::opensta_states::run(args),
     };
     if let Err(error) = outcome {
         eprintln!("alder-leak: {error:#}");
