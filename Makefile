@@ -17,7 +17,7 @@ RECORDS   := $(CELLS:%=$(BUILD)/records/nominal/%.json)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
 SOURCES   := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
-.PHONY: all test unit models direct-runs hand-check signoff clean
+.PHONY: all test unit models direct-runs hand-check opensta-states signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LIBRARY)
@@ -72,6 +72,10 @@ direct-runs: $(LIBRARY)
 hand-check: $(LIBRARY)
 	$(TOOL) hand-check --library $(LIBRARY) $(RECORDS)
 
+opensta-states: $(LIBRARY) sta/leakage_states.tcl
+	$(TOOL) opensta-states $(CELL_LIBS) $(LIBRARY) --cells-dir cells --run-dir $(BUILD)/opensta \
+	    --script sta/leakage_states.tcl
+
 signoff: $(LIBRARY)
 	signoff run signoff/alder_leak.toml
 
@@ -91,6 +95,7 @@ test:
 	$(call stage,models,-j $(JOBS) all)
 	$(call stage,direct runs,direct-runs)
 	$(call stage,hand check,hand-check)
+	$(call stage,opensta states,opensta-states)
 	$(call stage,signoff,signoff)
 
 unit:
