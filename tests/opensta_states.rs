@@ -69,7 +69,7 @@ fn committed_library_passes() {
 #[test]
 fn design_review_finding_6_clock_states_read_their_own_values() {
     let folder = scratch("opensta_states", "finding_6");
-    let check = check_library(Path::new(COMMITTED), Path::new("cells"), &folder, &[], Path::new("sta/leakage_states.tcl"));
+    let check = check_library(Path::new(COMMITTED), Path::new("cells"), &folder, &[], Path::new("sta/leakage_states.tcl"), None);
     assert!(check.passes(), "{:?}", check.faults);
 
     // Named pair
@@ -121,6 +121,24 @@ fn kit_library_with_named_cells_passes() {
     let cells = format!("{DFRTP},{DLXTP}");
     let printed = passes(&opensta_states(&[&kit], &["--cells", &cells, "--run-dir", &run_dir(&folder)], None));
     assert!(printed.contains("2 cells, 18 states"), "{printed}");
+}
+
+#[test]
+fn expected_values_come_from_another_library_in_its_own_unit() {
+    let folder = scratch("opensta_states", "expected");
+    let kit = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set")).join(KIT);
+
+    // The latch case holds the committed dlxtp_1 values in 1pW
+    let extra = ["--cells", DLXTP, "--expected", LATCH, "--run-dir"];
+    let run = run_dir(&folder);
+    let printed = passes(&opensta_states(&[Path::new(COMMITTED)], &[&extra[..], &[&run]].concat(), None));
+    assert!(printed.contains(&format!("values expected from {LATCH}")), "{printed}");
+    assert!(printed.contains("1 library, 1 cell, 6 states") && printed.contains(", 0 faults"), "{printed}");
+
+    // The kit's own dlxtp_1 reads the kit's values, not ours
+    let output = opensta_states(&[&kit], &[&extra[..], &[&run]].concat(), None);
+    fails_with(&output, "state !D&!GATE&!Q reads");
+    fails_with(&output, "W in OpenSTA against 9.981100e-12 W in Liberty");
 }
 
 #[test]
@@ -351,7 +369,7 @@ fn unnumbered_warning_fails() {
 fn values_just_past_the_limit_fail() {
     for (name, value, sign) in [("above", "1.252216e-11", "+0.1100"), ("below", "1.249464e-11", "-0.1100")] {
         let output = with_stand_in(name, &format!("| sed 's/1.250840e-11/{value}/g'"));
-        fails_with(&output, &format!("state D&!GATE&!Q reads {value} W in OpenSTA against 1.250840e-11 W in the library ({sign} %)"));
+        fails_with(&output, &format!("state D&!GATE&!Q reads {value} W in OpenSTA against 1.250840e-11 W in Liberty ({sign} %)"));
     }
 }
 

@@ -39,6 +39,9 @@ pub struct Args {
     /// OpenSTA script
     #[arg(long, default_value = "sta/leakage_states.tcl")]
     pub script: PathBuf,
+    /// Library whose values each state must read, in its own unit [default: the library read]
+    #[arg(long)]
+    pub expected: Option<PathBuf>,
 }
 
 // ----------------------------------------------------------------------
@@ -75,7 +78,7 @@ impl StateCheck {
         let error = relative_error(row.leakage_w, self.liberty_w);
         if error.is_nan() || error.abs() > LIMIT {
             faults.push(format!(
-                "state {} reads {:.6e} W in OpenSTA against {:.6e} W in the library ({} %)",
+                "state {} reads {:.6e} W in OpenSTA against {:.6e} W in Liberty ({} %)",
                 self.when,
                 row.leakage_w,
                 self.liberty_w,
@@ -166,7 +169,20 @@ struct Planned {
     states: Vec<(model_states::State, StateCheck)>,
 }
 
-fn plan(library: &Group, source: &str, name: &str, cells_dir: &Path, index: usize) -> Result<Planned> {
+/// The library whose values the states must read, and its name in messages.
+pub struct Expected<'a> {
+    pub library: &'a Group,
+    pub source: &'a str,
+}
+
+fn plan(
+    library: &Group,
+    source: &str,
+    name: &str,
+    cells_dir: &Path,
+    index: usize,
+    expected: Option<&Expected>,
+) -> Result<Planned> {
     if library.group("cell", name).is_none() {
         bail!("{source} has no cell {name}");
     }
@@ -190,8 +206,15 @@ fn plan(library: &Group, source: &str, name: &str, cells_dir: &Path, index: usiz
     for state in &modelled {
         described.push(State::parse(&model.when(state)?)?);
     }
+    let described_name = format!("description {}", description.display());
     let leakage = states::leakage(library, name, source)?;
-    let pairs = states::pair(&format!("description {}", description.display()), &described, source, &leakage.states)?;
+    let mut pairs = states::pair(&described_name, &described, source, &leakage.states)?;
+    let mut values_w = leakage.values_w;
+    if let Some(expected) = expected {
+        let reference = states::leakage(expected.library, name, expected.source)?;
+        pairs = states::pair(&described_name, &described, expected.source, &reference.states)?;
+        values_w = reference.values_w;
+    }
 
     let states = modelled
         .into_iter()
@@ -202,7 +225,7 @@ fn plan(library: &Group, source: &str, name: &str, cells_dir: &Path, index: usiz
             let check = StateCheck {
                 when: described.when,
                 instance: format!("u{index}_{number}"),
-                liberty_w: leakage.values_w[pair],
+                liberty_w: values_w[pair],
                 opensta: None,
             };
             (state, check)
@@ -279,7 +302,14 @@ fn settings(liberty: &Path, planned: &[Planned]) -> Result<String> {
 // ----------------------------------------------------------------------
 
 /// Cells, states and OpenSTA's reading of one library. Faults are collected, never raised.
-pub fn check_library(path: &Path, cells_dir: &Path, run_folder: &Path, chosen: &[String], script: &Path) -> LibraryCheck {
+pub fn check_library(
+    path: &Path,
+    cells_dir: &Path,
+    run_folder: &Path,
+    chosen: &[String],
+    script: &Path,
+    expected: Option<&Path>,
+) -> LibraryCheck {
     let mut check = LibraryCheck {
         library: path.to_path_buf(),
         run_folder: run_folder.to_path_buf(),
@@ -288,15 +318,26 @@ pub fn check_library(path: &Path, cells_dir: &Path, run_folder: &Path, chosen: &
     };
     // A log left by an earlier run is removed, so that it is never taken for this run's
     let _ = std::fs::remove_file(run_folder.join(opensta::LOG));
-    if let Err(error) = fill(&mut check, cells_dir, chosen, script) {
+    if let Err(error) = fill(&mut check, cells_dir, chosen, script, expected) {
         check.faults.push(format!("{error:#}"));
     }
     check
 }
 
-fn fill(check: &mut LibraryCheck, cells_dir: &Path, chosen: &[String], script: &Path) -> Result<()> {
+fn fill(
+    check: &mut LibraryCheck,
+    cells_dir: &Path,
+    chosen: &[String],
+    script: &Path,
+    expected: Option<&Path>,
+) -> Result<()> {
     let library = states::load(&check.library)?;
     let source = check.library.display().to_string();
+    let reference = match expected {
+        Some(path) => Some((states::load(path)?, path.display().to_string())),
+        None => None,
+    };
+    let expected = reference.as_ref().map(|(library, source)| Expected { library, source });
     typed::header(&library).with_context(|| format!("header of {source}"))?;
     let names = if chosen.is_empty() { typed::cell_names(&library) } else { chosen.to_vec() };
     if names.is_empty() {
@@ -306,7 +347,7 @@ fn fill(check: &mut LibraryCheck, cells_dir: &Path, chosen: &[String], script: &
     // Descriptions and pairing
     let mut planned = Vec::new();
     for name in &names {
-        match plan(&library, &source, name, cells_dir, planned.len()) {
+        match plan(&library, &source, name, cells_dir, planned.len(), expected.as_ref()) {
             Ok(entry) => planned.push(entry),
             Err(error) => check.cells.push(CellCheck {
                 cell: name.clone(),
@@ -389,12 +430,22 @@ fn count(number: usize, one: &str, many: &str) -> String {
 pub fn run(args: Args) -> Result<()> {
     let version = opensta::version()?;
     println!("OpenSTA {version}, limit {} % of each Liberty value", LIMIT * 100.0);
+    if let Some(expected) = &args.expected {
+        println!("values expected from {}", shown(expected));
+    }
 
     let mut faults = Vec::new();
     let mut worst: Option<(String, StateCheck)> = None;
     let (mut cells, mut checked) = (0, 0);
     for (library, folder) in args.libraries.iter().zip(run_folders(&args.run_dir, &args.libraries)) {
-        let check = check_library(library, &args.cells_dir, &folder, &args.cells, &args.script);
+        let check = check_library(
+            library,
+            &args.cells_dir,
+            &folder,
+            &args.cells,
+            &args.script,
+            args.expected.as_deref(),
+        );
         let result = if check.passes() { "pass" } else { "fail" };
         println!("{} (log {})  {result}", shown(library), shown(&folder.join(opensta::LOG)));
         for cell in &check.cells {
