@@ -29,6 +29,8 @@ enum Action {
     HandCheck(report::hand_check::Args),
     /// Read each library in OpenSTA and compare every state's leakage
     OpenstaStates(check::opensta_states::Args),
+    /// Compare OpenSTA's path timing and power of two libraries on one case
+    OpenstaCompare(check::opensta_compare::Args),
 }
 
 fn main() {
@@ -41,6 +43,7 @@ fn main() {
         Action::KitLeakage(args) => report::kit_leakage::run(args),
         Action::HandCheck(args) => report::hand_check::run(args),
         Action::OpenstaStates(args) => check::opensta_states::run(args),
+        Action::OpenstaCompare(args) => check::opensta_compare::run(args),
     };
     if let Err(error) = outcome {
         eprintln!("alder-leak: {error:#}");

@@ -3,4 +3,5 @@
 // ----------------------------------------------------------------------
 
 pub mod opensta;
+pub mod opensta_compare;
 pub mod opensta_states;

@@ -59,9 +59,9 @@ fn status_words(status: ExitStatus) -> String {
     }
 }
 
-/// Runs the script in `folder` with its output kept in sta.log, and reads the log.
-/// A run that cannot start is an error; every fault of a run that did start is listed.
-pub fn run(folder: &Path, script: &Path) -> Result<Log> {
+/// Runs the script in `folder` with its output kept in sta.log, and gives the log's text
+/// and, for a run that did not end with status 0, a fault naming its status.
+pub fn execute(folder: &Path, script: &Path) -> Result<(String, Option<String>)> {
     let log_path = folder.join(LOG);
     let log = File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
     let status = Command::new(PROGRAM)
@@ -75,10 +75,17 @@ pub fn run(folder: &Path, script: &Path) -> Result<Log> {
         .with_context(|| format!("running {PROGRAM} in {}", folder.display()))?;
 
     let text = std::fs::read(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
-    let mut read = read_log(&String::from_utf8_lossy(&text));
-    if !status.success() {
-        read.faults.push(format!("OpenSTA ended with {} (log {})", status_words(status), log_path.display()));
-    }
+    let fault = (!status.success())
+        .then(|| format!("OpenSTA ended with {} (log {})", status_words(status), log_path.display()));
+    Ok((String::from_utf8_lossy(&text).into_owned(), fault))
+}
+
+/// Runs the state script in `folder` and reads its power table.
+/// A run that cannot start is an error; every fault of a run that did start is listed.
+pub fn run(folder: &Path, script: &Path) -> Result<Log> {
+    let (text, fault) = execute(folder, script)?;
+    let mut read = read_log(&text);
+    read.faults.extend(fault);
     Ok(read)
 }
 

@@ -271,7 +271,7 @@ fn netlist(planned: &[Planned]) -> String {
 }
 
 /// A Tcl word in braces; text with braces or backslashes is refused.
-fn tcl_word(text: &str) -> Result<String> {
+pub(crate) fn tcl_word(text: &str) -> Result<String> {
     if text.contains(['{', '}', '\\', '\n']) {
         bail!("\"{text}\" holds a brace, backslash or line break, which the Tcl settings cannot carry");
     }
