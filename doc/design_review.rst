@@ -12,7 +12,8 @@ alder-leak design review
 Before design work, the plan was put to a design review. The reviewers had only the
 specification, the plan and the measured facts of the machine, and worked concrete cases in
 ngspice on the kit. A second reading of the plan and the specification, without simulation,
-added three cases on timing and scaling (section 3). Each finding is kept here with its failing case, its severity,
+added three cases on timing and scaling (section 3). The later work items were reviewed in the
+same way before they were built (sections 4 and 5). Each finding is kept here with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose part is not built yet names the part
 that will bring it, and its row stands in ``signoff/pending`` until then.
 
@@ -81,7 +82,10 @@ where the test does not exist yet.
      - OpenSTA with ``create_clock`` on CLK warns and averages the two CLK states.
      - medium
      - A virtual clock, ``-digits 6``, any warning fails.
-     - Comes with the OpenSTA state check (pending ``review:6``).
+     - ``alder-leak opensta-states`` in ``make test`` on every written library. The test
+       ``design_review_finding_6_clock_states_read_their_own_values`` reads RESET_B&CLK&D&Q as
+       2.3891e-11 W and RESET_B&!CLK&D&Q as 1.96024e-11 W, each equal to its Liberty value, and
+       holds every dfrtp_1 and dlxtp_1 pair that differs only in CLK or GATE apart.
    * - 7
      - A when swap between states 1.05 times apart is not seen by signoff, and the unit fault is
        not seen by an OpenSTA check that shares the unit.
@@ -146,7 +150,11 @@ that will bring it, and the part's row in ``signoff/pending`` names the case.
      - Scaling converts every value in a derived unit, ``internal_power`` energy included,
        when the capacitance or voltage unit changes. A test reads the original and the converted
        library in OpenSTA and compares internal power.
-     - Not built (row ``build:edit:scale``).
+     - ``make test`` scales the kit's tt library to ps, fF and pW and runs
+       ``alder-leak opensta-compare`` on both: path timing and the power split must agree within
+       one unit of the last digit printed at ``-digits 6``. The signoff fault
+       ``scale_internal_power`` plants a scale that leaves ``internal_power`` alone, and the same
+       command must then fail with "internal W differs".
    * - P3
      - No whole timed path is compared with a transistor-level run, so paths can miss the 10 %
        bound while every arc is within 5 % or 2 ps.
@@ -155,3 +163,109 @@ that will bring it, and the part's row in ``signoff/pending`` names the case.
        flop once Phase 2 exists) in OpenSTA and in ngspice on the transistor netlists, and
        fails above 10 %.
      - Not built (rows ``build:cells:support_timing`` and ``build:phase2:clock_to_q``).
+
+4. Findings of the second review
+================================
+
+Before the edit operations, the WPE scenarios, the other four cells and the ratio report were
+built, one reviewer with only the specification, the plan and those work items looked for faults
+at limits, errors and mode changes, and ran short ngspice cases. The findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 11
+     - The leakage unit planted 1000 times off makes every cell miss the kit, so no merged
+       library is written and the direct runs, which wait for it, never start. The fault is
+       caught only by a failing build.
+     - high
+     - The direct runs depend on the per-cell files. kit-leakage prints every cell's median
+       before it stops, and the fault is a command entry that expects that median.
+     - Comes with the planted faults (pending ``review:11``).
+   * - 12
+     - The kit medians of the support cells are 44 % (inv_1), 25 % (nand2_1), 65 % (nor2_1) and
+       136 % (buf_1). A two-state cell with one state free of VPB current cannot show the
+       measured reason, so all four would be left out and the Yosys counter could never map.
+     - high
+     - A support cell whose leakage misses keeps its timing, and only its ``leakage_power``
+       groups are left out and listed with the measured median.
+     - Comes with the support cells (pending ``review:12``).
+   * - 13
+     - I(VGND) carries the VPB well current back to ground (9.06 of 9.14 pA in one dfrtp_1
+       state), so it shows no WPE shift, and I(VPWR) alone holds nMOS junction current into VNB.
+     - medium
+     - The channel current is I(VPWR) - I(VNB), checked against I(VGND) - I(VPB) within 1 % or
+       1 fA. I(VGND) is reported as the ground return.
+     - Comes with the WPE scenarios (pending ``review:13``).
+   * - 14
+     - Every installed corner file and the project's header use 1nW, so a leakage replacement
+       that copies the text unconverted passes a test between such files.
+     - medium
+     - replace-leakage converts from the source's unit to the target's and is tested from
+       sources in 1pW and 1uW.
+     - ``tests/edit.rs`` replaces leakage in the kit's tt library from sources scaled to 1pW
+       and 1uW, with one value converted by hand. ``make test`` reads the three replaced
+       libraries in OpenSTA and holds each dfrtp_1 and dlxtp_1 state to the value of the
+       nominal library within 0.1 %.
+   * - 15
+     - A cache keyed on the alter values alone hits when only a scenario's comment changed,
+       or when a model file included by the combined models changed.
+     - medium
+     - The key hashes every file that ngspice opens, followed through ``.lib`` and
+       ``.include``, and the scenario name and hash are read from the file when a library is
+       written.
+     - Comes with the cache (pending ``review:15``).
+
+5. Findings of the support-cell review
+======================================
+
+Before the combinational support cells and their timing tables were built, one reviewer with
+only the specification, the plan and that work item ran short ngspice, OpenSTA, Yosys and
+Icarus Verilog cases. The findings are listed in the following table. None of these parts is
+built yet, so each stands in ``signoff/pending`` under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 16
+     - inv_1 and buf_1 switch their output in every state, and OpenSTA reads a missing pin
+       capacitance as 0 without a warning. A six-stage path then times 161.2 ps against
+       260.6 ps in ngspice.
+     - high
+     - Support-cell inputs are measured with the output switching, on the arc's own side
+       state, and the writer refuses an input pin without a capacitance.
+     - Comes with the support cells (pending ``review:16``).
+   * - 17
+     - An inv_1 chain timed stage by stage with straight ramps misses the whole-path run by
+       2 % at 0.1 ns up to 18 % at 1.5 ns into 0.5 fF, because of the next gate's Miller charge.
+     - high
+     - Fixed path cases (0.1 and 0.65 ns, 5 and 20 fF). OpenSTA is held to a stage-wise
+       ngspice run within 10 %, and the whole path against the stage-wise run is reported.
+       Only the 0.65 ns class may take one wider bound of at most 20 %.
+     - Comes with the timed paths (pending ``review:17``).
+   * - 18
+     - A header without ``lu_table_template`` and ``power_lut_template`` stops abc and makes
+       OpenSTA warn on every table.
+     - medium
+     - One template a table kind in the header, each table with its own index.
+     - Comes with the support cells (pending ``review:18``).
+   * - 19
+     - Internal power taken as supply energy less the load's charge on both edges makes
+       fall_power -588.7 fJ at 181 fF, and a hand check at heavy load cannot see a factor of 2.
+     - medium
+     - C V^2 is taken off on the output-rise edge only, and the hand check compares the
+       internal part at the lightest load on both edges.
+     - Comes with the internal power tables (pending ``review:19``).
