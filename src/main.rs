@@ -19,6 +19,8 @@ enum Action {
     Characterise(characterise::Args),
     /// Merge single-cell libraries into one library
     Merge(edit::merge::Args),
+    /// Keep the named cells of a library with its whole header
+    Subset(edit::subset::Args),
     /// Parse Liberty files and report the first syntax error
     Parse(liberty::parser::Args),
     /// Compare written leakage with independent ngspice -b runs
@@ -34,6 +36,7 @@ fn main() {
     let outcome = match command.action {
         Action::Characterise(args) => characterise::run(args),
         Action::Merge(args) => edit::merge::run(args),
+        Action::Subset(args) => edit::subset::run(args),
         Action::Parse(args) => liberty::parser::run(args),
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),
