@@ -153,6 +153,57 @@ mod tests {
         assert!(error.contains("\"1pW\" in the first and \"1nW\""), "{error}");
     }
 
+    fn with_conditions(name: &str, cell: &str, voltage: &str, temperature: &str) -> Group {
+        let mut library = library(name, &[cell], "1nW");
+        let text = format!(
+            "library (x) {{\n  operating_conditions (\"tt_025C_1v80\") {{\n    process : 1;\n    voltage : {voltage};\n    temperature : {temperature};\n  }}\n}}\n"
+        );
+        let conditions = parse_str(&text, "conditions.lib").unwrap().items.remove(0);
+        library.items.insert(3, conditions);
+        library
+    }
+
+    #[test]
+    fn operating_conditions_differing_in_the_last_digit_fail_in_either_order() {
+        // 1.8000000000000003 is the next double above 1.8
+        for (first, second, expected) in [
+            (
+                ("1.8", "25"),
+                ("1.8000000000000003", "25"),
+                "voltage is 1.8 in the first and 1.8000000000000003 in the second",
+            ),
+            (
+                ("1.8000000000000003", "25"),
+                ("1.8", "25"),
+                "voltage is 1.8000000000000003 in the first and 1.8 in the second",
+            ),
+            (
+                ("1.8", "25"),
+                ("1.8", "25.1"),
+                "temperature is 25 in the first and 25.1 in the second",
+            ),
+            (
+                ("1.8", "25.1"),
+                ("1.8", "25"),
+                "temperature is 25.1 in the first and 25 in the second",
+            ),
+        ] {
+            let libraries = vec![
+                with_conditions("part_a", "dfrtp_1", first.0, first.1),
+                with_conditions("part_b", "dlxtp_1", second.0, second.1),
+            ];
+            let error = merge(libraries, "joined").unwrap_err().to_string();
+            assert!(error.contains("operating_conditions(tt_025C_1v80)"), "{error}");
+            assert!(error.contains(expected), "{error}");
+        }
+
+        let same = vec![
+            with_conditions("part_a", "dfrtp_1", "1.8", "25"),
+            with_conditions("part_b", "dlxtp_1", "1.8000000000", "25.0"),
+        ];
+        assert_eq!(merge(same, "joined").unwrap().groups("cell").count(), 2);
+    }
+
     #[test]
     fn empty_input_fails() {
         let error = merge(Vec::new(), "joined").unwrap_err().to_string();
