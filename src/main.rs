@@ -21,6 +21,8 @@ enum Action {
     Merge(edit::merge::Args),
     /// Keep the named cells of a library with its whole header
     Subset(edit::subset::Args),
+    /// Convert a library to other units, read from its own header
+    Scale(edit::scale::Args),
     /// Parse Liberty files and report the first syntax error
     Parse(liberty::parser::Args),
     /// Compare written leakage with independent ngspice -b runs
@@ -37,6 +39,7 @@ fn main() {
         Action::Characterise(args) => characterise::run(args),
         Action::Merge(args) => edit::merge::run(args),
         Action::Subset(args) => edit::subset::run(args),
+        Action::Scale(args) => edit::scale::run(args),
         Action::Parse(args) => liberty::parser::run(args),
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),

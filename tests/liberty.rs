@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-use alder_leak::edit::merge;
+use alder_leak::edit::{merge, scale};
 use alder_leak::liberty::ast::{Group, Item, Span, Value};
 use alder_leak::liberty::{compare, expr, parser, typed, writer};
 
@@ -259,6 +259,9 @@ fn every_installed_corner_round_trips() {
         let start = Instant::now();
         let library = parser::parse_file(path).unwrap_or_else(|error| panic!("{error:#}"));
         round_trip(&library);
+        if let Err(error) = scale::check_dimensions(&library) {
+            panic!("{}: {error}", path.display());
+        }
         let cells = library.groups("cell").count();
         eprintln!("{}: {cells} cells, {:.2} s", path.display(), start.elapsed().as_secs_f64());
     }

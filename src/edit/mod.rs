@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, Context};
 
+pub mod dimension;
 pub mod merge;
+pub mod scale;
 pub mod subset;
 
 /// Writes beside the target and renames, so a failed run leaves no partial file.
