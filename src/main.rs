@@ -23,6 +23,8 @@ enum Action {
     Subset(edit::subset::Args),
     /// Convert a library to other units, read from its own header
     Scale(edit::scale::Args),
+    /// Put the leakage of one library's cells into another library
+    ReplaceLeakage(edit::replace::Args),
     /// Parse Liberty files and report the first syntax error
     Parse(liberty::parser::Args),
     /// Compare written leakage with independent ngspice -b runs
@@ -40,6 +42,7 @@ fn main() {
         Action::Merge(args) => edit::merge::run(args),
         Action::Subset(args) => edit::subset::run(args),
         Action::Scale(args) => edit::scale::run(args),
+        Action::ReplaceLeakage(args) => edit::replace::run(args),
         Action::Parse(args) => liberty::parser::run(args),
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),

@@ -8,6 +8,7 @@ use anyhow::{anyhow, Context};
 
 pub mod dimension;
 pub mod merge;
+pub mod replace;
 pub mod scale;
 pub mod subset;
 
