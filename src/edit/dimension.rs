@@ -459,7 +459,7 @@ pub fn lookup(form: Form, context: &str, name: &str) -> Option<Role> {
 // Document form
 // ----------------------------------------------------------------------
 
-/// The table as a reStructuredText simple table, columns aligned.
+/// The table as a reStructuredText simple table, one row a context, columns aligned.
 pub fn rst_table() -> String {
     let mut rows = vec![[
         "Context".to_string(),
@@ -468,12 +468,14 @@ pub fn rst_table() -> String {
         "Dimension".to_string(),
     ]];
     for entry in TABLE {
-        rows.push([
-            entry.context.replace(' ', ", "),
-            entry.name.replace('*', "\\*"),
-            entry.form_text(),
-            entry.role.describe(),
-        ]);
+        for context in entry.context.split(' ') {
+            rows.push([
+                context.replace('*', "any"),
+                format!("``{}``", entry.name),
+                entry.form_text(),
+                entry.role.describe(),
+            ]);
+        }
     }
     let mut widths = [0; 4];
     for row in &rows {
