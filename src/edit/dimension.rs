@@ -226,6 +226,7 @@ pub const TABLE: &[Entry] = &[
     // Library header
     attribute("library", "bus_naming_style", TEXT),
     attribute("library", "capacitive_load_unit", UNIT),
+    // The kit declares clk_width a string with define, so it stays as written
     attribute("library", "clk_width", TEXT),
     attribute("library", "comment", TEXT),
     attribute("library", "current_unit", UNIT),
@@ -250,6 +251,7 @@ pub const TABLE: &[Entry] = &[
     attribute("library", "in_place_swap_mode", TEXT),
     attribute("library", "input_threshold_pct_fall", quantity(NONE)),
     attribute("library", "input_threshold_pct_rise", quantity(NONE)),
+    // Derating per volt moves with the voltage unit, per degree and per process never
     attribute("library", "k_process_*", quantity(NONE)),
     attribute("library", "k_temp_*", quantity(NONE)),
     attribute("library", "k_volt_*", quantity(PER_VOLT)),

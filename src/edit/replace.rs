@@ -72,8 +72,13 @@ pub fn replace_leakage(target: &Group, source: &Group) -> anyhow::Result<Group> 
     let source = scale(source, &[unit]).context("source")?;
 
     let mut replaced = target.clone();
+    let mut done: Vec<&str> = Vec::new();
     for cell in source.groups("cell") {
         let name = cell.name();
+        if done.contains(&name) {
+            bail!("cell {name} appears twice in the source");
+        }
+        done.push(name);
         let Some(target_cell) = replaced.group_mut("cell", name) else {
             bail!("cell {name} of the source is not in the target library {}", target.name());
         };
@@ -257,6 +262,14 @@ mod tests {
         let source = SOURCE.replace("cell (\"buf\")", "cell (\"nokit_cell\")");
         let error = replaced(TARGET, &source).unwrap_err().to_string();
         assert_eq!(error, "cell nokit_cell of the source is not in the target library kit");
+    }
+
+    #[test]
+    fn source_cell_given_twice_fails() {
+        let cell = &SOURCE[SOURCE.find("  cell (\"buf\")").unwrap()..SOURCE.rfind('}').unwrap()];
+        let source = SOURCE.replacen(cell, &format!("{cell}{cell}"), 1);
+        let error = replaced(TARGET, &source).unwrap_err().to_string();
+        assert_eq!(error, "cell buf appears twice in the source");
     }
 
     #[test]

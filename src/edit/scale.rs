@@ -208,17 +208,29 @@ fn shift_value(value: &mut Value, power: i32) -> Result<(), String> {
 // Walk
 // ----------------------------------------------------------------------
 
+/// Other faults listed before the rest are only counted.
+const LISTED_FAULTS: usize = 20;
+
 /// Faults found in one walk, each unknown name listed once.
 #[derive(Default)]
 struct Faults {
     unknown: BTreeMap<String, (String, usize)>,
     other: Vec<String>,
+    unlisted: usize,
 }
 
 impl Faults {
     fn unknown(&mut self, what: String, place: String) {
         let entry = self.unknown.entry(what).or_insert((place, 0));
         entry.1 += 1;
+    }
+
+    fn other(&mut self, message: String) {
+        if self.other.len() < LISTED_FAULTS {
+            self.other.push(message);
+        } else {
+            self.unlisted += 1;
+        }
     }
 
     fn into_result(self) -> anyhow::Result<()> {
@@ -234,6 +246,9 @@ impl Faults {
             lines.push(format!("{what} has no entry in the dimension table, at {place}{more}"));
         }
         lines.extend(self.other);
+        if self.unlisted > 0 {
+            lines.push(format!("and {} more faults", self.unlisted));
+        }
         bail!("{}", lines.join("\n"))
     }
 }
@@ -308,7 +323,7 @@ impl Walk {
         for value in values {
             if let Err(text) = shift_value(value, power) {
                 let place = self.place(line);
-                self.faults.other.push(format!("{name} value {text} at {place} is not a number"));
+                self.faults.other(format!("{name} value {text} at {place} is not a number"));
             }
         }
     }
@@ -333,7 +348,7 @@ impl Walk {
             (Role::Named(dimension), _) => {
                 if values.len() < 2 {
                     let place = self.place(line);
-                    self.faults.other.push(format!("{name} at {place} needs a name and a value"));
+                    self.faults.other(format!("{name} at {place} needs a name and a value"));
                 } else {
                     self.shift(&mut values[1..], dimension, name, line);
                 }
@@ -350,7 +365,7 @@ impl Walk {
                     Some(Variable::Unknown) => {}
                     Some(Variable::Missing) | None => {
                         let place = self.place(line);
-                        self.faults.other.push(format!(
+                        self.faults.other(format!(
                             "{name} at {place} has no variable_{position} in its template"
                         ));
                     }
@@ -358,11 +373,11 @@ impl Walk {
             }
             (Role::TableValues, _) => {
                 let place = self.place(line);
-                self.faults.other.push(format!("{name} at {place} is outside a table"));
+                self.faults.other(format!("{name} at {place} is outside a table"));
             }
             _ => {
                 let place = self.place(line);
-                self.faults.other.push(format!(
+                self.faults.other(format!(
                     "{name} at {place} is not a numbered index or variable of a table or template"
                 ));
             }
@@ -413,7 +428,7 @@ impl Walk {
                     Some(variables) => self.group(child, Frame::Table(dimension, &variables)),
                     None => {
                         let place = self.place(line);
-                        self.faults.other.push(format!(
+                        self.faults.other(format!(
                             "table at {place} names template \"{name}\", which is not a {template_kind} of the library"
                         ));
                     }
@@ -906,6 +921,20 @@ mod tests {
             LIBRARY.replace("\"0.0733046000, 0.0803707000\"", "\"0.0733046000, , 0.0803707000\"");
         let error = scaled_error(&text, &pico());
         assert!(error.starts_with("values value \"\" at line 39"), "{error}");
+    }
+
+    #[test]
+    fn faults_past_the_listed_count_are_counted() {
+        for (count, tail) in
+            [(20, None), (21, Some("and 1 more faults")), (25, Some("and 5 more faults"))]
+        {
+            let rows: String = (0..count).map(|_| "    cell_leakage_power : high;\n").collect();
+            let text = LIBRARY.replace("    cell_leakage_power : 0.0154627000;\n", &rows);
+            let error = scaled_error(&text, &pico());
+            let lines: Vec<&str> = error.lines().collect();
+            assert_eq!(lines.len(), 20 + usize::from(tail.is_some()), "{error}");
+            assert_eq!(lines.last().copied().filter(|line| line.starts_with("and ")), tail);
+        }
     }
 
     #[test]
