@@ -48,7 +48,7 @@ impl Unit {
         let known = prefixes.iter().find(|known| prefix == Some(**known));
         match (count, known) {
             ("1" | "10" | "100", Some(prefix)) => {
-                Ok(Unit { base, multiplier: count.parse()?, prefix: *prefix })
+                Ok(Unit { base, multiplier: count.parse()?, prefix })
             }
             _ => bail!(
                 "\"{text}\" is not a Liberty {} unit (1, 10 or 100, then {}{symbol})",
