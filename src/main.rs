@@ -19,6 +19,12 @@ enum Action {
     Characterise(characterise::Args),
     /// Merge single-cell libraries into one library
     Merge(edit::merge::Args),
+    /// Keep the named cells of a library with its whole header
+    Subset(edit::subset::Args),
+    /// Convert a library to other units, read from its own header
+    Scale(edit::scale::Args),
+    /// Put the leakage of one library's cells into another library
+    ReplaceLeakage(edit::replace::Args),
     /// Parse Liberty files and report the first syntax error
     Parse(liberty::parser::Args),
     /// Compare written leakage with independent ngspice -b runs
@@ -38,6 +44,9 @@ fn main() {
     let outcome = match command.action {
         Action::Characterise(args) => characterise::run(args),
         Action::Merge(args) => edit::merge::run(args),
+        Action::Subset(args) => edit::subset::run(args),
+        Action::Scale(args) => edit::scale::run(args),
+        Action::ReplaceLeakage(args) => edit::replace::run(args),
         Action::Parse(args) => liberty::parser::run(args),
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),

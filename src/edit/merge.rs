@@ -3,10 +3,11 @@
 // ----------------------------------------------------------------------
 
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
-use anyhow::{anyhow, bail, Context};
+use anyhow::{anyhow, bail};
 
+use super::write_atomic;
 use crate::liberty::ast::{Group, Item, Value};
 use crate::liberty::{compare, parser, writer};
 
@@ -76,30 +77,6 @@ pub struct Args {
     pub output: PathBuf,
     /// Single-cell Liberty files, in the order their cells are written
     pub inputs: Vec<PathBuf>,
-}
-
-/// Writes beside the target and renames, so a failed run leaves no partial file.
-fn write_atomic(path: &Path, text: &str) -> anyhow::Result<()> {
-    let folder = match path.parent() {
-        Some(parent) if !parent.as_os_str().is_empty() => parent.to_path_buf(),
-        _ => PathBuf::from("."),
-    };
-    let file_name = path
-        .file_name()
-        .ok_or_else(|| anyhow!("output {} is not a file name", path.display()))?
-        .to_string_lossy();
-    let temporary = folder.join(format!(".{file_name}.{}.tmp", std::process::id()));
-    let written = std::fs::write(&temporary, text)
-        .with_context(|| format!("cannot write {}", temporary.display()))
-        .and_then(|_| {
-            std::fs::rename(&temporary, path).with_context(|| {
-                format!("cannot rename {} to {}", temporary.display(), path.display())
-            })
-        });
-    if written.is_err() {
-        let _ = std::fs::remove_file(&temporary);
-    }
-    written
 }
 
 pub fn run(args: Args) -> anyhow::Result<()> {
@@ -174,6 +151,57 @@ mod tests {
         );
         let error = merge(vec![pico, nano], "joined").unwrap_err().to_string();
         assert!(error.contains("\"1pW\" in the first and \"1nW\""), "{error}");
+    }
+
+    fn with_conditions(name: &str, cell: &str, voltage: &str, temperature: &str) -> Group {
+        let mut library = library(name, &[cell], "1nW");
+        let text = format!(
+            "library (x) {{\n  operating_conditions (\"tt_025C_1v80\") {{\n    process : 1;\n    voltage : {voltage};\n    temperature : {temperature};\n  }}\n}}\n"
+        );
+        let conditions = parse_str(&text, "conditions.lib").unwrap().items.remove(0);
+        library.items.insert(3, conditions);
+        library
+    }
+
+    #[test]
+    fn operating_conditions_differing_in_the_last_digit_fail_in_either_order() {
+        // 1.8000000000000003 is the next double above 1.8
+        for (first, second, expected) in [
+            (
+                ("1.8", "25"),
+                ("1.8000000000000003", "25"),
+                "voltage is 1.8 in the first and 1.8000000000000003 in the second",
+            ),
+            (
+                ("1.8000000000000003", "25"),
+                ("1.8", "25"),
+                "voltage is 1.8000000000000003 in the first and 1.8 in the second",
+            ),
+            (
+                ("1.8", "25"),
+                ("1.8", "25.1"),
+                "temperature is 25 in the first and 25.1 in the second",
+            ),
+            (
+                ("1.8", "25.1"),
+                ("1.8", "25"),
+                "temperature is 25.1 in the first and 25 in the second",
+            ),
+        ] {
+            let libraries = vec![
+                with_conditions("part_a", "dfrtp_1", first.0, first.1),
+                with_conditions("part_b", "dlxtp_1", second.0, second.1),
+            ];
+            let error = merge(libraries, "joined").unwrap_err().to_string();
+            assert!(error.contains("operating_conditions(tt_025C_1v80)"), "{error}");
+            assert!(error.contains(expected), "{error}");
+        }
+
+        let same = vec![
+            with_conditions("part_a", "dfrtp_1", "1.8", "25"),
+            with_conditions("part_b", "dlxtp_1", "1.8000000000", "25.0"),
+        ];
+        assert_eq!(merge(same, "joined").unwrap().groups("cell").count(), 2);
     }
 
     #[test]
