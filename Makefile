@@ -17,6 +17,16 @@ RECORDS   := $(CELLS:%=$(BUILD)/records/nominal/%.json)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
 SOURCES   := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
+# Edit operations on the kit's tt library and on the merged library, written under build/ only
+KIT_TT    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+EDIT      := $(BUILD)/edit
+PASSING   := $(BUILD)/check/kit_leakage.passing
+COMPARE   := tests/cases/opensta_compare
+KIT_SCALED     := $(EDIT)/kit_tt_ps_ff_pw.lib
+NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
+REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
+             $(EDIT)/kit_tt_leakage_from_1uW.lib
+
 .PHONY: all test unit models direct-runs hand-check opensta-states signoff clean
 .DELETE_ON_ERROR:
 
@@ -72,9 +82,50 @@ direct-runs: $(LIBRARY)
 hand-check: $(LIBRARY)
 	$(TOOL) hand-check --library $(LIBRARY) $(RECORDS)
 
-opensta-states: $(LIBRARY) sta/leakage_states.tcl
+# ----------------------------------------------------------------------
+# Edit operations
+# ----------------------------------------------------------------------
+
+$(KIT_SCALED): $(TOOL)
+	mkdir -p $(dir $@)
+	$(TOOL) scale $(KIT_TT) --time-unit 1ps --capacitive-load-unit 1ff --leakage-power-unit 1pW \
+	    --output $@
+
+$(NOMINAL_SCALED): $(LIBRARY)
+	mkdir -p $(dir $@)
+	$(TOOL) scale $< --time-unit 1ps --capacitive-load-unit 1ff --leakage-power-unit 1pW --output $@
+
+# Leakage sources in 1pW and 1uW, because every installed corner and the header use 1nW
+$(EDIT)/$(NOMINAL)_%.lib: $(LIBRARY)
+	mkdir -p $(dir $@)
+	$(TOOL) scale $< --time-unit 1ns --capacitive-load-unit 1pf --leakage-power-unit $* --output $@
+
+.SECONDARY: $(EDIT)/$(NOMINAL)_1pW.lib $(EDIT)/$(NOMINAL)_1uW.lib
+
+$(EDIT)/kit_tt_leakage_from_1nW.lib: $(LIBRARY)
+	mkdir -p $(dir $@)
+	$(TOOL) replace-leakage --target $(KIT_TT) --source $< --output $@
+
+$(EDIT)/kit_tt_leakage_from_%.lib: $(EDIT)/$(NOMINAL)_%.lib
+	$(TOOL) replace-leakage --target $(KIT_TT) --source $< --output $@
+
+# ----------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------
+
+# Every written library by its own values; the scaled and leakage-replaced ones by the merged
+# library's values, so that a wrong conversion shows
+opensta-states: $(LIBRARY) $(NOMINAL_SCALED) $(REPLACED) sta/leakage_states.tcl
 	$(TOOL) opensta-states $(CELL_LIBS) $(LIBRARY) --cells-dir cells --run-dir $(BUILD)/opensta \
 	    --script sta/leakage_states.tcl
+	$(TOOL) opensta-states $(NOMINAL_SCALED) $(REPLACED) --expected $(LIBRARY) \
+	    --cells $$(paste -sd, $(PASSING)) --cells-dir cells --run-dir $(BUILD)/opensta_edited \
+	    --script sta/leakage_states.tcl
+
+opensta-compare: $(KIT_SCALED) sta/compare_libraries.tcl
+	$(TOOL) opensta-compare $(KIT_TT) $(KIT_SCALED) --netlist $(COMPARE)/path.v --top path \
+	    --sdc $(COMPARE)/path.sdc --reports $(COMPARE)/reports.tcl \
+	    --run-dir $(BUILD)/opensta_compare --script sta/compare_libraries.tcl
 
 signoff: $(LIBRARY)
 	signoff run signoff/alder_leak.toml
@@ -96,6 +147,7 @@ test:
 	$(call stage,direct runs,direct-runs)
 	$(call stage,hand check,hand-check)
 	$(call stage,opensta states,opensta-states)
+	$(call stage,opensta compare,opensta-compare)
 	$(call stage,signoff,signoff)
 
 unit:
