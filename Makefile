@@ -17,7 +17,7 @@ RECORDS   := $(CELLS:%=$(BUILD)/records/nominal/%.json)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
 SOURCES   := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
-.PHONY: all test unit models direct-runs hand-check signoff clean
+.PHONY: all test unit models direct-runs hand-check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(LIBRARY)
@@ -95,6 +95,15 @@ test:
 
 unit:
 	cargo test --release --locked -j $(JOBS)
+
+# ----------------------------------------------------------------------
+# Benchmark: parse of the kit's tt library, never part of test
+# ----------------------------------------------------------------------
+
+bench: $(TOOL)
+	bash bench/parse_speed_test.sh
+	bash bench/parse_speed.sh $(TOOL) \
+	    $${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 
 clean:
 	rm -rf $(BUILD)
