@@ -2,16 +2,14 @@
 // parser.rs   Liberty text to syntax tree
 // ----------------------------------------------------------------------
 
+use std::cell::Cell;
 use std::fmt;
 use std::path::{Path, PathBuf};
 
 use anyhow::Context;
 use nom::branch::alt;
-use nom::bytes::complete::{is_not, tag, take_until, take_while, take_while1};
-use nom::character::complete::{anychar, char};
-use nom::combinator::recognize;
+use nom::bytes::complete::{tag, take_until, take_while};
 use nom::error::ErrorKind;
-use nom::multi::many0_count;
 use nom::sequence::preceded;
 use nom::IResult;
 
@@ -44,9 +42,17 @@ struct Fault<'a> {
     message: String,
 }
 
+impl<'a> Fault<'a> {
+    /// A fault that is described only if it is reported.
+    fn unexpected(at: &'a str) -> Fault<'a> {
+        Fault { at, message: String::new() }
+    }
+}
+
+// Most nom errors are backtracked over, so their text is written only on report.
 impl<'a> nom::error::ParseError<&'a str> for Fault<'a> {
     fn from_error_kind(input: &'a str, _kind: ErrorKind) -> Self {
-        Fault { at: input, message: format!("unexpected {}", describe(input)) }
+        Fault::unexpected(input)
     }
 
     fn append(_input: &'a str, _kind: ErrorKind, other: Self) -> Self {
@@ -158,18 +164,42 @@ fn gap(input: &str) -> Res<'_, ()> {
 }
 
 fn name(input: &str) -> Res<'_, &str> {
-    take_while1(is_name_char)(input)
+    let length = input.bytes().take_while(|&byte| is_name_char(byte as char)).count();
+    if length == 0 {
+        return Err(nom::Err::Error(Fault::unexpected(input)));
+    }
+    Ok((&input[length..], &input[..length]))
 }
 
 /// Double-quoted string, escapes kept as written, continuations joined.
 fn quoted(input: &str) -> Res<'_, String> {
-    let (rest, _) = char('"')(input)?;
-    let mut body =
-        recognize(many0_count(alt((is_not("\"\\"), recognize(preceded(char('\\'), anychar))))));
-    let (rest, text) = body(rest)?;
-    match char::<_, Fault>('"')(rest) {
-        Ok((rest, _)) => Ok((rest, join_continuations(text))),
-        Err(_) => fail(input, "string is not closed before end of file"),
+    let Some(body) = input.strip_prefix('"') else {
+        return Err(nom::Err::Error(Fault::unexpected(input)));
+    };
+
+    // Most strings hold no escape
+    if let Some(end) = body.find('"') {
+        if !body[..end].contains('\\') {
+            return Ok((&body[end + 1..], body[..end].to_string()));
+        }
+    }
+
+    // Quote and backslash are ASCII, so a byte search cannot split a character
+    let bytes = body.as_bytes();
+    let mut end = 0;
+    loop {
+        let Some(found) = bytes[end..].iter().position(|&byte| byte == b'"' || byte == b'\\')
+        else {
+            return fail(input, "string is not closed before end of file");
+        };
+        end += found;
+        if bytes[end] == b'"' {
+            return Ok((&body[end + 1..], join_continuations(&body[..end])));
+        }
+        match body[end + 1..].chars().next() {
+            Some(escaped) => end += 1 + escaped.len_utf8(),
+            None => return fail(input, "string is not closed before end of file"),
+        }
     }
 }
 
@@ -194,13 +224,14 @@ fn join_continuations(text: &str) -> String {
     joined
 }
 
-/// Unquoted text up to a stop character, a newline or a comment.
-fn raw_text(input: &str, stop: impl Fn(char) -> bool) -> (&str, String) {
+/// Unquoted text up to an ASCII stop character, a newline or a comment.
+fn raw_text(input: &str, stop: impl Fn(u8) -> bool) -> (&str, String) {
     let mut text = String::new();
     let mut rest = input;
     loop {
         let end = rest
-            .find(|c: char| c == '\\' || c == '\n' || c == '/' || stop(c))
+            .bytes()
+            .position(|byte| byte == b'\\' || byte == b'\n' || byte == b'/' || stop(byte))
             .unwrap_or(rest.len());
         text.push_str(&rest[..end]);
         rest = &rest[end..];
@@ -238,23 +269,45 @@ fn classify(text: String) -> Value {
 // Statements and groups
 // ----------------------------------------------------------------------
 
+/// Line, byte offset and column of the last span taken, counted from 1.
+#[derive(Clone, Copy)]
+struct Mark {
+    line: usize,
+    offset: usize,
+    column: usize,
+}
+
+const START: Mark = Mark { line: 1, offset: 0, column: 1 };
+
 struct Source<'a> {
     text: &'a str,
-    line_starts: Vec<usize>,
+    last: Cell<Mark>,
 }
 
 impl<'a> Source<'a> {
     fn new(text: &'a str) -> Source<'a> {
-        let mut line_starts = vec![0];
-        line_starts.extend(text.match_indices('\n').map(|(index, _)| index + 1));
-        Source { text, line_starts }
+        Source { text, last: Cell::new(START) }
     }
 
+    /// Spans come in file order except in error messages, so the count goes
+    /// on from the last span instead of from the start of the text.
     fn span(&self, rest: &str) -> Span {
         let offset = self.text.len() - rest.len();
-        let line = self.line_starts.partition_point(|&start| start <= offset) - 1;
-        let column = self.text[self.line_starts[line]..offset].chars().count() + 1;
-        Span { line: line as u32 + 1, column: column as u32 }
+        let mut from = self.last.get();
+        if offset < from.offset {
+            from = START;
+        }
+        let passed = &self.text[from.offset..offset];
+        let mark = match passed.rfind('\n') {
+            Some(newline) => Mark {
+                line: from.line + passed.matches('\n').count(),
+                offset,
+                column: passed[newline + 1..].chars().count() + 1,
+            },
+            None => Mark { line: from.line, offset, column: from.column + passed.chars().count() },
+        };
+        self.last.set(mark);
+        Span { line: mark.line as u32, column: mark.column as u32 }
     }
 
     fn place(&self, rest: &str) -> String {
@@ -264,12 +317,12 @@ impl<'a> Source<'a> {
 
     fn error(&self, file: &str, fault: Fault<'_>) -> ParseError {
         let span = self.span(fault.at);
-        ParseError {
-            file: file.to_string(),
-            line: span.line,
-            column: span.column,
-            message: fault.message,
-        }
+        let message = if fault.message.is_empty() {
+            format!("unexpected {}", describe(fault.at))
+        } else {
+            fault.message
+        };
+        ParseError { file: file.to_string(), line: span.line, column: span.column, message }
     }
 
     /// The top group, with comments around it kept as its first and last items.
@@ -401,7 +454,7 @@ impl<'a> Source<'a> {
                 let (rest, text) = quoted(rest)?;
                 (rest, Value::Quoted(text))
             } else {
-                let (after, text) = raw_text(rest, |c| c == ';' || c == '}');
+                let (after, text) = raw_text(rest, |byte| byte == b';' || byte == b'}');
                 if text.is_empty() {
                     return fail(rest, format!("attribute {name} has no value"));
                 }
@@ -495,8 +548,9 @@ fn arguments<'a>(input: &'a str, name: &str) -> Res<'a, Vec<Value>> {
             let (after, text) = quoted(rest)?;
             (after, Value::Quoted(text))
         } else {
-            let (after, text) =
-                raw_text(rest, |c| matches!(c, ',' | ')' | '(' | ';' | '{' | '}' | '"'));
+            let (after, text) = raw_text(rest, |byte| {
+                matches!(byte, b',' | b')' | b'(' | b';' | b'{' | b'}' | b'"')
+            });
             if text.is_empty() {
                 return fail(
                     rest,
@@ -635,6 +689,35 @@ mod tests {
             other => panic!("{other:?}"),
         }
         assert_eq!(library.items[4], Item::Comment(" tail ".into()));
+    }
+
+    #[test]
+    fn spans_on_one_line_count_characters() {
+        let library = parse("library (x) { a : \"\u{e9}\"; b : 2; }\n");
+        let spans: Vec<Span> = library
+            .items
+            .iter()
+            .filter_map(|item| match item {
+                Item::Simple(attribute) => Some(attribute.span),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(spans, [Span { line: 1, column: 15 }, Span { line: 1, column: 24 }]);
+
+        let fault = error("library (x) { a : \"\u{e9}\"; b : 2; } c\n");
+        assert_eq!((fault.line, fault.column), (1, 33));
+        assert!(fault.message.contains("closed at line 1, column 31"), "{fault}");
+    }
+
+    #[test]
+    fn escaped_quote_stays_in_the_string() {
+        let library = parse("library (x) {\n  a : \"say \\\"hi\\\" \u{e9}\\\u{e9}\";\n}\n");
+        assert_eq!(library.attribute("a"), Some(&Value::quoted("say \\\"hi\\\" \u{e9}\\\u{e9}")));
+        let fault = error("library (x) {\n  a : \"open \\\";\n}\n");
+        assert_eq!((fault.line, fault.column), (2, 7));
+        assert!(fault.message.contains("string is not closed"), "{fault}");
+        let fault = error("library (x) {\n  a : \"open \\");
+        assert!(fault.message.contains("string is not closed"), "{fault}");
     }
 
     #[test]
