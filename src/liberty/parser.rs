@@ -587,10 +587,26 @@ pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
     source.library().map_err(|fault| source.error(file, fault))
 }
 
+/// Text that is not UTF-8 fails at its first bad byte.
+pub fn parse_bytes(bytes: &[u8], file: &str) -> Result<Group, ParseError> {
+    match std::str::from_utf8(bytes) {
+        Ok(text) => parse_str(text, file),
+        Err(error) => {
+            let valid = String::from_utf8_lossy(&bytes[..error.valid_up_to()]);
+            let span = Source::new(&valid).span("");
+            Err(ParseError {
+                file: file.to_string(),
+                line: span.line,
+                column: span.column,
+                message: format!("byte 0x{:02x} is not valid UTF-8", bytes[error.valid_up_to()]),
+            })
+        }
+    }
+}
+
 pub fn parse_file(path: &Path) -> anyhow::Result<Group> {
-    let text =
-        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    parse_str(&text, &path.display().to_string()).map_err(|error| anyhow::anyhow!("{error}"))
+    let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
+    Ok(parse_bytes(&bytes, &path.display().to_string())?)
 }
 
 #[derive(clap::Args)]
@@ -728,7 +744,8 @@ mod tests {
 
     #[test]
     fn crlf_lines_and_leading_continuation() {
-        let library = parse("library (x) {\r\n  a : top\r\n  values( \\\r\n \"1\", \\\r\n \"2\");\r\n}\r\n");
+        let library =
+            parse("library (x) {\r\n  a : top\r\n  values( \\\r\n \"1\", \\\r\n \"2\");\r\n}\r\n");
         assert_eq!(library.attribute("a"), Some(&Value::bare("top")));
         let values = library.complex("values").unwrap();
         assert_eq!(values.values, vec![Value::quoted("1"), Value::quoted("2")]);
@@ -792,6 +809,41 @@ mod tests {
 
         let fault = error("area : 1;\n");
         assert!(fault.message.contains("expected the library group"), "{fault}");
+    }
+
+    #[test]
+    fn invalid_utf8_is_placed_at_its_byte() {
+        let fault = parse_bytes(b"library (x) {\n  a : \"\xc3\xa9\xff\";\n}\n", "test.lib")
+            .expect_err("parse should fail");
+        assert_eq!(fault.to_string(), "test.lib:2:9: byte 0xff is not valid UTF-8");
+
+        let fault = parse_bytes(b"\xfe", "test.lib").expect_err("parse should fail");
+        assert_eq!((fault.line, fault.column), (1, 1));
+
+        // A character cut at the end of the text
+        let fault =
+            parse_bytes(b"library (x) {\n}\n\xc3", "test.lib").expect_err("parse should fail");
+        assert_eq!((fault.line, fault.column), (3, 1));
+        assert_eq!(fault.message, "byte 0xc3 is not valid UTF-8");
+
+        let library = parse_bytes("library (\u{e9}) {\n}\n".as_bytes(), "test.lib").unwrap();
+        assert_eq!(library.name(), "\u{e9}");
+    }
+
+    #[test]
+    fn file_errors_keep_their_place() {
+        let folder = std::env::temp_dir().join(format!("alder-leak-parser-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("bad.lib");
+        std::fs::write(&path, b"library (x) {\n  a : 1;\x80\n}\n").unwrap();
+        let error = parse_file(&path).unwrap_err();
+        let fault = error.downcast_ref::<ParseError>().expect("a parse error");
+        assert_eq!((fault.line, fault.column), (2, 9));
+        assert!(error.to_string().starts_with(&format!("{}:2:9: ", path.display())), "{error}");
+
+        let error = parse_file(&folder.join("missing.lib")).unwrap_err();
+        assert!(error.to_string().starts_with("cannot read "), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
