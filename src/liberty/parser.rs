@@ -269,6 +269,10 @@ fn classify(text: String) -> Value {
 // Statements and groups
 // ----------------------------------------------------------------------
 
+// Liberty groups nest a few deep. The parser recurses once a group, so the
+// nesting is limited to keep a garbled file from overflowing the stack.
+const DEPTH_LIMIT: usize = 64;
+
 /// Line, byte offset and column of the last span taken, counted from 1.
 #[derive(Clone, Copy)]
 struct Mark {
@@ -345,7 +349,7 @@ impl<'a> Source<'a> {
         }
 
         let start = rest;
-        let (after, item) = self.statement(rest).map_err(into_fault)?;
+        let (after, item) = self.statement(rest, 0).map_err(into_fault)?;
         let mut library = match item {
             Item::Group(group) => group,
             _ => {
@@ -403,6 +407,7 @@ impl<'a> Source<'a> {
         opened: &'a str,
         kind: &str,
         args: &[Value],
+        depth: usize,
     ) -> Res<'a, Vec<Item>> {
         let mut items = Vec::new();
         let mut rest = input;
@@ -427,14 +432,14 @@ impl<'a> Source<'a> {
                 rest = after;
                 continue;
             }
-            let (after, item) = self.statement(rest)?;
+            let (after, item) = self.statement(rest, depth)?;
             items.push(item);
             rest = after;
         }
     }
 
-    /// One attribute or group.
-    fn statement(&self, input: &'a str) -> Res<'a, Item> {
+    /// One attribute or group inside `depth` groups.
+    fn statement(&self, input: &'a str, depth: usize) -> Res<'a, Item> {
         let span = self.span(input);
         let (rest, name) = match name(input) {
             Ok(found) => found,
@@ -496,8 +501,15 @@ impl<'a> Source<'a> {
             );
         };
         match brace {
+            Some(_) if depth == DEPTH_LIMIT => fail(
+                input,
+                format!(
+                    "group {} is nested deeper than {DEPTH_LIMIT} groups",
+                    heading(name, &values)
+                ),
+            ),
             Some(brace) => {
-                let (after, items) = self.items(&brace[1..], brace, name, &values)?;
+                let (after, items) = self.items(&brace[1..], brace, name, &values, depth + 1)?;
                 let group = Group { kind: name.to_string(), args: values, items, span };
                 Ok((after, Item::Group(group)))
             }
@@ -809,6 +821,34 @@ mod tests {
 
         let fault = error("area : 1;\n");
         assert!(fault.message.contains("expected the library group"), "{fault}");
+    }
+
+    fn nested(depth: usize) -> String {
+        let mut text = "library (x) {\n".to_string();
+        for _ in 1..depth {
+            text.push_str("g () {\n");
+        }
+        text.push_str(&"}\n".repeat(depth));
+        text
+    }
+
+    #[test]
+    fn nesting_is_limited() {
+        let library = parse(&nested(64));
+        let mut group = &library;
+        let mut depth = 1;
+        while let Some(inner) = group.groups("g").next() {
+            group = inner;
+            depth += 1;
+        }
+        assert_eq!(depth, 64);
+
+        let fault = error(&nested(65));
+        assert_eq!((fault.line, fault.column), (65, 1));
+        assert_eq!(fault.message, "group g () is nested deeper than 64 groups");
+
+        let fault = error(&nested(100_000));
+        assert_eq!((fault.line, fault.column), (65, 1));
     }
 
     #[test]
