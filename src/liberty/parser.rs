@@ -247,7 +247,9 @@ fn raw_text(input: &str, stop: impl Fn(u8) -> bool) -> (&str, String) {
             break;
         }
     }
-    let trimmed = text.trim();
+    // Only the blanks that the scan skips are trimmed, or a form feed before a
+    // quote would leave text that reads back as a string
+    let trimmed = text.trim_matches(is_blank);
     if trimmed.len() != text.len() {
         text = trimmed.to_string();
     }
@@ -746,6 +748,13 @@ mod tests {
         assert!(fault.message.contains("string is not closed"), "{fault}");
         let fault = error("library (x) {\n  a : \"open \\");
         assert!(fault.message.contains("string is not closed"), "{fault}");
+    }
+
+    #[test]
+    fn other_white_space_stays_in_bare_text() {
+        let library = parse("library (x) {\n  a :\u{b}\"b\";\n  c : d\u{c} ;\n}\n");
+        assert_eq!(library.attribute("a"), Some(&Value::bare("\u{b}\"b\"")));
+        assert_eq!(library.attribute("c"), Some(&Value::bare("d\u{c}")));
     }
 
     #[test]
