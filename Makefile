@@ -27,7 +27,8 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models direct-runs hand-check opensta-states signoff clean
+.PHONY: all test unit models direct-runs hand-check opensta-states opensta-compare signoff bench \
+        clean
 .DELETE_ON_ERROR:
 
 all: $(LIBRARY)
@@ -152,6 +153,15 @@ test:
 
 unit:
 	cargo test --release --locked -j $(JOBS)
+
+# ----------------------------------------------------------------------
+# Benchmark: parse of the kit's tt library, never part of test
+# ----------------------------------------------------------------------
+
+bench: $(TOOL)
+	bash bench/parse_speed_test.sh
+	bash bench/parse_speed.sh $(TOOL) \
+	    $${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 
 clean:
 	rm -rf $(BUILD)

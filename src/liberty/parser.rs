@@ -2,16 +2,14 @@
 // parser.rs   Liberty text to syntax tree
 // ----------------------------------------------------------------------
 
+use std::cell::Cell;
 use std::fmt;
 use std::path::{Path, PathBuf};
 
 use anyhow::Context;
 use nom::branch::alt;
-use nom::bytes::complete::{is_not, tag, take_until, take_while, take_while1};
-use nom::character::complete::{anychar, char};
-use nom::combinator::recognize;
+use nom::bytes::complete::{tag, take_until, take_while};
 use nom::error::ErrorKind;
-use nom::multi::many0_count;
 use nom::sequence::preceded;
 use nom::IResult;
 
@@ -44,9 +42,17 @@ struct Fault<'a> {
     message: String,
 }
 
+impl<'a> Fault<'a> {
+    /// A fault that is described only if it is reported.
+    fn unexpected(at: &'a str) -> Fault<'a> {
+        Fault { at, message: String::new() }
+    }
+}
+
+// Most nom errors are backtracked over, so their text is written only on report.
 impl<'a> nom::error::ParseError<&'a str> for Fault<'a> {
     fn from_error_kind(input: &'a str, _kind: ErrorKind) -> Self {
-        Fault { at: input, message: format!("unexpected {}", describe(input)) }
+        Fault::unexpected(input)
     }
 
     fn append(_input: &'a str, _kind: ErrorKind, other: Self) -> Self {
@@ -158,18 +164,42 @@ fn gap(input: &str) -> Res<'_, ()> {
 }
 
 fn name(input: &str) -> Res<'_, &str> {
-    take_while1(is_name_char)(input)
+    let length = input.bytes().take_while(|&byte| is_name_char(byte as char)).count();
+    if length == 0 {
+        return Err(nom::Err::Error(Fault::unexpected(input)));
+    }
+    Ok((&input[length..], &input[..length]))
 }
 
 /// Double-quoted string, escapes kept as written, continuations joined.
 fn quoted(input: &str) -> Res<'_, String> {
-    let (rest, _) = char('"')(input)?;
-    let mut body =
-        recognize(many0_count(alt((is_not("\"\\"), recognize(preceded(char('\\'), anychar))))));
-    let (rest, text) = body(rest)?;
-    match char::<_, Fault>('"')(rest) {
-        Ok((rest, _)) => Ok((rest, join_continuations(text))),
-        Err(_) => fail(input, "string is not closed before end of file"),
+    let Some(body) = input.strip_prefix('"') else {
+        return Err(nom::Err::Error(Fault::unexpected(input)));
+    };
+
+    // Most strings hold no escape
+    if let Some(end) = body.find('"') {
+        if !body[..end].contains('\\') {
+            return Ok((&body[end + 1..], body[..end].to_string()));
+        }
+    }
+
+    // Quote and backslash are ASCII, so a byte search cannot split a character
+    let bytes = body.as_bytes();
+    let mut end = 0;
+    loop {
+        let Some(found) = bytes[end..].iter().position(|&byte| byte == b'"' || byte == b'\\')
+        else {
+            return fail(input, "string is not closed before end of file");
+        };
+        end += found;
+        if bytes[end] == b'"' {
+            return Ok((&body[end + 1..], join_continuations(&body[..end])));
+        }
+        match body[end + 1..].chars().next() {
+            Some(escaped) => end += 1 + escaped.len_utf8(),
+            None => return fail(input, "string is not closed before end of file"),
+        }
     }
 }
 
@@ -194,13 +224,14 @@ fn join_continuations(text: &str) -> String {
     joined
 }
 
-/// Unquoted text up to a stop character, a newline or a comment.
-fn raw_text(input: &str, stop: impl Fn(char) -> bool) -> (&str, String) {
+/// Unquoted text up to an ASCII stop character, a newline or a comment.
+fn raw_text(input: &str, stop: impl Fn(u8) -> bool) -> (&str, String) {
     let mut text = String::new();
     let mut rest = input;
     loop {
         let end = rest
-            .find(|c: char| c == '\\' || c == '\n' || c == '/' || stop(c))
+            .bytes()
+            .position(|byte| byte == b'\\' || byte == b'\n' || byte == b'/' || stop(byte))
             .unwrap_or(rest.len());
         text.push_str(&rest[..end]);
         rest = &rest[end..];
@@ -216,7 +247,9 @@ fn raw_text(input: &str, stop: impl Fn(char) -> bool) -> (&str, String) {
             break;
         }
     }
-    let trimmed = text.trim();
+    // Only the blanks that the scan skips are trimmed, or a form feed before a
+    // quote would leave text that reads back as a string
+    let trimmed = text.trim_matches(is_blank);
     if trimmed.len() != text.len() {
         text = trimmed.to_string();
     }
@@ -238,23 +271,49 @@ fn classify(text: String) -> Value {
 // Statements and groups
 // ----------------------------------------------------------------------
 
+// Liberty groups nest a few deep. The parser recurses once a group, so the
+// nesting is limited to keep a garbled file from overflowing the stack.
+const DEPTH_LIMIT: usize = 64;
+
+/// Line, byte offset and column of the last span taken, counted from 1.
+#[derive(Clone, Copy)]
+struct Mark {
+    line: usize,
+    offset: usize,
+    column: usize,
+}
+
+const START: Mark = Mark { line: 1, offset: 0, column: 1 };
+
 struct Source<'a> {
     text: &'a str,
-    line_starts: Vec<usize>,
+    last: Cell<Mark>,
 }
 
 impl<'a> Source<'a> {
     fn new(text: &'a str) -> Source<'a> {
-        let mut line_starts = vec![0];
-        line_starts.extend(text.match_indices('\n').map(|(index, _)| index + 1));
-        Source { text, line_starts }
+        Source { text, last: Cell::new(START) }
     }
 
+    /// Spans come in file order except in error messages, so the count goes
+    /// on from the last span instead of from the start of the text.
     fn span(&self, rest: &str) -> Span {
         let offset = self.text.len() - rest.len();
-        let line = self.line_starts.partition_point(|&start| start <= offset) - 1;
-        let column = self.text[self.line_starts[line]..offset].chars().count() + 1;
-        Span { line: line as u32 + 1, column: column as u32 }
+        let mut from = self.last.get();
+        if offset < from.offset {
+            from = START;
+        }
+        let passed = &self.text[from.offset..offset];
+        let mark = match passed.rfind('\n') {
+            Some(newline) => Mark {
+                line: from.line + passed.matches('\n').count(),
+                offset,
+                column: passed[newline + 1..].chars().count() + 1,
+            },
+            None => Mark { line: from.line, offset, column: from.column + passed.chars().count() },
+        };
+        self.last.set(mark);
+        Span { line: mark.line as u32, column: mark.column as u32 }
     }
 
     fn place(&self, rest: &str) -> String {
@@ -264,12 +323,12 @@ impl<'a> Source<'a> {
 
     fn error(&self, file: &str, fault: Fault<'_>) -> ParseError {
         let span = self.span(fault.at);
-        ParseError {
-            file: file.to_string(),
-            line: span.line,
-            column: span.column,
-            message: fault.message,
-        }
+        let message = if fault.message.is_empty() {
+            format!("unexpected {}", describe(fault.at))
+        } else {
+            fault.message
+        };
+        ParseError { file: file.to_string(), line: span.line, column: span.column, message }
     }
 
     /// The top group, with comments around it kept as its first and last items.
@@ -292,7 +351,7 @@ impl<'a> Source<'a> {
         }
 
         let start = rest;
-        let (after, item) = self.statement(rest).map_err(into_fault)?;
+        let (after, item) = self.statement(rest, 0).map_err(into_fault)?;
         let mut library = match item {
             Item::Group(group) => group,
             _ => {
@@ -350,6 +409,7 @@ impl<'a> Source<'a> {
         opened: &'a str,
         kind: &str,
         args: &[Value],
+        depth: usize,
     ) -> Res<'a, Vec<Item>> {
         let mut items = Vec::new();
         let mut rest = input;
@@ -374,14 +434,14 @@ impl<'a> Source<'a> {
                 rest = after;
                 continue;
             }
-            let (after, item) = self.statement(rest)?;
+            let (after, item) = self.statement(rest, depth)?;
             items.push(item);
             rest = after;
         }
     }
 
-    /// One attribute or group.
-    fn statement(&self, input: &'a str) -> Res<'a, Item> {
+    /// One attribute or group inside `depth` groups.
+    fn statement(&self, input: &'a str, depth: usize) -> Res<'a, Item> {
         let span = self.span(input);
         let (rest, name) = match name(input) {
             Ok(found) => found,
@@ -401,7 +461,7 @@ impl<'a> Source<'a> {
                 let (rest, text) = quoted(rest)?;
                 (rest, Value::Quoted(text))
             } else {
-                let (after, text) = raw_text(rest, |c| c == ';' || c == '}');
+                let (after, text) = raw_text(rest, |byte| byte == b';' || byte == b'}');
                 if text.is_empty() {
                     return fail(rest, format!("attribute {name} has no value"));
                 }
@@ -443,8 +503,15 @@ impl<'a> Source<'a> {
             );
         };
         match brace {
+            Some(_) if depth == DEPTH_LIMIT => fail(
+                input,
+                format!(
+                    "group {} is nested deeper than {DEPTH_LIMIT} groups",
+                    heading(name, &values)
+                ),
+            ),
             Some(brace) => {
-                let (after, items) = self.items(&brace[1..], brace, name, &values)?;
+                let (after, items) = self.items(&brace[1..], brace, name, &values, depth + 1)?;
                 let group = Group { kind: name.to_string(), args: values, items, span };
                 Ok((after, Item::Group(group)))
             }
@@ -495,8 +562,9 @@ fn arguments<'a>(input: &'a str, name: &str) -> Res<'a, Vec<Value>> {
             let (after, text) = quoted(rest)?;
             (after, Value::Quoted(text))
         } else {
-            let (after, text) =
-                raw_text(rest, |c| matches!(c, ',' | ')' | '(' | ';' | '{' | '}' | '"'));
+            let (after, text) = raw_text(rest, |byte| {
+                matches!(byte, b',' | b')' | b'(' | b';' | b'{' | b'}' | b'"')
+            });
             if text.is_empty() {
                 return fail(
                     rest,
@@ -533,10 +601,26 @@ pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
     source.library().map_err(|fault| source.error(file, fault))
 }
 
+/// Text that is not UTF-8 fails at its first bad byte.
+pub fn parse_bytes(bytes: &[u8], file: &str) -> Result<Group, ParseError> {
+    match std::str::from_utf8(bytes) {
+        Ok(text) => parse_str(text, file),
+        Err(error) => {
+            let valid = String::from_utf8_lossy(&bytes[..error.valid_up_to()]);
+            let span = Source::new(&valid).span("");
+            Err(ParseError {
+                file: file.to_string(),
+                line: span.line,
+                column: span.column,
+                message: format!("byte 0x{:02x} is not valid UTF-8", bytes[error.valid_up_to()]),
+            })
+        }
+    }
+}
+
 pub fn parse_file(path: &Path) -> anyhow::Result<Group> {
-    let text =
-        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    parse_str(&text, &path.display().to_string()).map_err(|error| anyhow::anyhow!("{error}"))
+    let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
+    Ok(parse_bytes(&bytes, &path.display().to_string())?)
 }
 
 #[derive(clap::Args)]
@@ -638,6 +722,42 @@ mod tests {
     }
 
     #[test]
+    fn spans_on_one_line_count_characters() {
+        let library = parse("library (x) { a : \"\u{e9}\"; b : 2; }\n");
+        let spans: Vec<Span> = library
+            .items
+            .iter()
+            .filter_map(|item| match item {
+                Item::Simple(attribute) => Some(attribute.span),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(spans, [Span { line: 1, column: 15 }, Span { line: 1, column: 24 }]);
+
+        let fault = error("library (x) { a : \"\u{e9}\"; b : 2; } c\n");
+        assert_eq!((fault.line, fault.column), (1, 33));
+        assert!(fault.message.contains("closed at line 1, column 31"), "{fault}");
+    }
+
+    #[test]
+    fn escaped_quote_stays_in_the_string() {
+        let library = parse("library (x) {\n  a : \"say \\\"hi\\\" \u{e9}\\\u{e9}\";\n}\n");
+        assert_eq!(library.attribute("a"), Some(&Value::quoted("say \\\"hi\\\" \u{e9}\\\u{e9}")));
+        let fault = error("library (x) {\n  a : \"open \\\";\n}\n");
+        assert_eq!((fault.line, fault.column), (2, 7));
+        assert!(fault.message.contains("string is not closed"), "{fault}");
+        let fault = error("library (x) {\n  a : \"open \\");
+        assert!(fault.message.contains("string is not closed"), "{fault}");
+    }
+
+    #[test]
+    fn other_white_space_stays_in_bare_text() {
+        let library = parse("library (x) {\n  a :\u{b}\"b\";\n  c : d\u{c} ;\n}\n");
+        assert_eq!(library.attribute("a"), Some(&Value::bare("\u{b}\"b\"")));
+        assert_eq!(library.attribute("c"), Some(&Value::bare("d\u{c}")));
+    }
+
+    #[test]
     fn continuation_inside_a_string_is_joined() {
         let library = parse("library (x) {\n  table : \"L H : - : H,\\\n L L : - : L\";\n}\n");
         assert_eq!(library.attribute("table"), Some(&Value::quoted("L H : - : H, L L : - : L")));
@@ -645,7 +765,8 @@ mod tests {
 
     #[test]
     fn crlf_lines_and_leading_continuation() {
-        let library = parse("library (x) {\r\n  a : top\r\n  values( \\\r\n \"1\", \\\r\n \"2\");\r\n}\r\n");
+        let library =
+            parse("library (x) {\r\n  a : top\r\n  values( \\\r\n \"1\", \\\r\n \"2\");\r\n}\r\n");
         assert_eq!(library.attribute("a"), Some(&Value::bare("top")));
         let values = library.complex("values").unwrap();
         assert_eq!(values.values, vec![Value::quoted("1"), Value::quoted("2")]);
@@ -709,6 +830,69 @@ mod tests {
 
         let fault = error("area : 1;\n");
         assert!(fault.message.contains("expected the library group"), "{fault}");
+    }
+
+    fn nested(depth: usize) -> String {
+        let mut text = "library (x) {\n".to_string();
+        for _ in 1..depth {
+            text.push_str("g () {\n");
+        }
+        text.push_str(&"}\n".repeat(depth));
+        text
+    }
+
+    #[test]
+    fn nesting_is_limited() {
+        let library = parse(&nested(64));
+        let mut group = &library;
+        let mut depth = 1;
+        while let Some(inner) = group.groups("g").next() {
+            group = inner;
+            depth += 1;
+        }
+        assert_eq!(depth, 64);
+
+        let fault = error(&nested(65));
+        assert_eq!((fault.line, fault.column), (65, 1));
+        assert_eq!(fault.message, "group g () is nested deeper than 64 groups");
+
+        let fault = error(&nested(100_000));
+        assert_eq!((fault.line, fault.column), (65, 1));
+    }
+
+    #[test]
+    fn invalid_utf8_is_placed_at_its_byte() {
+        let fault = parse_bytes(b"library (x) {\n  a : \"\xc3\xa9\xff\";\n}\n", "test.lib")
+            .expect_err("parse should fail");
+        assert_eq!(fault.to_string(), "test.lib:2:9: byte 0xff is not valid UTF-8");
+
+        let fault = parse_bytes(b"\xfe", "test.lib").expect_err("parse should fail");
+        assert_eq!((fault.line, fault.column), (1, 1));
+
+        // A character cut at the end of the text
+        let fault =
+            parse_bytes(b"library (x) {\n}\n\xc3", "test.lib").expect_err("parse should fail");
+        assert_eq!((fault.line, fault.column), (3, 1));
+        assert_eq!(fault.message, "byte 0xc3 is not valid UTF-8");
+
+        let library = parse_bytes("library (\u{e9}) {\n}\n".as_bytes(), "test.lib").unwrap();
+        assert_eq!(library.name(), "\u{e9}");
+    }
+
+    #[test]
+    fn file_errors_keep_their_place() {
+        let folder = std::env::temp_dir().join(format!("alder-leak-parser-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("bad.lib");
+        std::fs::write(&path, b"library (x) {\n  a : 1;\x80\n}\n").unwrap();
+        let error = parse_file(&path).unwrap_err();
+        let fault = error.downcast_ref::<ParseError>().expect("a parse error");
+        assert_eq!((fault.line, fault.column), (2, 9));
+        assert!(error.to_string().starts_with(&format!("{}:2:9: ", path.display())), "{error}");
+
+        let error = parse_file(&folder.join("missing.lib")).unwrap_err();
+        assert!(error.to_string().starts_with("cannot read "), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -57,17 +57,30 @@ fn write_group(text: &mut String, group: &Group, depth: usize) {
             }
             Item::Complex(attribute) => write_complex(text, attribute, depth + 1),
             Item::Group(child) => write_group(text, child, depth + 1),
-            Item::Comment(comment) => {
-                indent(text, depth + 1);
-                text.push_str("/* ");
-                text.push_str(comment.trim());
-                text.push_str(" */\n");
-            }
+            Item::Comment(comment) => write_comment(text, comment, depth + 1),
         }
     }
 
     indent(text, depth);
     text.push_str("}\n");
+}
+
+/// A comment holding "*/" can only have come from a line comment, so it is written as one,
+/// a line each, because the first "*/" would close a block comment.
+fn write_comment(text: &mut String, comment: &str, depth: usize) {
+    if !comment.contains("*/") {
+        indent(text, depth);
+        text.push_str("/* ");
+        text.push_str(comment.trim());
+        text.push_str(" */\n");
+        return;
+    }
+    for line in comment.trim().lines() {
+        indent(text, depth);
+        text.push_str("// ");
+        text.push_str(line.trim());
+        text.push('\n');
+    }
 }
 
 /// Tables print one quoted row a line, joined by continuations.
@@ -134,6 +147,17 @@ mod tests {
             "}\n",
         );
         assert_eq!(write(&library), expected);
+    }
+
+    #[test]
+    fn comment_holding_its_end_is_written_as_a_line_comment() {
+        let mut library = Group::new("library", vec![Value::bare("x")]);
+        library.items.push(Item::Comment(" a */ b".into()));
+        library.items.push(Item::Comment(" plain ".into()));
+        let written = write(&library);
+        assert_eq!(written, "library (x) {\n    // a */ b\n    /* plain */\n}\n");
+        let again = parse_str(&written, "again.lib").unwrap();
+        assert_eq!(again.items, [Item::Comment(" a */ b".into()), Item::Comment(" plain ".into())]);
     }
 
     #[test]
