@@ -12,8 +12,8 @@ alder-leak design review
 Before design work, the plan was put to a design review. The reviewers had only the
 specification, the plan and the measured facts of the machine, and worked concrete cases in
 ngspice on the kit. A second reading of the plan and the specification, without simulation,
-added three cases on timing and scaling (section 3). The later work items were reviewed in the
-same way before they were built (sections 4 and 5). Each finding is kept here with its failing case, its severity,
+added three cases on timing and scaling (section 3). The later work items each had a review of
+their own before they were built (sections 4 and 5). Each finding is kept here with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose part is not built yet names the part
 that will bring it, and its row stands in ``signoff/pending`` until then.
 
