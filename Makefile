@@ -159,9 +159,9 @@ unit:
 # ----------------------------------------------------------------------
 
 bench: $(TOOL)
+	@: $${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}
 	bash bench/parse_speed_test.sh
-	bash bench/parse_speed.sh $(TOOL) \
-	    $${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+	bash bench/parse_speed.sh $(TOOL) $(KIT_TT)
 
 clean:
 	rm -rf $(BUILD)

@@ -12,7 +12,8 @@ use std::path::{Path, PathBuf};
 use alder_leak::liberty::ast::{Group, Value};
 use alder_leak::liberty::parser::{self, ParseError};
 use alder_leak::edit::subset::subset;
-use alder_leak::liberty::{compare, writer};
+use alder_leak::liberty::writer;
+use common::round_trip;
 
 const SEED: u64 = 0x0a1d_e41e_a4f0_2217;
 const CONSTRUCTS_MUTANTS: usize = 3000;
@@ -183,19 +184,6 @@ fn check_place(bytes: &[u8], file: &str, error: &ParseError, shown: &str) -> Res
         {
             return Err(format!("bad byte at {line}:{column} is not the error: {shown}"));
         }
-    }
-    Ok(())
-}
-
-/// Written, parsed again and compared, with the second writing identical to the first.
-fn round_trip(library: &Group) -> Result<(), String> {
-    let written = writer::write(library);
-    let again = parser::parse_str(&written, "written.lib")
-        .map_err(|error| format!("written text does not parse: {error}"))?;
-    compare::compare(library, &again)
-        .map_err(|difference| format!("round trip differs at {difference}"))?;
-    if writer::write(&again) != written {
-        return Err("second writing differs from the first".to_string());
     }
     Ok(())
 }
@@ -480,7 +468,7 @@ fn check_sorts_outcomes_and_problems() {
 fn broken_round_trips_are_problems() {
     let mut library = Group::new("library", vec![Value::bare("x")]);
     library.push_simple("a", Value::bare("1"));
-    assert_eq!(round_trip(&library), Ok(()));
+    assert_eq!(round_trip(&library), Ok("library (x) {\n    a : 1;\n}\n".to_string()));
 
     // Bare text that the writer cannot carry
     library.set_simple("a", Value::bare("1; b : 2"));

@@ -2,13 +2,15 @@
 // liberty.rs  Parser, writer, comparison and typed reads on files
 // ----------------------------------------------------------------------
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
 use alder_leak::edit::{merge, scale};
 use alder_leak::liberty::ast::{Group, Item, Span, Value};
-use alder_leak::liberty::{compare, expr, parser, typed, writer};
+use alder_leak::liberty::{expr, parser, typed};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
@@ -18,16 +20,9 @@ fn parse_case(name: &str) -> Group {
     parser::parse_file(&case(name)).unwrap_or_else(|error| panic!("{error:#}"))
 }
 
-/// Written, parsed again and compared, with the second writing identical to the first.
+/// The written text of a library that round-trips; a failed round trip panics.
 fn round_trip(library: &Group) -> String {
-    let written = writer::write(library);
-    let again =
-        parser::parse_str(&written, "written.lib").unwrap_or_else(|error| panic!("{error}"));
-    if let Err(difference) = compare::compare(library, &again) {
-        panic!("round trip differs at {difference}");
-    }
-    assert_eq!(writer::write(&again), written);
-    written
+    common::round_trip(library).unwrap_or_else(|problem| panic!("{problem}"))
 }
 
 // ----------------------------------------------------------------------

@@ -114,6 +114,12 @@ fn row(words: &[&str]) -> Option<(String, PowerRow)> {
     Some((instance.to_string(), row))
 }
 
+/// A line that mentions a warning or an error, numbered or not, in any case.
+pub fn is_fault_line(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    lower.contains("warning") || lower.contains("error")
+}
+
 /// The power table and sentinel in order. Blank lines are passed over, and every other
 /// line out of place is a fault, as is any line that mentions a warning or an error.
 pub fn read_log(text: &str) -> Log {
@@ -125,8 +131,7 @@ pub fn read_log(text: &str) -> Log {
         if trimmed.is_empty() {
             continue;
         }
-        let lower = trimmed.to_ascii_lowercase();
-        if lower.contains("warning") || lower.contains("error") {
+        if is_fault_line(trimmed) {
             log.faults.push(format!("OpenSTA printed: {trimmed}"));
             continue;
         }

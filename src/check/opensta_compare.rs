@@ -123,8 +123,7 @@ pub fn log_faults(text: &str, name: &str) -> Vec<String> {
     let lines = text_lines(text);
     let mut faults = Vec::new();
     for (number, line) in &lines {
-        let lower = line.to_ascii_lowercase();
-        if lower.contains("warning") || lower.contains("error") {
+        if opensta::is_fault_line(line) {
             faults.push(format!("{name} line {number}: OpenSTA printed: {line}"));
         }
     }

@@ -10,14 +10,12 @@ use anyhow::{anyhow, bail, Context};
 use super::dimension::{self, Base, Dimension, Form, Role};
 use super::write_atomic;
 use crate::liberty::ast::{Group, Item, Value};
+use crate::liberty::typed::{prefix_of, PREFIXES};
 use crate::liberty::{parser, writer};
 
 // ----------------------------------------------------------------------
 // Units
 // ----------------------------------------------------------------------
-
-const PREFIXES: [(&str, i32); 7] =
-    [("f", -15), ("p", -12), ("n", -9), ("u", -6), ("m", -3), ("", 0), ("k", 3)];
 
 /// A Liberty unit, 1, 10 or 100 times a prefixed SI unit.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -35,17 +33,12 @@ impl Unit {
         let (count, rest) = trimmed.split_at(digits);
         let rest = rest.trim_start();
         let symbol = base.symbol();
-        let prefix = rest
-            .len()
-            .checked_sub(symbol.len())
-            .filter(|start| rest.is_char_boundary(*start))
-            .filter(|start| rest[*start..].eq_ignore_ascii_case(symbol))
-            .map(|start| &rest[..start]);
-        let prefixes: &[&str] = match base {
-            Base::Capacitance => &["f", "p"],
-            _ => &["f", "p", "n", "u", "m", "", "k"],
-        };
-        let known = prefixes.iter().find(|known| prefix == Some(**known));
+        let prefix = prefix_of(rest, symbol);
+        let known = PREFIXES
+            .iter()
+            .map(|(known, _)| known)
+            .filter(|known| base != Base::Capacitance || matches!(**known, "f" | "p"))
+            .find(|known| prefix == Some(**known));
         match (count, known) {
             ("1" | "10" | "100", Some(prefix)) => {
                 Ok(Unit { base, multiplier: count.parse()?, prefix })
@@ -66,7 +59,7 @@ impl Unit {
         let prefix = PREFIXES
             .iter()
             .find(|(known, _)| *known == self.prefix)
-            .map_or(0, |(_, exponent)| *exponent);
+            .map_or(0, |(_, scale)| scale.log10().round() as i32);
         let multiplier = match self.multiplier {
             100 => 2,
             10 => 1,

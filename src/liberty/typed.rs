@@ -11,8 +11,15 @@ use super::expr::{self, Expr};
 // Units
 // ----------------------------------------------------------------------
 
-const PREFIXES: [(&str, f64); 7] =
+/// SI prefixes of Liberty units and their scales.
+pub const PREFIXES: [(&str, f64); 7] =
     [("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("", 1.0), ("k", 1e3)];
+
+/// What stands before the symbol `base` (either case) at the end of `unit`.
+pub fn prefix_of<'a>(unit: &'a str, base: &str) -> Option<&'a str> {
+    let start = unit.len().checked_sub(base.len()).filter(|start| unit.is_char_boundary(*start))?;
+    unit[start..].eq_ignore_ascii_case(base).then(|| &unit[..start])
+}
 
 /// Scale of a unit such as "1nW" or "10ps" against its base ("W", "s").
 pub fn unit_scale(text: &str, base: &str) -> anyhow::Result<f64> {
@@ -23,11 +30,9 @@ pub fn unit_scale(text: &str, base: &str) -> anyhow::Result<f64> {
     let number: f64 =
         number.parse().map_err(|_| anyhow!("unit \"{text}\" does not start with a number"))?;
 
-    let start = unit.len().checked_sub(base.len()).filter(|start| unit.is_char_boundary(*start));
-    let Some(start) = start.filter(|start| unit[*start..].eq_ignore_ascii_case(base)) else {
+    let Some(prefix) = prefix_of(unit, base) else {
         bail!("unit \"{text}\" is not a multiple of {base}");
     };
-    let prefix = &unit[..start];
     match PREFIXES.iter().find(|(known, _)| *known == prefix) {
         Some((_, scale)) => Ok(number * scale),
         None => bail!(

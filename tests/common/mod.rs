@@ -8,6 +8,9 @@ use std::path::{Path, PathBuf};
 use std::process::Output;
 use std::sync::Mutex;
 
+use alder_leak::liberty::ast::Group;
+use alder_leak::liberty::{compare, parser, writer};
+
 pub const CASES: &str = "tests/cases/report";
 
 // One ngspice at a time
@@ -38,4 +41,17 @@ pub fn report_row(report: &str, first: &str) -> Vec<String> {
 
 pub fn read(path: PathBuf) -> String {
     std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+/// The written text, parsed again and compared, with the second writing identical to the first.
+pub fn round_trip(library: &Group) -> Result<String, String> {
+    let written = writer::write(library);
+    let again = parser::parse_str(&written, "written.lib")
+        .map_err(|error| format!("written text does not parse: {error}"))?;
+    compare::compare(library, &again)
+        .map_err(|difference| format!("round trip differs at {difference}"))?;
+    if writer::write(&again) != written {
+        return Err("second writing differs from the first".to_string());
+    }
+    Ok(written)
 }
