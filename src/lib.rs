@@ -8,3 +8,4 @@ pub mod edit;
 pub mod liberty;
 pub mod report;
 pub mod spice;
+pub mod wpe;
