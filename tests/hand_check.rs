@@ -27,6 +27,9 @@ fn record(states: Vec<StateRecord>) -> CellRecord {
     CellRecord {
         cell: "demo_latch".to_string(),
         scenario: "nominal".to_string(),
+        scenario_file: None,
+        scenario_sha256: None,
+        shifts: Vec::new(),
         corner: Corner { name: "tt_025C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 25.0 },
         models: String::new(),
         section: "tt".into(),

@@ -219,6 +219,9 @@ pub fn run(args: Args) -> Result<()> {
     let record = CellRecord {
         cell: cell.name.clone(),
         scenario: args.scenario.clone(),
+        scenario_file: None,
+        scenario_sha256: None,
+        shifts: Vec::new(),
         corner: Corner {
             name: conditions.name.clone(),
             process: args.section.clone(),

@@ -14,6 +14,14 @@ use serde::{Deserialize, Serialize};
 pub struct CellRecord {
     pub cell: String,
     pub scenario: String,
+    /// Scenario file and the SHA-256 of its bytes, as read when the record was written.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub scenario_file: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub scenario_sha256: Option<String>,
+    /// Each transistor's delvto as loaded and as altered for the scenario.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub shifts: Vec<crate::wpe::shift::Applied>,
     pub corner: Corner,
     /// Model file and section loaded into ngspice.
     pub models: String,
