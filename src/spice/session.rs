@@ -229,6 +229,18 @@ impl Session {
         Ok(values.to_vec())
     }
 
+    /// One instance or model parameter (`@m.x1.x0.m...[delvto]`) of the loaded circuit, read
+    /// through a vector so that no printed rounding enters.
+    pub fn parameter(&mut self, path: &str) -> Result<f64> {
+        self.command(&format!("let alder_parameter = {path}"))?;
+        let values = self.vector("alder_parameter")?;
+        self.command("unlet alder_parameter")?;
+        match values.as_slice() {
+            [value] => Ok(*value),
+            _ => bail!("{path} read as {} values", values.len()),
+        }
+    }
+
     /// Names of the vectors of the current plot.
     pub fn vector_names(&self) -> Result<Vec<String>> {
         self.alive()?;

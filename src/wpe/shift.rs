@@ -67,6 +67,16 @@ pub trait Instances {
     fn alter(&mut self, parameter: &str, value: f64) -> Result<()>;
 }
 
+impl Instances for crate::spice::session::Session {
+    fn read(&mut self, parameter: &str) -> Result<f64> {
+        self.parameter(parameter)
+    }
+
+    fn alter(&mut self, parameter: &str, value: f64) -> Result<()> {
+        self.command(&alter_command(parameter, value)).map(|_| ())
+    }
+}
+
 /// The `alter` command for one value, printed so that it reads back exactly.
 pub fn alter_command(parameter: &str, value: f64) -> String {
     format!("alter {parameter} = {value:e}")
