@@ -5,6 +5,7 @@
 use std::collections::BTreeMap;
 
 use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
 use crate::spice::session::Session;
 use crate::spice::settle;
@@ -51,7 +52,8 @@ pub fn pwl(values: &[bool], vdd: f64, stepping: Stepping) -> Vec<(f64, f64)> {
 }
 
 /// Measured figures of one accepted state.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Measured {
     pub currents: BTreeMap<String, f64>,
     pub power_w: f64,
@@ -94,14 +96,37 @@ pub fn on_rail(voltage: f64, high: bool, vdd: f64) -> bool {
     if high { voltage >= 0.9 * vdd } else { voltage <= 0.1 * vdd }
 }
 
+/// The `alter` commands that give each input its PWL source for the state's sequence.
+pub fn input_commands(run: &StateRun, vdd: f64, stepping: Stepping) -> Vec<String> {
+    run.inputs
+        .iter()
+        .enumerate()
+        .map(|(index, pin)| {
+            let values: Vec<bool> = run.sequence.iter().map(|vector| vector[index]).collect();
+            let points = pwl(&values, vdd, stepping);
+            let text: Vec<String> = points.iter().map(|(t, v)| format!("{t:e} {v}")).collect();
+            format!("alter @{}[pwl] = [ {} ]", source(pin), text.join(" "))
+        })
+        .collect()
+}
+
+/// The transient of one settle window, maximum step a two-hundredth of it.
+pub fn window_command(stop: f64) -> String {
+    let step = stop / 200.0;
+    format!("tran {step:e} {stop:e} 0 {step:e}")
+}
+
+/// Every command of one state's run, in order: inputs, then each window.
+pub fn commands(run: &StateRun, vdd: f64, stepping: Stepping) -> Vec<String> {
+    let mut commands = input_commands(run, vdd, stepping);
+    commands.extend(settle::WINDOW_STOPS_S.iter().map(|stop| window_command(*stop)));
+    commands
+}
+
 /// Sets the state through its sequence and settles it over all four windows.
 pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Stepping) -> Result<Measured> {
-    // input waveforms
-    for (index, pin) in run.inputs.iter().enumerate() {
-        let values: Vec<bool> = run.sequence.iter().map(|vector| vector[index]).collect();
-        let points = pwl(&values, vdd, stepping);
-        let text: Vec<String> = points.iter().map(|(t, v)| format!("{t:e} {v}")).collect();
-        session.command(&format!("alter @{}[pwl] = [ {} ]", source(pin), text.join(" ")))?;
+    for command in input_commands(run, vdd, stepping) {
+        session.command(&command)?;
     }
 
     let last = run.sequence.last().context("empty sequence")?;
@@ -120,8 +145,7 @@ pub fn measure(session: &mut Session, run: &StateRun, vdd: f64, stepping: Steppi
     let mut windows: Vec<Window> = Vec::new();
     let mut last_output = [0.0; 2];
     for stop in settle::WINDOW_STOPS_S {
-        let step = stop / 200.0;
-        session.command(&format!("tran {step:e} {stop:e} 0 {step:e}"))?;
+        session.command(&window_command(stop))?;
 
         let time = session.vector("time")?;
         let mut waves = Vec::new();

@@ -17,6 +17,9 @@ use anyhow::{bail, Context, Result};
 use crate::liberty::{parser, typed, writer, Value};
 use crate::spice::{netlist, session::Session, template};
 
+use crate::wpe::scenario::Scenario;
+use crate::wpe::shift::{self, Shift};
+
 use cell::Cell;
 use leakage::{Stepping, StateRun};
 use record::{CellRecord, Corner, StateRecord};
@@ -24,6 +27,9 @@ use states::Model;
 
 /// Sequence timing: one input change every 20 ns, 100 ps edges.
 pub const STEPPING: Stepping = Stepping { step_s: 20e-9, edge_s: 0.1e-9 };
+
+/// Name of the cell instance in the leakage deck.
+pub const INSTANCE: &str = "x1";
 
 /// Every run folder's .spiceinit.
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
@@ -36,24 +42,24 @@ pub struct Args {
     /// Library header (headers/CORNER.lib)
     #[arg(long)]
     pub header: PathBuf,
-    /// Name of the written library
+    /// Name of the written libraries, {scenario} standing for nominal or the scenario's name
     #[arg(long)]
     pub library_name: String,
-    /// Scenario name (nominal until WPE scenarios exist)
-    #[arg(long, default_value = "nominal")]
-    pub scenario: String,
+    /// WPE scenario file, run after nominal on the same loaded circuit; may be repeated
+    #[arg(long = "scenario")]
+    pub scenarios: Vec<PathBuf>,
     /// Model section of the combined model library
     #[arg(long, default_value = "tt")]
     pub section: String,
     /// Leakage deck template
     #[arg(long, default_value = "decks/leakage_state.sp")]
     pub deck: PathBuf,
-    /// Written single-cell Liberty file
+    /// Parent of the written single-cell libraries, SCENARIO/CELL.lib
     #[arg(long)]
-    pub output: PathBuf,
-    /// Written JSON record of every measured figure
+    pub cells_dir: PathBuf,
+    /// Parent of the written records of every measured figure, SCENARIO/CELL.json
     #[arg(long)]
-    pub record: PathBuf,
+    pub records_dir: PathBuf,
     /// This process's run folder
     #[arg(long)]
     pub run_dir: PathBuf,
@@ -140,10 +146,27 @@ pub fn read_header(path: &Path) -> Result<crate::liberty::Group> {
     Ok(header)
 }
 
+/// One characterisation case: nominal, or a scenario with its shifts.
+struct Case {
+    name: String,
+    scenario: Option<Scenario>,
+    shifts: Vec<Shift>,
+}
+
+/// Comment under the generated-by line of a scenario's library.
+pub fn scenario_comment(scenario: &Scenario) -> String {
+    format!(
+        " Scenario {} from {}, SHA-256 {}: constructed WPE shifts of every transistor's Vth ",
+        scenario.name,
+        scenario.path.display(),
+        scenario.sha256
+    )
+}
+
 pub fn run(args: Args) -> Result<()> {
     let kit = KitFiles::from_environment()?;
-    let output = absolute(&args.output)?;
-    let record_path = absolute(&args.record)?;
+    let cells_dir = absolute(&args.cells_dir)?;
+    let records_dir = absolute(&args.records_dir)?;
 
     // inputs
     let cell = Cell::read(&args.cell)?;
@@ -158,9 +181,24 @@ pub fn run(args: Args) -> Result<()> {
     let vdd = conditions.voltage * units.voltage_unit_v;
     let subcircuit = netlist::read_subcircuit(&kit.netlist, &cell.name)?;
     cell.check_against(&subcircuit)?;
+    let transistors = subcircuit.transistors()?;
     let area = lef::area(&kit.lef, &cell.name)?;
     let deck_template = std::fs::read_to_string(&args.deck)
         .with_context(|| format!("reading deck template {}", args.deck.display()))?;
+
+    // scenarios, each checked against the netlist before any run
+    if !args.scenarios.is_empty() && !args.library_name.contains("{scenario}") {
+        bail!("library name {} has no {{scenario}}, so every scenario would share it", args.library_name);
+    }
+    let mut cases = vec![Case { name: "nominal".to_string(), scenario: None, shifts: Vec::new() }];
+    for path in &args.scenarios {
+        let scenario = Scenario::read(path)?;
+        if cases.iter().any(|case| case.name == scenario.name) {
+            bail!("scenario {} is given twice", scenario.name);
+        }
+        let shifts = shift::shifts(&scenario, &cell.name, &transistors)?;
+        cases.push(Case { name: scenario.name.clone(), scenario: Some(scenario), shifts });
+    }
 
     // deck
     let input_names: Vec<String> = model.inputs.clone();
@@ -178,86 +216,105 @@ pub fn run(args: Args) -> Result<()> {
     if !session.log().iter().any(|line| line.contains("Compatibility modes selected: hs")) {
         bail!("run folder .spiceinit was not read (ngbehavior hsa not reported)");
     }
+    let nominals = shift::nominals(&mut session, INSTANCE, &transistors)?;
+    let states = model.states()?;
 
-    // states
-    let mut records = Vec::new();
-    for state in model.states()? {
-        let when = model.when(&state)?;
-        let sequence = model.sequence(&state)?;
-        let run = StateRun {
-            inputs: &input_names,
-            sequence: &sequence,
-            output: &model.output,
-            output_high: model.output_value(&state)?,
+    for case in &cases {
+        let applied = match &case.scenario {
+            Some(_) => shift::apply(&mut session, INSTANCE, &case.shifts, &nominals)?,
+            None => Vec::new(),
         };
-        let measured = leakage::measure(&mut session, &run, vdd, STEPPING)
-            .with_context(|| format!("{} state {when}", cell.name))?;
-        let value = library::significant(measured.power_w / units.leakage_power_unit_w);
-        if !(value > 0.0) {
-            bail!("{} state {when}: leakage {value} is not positive", cell.name);
+
+        // states
+        let mut records = Vec::new();
+        for (index, state) in states.iter().enumerate() {
+            let when = model.when(state)?;
+            let sequence = model.sequence(state)?;
+            let run = StateRun {
+                inputs: &input_names,
+                sequence: &sequence,
+                output: &model.output,
+                output_high: model.output_value(state)?,
+            };
+            let measured = leakage::measure(&mut session, &run, vdd, STEPPING)
+                .with_context(|| format!("{} {} state {when}", cell.name, case.name))?;
+            let value = library::significant(measured.power_w / units.leakage_power_unit_w);
+            if !(value > 0.0) {
+                bail!("{} {} state {when}: leakage {value} is not positive", cell.name, case.name);
+            }
+            eprintln!(
+                "{} {} state {} of {}: {when} {value} x {} ({} windows)",
+                cell.name,
+                case.name,
+                index + 1,
+                states.len(),
+                units.leakage_power_unit,
+                measured.windows.len()
+            );
+            records.push(StateRecord {
+                when,
+                inputs: model.named(&state.vector),
+                stored: state.stored,
+                sequence: sequence.iter().map(|vector| model.named(vector)).collect(),
+                currents: measured.currents,
+                power_w: measured.power_w,
+                value,
+                output_v: measured.output_v,
+                windows: measured.windows,
+            });
         }
-        eprintln!(
-            "{} {when}: {value} x {} ({} windows)",
-            cell.name,
-            units.leakage_power_unit,
-            measured.windows.len()
-        );
-        records.push(StateRecord {
-            when,
-            inputs: model.named(&state.vector),
-            stored: state.stored,
-            sequence: sequence.iter().map(|vector| model.named(vector)).collect(),
-            currents: measured.currents,
-            power_w: measured.power_w,
-            value,
-            output_v: measured.output_v,
-            windows: measured.windows,
-        });
-    }
-
-    let values: Vec<f64> = records.iter().map(|state| state.value).collect();
-    let record = CellRecord {
-        cell: cell.name.clone(),
-        scenario: args.scenario.clone(),
-        scenario_file: None,
-        scenario_sha256: None,
-        shifts: Vec::new(),
-        corner: Corner {
-            name: conditions.name.clone(),
-            process: args.section.clone(),
-            voltage: vdd,
-            temperature: conditions.temperature,
-        },
-        models: kit.models.display().to_string(),
-        section: args.section.clone(),
-        netlist: kit.netlist.display().to_string(),
-        ngspice,
-        leakage_power_unit: units.leakage_power_unit.clone(),
-        output: model.output.clone(),
-        inputs: input_names.clone(),
-        step_time_s: STEPPING.step_s,
-        edge_time_s: STEPPING.edge_s,
-        states: records,
-        cell_leakage_power: library::mean(&values)?,
-    };
-
-    // single-cell library
-    let mut library_group = header;
-    library_group.args = vec![Value::bare(&args.library_name)];
-    library_group.push_group(library::cell_group(&cell, area, &record));
-    let text = writer::write(&library_group);
-    if text.len() >= library::MAX_FILE_BYTES {
-        bail!("{} is {} bytes, not under {}", output.display(), text.len(), library::MAX_FILE_BYTES);
-    }
-
-    for path in [&output, &record_path] {
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)?;
+        if case.scenario.is_some() {
+            shift::restore(&mut session, &nominals)?;
         }
+
+        let values: Vec<f64> = records.iter().map(|state| state.value).collect();
+        let record = CellRecord {
+            cell: cell.name.clone(),
+            scenario: case.name.clone(),
+            scenario_file: case.scenario.as_ref().map(|scenario| scenario.path.display().to_string()),
+            scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
+            shifts: applied,
+            corner: Corner {
+                name: conditions.name.clone(),
+                process: args.section.clone(),
+                voltage: vdd,
+                temperature: conditions.temperature,
+            },
+            models: kit.models.display().to_string(),
+            section: args.section.clone(),
+            netlist: kit.netlist.display().to_string(),
+            ngspice: ngspice.clone(),
+            leakage_power_unit: units.leakage_power_unit.clone(),
+            output: model.output.clone(),
+            inputs: input_names.clone(),
+            step_time_s: STEPPING.step_s,
+            edge_time_s: STEPPING.edge_s,
+            states: records,
+            cell_leakage_power: library::mean(&values)?,
+        };
+
+        // single-cell library
+        let mut library_group = header.clone();
+        library_group.args = vec![Value::bare(&args.library_name.replace("{scenario}", &case.name))];
+        if let Some(scenario) = &case.scenario {
+            library_group.items.insert(1, crate::liberty::Item::Comment(scenario_comment(scenario)));
+        }
+        library_group.push_group(library::cell_group(&cell, area, &record));
+        let text = writer::write(&library_group);
+        let output = cells_dir.join(&case.name).join(format!("{}.lib", cell.name));
+        let record_path = records_dir.join(&case.name).join(format!("{}.json", cell.name));
+        if text.len() >= library::MAX_FILE_BYTES {
+            bail!("{} is {} bytes, not under {}", output.display(), text.len(), library::MAX_FILE_BYTES);
+        }
+        for path in [&output, &record_path] {
+            if let Some(parent) = path.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+        }
+        record.write(&record_path)?;
+        let partial = output.with_extension("lib.partial");
+        std::fs::write(&partial, text)?;
+        std::fs::rename(&partial, &output)?;
     }
-    record.write(&record_path)?;
-    let partial = output.with_extension("lib.partial");
-    std::fs::write(&partial, text)?;
-    std::fs::rename(&partial, &output)?;
     Ok(())
 }

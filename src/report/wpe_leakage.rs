@@ -1,0 +1,371 @@
+// ----------------------------------------------------------------------
+// wpe_leakage.rs  Nominal against scenario leakage, state by state
+// ----------------------------------------------------------------------
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use super::direct_runs::liberty_for;
+use super::states::{self, State};
+use super::text::{shown, table};
+use crate::characterise::record::{CellRecord, StateRecord};
+use crate::wpe::scenario::Scenario;
+
+/// Channel current balance: I(VPWR) - I(VNB) against I(VGND) - I(VPB).
+pub const BALANCE_SHARE: f64 = 0.01;
+pub const BALANCE_FLOOR_A: f64 = 1e-15;
+
+#[derive(clap::Args, Debug, Clone)]
+pub struct Args {
+    /// Scenario records (build/records/SCENARIO/CELL.json)
+    #[arg(required = true)]
+    pub records: Vec<PathBuf>,
+    /// Scenario file the records were made with
+    #[arg(long)]
+    pub scenario: PathBuf,
+    /// Folder of the nominal records, CELL.json for each scenario record
+    #[arg(long, default_value = "build/records/nominal")]
+    pub nominal_dir: PathBuf,
+    /// Folder of the scenario's one-cell libraries
+    #[arg(long)]
+    pub liberty_dir: PathBuf,
+    /// Folder of the nominal one-cell libraries
+    #[arg(long, default_value = "build/cells/nominal")]
+    pub nominal_liberty_dir: PathBuf,
+    /// Report to write
+    #[arg(long)]
+    pub report: PathBuf,
+}
+
+// ----------------------------------------------------------------------
+// Currents
+// ----------------------------------------------------------------------
+
+/// Rail currents of one state in A, each positive in its usual sense: into the cell at VPWR and
+/// VPB, out of it at VGND and VNB.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Rails {
+    pub vpwr: f64,
+    pub vpb: f64,
+    pub vgnd: f64,
+    pub vnb: f64,
+}
+
+impl Rails {
+    /// From ngspice's branch currents, positive from the + node through the source.
+    pub fn from_state(state: &StateRecord) -> Result<Rails> {
+        let current = |pin: &str| {
+            state.currents.get(pin).copied().filter(|value| value.is_finite()).with_context(|| {
+                format!("state {} has no {pin} current", state.when)
+            })
+        };
+        Ok(Rails { vpwr: -current("VPWR")?, vpb: -current("VPB")?, vgnd: current("VGND")?, vnb: current("VNB")? })
+    }
+
+    /// The channel current seen from VPWR, I(VPWR) - I(VNB).
+    pub fn channel(&self) -> f64 {
+        self.vpwr - self.vnb
+    }
+
+    /// The channel current seen from VGND, I(VGND) - I(VPB).
+    pub fn channel_from_ground(&self) -> f64 {
+        self.vgnd - self.vpb
+    }
+
+    /// Both channel figures within 1 % or 1 fA.
+    pub fn balanced(&self) -> bool {
+        let (upper, lower) = (self.channel(), self.channel_from_ground());
+        let bound = (BALANCE_SHARE * upper.abs().max(lower.abs())).max(BALANCE_FLOOR_A);
+        (upper - lower).abs() <= bound
+    }
+}
+
+// ----------------------------------------------------------------------
+// Rows
+// ----------------------------------------------------------------------
+
+/// One state, nominal against the scenario.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateRow {
+    pub when: String,
+    pub nominal_w: f64,
+    pub shifted_w: f64,
+    pub nominal: Rails,
+    pub shifted: Rails,
+}
+
+impl StateRow {
+    pub fn total_ratio(&self) -> f64 {
+        self.shifted_w / self.nominal_w
+    }
+
+    pub fn channel_ratio(&self) -> f64 {
+        self.shifted.channel() / self.nominal.channel()
+    }
+
+    pub fn ground_ratio(&self) -> f64 {
+        self.shifted.vgnd / self.nominal.vgnd
+    }
+
+    pub fn balanced(&self) -> bool {
+        self.nominal.balanced() && self.shifted.balanced()
+    }
+}
+
+/// One cell's rows, in the scenario record's state order.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellRows {
+    pub cell: String,
+    pub record: PathBuf,
+    pub liberty: PathBuf,
+    pub nominal_liberty: PathBuf,
+    pub rows: Vec<StateRow>,
+}
+
+/// Written values of a record's states, in the record's order, checked against the record.
+fn written_values(record: &CellRecord, record_path: &Path, liberty_path: &Path) -> Result<Vec<f64>> {
+    let library = states::load(liberty_path)?;
+    let source = liberty_path.display().to_string();
+    let leakage = states::leakage(&library, &record.cell, &source)?;
+    let recorded: Vec<State> = record
+        .states
+        .iter()
+        .map(|state| State::parse(&state.when))
+        .collect::<Result<_>>()
+        .with_context(|| format!("record {}", record_path.display()))?;
+    let pairs = states::pair(&format!("record {}", record_path.display()), &recorded, &source, &leakage.states)?;
+    let values: Vec<f64> = pairs.iter().map(|&index| leakage.values_w[index]).collect();
+    for (state, written) in record.states.iter().zip(&values) {
+        if (state.power_w - written).abs() > 1e-5 * state.power_w.abs() {
+            bail!(
+                "{source} writes {} {} as {written:e} W, its record {} holds {:e} W",
+                record.cell,
+                state.when,
+                record_path.display(),
+                state.power_w
+            );
+        }
+    }
+    Ok(values)
+}
+
+/// The record must have been made with this very scenario file.
+pub fn check_scenario(record: &CellRecord, record_path: &Path, scenario: &Scenario) -> Result<()> {
+    if record.scenario != scenario.name {
+        bail!("record {} is of scenario {}, not {}", record_path.display(), record.scenario, scenario.name);
+    }
+    match &record.scenario_sha256 {
+        Some(hash) if *hash == scenario.sha256 => Ok(()),
+        Some(hash) => bail!(
+            "record {} was made with scenario file SHA-256 {hash}, but {} has {}",
+            record_path.display(),
+            scenario.path.display(),
+            scenario.sha256
+        ),
+        None => bail!("record {} names no scenario file hash", record_path.display()),
+    }
+}
+
+pub fn cell_rows(record_path: &Path, args: &Args, scenario: &Scenario) -> Result<CellRows> {
+    let shifted = CellRecord::read(record_path)?;
+    check_scenario(&shifted, record_path, scenario)?;
+    let nominal_path = args.nominal_dir.join(record_path.file_name().context("record path has no file name")?);
+    let nominal = CellRecord::read(&nominal_path)?;
+    if nominal.scenario != "nominal" || nominal.cell != shifted.cell {
+        bail!("record {} is not the nominal record of {}", nominal_path.display(), shifted.cell);
+    }
+
+    let liberty = liberty_for(record_path, &args.liberty_dir);
+    let nominal_liberty = liberty_for(record_path, &args.nominal_liberty_dir);
+    let shifted_values = written_values(&shifted, record_path, &liberty)?;
+    let nominal_values = written_values(&nominal, &nominal_path, &nominal_liberty)?;
+
+    // pair the two records' states by meaning
+    let parse = |record: &CellRecord, path: &Path| -> Result<Vec<State>> {
+        record
+            .states
+            .iter()
+            .map(|state| State::parse(&state.when))
+            .collect::<Result<_>>()
+            .with_context(|| format!("record {}", path.display()))
+    };
+    let pairs = states::pair(
+        &format!("record {}", record_path.display()),
+        &parse(&shifted, record_path)?,
+        &format!("record {}", nominal_path.display()),
+        &parse(&nominal, &nominal_path)?,
+    )?;
+
+    let mut rows = Vec::new();
+    for (index, state) in shifted.states.iter().enumerate() {
+        let other = pairs[index];
+        rows.push(StateRow {
+            when: state.when.clone(),
+            nominal_w: nominal_values[other],
+            shifted_w: shifted_values[index],
+            nominal: Rails::from_state(&nominal.states[other])?,
+            shifted: Rails::from_state(state)?,
+        });
+    }
+    Ok(CellRows { cell: shifted.cell, record: record_path.to_path_buf(), liberty, nominal_liberty, rows })
+}
+
+/// Median of a list; none for an empty one.
+pub fn median(values: &[f64]) -> Option<f64> {
+    if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+        return None;
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    Some(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
+}
+
+// ----------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------
+
+fn femtoamperes(amperes: f64) -> String {
+    format!("{:.3}", amperes * 1e15)
+}
+
+fn ratio(value: f64) -> String {
+    format!("{value:.4}")
+}
+
+pub fn render(command: &str, scenario: &Scenario, cells: &[CellRows]) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "Generated by `alder-leak wpe-report`. Run `{command}`.\n");
+    let _ = writeln!(text, "# Leakage under scenario {}\n", scenario.name);
+    let _ = writeln!(
+        text,
+        "Scenario {} is read from `{}`, SHA-256 `{}`. {}\n",
+        scenario.name,
+        shown(&scenario.path),
+        scenario.sha256,
+        scenario.description.trim()
+    );
+
+    let _ = writeln!(text, "## 1. Method\n");
+    let _ = writeln!(
+        text,
+        "Each state's nominal and scenario power are the values written in the one-cell libraries, \
+and the rail currents are those of the characterisation records. The channel current is I(VPWR) - I(VNB), \
+and it must equal I(VGND) - I(VPB) within 1 % or 1 fA in every state, both at nominal and under the scenario. \
+Gate-induced drain leakage into the wells does not move with Vth and carries most of each state's power, \
+so the total ratio stays near 1 while the channel ratio shows the shift. I(VGND) alone is the ground return: \
+it carries the VPB well current back and moves like the total.\n"
+    );
+    let _ = writeln!(
+        text,
+        "signoff replays a scenario library against the kit netlist without the scenario's per-transistor Vth \
+shifts, so its leakage replay does not see the shift. The direct runs under the shifts and the WPE hand check \
+on inv_1 stand in for it.\n"
+    );
+
+    let mut totals = Vec::new();
+    let mut channels = Vec::new();
+    let mut unbalanced = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        let _ = writeln!(text, "## {}. {}\n", index + 2, cell.cell);
+        let _ = writeln!(
+            text,
+            "The states of `{}` compare with `{}` and `{}` as follows. Currents are in fA.\n",
+            shown(&cell.record),
+            shown(&cell.nominal_liberty),
+            shown(&cell.liberty)
+        );
+        let mut rows = Vec::new();
+        for row in &cell.rows {
+            totals.push(row.total_ratio());
+            channels.push(row.channel_ratio());
+            if !row.balanced() {
+                unbalanced.push(format!("{} {}", cell.cell, row.when));
+            }
+            rows.push(vec![
+                row.when.clone(),
+                format!("{:.4}", row.nominal_w * 1e12),
+                format!("{:.4}", row.shifted_w * 1e12),
+                ratio(row.total_ratio()),
+                femtoamperes(row.nominal.channel()),
+                femtoamperes(row.shifted.channel()),
+                ratio(row.channel_ratio()),
+                ratio(row.ground_ratio()),
+                femtoamperes(row.shifted.vpb),
+                if row.balanced() { "yes".into() } else { "no".into() },
+            ]);
+        }
+        text += &table(
+            &[
+                "when",
+                "nominal pW",
+                "scenario pW",
+                "total ratio",
+                "nominal channel",
+                "scenario channel",
+                "channel ratio",
+                "I(VGND) ratio",
+                "scenario I(VPB)",
+                "balanced",
+            ],
+            &rows,
+        );
+        text.push('\n');
+    }
+
+    let _ = writeln!(text, "## {}. Summary\n", cells.len() + 2);
+    let shown_median = |values: &[f64]| median(values).map(ratio).unwrap_or_else(|| "none".into());
+    let _ = writeln!(
+        text,
+        "Over {} states the median total ratio is {} and the median channel ratio is {}.",
+        totals.len(),
+        shown_median(&totals),
+        shown_median(&channels)
+    );
+    if unbalanced.is_empty() {
+        let _ = writeln!(text, "The channel current balances in every state.");
+    } else {
+        let _ = writeln!(text, "The channel current does not balance in {}.", unbalanced.join(", "));
+    }
+    text
+}
+
+pub fn command_line(args: &Args) -> String {
+    let mut words = vec!["alder-leak wpe-report".to_string()];
+    words.extend(args.records.iter().map(|path| path.display().to_string()));
+    words.push(format!("--scenario {}", args.scenario.display()));
+    words.push(format!("--nominal-dir {}", args.nominal_dir.display()));
+    words.push(format!("--liberty-dir {}", args.liberty_dir.display()));
+    words.push(format!("--nominal-liberty-dir {}", args.nominal_liberty_dir.display()));
+    words.push(format!("--report {}", args.report.display()));
+    words.join(" ")
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let scenario = Scenario::read(&args.scenario)?;
+    let cells: Vec<CellRows> =
+        args.records.iter().map(|record| cell_rows(record, &args, &scenario)).collect::<Result<_>>()?;
+    let text = render(&command_line(&args), &scenario, &cells);
+    crate::edit::write_atomic(&args.report, &text)?;
+
+    let rows: Vec<&StateRow> = cells.iter().flat_map(|cell| &cell.rows).collect();
+    let totals: Vec<f64> = rows.iter().map(|row| row.total_ratio()).collect();
+    let channels: Vec<f64> = rows.iter().map(|row| row.channel_ratio()).collect();
+    println!(
+        "{}: {} states, median total ratio {}, median channel ratio {}",
+        scenario.name,
+        rows.len(),
+        median(&totals).map(ratio).unwrap_or_else(|| "none".into()),
+        median(&channels).map(ratio).unwrap_or_else(|| "none".into())
+    );
+    let unbalanced: Vec<String> = cells
+        .iter()
+        .flat_map(|cell| cell.rows.iter().filter(|row| !row.balanced()).map(move |row| format!("{} {}", cell.cell, row.when)))
+        .collect();
+    if !unbalanced.is_empty() {
+        bail!("channel current does not balance within 1 % or 1 fA in {}", unbalanced.join(", "));
+    }
+    Ok(())
+}
