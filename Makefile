@@ -11,10 +11,20 @@ NOMINAL  := alder_leak_nominal__$(CORNER)
 
 # Cells characterised; CI runs this fixed sample whole
 CELLS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
+# Support cells, characterised for leakage only until their timing is built
+SUPPORT  := sky130_fd_sc_hd__inv_1
+CHARACTERISED := $(CELLS) $(SUPPORT)
 
-CELL_LIBS := $(CELLS:%=$(BUILD)/cells/nominal/%.lib)
-RECORDS   := $(CELLS:%=$(BUILD)/records/nominal/%.json)
+# WPE scenarios, each run after nominal in the same process
+SCENARIOS      := wpe_equal wpe_p2 wpe_p3
+SCENARIO_FILES := $(SCENARIOS:%=scenarios/%.toml)
+CASES          := nominal $(SCENARIOS)
+CACHE          := $(BUILD)/cache
+
+RECORDS   := $(CHARACTERISED:%=$(BUILD)/records/nominal/%.json)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
+LIBRARIES := $(foreach case,$(CASES),$(BUILD)/lib/$(case)/alder_leak_$(case)__$(CORNER).lib)
+WRITTEN   := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/cells/$(case)/%.lib))
 SOURCES   := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
 # Edit operations on the kit's tt library and on the merged library, written under build/ only
@@ -27,11 +37,11 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models direct-runs hand-check opensta-states opensta-compare signoff bench \
-        clean
+.PHONY: all test unit models direct-runs hand-check wpe-hand-check wpe-reports opensta-states \
+        opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
-all: $(LIBRARY)
+all: $(LIBRARIES)
 
 # ----------------------------------------------------------------------
 # Tool
@@ -42,46 +52,69 @@ $(TOOL): $(SOURCES)
 	touch $@
 
 # ----------------------------------------------------------------------
-# Characterisation, one ngspice process a cell
+# Characterisation, one ngspice process a cell for nominal and every scenario
 # ----------------------------------------------------------------------
 
-$(BUILD)/cells/nominal/%.lib $(BUILD)/records/nominal/%.json &: cells/%.toml headers/$(CORNER).lib decks/leakage_state.sp $(TOOL)
+CASE_OUTPUTS := $(foreach case,$(CASES),$(BUILD)/cells/$(case)/%.lib $(BUILD)/records/$(case)/%.json)
+
+$(CASE_OUTPUTS) &: cells/%.toml headers/$(CORNER).lib decks/leakage_state.sp $(SCENARIO_FILES) $(TOOL)
+	mkdir -p $(BUILD)/log
 	$(TOOL) characterise --cell $< --header headers/$(CORNER).lib \
-	    --library-name $(NOMINAL) --scenario nominal \
-	    --output $(BUILD)/cells/nominal/$*.lib --record $(BUILD)/records/nominal/$*.json \
-	    --run-dir $(BUILD)/run/nominal/$* > $(BUILD)/cells/nominal/$*.log 2>&1 \
-	    || { tail -n 20 $(BUILD)/cells/nominal/$*.log; exit 1; }
-
-$(CELL_LIBS): | $(BUILD)/cells/nominal
-
-$(BUILD)/cells/nominal:
-	mkdir -p $@
+	    --library-name 'alder_leak_{scenario}__$(CORNER)' $(SCENARIO_FILES:%=--scenario %) \
+	    --cells-dir $(BUILD)/cells --records-dir $(BUILD)/records --cache $(CACHE) \
+	    --run-dir $(BUILD)/run/$* > $(BUILD)/log/$*.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/log/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------
-# Kit comparison decides which cells the library holds
+# Kit comparison decides which cells the libraries hold
 # ----------------------------------------------------------------------
 
-$(BUILD)/check/kit_leakage.passing: $(CELL_LIBS) $(RECORDS) $(TOOL)
+$(PASSING): $(RECORDS) $(TOOL)
 	mkdir -p $(BUILD)/check
 	$(TOOL) kit-leakage $(RECORDS) --liberty-dir $(BUILD)/cells/nominal \
 	    --report reports/kit_leakage.md --passing $@ \
-	    --failing $(BUILD)/check/kit_leakage.failing --run-dir $(BUILD)/kit_leakage --jobs $(JOBS)
+	    --failing $(BUILD)/check/kit_leakage.failing \
+	    --leakage-left-out $(BUILD)/check/kit_leakage.left_out \
+	    --run-dir $(BUILD)/kit_leakage --jobs $(JOBS)
 
-$(LIBRARY): $(BUILD)/check/kit_leakage.passing
+# Sequential cells that pass; support cells join with their timing tables
+$(LIBRARIES): $(BUILD)/lib/%.lib: $(PASSING)
 	mkdir -p $(dir $@)
-	$(TOOL) merge --name $(NOMINAL) --output $@ \
-	    $$(sed 's|^\(.*\)$$|$(BUILD)/cells/nominal/\1.lib|' $<)
+	$(TOOL) merge --name $(notdir $*) --output $@ \
+	    $$(grep -Fx $(CELLS:%=-e %) $< | sed 's|^\(.*\)$$|$(BUILD)/cells/$(patsubst %/,%,$(dir $*))/\1.lib|')
 
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
 
-direct-runs: $(LIBRARY)
+# Direct runs read the per-cell files and records, never the merged libraries
+direct-runs: direct-runs-nominal $(SCENARIOS:%=direct-runs-%)
+
+direct-runs-nominal: $(RECORDS)
 	$(TOOL) direct-runs $(RECORDS) --liberty-dir $(BUILD)/cells/nominal \
-	    --report reports/direct_runs.md --run-dir $(BUILD)/direct --jobs $(JOBS)
+	    --report reports/direct_runs.md --run-dir $(BUILD)/direct/nominal --jobs $(JOBS)
+
+direct-runs-%: $(RECORDS) scenarios/%.toml
+	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
+	    --liberty-dir $(BUILD)/cells/$* --report reports/direct_runs_$*.md \
+	    --run-dir $(BUILD)/direct/$* --jobs $(JOBS)
 
 hand-check: $(LIBRARY)
-	$(TOOL) hand-check --library $(LIBRARY) $(RECORDS)
+	$(TOOL) hand-check --library $(LIBRARY) $(CELLS:%=$(BUILD)/records/nominal/%.json)
+
+# Channel currents of inv_1 under each scenario against a 10 mV run (design review finding 2)
+wpe-hand-check: $(SCENARIOS:%=wpe-hand-check-%)
+
+wpe-hand-check-%: $(RECORDS) scenarios/%.toml
+	$(TOOL) wpe-hand-check --nominal $(BUILD)/records/nominal/sky130_fd_sc_hd__inv_1.json \
+	    --record $(BUILD)/records/$*/sky130_fd_sc_hd__inv_1.json --scenario scenarios/$*.toml \
+	    --run-dir $(BUILD)/wpe_hand/$*
+
+wpe-reports: $(SCENARIOS:%=wpe-report-%)
+
+wpe-report-%: $(RECORDS) scenarios/%.toml
+	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
+	    --liberty-dir $(BUILD)/cells/$* --report reports/leakage_$*.md
 
 # ----------------------------------------------------------------------
 # Edit operations
@@ -116,8 +149,8 @@ $(EDIT)/kit_tt_leakage_from_%.lib: $(EDIT)/$(NOMINAL)_%.lib
 
 # Every written library by its own values; the scaled and leakage-replaced ones by the merged
 # library's values, so that a wrong conversion shows
-opensta-states: $(LIBRARY) $(NOMINAL_SCALED) $(REPLACED) sta/leakage_states.tcl
-	$(TOOL) opensta-states $(CELL_LIBS) $(LIBRARY) --cells-dir cells --run-dir $(BUILD)/opensta \
+opensta-states: $(LIBRARIES) $(NOMINAL_SCALED) $(REPLACED) sta/leakage_states.tcl
+	$(TOOL) opensta-states $(WRITTEN) $(LIBRARIES) --cells-dir cells --run-dir $(BUILD)/opensta \
 	    --script sta/leakage_states.tcl
 	$(TOOL) opensta-states $(NOMINAL_SCALED) $(REPLACED) --expected $(LIBRARY) \
 	    --cells $$(paste -sd, $(PASSING)) --cells-dir cells --run-dir $(BUILD)/opensta_edited \
@@ -128,8 +161,13 @@ opensta-compare: $(KIT_SCALED) sta/compare_libraries.tcl
 	    --sdc $(COMPARE)/path.sdc --reports $(COMPARE)/reports.tcl \
 	    --run-dir $(BUILD)/opensta_compare --script sta/compare_libraries.tcl
 
-signoff: $(LIBRARY)
+signoff: signoff-nominal $(SCENARIOS:%=signoff-%)
+
+signoff-nominal: $(LIBRARY)
 	signoff run signoff/alder_leak.toml
+
+signoff-%: $(BUILD)/lib/%/alder_leak_%__$(CORNER).lib
+	signoff run signoff/alder_leak_wpe.toml -D scenario=$*
 
 # ----------------------------------------------------------------------
 # Test: every test and check, each stage timed
@@ -137,7 +175,7 @@ signoff: $(LIBRARY)
 
 define stage
 	@start=$$(date +%s); echo "== stage $(1): started $$(date -u +%H:%M:%S)"; \
-	$(MAKE) --no-print-directory $(2); status=$$?; \
+	$(MAKE) -k --no-print-directory $(2); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s wall, exit $$status"; exit $$status
 endef
 
@@ -147,6 +185,8 @@ test:
 	$(call stage,models,-j $(JOBS) all)
 	$(call stage,direct runs,direct-runs)
 	$(call stage,hand check,hand-check)
+	$(call stage,wpe hand check,wpe-hand-check)
+	$(call stage,wpe reports,wpe-reports)
 	$(call stage,opensta states,opensta-states)
 	$(call stage,opensta compare,opensta-compare)
 	$(call stage,signoff,signoff)

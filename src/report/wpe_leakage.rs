@@ -369,3 +369,52 @@ pub fn run(args: Args) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rails(vpwr_fa: f64, vpb_fa: f64, vgnd_fa: f64, vnb_fa: f64) -> Rails {
+        Rails { vpwr: vpwr_fa * 1e-15, vpb: vpb_fa * 1e-15, vgnd: vgnd_fa * 1e-15, vnb: vnb_fa * 1e-15 }
+    }
+
+    #[test]
+    fn balance_at_one_percent_either_side() {
+        // channel 1000 fA from VPWR, 1009.9 or 1010.2 fA from VGND, and the same swapped
+        assert!(rails(1010.0, 500.0, 1509.9, 10.0).balanced());
+        assert!(!rails(1010.0, 500.0, 1510.2, 10.0).balanced());
+        assert!(rails(1019.9, 500.0, 1500.0, 10.0).balanced());
+        assert!(!rails(1020.2, 500.0, 1500.0, 10.0).balanced());
+    }
+
+    #[test]
+    fn balance_at_one_femtoampere() {
+        assert!(rails(10.5, 1000.0, 1001.4, 10.0).balanced());
+        assert!(!rails(10.5, 1000.0, 1001.6, 10.0).balanced());
+        assert!(!rails(11.6, 1000.0, 1000.5, 10.0).balanced());
+    }
+
+    #[test]
+    fn channel_and_ground_ratios_by_hand() {
+        let row = StateRow {
+            when: "A".into(),
+            nominal_w: 1.836e-12,
+            shifted_w: 1.827e-12,
+            nominal: rails(20.0, 1000.0, 1010.0, 10.0),
+            shifted: rails(15.0, 1000.0, 1007.0, 8.0),
+        };
+        assert!((row.total_ratio() - 0.995098).abs() < 1e-6);
+        assert!((row.channel_ratio() - 0.7).abs() < 1e-12);
+        assert!((row.ground_ratio() - 1007.0 / 1010.0).abs() < 1e-12);
+        assert!(row.balanced());
+    }
+
+    #[test]
+    fn median_of_odd_and_even_lists_in_any_order() {
+        assert_eq!(median(&[0.9, 0.5, 0.7]), Some(0.7));
+        assert_eq!(median(&[0.5, 0.7, 0.9]), Some(0.7));
+        assert_eq!(median(&[0.9, 0.5, 0.75, 0.25]), Some(0.625));
+        assert_eq!(median(&[]), None);
+        assert_eq!(median(&[0.5, f64::NAN]), None);
+    }
+}

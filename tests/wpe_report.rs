@@ -1,0 +1,143 @@
+// ----------------------------------------------------------------------
+// wpe_report.rs  Scenario leakage report on hand-made records
+// ----------------------------------------------------------------------
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use alder_leak::characterise::record::CellRecord;
+use alder_leak::wpe::scenario::sha256_hex;
+use common::{fails_with, report_row, CASES};
+
+const CELL: &str = "sky130_fd_sc_hd__dlxtp_1";
+
+const SCENARIO: &str = r#"name = "demo"
+description = "Constructed for a test of the report."
+
+[device.sky130_fd_pr__nfet_01v8]
+kvth0we = 0.004
+web = 20.0
+wec = 300.0
+
+[cell.sky130_fd_sc_hd__dlxtp_1.nmos]
+sca = 3.5
+scb = 0.003
+scc = 6.0e-5
+"#;
+
+fn currents(vpwr_fa: f64, vpb_fa: f64, vgnd_fa: f64, vnb_fa: f64) -> BTreeMap<String, f64> {
+    [("VPWR", -vpwr_fa), ("VPB", -vpb_fa), ("VGND", vgnd_fa), ("VNB", vnb_fa), ("D", 0.0), ("GATE", 0.0)]
+        .into_iter()
+        .map(|(pin, femtoamperes)| (pin.to_string(), femtoamperes * 1e-15))
+        .collect()
+}
+
+/// Writes one record and its one-state library, value in pW.
+fn write_case(folder: &Path, scenario: Option<&str>, currents: BTreeMap<String, f64>, value_pw: f64) {
+    let mut record = CellRecord::read(&Path::new(CASES).join("dlxtp_1_one.json")).unwrap();
+    record.cell = CELL.into();
+    let name = if scenario.is_some() { "demo" } else { "nominal" };
+    record.scenario = name.into();
+    record.scenario_sha256 = scenario.map(|text| sha256_hex(text.as_bytes()));
+    record.scenario_file = scenario.map(|_| "demo.toml".into());
+    record.states[0].currents = currents;
+    record.states[0].power_w = value_pw * 1e-12;
+    record.states[0].value = value_pw;
+    record.cell_leakage_power = value_pw;
+    std::fs::create_dir_all(folder.join("records").join(name)).unwrap();
+    record.write(&folder.join("records").join(name).join(format!("{CELL}.json"))).unwrap();
+
+    let library = std::fs::read_to_string(Path::new(CASES).join("ours/dlxtp_1_one.lib"))
+        .unwrap()
+        .replace("sky130_fd_sc_hd__dlxtp_1", CELL)
+        .replace("value : 100.0;", &format!("value : {value_pw};"))
+        .replace("cell_leakage_power : 100;", &format!("cell_leakage_power : {value_pw};"));
+    std::fs::create_dir_all(folder.join("cells").join(name)).unwrap();
+    std::fs::write(folder.join("cells").join(name).join(format!("{CELL}.lib")), library).unwrap();
+}
+
+/// Nominal: 20 fA in at VPWR, 1000 at VPB, 1010 out at VGND, 10 at VNB, 1.836 pW.
+/// Scenario: 15, 1000, 1007, 8 fA, 1.827 pW.
+fn case(name: &str) -> PathBuf {
+    let folder = common::scratch("wpe_report", name);
+    std::fs::write(folder.join("demo.toml"), SCENARIO).unwrap();
+    write_case(&folder, None, currents(20.0, 1000.0, 1010.0, 10.0), 1.836);
+    write_case(&folder, Some(SCENARIO), currents(15.0, 1000.0, 1007.0, 8.0), 1.827);
+    folder
+}
+
+fn report(folder: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_alder-leak"))
+        .arg("wpe-report")
+        .arg(folder.join(format!("records/demo/{CELL}.json")))
+        .arg("--scenario")
+        .arg(folder.join("demo.toml"))
+        .arg("--nominal-dir")
+        .arg(folder.join("records/nominal"))
+        .arg("--liberty-dir")
+        .arg(folder.join("cells/demo"))
+        .arg("--nominal-liberty-dir")
+        .arg(folder.join("cells/nominal"))
+        .arg("--report")
+        .arg(folder.join("leakage_demo.md"))
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn ratios_of_the_written_values_and_the_channel() {
+    let folder = case("ratios");
+    let output = report(&folder);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(folder.join("leakage_demo.md")).unwrap();
+    assert!(text.contains(&format!("SHA-256 `{}`", sha256_hex(SCENARIO.as_bytes()))), "{text}");
+
+    // 1.827 / 1.836 = 0.99510; channel (15 - 8) / (20 - 10) = 0.7; ground 1007 / 1010 = 0.99703
+    let row = report_row(&text, "D&!GATE&Q");
+    assert_eq!(&row[1..4], ["1.8360", "1.8270", "0.9951"], "{row:?}");
+    assert_eq!(&row[4..8], ["10.000", "7.000", "0.7000", "0.9970"], "{row:?}");
+    assert_eq!(row[9], "yes");
+    assert!(text.contains("median total ratio is 0.9951 and the median channel ratio is 0.7000"), "{text}");
+}
+
+#[test]
+fn unbalanced_channel_fails() {
+    let folder = case("unbalanced");
+    // 15 - 8 = 7 fA from VPWR against 1009 - 1000 = 9 fA from VGND
+    write_case(&folder, Some(SCENARIO), currents(15.0, 1000.0, 1009.0, 8.0), 1.827);
+    fails_with(&report(&folder), "does not balance within 1 % or 1 fA in sky130_fd_sc_hd__dlxtp_1 D&!GATE&Q");
+    let text = std::fs::read_to_string(folder.join("leakage_demo.md")).unwrap();
+    assert_eq!(report_row(&text, "D&!GATE&Q")[9], "no");
+}
+
+#[test]
+fn scenario_file_changed_since_the_record_fails() {
+    let folder = case("changed");
+    std::fs::write(folder.join("demo.toml"), format!("# edited\n{SCENARIO}")).unwrap();
+    let output = report(&folder);
+    fails_with(&output, &format!("SHA-256 {}", sha256_hex(SCENARIO.as_bytes())));
+    fails_with(&output, &sha256_hex(format!("# edited\n{SCENARIO}").as_bytes()));
+}
+
+#[test]
+fn written_value_unlike_its_record_fails() {
+    let folder = case("unlike");
+    let path = folder.join(format!("cells/demo/{CELL}.lib"));
+    let text = std::fs::read_to_string(&path).unwrap().replace("value : 1.827;", "value : 1.927;");
+    std::fs::write(&path, text).unwrap();
+    fails_with(&report(&folder), "its record");
+}
+
+#[test]
+fn missing_or_garbled_record_fails() {
+    let folder = case("missing");
+    std::fs::remove_file(folder.join(format!("records/nominal/{CELL}.json"))).unwrap();
+    fails_with(&report(&folder), "reading record");
+
+    let folder = case("garbled");
+    std::fs::write(folder.join(format!("records/demo/{CELL}.json")), "{ \"cell\": ").unwrap();
+    fails_with(&report(&folder), "parsing record");
+}
