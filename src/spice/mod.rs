@@ -2,6 +2,7 @@
 // mod.rs      ngspice binding, decks and settle rule
 // ----------------------------------------------------------------------
 
+pub mod cache;
 pub mod ffi;
 pub mod netlist;
 pub mod session;
