@@ -1,0 +1,2 @@
+* fast.spice   Fast corner factor
+.param corner_factor=1.2

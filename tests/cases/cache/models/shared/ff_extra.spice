@@ -1,0 +1,2 @@
+* ff_extra.spice   Fast mobility factor
+.param mobility_factor=1.1

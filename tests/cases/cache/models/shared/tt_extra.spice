@@ -1,0 +1,2 @@
+* tt_extra.spice   Typical mobility factor
+.param mobility_factor=1.0
