@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use alder_leak::characterise::record::CellRecord;
-use alder_leak::wpe::scenario::sha256_hex;
+use alder_leak::spice::cache::sha256_hex;
 use common::{fails_with, report_row, CASES};
 
 const CELL: &str = "sky130_fd_sc_hd__dlxtp_1";

@@ -15,6 +15,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::liberty::{parser, typed, writer, Value};
+use crate::spice::cache::{self, Cache, KeyParts, Lookup};
 use crate::spice::{netlist, session::Session, template};
 
 use crate::wpe::scenario::Scenario;
@@ -63,6 +64,9 @@ pub struct Args {
     /// This process's run folder
     #[arg(long)]
     pub run_dir: PathBuf,
+    /// Folder of cached state results; without it every state is simulated
+    #[arg(long)]
+    pub cache: Option<PathBuf>,
 }
 
 /// Kit files, read in place under $PDK_ROOT.
@@ -146,6 +150,30 @@ pub fn read_header(path: &Path) -> Result<crate::liberty::Group> {
     Ok(header)
 }
 
+/// One state's result as the cache keeps it. The scenario name and hash are stored as evidence
+/// only; a library takes them from the scenario file.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CachedState {
+    pub scenario: String,
+    pub scenario_sha256: Option<String>,
+    pub measured: leakage::Measured,
+}
+
+/// The measuring rule, part of every cache key, so that a changed rule misses.
+pub fn method_line() -> String {
+    format!(
+        "step {:e} s, edge {:e} s, windows {:?} s, average over {}, at least {} points, agree {} or {:e} W",
+        STEPPING.step_s,
+        STEPPING.edge_s,
+        crate::spice::settle::WINDOW_STOPS_S,
+        crate::spice::settle::AVERAGE_SHARE,
+        crate::spice::settle::MIN_POINTS,
+        crate::spice::settle::AGREE_RELATIVE,
+        crate::spice::settle::AGREE_ABSOLUTE_W
+    )
+}
+
 /// One characterisation case: nominal, or a scenario with its shifts.
 struct Case {
     name: String,
@@ -210,7 +238,7 @@ pub fn run(args: Args) -> Result<()> {
     let ngspice = version
         .iter()
         .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
-        .unwrap_or("ngspice")
+        .with_context(|| format!("ngspice printed no version: {}", version.join(" | ")))?
         .to_string();
     session.load(&deck)?;
     if !session.log().iter().any(|line| line.contains("Compatibility modes selected: hs")) {
@@ -218,6 +246,17 @@ pub fn run(args: Args) -> Result<()> {
     }
     let nominals = shift::nominals(&mut session, INSTANCE, &transistors)?;
     let states = model.states()?;
+
+    // cache, keyed by every file the deck opens
+    let cache = match &args.cache {
+        Some(folder) => Some(Cache::open(folder)?),
+        None => None,
+    };
+    let opened = match &cache {
+        Some(_) => Some(cache::opened_files(&deck, &std::env::current_dir()?)?),
+        None => None,
+    };
+    let (mut simulated, mut cached) = (0, 0);
 
     for case in &cases {
         let applied = match &case.scenario {
@@ -236,20 +275,57 @@ pub fn run(args: Args) -> Result<()> {
                 output: &model.output,
                 output_high: model.output_value(state)?,
             };
-            let measured = leakage::measure(&mut session, &run, vdd, STEPPING)
-                .with_context(|| format!("{} {} state {when}", cell.name, case.name))?;
+            let mut commands = vec![method_line()];
+            commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
+            commands.extend(leakage::commands(&run, vdd, STEPPING));
+            let key = opened.as_ref().map(|files| {
+                cache::key(&KeyParts { deck: &deck, commands: &commands, spiceinit: SPICEINIT, ngspice: &ngspice, files })
+            });
+            let stored = match (&cache, &key) {
+                (Some(cache), Some(key)) => match cache.get::<CachedState>(key)? {
+                    Lookup::Hit(entry) => Some(entry.measured),
+                    Lookup::Absent => None,
+                    Lookup::Rejected(reason) => {
+                        eprintln!("{} {} {when}: cache entry rejected, run again: {reason}", cell.name, case.name);
+                        None
+                    }
+                },
+                _ => None,
+            };
+            let from_cache = stored.is_some();
+            let measured = match stored {
+                Some(measured) => measured,
+                None => {
+                    let measured = leakage::measure(&mut session, &run, vdd, STEPPING)
+                        .with_context(|| format!("{} {} state {when}", cell.name, case.name))?;
+                    simulated += 1;
+                    measured
+                }
+            };
+            if from_cache {
+                cached += 1;
+            }
             let value = library::significant(measured.power_w / units.leakage_power_unit_w);
             if !(value > 0.0) {
                 bail!("{} {} state {when}: leakage {value} is not positive", cell.name, case.name);
             }
+            if let (Some(cache), Some(key), false) = (&cache, &key, from_cache) {
+                let entry = CachedState {
+                    scenario: case.name.clone(),
+                    scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
+                    measured: measured.clone(),
+                };
+                cache.put(key, &entry)?;
+            }
             eprintln!(
-                "{} {} state {} of {}: {when} {value} x {} ({} windows)",
+                "{} {} state {} of {}: {when} {value} x {} ({} windows{})",
                 cell.name,
                 case.name,
                 index + 1,
                 states.len(),
                 units.leakage_power_unit,
-                measured.windows.len()
+                measured.windows.len(),
+                if from_cache { ", from the cache" } else { "" }
             );
             records.push(StateRecord {
                 when,
@@ -316,5 +392,11 @@ pub fn run(args: Args) -> Result<()> {
         std::fs::write(&partial, text)?;
         std::fs::rename(&partial, &output)?;
     }
+    eprintln!(
+        "{}: {} states in {} cases, {simulated} simulated, {cached} from the cache",
+        cell.name,
+        simulated + cached,
+        cases.len()
+    );
     Ok(())
 }

@@ -7,8 +7,8 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
-use sha2::{Digest, Sha256};
 
+use crate::spice::cache::sha256_hex;
 use crate::spice::netlist::Transistor;
 
 /// Model parameters of one device type.
@@ -93,10 +93,6 @@ pub struct Assigned {
     pub polarity: Polarity,
     pub parameters: DeviceParameters,
     pub placement: Placement,
-}
-
-pub fn sha256_hex(bytes: &[u8]) -> String {
-    Sha256::digest(bytes).iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
 fn finite(value: f64, what: &str) -> Result<()> {
