@@ -467,3 +467,22 @@ fn kit_ff_only_files_name_their_corner() {
         assert!(names_corner(path, "ff"), "{}", path.display());
     }
 }
+
+#[test]
+fn linked_library_takes_its_includes_from_the_link_folder() {
+    // ngspice joins a relative include to the folder of the name it opened, not of the link's target
+    let root = scratch("cache", "linked_library");
+    let (real, linked) = (root.join("real"), root.join("linked"));
+    std::fs::create_dir_all(&real).unwrap();
+    std::fs::create_dir_all(&linked).unwrap();
+    std::fs::write(real.join("models.lib.spice"), ".lib tt\n.include \"params.spice\"\n.endl tt\n").unwrap();
+    std::fs::write(real.join("params.spice"), "* real folder\n").unwrap();
+    std::fs::write(linked.join("params.spice"), "* link folder\n").unwrap();
+    std::os::unix::fs::symlink(real.join("models.lib.spice"), linked.join("models.lib.spice")).unwrap();
+
+    let deck = "* linked\n.lib \"linked/models.lib.spice\" tt\n.end\n";
+    let opened = cache::opened_files(deck, &root).unwrap();
+    let names: Vec<PathBuf> = opened.files.iter().map(|(path, _)| path.clone()).collect();
+    assert!(names.contains(&std::fs::canonicalize(linked.join("params.spice")).unwrap()), "{names:?}");
+    assert!(!names.contains(&std::fs::canonicalize(real.join("params.spice")).unwrap()), "{names:?}");
+}

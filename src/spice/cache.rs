@@ -252,27 +252,28 @@ impl Walk {
     }
 
     fn follow(&mut self, folder: &Path, name: &str, section: Option<&str>) -> Result<()> {
-        let path = resolve(folder, name)?;
+        let (opened, canonical) = resolve(folder, name)?;
         match section {
-            None => self.include(&path),
-            Some(section) => self.library(&path, section),
+            None => self.include(&opened, &canonical),
+            Some(section) => self.library(&opened, &canonical, section),
         }
     }
 
-    fn include(&mut self, path: &Path) -> Result<()> {
-        if !self.followed.insert((path.to_path_buf(), None)) {
+    fn include(&mut self, opened: &Path, canonical: &Path) -> Result<()> {
+        if !self.followed.insert((canonical.to_path_buf(), None)) {
             return Ok(());
         }
-        let text = self.read(path)?;
-        self.whole(&text, folder_of(path), &path.display().to_string())
+        let text = self.read(canonical)?;
+        self.whole(&text, folder_of(opened), &canonical.display().to_string())
     }
 
     /// Only the block between `.lib SECTION` and its `.endl` is followed.
-    fn library(&mut self, path: &Path, section: &str) -> Result<()> {
-        if !self.followed.insert((path.to_path_buf(), Some(section.to_ascii_lowercase()))) {
+    fn library(&mut self, opened: &Path, canonical: &Path, section: &str) -> Result<()> {
+        if !self.followed.insert((canonical.to_path_buf(), Some(section.to_ascii_lowercase()))) {
             return Ok(());
         }
-        let text = self.read(path)?;
+        let path = canonical;
+        let text = self.read(canonical)?;
         let origin = path.display().to_string();
         let lines = dot_lines(&text);
 
@@ -300,9 +301,9 @@ impl Walk {
                 Directive::Section(name) => {
                     bail!("{}: section {name} opens inside section {section}", place())
                 }
-                Directive::Include(name) => self.follow(folder_of(path), &name, None).with_context(place)?,
+                Directive::Include(name) => self.follow(folder_of(opened), &name, None).with_context(place)?,
                 Directive::Library(name, inner) => {
-                    self.follow(folder_of(path), &name, Some(&inner)).with_context(place)?
+                    self.follow(folder_of(opened), &name, Some(&inner)).with_context(place)?
                 }
                 Directive::Other => {}
             }
@@ -322,16 +323,17 @@ fn folder_of(path: &Path) -> &Path {
     path.parent().unwrap_or(Path::new("/"))
 }
 
-/// Canonical path of a named file. The operating system resolves `..` after following
-/// links, so the canonical folder of the naming file gives the same file that ngspice opens.
-fn resolve(folder: &Path, name: &str) -> Result<PathBuf> {
+/// A named file as ngspice opens it, joined to the naming file's folder as given, so that a
+/// linked file's own includes are taken from the link's folder; and its canonical path, which
+/// names it in the key and reads it once.
+fn resolve(folder: &Path, name: &str) -> Result<(PathBuf, PathBuf)> {
     let joined = folder.join(name);
-    let path =
+    let canonical =
         std::fs::canonicalize(&joined).with_context(|| format!("file {} is missing", joined.display()))?;
-    if !path.is_file() {
+    if !canonical.is_file() {
         bail!("{} is not a file", joined.display());
     }
-    Ok(path)
+    Ok((joined, canonical))
 }
 
 // ----------------------------------------------------------------------
