@@ -1,0 +1,120 @@
+// ----------------------------------------------------------------------
+// characterise_cache.rs  Cold, warm and damaged cache runs of dlxtp_1
+// ----------------------------------------------------------------------
+
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use alder_leak::characterise::record::CellRecord;
+use alder_leak::spice::cache::sha256_hex;
+
+const CELL: &str = "sky130_fd_sc_hd__dlxtp_1";
+const SCENARIO: &str = "tests/cases/characterise/demo_wpe.toml";
+
+/// Runs characterise into `folder` with its cache, and returns standard error.
+fn characterise(folder: &Path, scenario: &Path) -> String {
+    let output = Command::new(env!("CARGO_BIN_EXE_alder-leak"))
+        .args(["characterise", "--cell", &format!("cells/{CELL}.toml"), "--header", "headers/tt_025C_1v80.lib"])
+        .args(["--library-name", "alder_leak_{scenario}__tt_025C_1v80"])
+        .arg("--scenario")
+        .arg(scenario)
+        .arg("--cells-dir")
+        .arg(folder.join("cells"))
+        .arg("--records-dir")
+        .arg(folder.join("records"))
+        .arg("--run-dir")
+        .arg(folder.join("run"))
+        .arg("--cache")
+        .arg(folder.join("cache"))
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    assert!(output.status.success(), "{stderr}");
+    stderr
+}
+
+fn counts(stderr: &str) -> String {
+    let line = stderr.lines().last().unwrap_or("");
+    line.split_once(": ").map(|(_, counts)| counts.to_string()).unwrap_or_default()
+}
+
+fn outputs(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
+    ["nominal", "demo_wpe"]
+        .iter()
+        .flat_map(|case| {
+            [folder.join(format!("cells/{case}/{CELL}.lib")), folder.join(format!("records/{case}/{CELL}.json"))]
+        })
+        .map(|path| {
+            let bytes = std::fs::read(&path).unwrap();
+            (path, bytes)
+        })
+        .collect()
+}
+
+fn clear_outputs(folder: &Path) {
+    std::fs::remove_dir_all(folder.join("cells")).unwrap();
+    std::fs::remove_dir_all(folder.join("records")).unwrap();
+}
+
+fn entries(folder: &Path) -> Vec<PathBuf> {
+    let mut entries: Vec<PathBuf> =
+        std::fs::read_dir(folder.join("cache")).unwrap().map(|entry| entry.unwrap().path()).collect();
+    entries.sort();
+    entries
+}
+
+// One folder and cache through every case, in order, because each case starts from the last.
+#[test]
+fn warm_damaged_and_stale_cache_runs() {
+    let folder = common::scratch("characterise_cache", "dlxtp_1");
+    let scenario = Path::new(SCENARIO).to_path_buf();
+
+    // cold, then warm with the records removed: no simulation, the same files
+    let cold = characterise(&folder, &scenario);
+    assert_eq!(counts(&cold), "12 states in 2 cases, 12 simulated, 0 from the cache", "{cold}");
+    assert_eq!(entries(&folder).len(), 12);
+    let first = outputs(&folder);
+    clear_outputs(&folder);
+    let warm = characterise(&folder, &scenario);
+    assert_eq!(counts(&warm), "12 states in 2 cases, 0 simulated, 12 from the cache", "{warm}");
+    assert_eq!(outputs(&folder), first);
+
+    // a garbled entry and a truncated one are reported, run again and repaired
+    let list = entries(&folder);
+    std::fs::write(&list[0], "not a cache entry\n").unwrap();
+    let text = std::fs::read(&list[1]).unwrap();
+    std::fs::write(&list[1], &text[..text.len() / 2]).unwrap();
+    let damaged = characterise(&folder, &scenario);
+    assert_eq!(counts(&damaged), "12 states in 2 cases, 2 simulated, 10 from the cache", "{damaged}");
+    assert_eq!(damaged.matches("cache entry rejected, run again").count(), 2, "{damaged}");
+    assert_eq!(outputs(&folder), first);
+    let repaired = characterise(&folder, &scenario);
+    assert_eq!(counts(&repaired), "12 states in 2 cases, 0 simulated, 12 from the cache", "{repaired}");
+
+    // an entry stored under another key's name is rejected too
+    let list = entries(&folder);
+    std::fs::copy(&list[2], &list[3]).unwrap();
+    let moved = characterise(&folder, &scenario);
+    assert_eq!(counts(&moved), "12 states in 2 cases, 1 simulated, 11 from the cache", "{moved}");
+    assert!(moved.contains("holds key"), "{moved}");
+
+    // a comment alone: every state hits, and the library and record carry the new file's hash
+    let commented = folder.join("demo_wpe.toml");
+    let text = format!("# a comment alone\n{}", std::fs::read_to_string(&scenario).unwrap());
+    std::fs::write(&commented, &text).unwrap();
+    let comment = characterise(&folder, &commented);
+    assert_eq!(counts(&comment), "12 states in 2 cases, 0 simulated, 12 from the cache", "{comment}");
+    let hash = sha256_hex(text.as_bytes());
+    let library = std::fs::read_to_string(folder.join(format!("cells/demo_wpe/{CELL}.lib"))).unwrap();
+    assert!(library.contains(&format!("SHA-256 {hash}")), "{library}");
+    let record = CellRecord::read(&folder.join(format!("records/demo_wpe/{CELL}.json"))).unwrap();
+    assert_eq!(record.scenario_sha256.as_deref(), Some(hash.as_str()));
+
+    // one input changed: the scenario's states miss, nominal still hits
+    std::fs::write(&commented, text.replace("kvth0we = 0.012", "kvth0we = 0.015")).unwrap();
+    let stale = characterise(&folder, &commented);
+    assert_eq!(counts(&stale), "12 states in 2 cases, 6 simulated, 6 from the cache", "{stale}");
+    std::fs::remove_dir_all(&folder).ok();
+}
