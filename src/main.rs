@@ -4,7 +4,7 @@
 
 use clap::{Parser, Subcommand};
 
-use alder_leak::{characterise, check, edit, liberty, report};
+use alder_leak::{characterise, check, edit, liberty, report, wpe};
 
 #[derive(Parser)]
 #[command(name = "alder-leak", version, about = "Liberty toolkit and leakage characteriser")]
@@ -37,6 +37,8 @@ enum Action {
     OpenstaStates(check::opensta_states::Args),
     /// Compare OpenSTA's path timing and power of two libraries on one case
     OpenstaCompare(check::opensta_compare::Args),
+    /// Write the WPE scenario files from well spacings and device parameters
+    ScenarioGenerate(wpe::generate::Args),
 }
 
 fn main() {
@@ -53,6 +55,7 @@ fn main() {
         Action::HandCheck(args) => report::hand_check::run(args),
         Action::OpenstaStates(args) => check::opensta_states::run(args),
         Action::OpenstaCompare(args) => check::opensta_compare::run(args),
+        Action::ScenarioGenerate(args) => wpe::generate::run(args),
     };
     if let Err(error) = outcome {
         eprintln!("alder-leak: {error:#}");

@@ -2,5 +2,6 @@
 // mod.rs      Well edge proximity scenarios and shifts
 // ----------------------------------------------------------------------
 
+pub mod generate;
 pub mod scenario;
 pub mod shift;
