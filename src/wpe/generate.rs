@@ -51,7 +51,7 @@ pub fn integrals(sc_m: f64, width_m: f64, scref_m: f64) -> Result<Placement> {
 // ----------------------------------------------------------------------
 
 /// Gate-to-well-edge spacing of each polarity of one cell, in m.
-#[derive(Debug, Clone, Copy, Default, Deserialize, PartialEq)]
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Spacing {
     pub sc_nmos: Option<f64>,
