@@ -195,13 +195,15 @@ unit:
 	cargo test --release --locked -j $(JOBS)
 
 # ----------------------------------------------------------------------
-# Benchmark: parse of the kit's tt library, never part of test
+# Benchmark: parse of the kit's tt library and the cache, never part of test
 # ----------------------------------------------------------------------
 
 bench: $(TOOL)
 	@: $${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}
 	bash bench/parse_speed_test.sh
+	bash bench/cache_speed_test.sh
 	bash bench/parse_speed.sh $(TOOL) $(KIT_TT)
+	CELLS="$(CELLS:%=cells/%.toml)" SCENARIOS="$(SCENARIO_FILES)" bash bench/cache_speed.sh $(TOOL)
 
 clean:
 	rm -rf $(BUILD)

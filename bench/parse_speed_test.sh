@@ -78,7 +78,7 @@ bench() {
     make_stubs
     (
         export YOSYS="$stubs/bin/yosys" STA="$stubs/bin/sta"
-        export "$@"
+        (($# > 0)) && export "$@"
         bash "$here/parse_speed.sh" "$stubs/bin/alder-leak" "$library"
     )
 }
