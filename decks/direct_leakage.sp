@@ -10,14 +10,14 @@
 * trapezoidal method rings on a settled state.
 .options gmin=1e-15 method=gear
 .temp {{temperature}}
-
+{{parameters}}
 * States
 {{states}}
 {{nodesets}}
 .control
 set wr_vecnames
 set wr_singlescale
-{{analysis}}
+{{alters}}{{analysis}}
 {{outputs}}
 .endc
 .end

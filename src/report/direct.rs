@@ -221,6 +221,70 @@ pub fn find_ports(text: &str, cell: &str) -> Result<Ports> {
 // Decks
 // ----------------------------------------------------------------------
 
+/// One instance parameter moved from its read nominal before the analysis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Alter {
+    /// Full ngspice name, e.g. `@m.x1.x0.msky130_fd_pr__nfet_01v8[delvto]`
+    pub parameter: String,
+    /// '+' or '-'
+    pub sign: char,
+    /// Evaluated by ngspice from the deck's parameters
+    pub expression: String,
+}
+
+/// Parameters a deck declares as vectors, and the alters of each instance in probe order.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Alterations {
+    pub parameters: Vec<Vec<(String, f64)>>,
+    pub instances: Vec<Vec<Alter>>,
+}
+
+impl Alterations {
+    pub fn none() -> Alterations {
+        Alterations::default()
+    }
+
+    /// `.param` and `.csparam` lines, one pair a group.
+    fn parameter_lines(&self) -> Result<String> {
+        if self.parameters.is_empty() {
+            return Ok(String::new());
+        }
+        let mut text = String::from("\n* Scenario numbers, also vectors of the control block\n");
+        for group in &self.parameters {
+            for (name, value) in group {
+                if !value.is_finite() {
+                    bail!("parameter {name} is {value}");
+                }
+            }
+            let values: Vec<String> = group.iter().map(|(name, value)| format!("{name}={value:e}")).collect();
+            let vectors: Vec<String> = group.iter().map(|(name, _)| format!("{name}={name}")).collect();
+            writeln!(text, ".param {}", values.join(" "))?;
+            writeln!(text, ".csparam {}", vectors.join(" "))?;
+        }
+        Ok(text)
+    }
+
+    /// `let` and `alter` pairs of every instance. The vector is read and used with no
+    /// analysis between, because a `let` vector goes out of scope after the next analysis.
+    fn alter_lines(&self, probes: usize) -> Result<String> {
+        if self.instances.is_empty() {
+            return Ok(String::new());
+        }
+        if self.instances.len() != probes {
+            bail!("alters given for {} instances of a deck of {probes}", self.instances.len());
+        }
+        let mut text = String::new();
+        for alter in self.instances.iter().flatten() {
+            if alter.sign != '+' && alter.sign != '-' {
+                bail!("alter of {} has sign {:?}", alter.parameter, alter.sign);
+            }
+            writeln!(text, "let nominal = {}", alter.parameter)?;
+            writeln!(text, "alter {} = nominal {} {}", alter.parameter, alter.sign, alter.expression)?;
+        }
+        Ok(text)
+    }
+}
+
 fn node(instance: usize, pin: &str) -> String {
     format!("s{instance}_{}", pin.to_ascii_lowercase())
 }
@@ -265,13 +329,25 @@ fn state_lines(instance: usize, probe: &Probe, ports: &Ports, settled: bool) -> 
     Ok(text)
 }
 
-fn fill(setup: &Setup, title: String, temperature: f64, states: String, nodesets: String, analysis: String, outputs: String) -> Result<String> {
+struct Filling {
+    title: String,
+    temperature: f64,
+    states: String,
+    nodesets: String,
+    analysis: String,
+    outputs: String,
+}
+
+fn fill(setup: &Setup, filling: Filling, alterations: &Alterations, probes: usize) -> Result<String> {
+    let Filling { title, temperature, states, nodesets, analysis, outputs } = filling;
     let values: BTreeMap<&str, String> = [
         ("title", title),
         ("models", setup.models.display().to_string()),
         ("section", setup.section.clone()),
         ("netlist", setup.netlist.display().to_string()),
         ("temperature", format!("{temperature}")),
+        ("parameters", alterations.parameter_lines()?),
+        ("alters", alterations.alter_lines(probes)?),
         ("states", states),
         ("nodesets", nodesets),
         ("analysis", analysis),
@@ -297,7 +373,13 @@ fn common_temperature(probes: &[Probe]) -> Result<f64> {
 }
 
 /// The state-setting transient, keeping only its last half step.
-pub fn transient_deck(setup: &Setup, name: &str, probes: &[Probe], ports: &BTreeMap<String, Ports>) -> Result<String> {
+pub fn transient_deck(
+    setup: &Setup,
+    name: &str,
+    probes: &[Probe],
+    ports: &BTreeMap<String, Ports>,
+    alterations: &Alterations,
+) -> Result<String> {
     let temperature = common_temperature(probes)?;
     let mut states = String::new();
     let mut outputs = String::new();
@@ -315,7 +397,15 @@ pub fn transient_deck(setup: &Setup, name: &str, probes: &[Probe], ports: &BTree
     let largest = step / 20.0;
     let (largest, start) = (number(largest), number(stop - step / 2.0));
     let analysis = format!("tran {largest} {} {start} {largest}", number(stop));
-    fill(setup, format!("{name} transient"), temperature, states, String::new(), analysis, outputs)
+    let filling = Filling {
+        title: format!("{name} transient"),
+        temperature,
+        states,
+        nodesets: String::new(),
+        analysis,
+        outputs,
+    };
+    fill(setup, filling, alterations, probes.len())
 }
 
 /// The operating point at the final vectors, every free node set from the transient.
@@ -325,6 +415,7 @@ pub fn operating_point_deck(
     probes: &[Probe],
     ports: &BTreeMap<String, Ports>,
     settled: &[BTreeMap<String, f64>],
+    alterations: &Alterations,
 ) -> Result<String> {
     let temperature = common_temperature(probes)?;
     let mut states = String::new();
@@ -350,7 +441,15 @@ pub fn operating_point_deck(
         vectors.push(format!("v({})", node(instance, &probe.output)));
         writeln!(outputs, "wrdata {} {}", operating_point_file(instance), vectors.join(" "))?;
     }
-    fill(setup, format!("{name} operating point"), temperature, states, nodesets, "op".to_string(), outputs)
+    let filling = Filling {
+        title: format!("{name} operating point"),
+        temperature,
+        states,
+        nodesets,
+        analysis: "op".to_string(),
+        outputs,
+    };
+    fill(setup, filling, alterations, probes.len())
 }
 
 fn transient_file(instance: usize) -> String {
@@ -389,6 +488,17 @@ pub fn power(probe: &Probe, currents: &BTreeMap<String, f64>) -> Result<f64> {
 /// Runs the transient and the operating point of every probe in `folder`, two ngspice
 /// processes in all, and returns the figures in probe order.
 pub fn measure(folder: &Path, setup: &Setup, name: &str, probes: &[Probe]) -> Result<Vec<Measured>> {
+    measure_with(folder, setup, name, probes, &Alterations::none())
+}
+
+/// As `measure`, with `alterations` applied in both decks before their analysis.
+pub fn measure_with(
+    folder: &Path,
+    setup: &Setup,
+    name: &str,
+    probes: &[Probe],
+    alterations: &Alterations,
+) -> Result<Vec<Measured>> {
     let mut ports = BTreeMap::new();
     for probe in probes {
         if !ports.contains_key(&probe.cell) {
@@ -397,7 +507,7 @@ pub fn measure(folder: &Path, setup: &Setup, name: &str, probes: &[Probe]) -> Re
     }
 
     // State-setting transient
-    let deck = transient_deck(setup, name, probes, &ports)?;
+    let deck = transient_deck(setup, name, probes, &ports, alterations)?;
     let files: Vec<String> = (1..=probes.len()).map(transient_file).collect();
     batch::run(folder, "transient", &deck, &files)?;
     let mut settled = Vec::new();
@@ -412,7 +522,7 @@ pub fn measure(folder: &Path, setup: &Setup, name: &str, probes: &[Probe]) -> Re
     }
 
     // Operating point from the settled nodes
-    let deck = operating_point_deck(setup, name, probes, &ports, &settled)?;
+    let deck = operating_point_deck(setup, name, probes, &ports, &settled, alterations)?;
     let files: Vec<String> = (1..=probes.len()).map(operating_point_file).collect();
     batch::run(folder, "op", &deck, &files)?;
     let mut measured = Vec::new();
@@ -494,7 +604,7 @@ mod tests {
         let mut ports = BTreeMap::new();
         ports.insert("demo_latch".to_string(), find_ports(NETLIST, "demo_latch").unwrap());
         let probes = [probe()];
-        let deck = transient_deck(&setup(), "demo", &probes, &ports).unwrap();
+        let deck = transient_deck(&setup(), "demo", &probes, &ports, &Alterations::none()).unwrap();
         assert!(deck.starts_with("* alder-leak direct leakage run: demo transient\n"), "{deck}");
         assert!(deck.contains("x1 s1_d s1_gate s1_vgnd s1_vnb s1_vpb s1_vpwr s1_q demo_latch\n"), "{deck}");
         assert!(deck.contains("v1_vpb s1_vpb 0 1.8\n"), "{deck}");
@@ -503,15 +613,35 @@ mod tests {
 
         let settled: BTreeMap<String, f64> =
             [("v(s1_q)", 1.8), ("v(x1.n1)", 0.0), ("v(x1.n2)", 1e-3)].into_iter().map(|(k, v)| (k.to_string(), v)).collect();
-        let deck = operating_point_deck(&setup(), "demo", &probes, &ports, std::slice::from_ref(&settled)).unwrap();
+        let deck = operating_point_deck(&setup(), "demo", &probes, &ports, std::slice::from_ref(&settled), &Alterations::none()).unwrap();
         assert!(deck.contains(".nodeset v(x1.n2)=1e-3\n"), "{deck}");
         assert!(deck.contains("v1_d s1_d 0 1.8\nv1_gate s1_gate 0 0\n"), "{deck}");
         assert!(deck.contains("wrdata op_1.txt i(v1_vpwr) i(v1_vpb) i(v1_vgnd) i(v1_vnb) i(v1_d) i(v1_gate) v(s1_q)\n"), "{deck}");
 
         let mut short = settled;
         short.remove("v(x1.n1)");
-        let error = operating_point_deck(&setup(), "demo", &probes, &ports, &[short]).unwrap_err();
+        let error = operating_point_deck(&setup(), "demo", &probes, &ports, &[short], &Alterations::none()).unwrap_err();
         assert!(error.to_string().contains("v(x1.n1)"), "{error}");
+    }
+
+    #[test]
+    fn alters_precede_the_analysis_and_are_checked() {
+        let mut ports = BTreeMap::new();
+        ports.insert("demo_latch".to_string(), find_ports(NETLIST, "demo_latch").unwrap());
+        let probes = [probe()];
+        let alter = Alter { parameter: "@m.x1.x0.mnfet[delvto]".into(), sign: '+', expression: "1e-2".into() };
+        let alterations = Alterations { parameters: vec![vec![("wpe_a".into(), 2.0)]], instances: vec![vec![alter.clone()]] };
+        let deck = transient_deck(&setup(), "demo", &probes, &ports, &alterations).unwrap();
+        assert!(deck.contains(".temp 25\n\n* Scenario numbers, also vectors of the control block\n.param wpe_a=2e0\n.csparam wpe_a=wpe_a\n\n* States\n"), "{deck}");
+        assert!(deck.contains("set wr_singlescale\nlet nominal = @m.x1.x0.mnfet[delvto]\nalter @m.x1.x0.mnfet[delvto] = nominal + 1e-2\ntran "), "{deck}");
+
+        let two = Alterations { instances: vec![vec![alter.clone()], Vec::new()], ..alterations.clone() };
+        let error = transient_deck(&setup(), "demo", &probes, &ports, &two).unwrap_err();
+        assert!(error.to_string().contains("alters given for 2 instances of a deck of 1"), "{error}");
+        let sign = Alterations { instances: vec![vec![Alter { sign: '*', ..alter }]], ..alterations.clone() };
+        assert!(transient_deck(&setup(), "demo", &probes, &ports, &sign).is_err());
+        let infinite = Alterations { parameters: vec![vec![("wpe_a".into(), f64::INFINITY)]], ..alterations };
+        assert!(transient_deck(&setup(), "demo", &probes, &ports, &infinite).is_err());
     }
 
     #[test]
@@ -520,7 +650,7 @@ mod tests {
         ports.insert("demo_latch".to_string(), find_ports(NETLIST, "demo_latch").unwrap());
         let mut probe = probe();
         probe.output = "GCLK".into();
-        let error = transient_deck(&setup(), "demo", &[probe], &ports).unwrap_err();
+        let error = transient_deck(&setup(), "demo", &[probe], &ports, &Alterations::none()).unwrap_err();
         assert!(error.to_string().contains("GCLK"), "{error}");
     }
 
