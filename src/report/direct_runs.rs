@@ -10,10 +10,12 @@ use std::sync::Mutex;
 use anyhow::{bail, Context, Result};
 
 use super::direct::{self, Measured, Probe, Setup, SUPPLIES};
+use super::direct_wpe;
 use super::states::{self, State};
 use super::text::{self, percent, picowatts, shown, table};
 use super::batch;
 use crate::characterise::record::CellRecord;
+use crate::wpe::scenario::{Polarity, Scenario};
 
 pub const MODELS: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
 pub const NETLIST: &str = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
@@ -29,13 +31,16 @@ pub struct Args {
     /// Cell records written by the characteriser (build/records/nominal/CELL.json)
     #[arg(required = true)]
     pub records: Vec<PathBuf>,
-    /// Folder of the one-cell libraries, CELL.lib for each CELL.json
-    #[arg(long, default_value = "build/cells/nominal")]
-    pub liberty_dir: PathBuf,
+    /// Folder of the one-cell libraries, CELL.lib for each CELL.json [default: build/cells/SCENARIO]
+    #[arg(long)]
+    pub liberty_dir: Option<PathBuf>,
+    /// WPE scenario file the records were made with; its shift is applied in every deck
+    #[arg(long)]
+    pub scenario: Option<PathBuf>,
     /// Report to write
     #[arg(long)]
     pub report: PathBuf,
-    /// Parent of the run folders, one a cell
+    /// Parent of the run folders, one a cell (beneath a folder of the scenario's name)
     #[arg(long, default_value = "build/direct")]
     pub run_dir: PathBuf,
     /// Cells run at once, one ngspice thread each
@@ -105,6 +110,8 @@ pub struct StateRow {
     pub output_v: f64,
     pub transient_output_v: f64,
     pub output_on_rail: bool,
+    /// Share of the direct power drawn from VPB
+    pub vpb_share: f64,
 }
 
 impl StateRow {
@@ -182,6 +189,7 @@ pub fn compare(
             rails.push((supply.to_string(), Check::rail(*ours, *theirs)));
         }
         let voltage = record.corner.voltage;
+        let vpb = direct.currents.get("VPB").with_context(|| "direct run has no VPB current".to_string())?;
         rows.push(StateRow {
             when: state.when.clone(),
             total: Check::total(liberty_w[pair], direct.power_w),
@@ -191,6 +199,7 @@ pub fn compare(
             transient_output_v: direct.transient_output_v,
             output_on_rail: direct::on_rail(direct.output_v, voltage, state.stored)
                 && direct::on_rail(direct.transient_output_v, voltage, state.stored),
+            vpb_share: -voltage * vpb / direct.power_w,
         });
     }
     Ok(rows)
@@ -241,7 +250,14 @@ pub fn read_inputs(record_path: &Path, liberty_path: &Path) -> Result<(CellRecor
     Ok((record, leakage.values_w, pairs))
 }
 
-pub fn check_cell(record_path: &Path, liberty_dir: &Path, run_dir: &Path, setup: &Setup) -> CellOutcome {
+/// One cell against its direct runs, shifted by `scenario` where one is given.
+pub fn check_cell(
+    record_path: &Path,
+    liberty_dir: &Path,
+    run_dir: &Path,
+    setup: &Setup,
+    scenario: Option<&Scenario>,
+) -> CellOutcome {
     let liberty = liberty_for(record_path, liberty_dir);
     let mut outcome = CellOutcome {
         cell: record_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default(),
@@ -253,9 +269,20 @@ pub fn check_cell(record_path: &Path, liberty_dir: &Path, run_dir: &Path, setup:
     let result = (|| -> Result<Vec<StateRow>> {
         let (record, liberty_w, pairs) = read_inputs(record_path, &liberty)?;
         outcome.cell = record.cell.clone();
+        match scenario {
+            Some(scenario) => direct_wpe::check_record(&record, scenario)?,
+            None => direct_wpe::check_nominal(&record)?,
+        }
         let probes: Vec<Probe> =
             (0..record.states.len()).map(|index| Probe::from_record(&record, index)).collect::<Result<_>>()?;
-        let measured = direct::measure(&run_dir.join(&record.cell), setup, &record.cell, &probes)?;
+        let measured = match scenario {
+            Some(scenario) => {
+                let folder = run_dir.join(&scenario.name).join(&record.cell);
+                let name = format!("{} {}", record.cell, scenario.name);
+                direct_wpe::measure_scenario(&folder, setup, &name, &probes, scenario, &[Polarity::Nmos, Polarity::Pmos])?
+            }
+            None => direct::measure(&run_dir.join(&record.cell), setup, &record.cell, &probes)?,
+        };
         compare(&record, &liberty_w, &pairs, &measured)
     })();
     match result {
@@ -265,7 +292,7 @@ pub fn check_cell(record_path: &Path, liberty_dir: &Path, run_dir: &Path, setup:
     outcome
 }
 
-fn check_all(args: &Args, setup: &Setup) -> Vec<CellOutcome> {
+fn check_all(args: &Args, liberty_dir: &Path, setup: &Setup, scenario: Option<&Scenario>) -> Vec<CellOutcome> {
     let next = AtomicUsize::new(0);
     let outcomes: Mutex<Vec<Option<CellOutcome>>> = Mutex::new(vec![None; args.records.len()]);
     std::thread::scope(|scope| {
@@ -273,7 +300,7 @@ fn check_all(args: &Args, setup: &Setup) -> Vec<CellOutcome> {
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some(record) = args.records.get(index) else { break };
-                let outcome = check_cell(record, &args.liberty_dir, &args.run_dir, setup);
+                let outcome = check_cell(record, liberty_dir, &args.run_dir, setup, scenario);
                 outcomes.lock().expect("no panics while held")[index] = Some(outcome);
             });
         }
@@ -285,10 +312,22 @@ fn check_all(args: &Args, setup: &Setup) -> Vec<CellOutcome> {
 // Report
 // ----------------------------------------------------------------------
 
-pub fn command_line(args: &Args) -> String {
+/// Folder of the one-cell libraries: the one given, or build/cells/SCENARIO.
+pub fn liberty_dir(args: &Args, scenario: Option<&Scenario>) -> PathBuf {
+    match (&args.liberty_dir, scenario) {
+        (Some(folder), _) => folder.clone(),
+        (None, Some(scenario)) => Path::new("build/cells").join(&scenario.name),
+        (None, None) => PathBuf::from("build/cells/nominal"),
+    }
+}
+
+pub fn command_line(args: &Args, liberty_dir: &Path) -> String {
     let mut words = vec!["alder-leak".to_string(), "direct-runs".to_string()];
     words.extend(args.records.iter().map(|path| shown(path)));
-    words.extend(["--liberty-dir".to_string(), shown(&args.liberty_dir)]);
+    words.extend(["--liberty-dir".to_string(), shown(liberty_dir)]);
+    if let Some(scenario) = &args.scenario {
+        words.extend(["--scenario".to_string(), shown(scenario)]);
+    }
     words.extend(["--report".to_string(), shown(&args.report)]);
     words.extend(["--run-dir".to_string(), shown(&args.run_dir)]);
     words.extend(["--jobs".to_string(), args.jobs.to_string()]);
@@ -302,8 +341,58 @@ pub fn command_line(args: &Args) -> String {
     words.join(" ")
 }
 
-pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutcome]) -> String {
+/// Lowest and highest VPB share of the compared states.
+pub fn vpb_share_range(outcomes: &[CellOutcome]) -> Option<(f64, f64)> {
+    let shares = outcomes.iter().flat_map(|outcome| &outcome.rows).map(|row| row.vpb_share);
+    shares.fold(None, |range, share| match range {
+        None => Some((share, share)),
+        Some((low, high)) => Some((low.min(share), high.max(share))),
+    })
+}
+
+/// A share in percent with one decimal, a rounded negative zero shown as 0.0.
+fn share(fraction: f64) -> String {
+    let text = format!("{:.1}", fraction * 100.0);
+    if text == "-0.0" {
+        "0.0".to_string()
+    } else {
+        text
+    }
+}
+
+fn scenario_method(scenario: &Scenario, outcomes: &[CellOutcome]) -> String {
     let mut text = format!(
+        "Under scenario {} both decks declare the scenario's numbers (KVTH0WE, WEB and WEC of each device type, \
+         SCA, SCB and SCC of each transistor) as parameters. Before each analysis their control block reads every \
+         transistor's delvto in every instance and alters it to that nominal plus dVth for nMOS and minus dVth for \
+         pMOS, with dVth = KVTH0WE (SCA + WEB SCB + WEC SCC) evaluated by ngspice. The records, libraries and bounds \
+         are those of the scenario. Because 86 to 98 % of each state of the sequential cells is VPB current at \
+         nominal, which a Vth shift does not move, the totals move by about 1 % under a scenario, and only the rail \
+         bound can see a wrong shift.",
+        scenario.name
+    );
+    if let Some((low, high)) = vpb_share_range(outcomes) {
+        let _ = write!(
+            text,
+            " In the states compared here, {} to {} % of the direct power is drawn from VPB under the scenario.",
+            share(low),
+            share(high)
+        );
+    }
+    text + "\n\n"
+}
+
+pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutcome], scenario: Option<&Scenario>) -> String {
+    let mut text = match scenario {
+        Some(scenario) => format!(
+            "Scenario {}, file `{}`, SHA-256 {}.\n\n",
+            scenario.name,
+            shown(&scenario.path),
+            scenario.sha256
+        ),
+        None => String::new(),
+    };
+    text += &format!(
         "Generated by `alder-leak direct-runs`. Run `{command}` with {version}, models `{}` (section {}), netlist `{}`.\n\n",
         shown(&setup.models),
         setup.section,
@@ -324,6 +413,9 @@ pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutco
         RAIL_FLOOR_A * 1e15,
         direct::RAIL_SHARE * 100.0
     );
+    if let Some(scenario) = scenario {
+        text += &scenario_method(scenario, outcomes);
+    }
 
     for (index, outcome) in outcomes.iter().enumerate() {
         let _ = writeln!(text, "## {}. {}\n", index + 2, outcome.cell);
@@ -418,10 +510,15 @@ pub fn run(args: Args) -> Result<()> {
         section: args.section.clone(),
         netlist: text::kit_file(&args.netlist, NETLIST).context("cell netlist")?,
     };
+    let scenario = match &args.scenario {
+        Some(path) => Some(Scenario::read(path)?),
+        None => None,
+    };
+    let liberty_dir = liberty_dir(&args, scenario.as_ref());
     let version = batch::version()?;
-    let outcomes = check_all(&args, &setup);
+    let outcomes = check_all(&args, &liberty_dir, &setup, scenario.as_ref());
 
-    let report = render(&command_line(&args), &version, &setup, &outcomes);
+    let report = render(&command_line(&args, &liberty_dir), &version, &setup, &outcomes, scenario.as_ref());
     if let Some(parent) = args.report.parent().filter(|parent| !parent.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
     }
@@ -454,6 +551,7 @@ mod tests {
             output_v: 1.8,
             transient_output_v: 1.8,
             output_on_rail: true,
+            vpb_share: 0.9,
         }
     }
 
@@ -521,5 +619,68 @@ mod tests {
         let mut missing = row("A", 10e-12, 10e-12);
         missing.rails.pop();
         assert!(!missing.passes());
+    }
+
+    const SCENARIO: &str = "name = \"demo\"\ndescription = \"Constructed for a test.\"\n\
+        [device.sky130_fd_pr__nfet_01v8]\nkvth0we = 0.004\nweb = 20.0\nwec = 300.0\n\
+        [cell.demo_inv.nmos]\nsca = 1.0\nscb = 0.0\nscc = 0.0\n";
+
+    fn outcome(shares: &[f64]) -> CellOutcome {
+        let rows = shares
+            .iter()
+            .map(|value| StateRow { vpb_share: *value, ..row("A", 10e-12, 10e-12) })
+            .collect();
+        CellOutcome { cell: "demo".into(), record: "demo.json".into(), liberty: "demo.lib".into(), rows, problem: None }
+    }
+
+    #[test]
+    fn vpb_share_range_in_either_order() {
+        let outcomes = [outcome(&[0.92, 0.988]), outcome(&[-0.0001, 0.95])];
+        assert_eq!(vpb_share_range(&outcomes), Some((-0.0001, 0.988)));
+        let reversed = [outcome(&[0.95, -0.0001]), outcome(&[0.988, 0.92])];
+        assert_eq!(vpb_share_range(&reversed), Some((-0.0001, 0.988)));
+        assert_eq!(vpb_share_range(&[outcome(&[])]), None);
+        assert_eq!(share(-0.0001), "0.0");
+        assert_eq!(share(-0.002), "-0.2");
+        assert_eq!(share(0.98765), "98.8");
+    }
+
+    #[test]
+    fn scenario_report_starts_with_name_and_hash() {
+        let setup = Setup { models: "models.lib".into(), section: "tt".into(), netlist: "cells.spice".into() };
+        let scenario = Scenario::parse(SCENARIO, Path::new("demo.toml")).unwrap();
+        let outcomes = [outcome(&[0.9, 0.95])];
+
+        let report = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, Some(&scenario));
+        let first = format!("Scenario demo, file `demo.toml`, SHA-256 {}.\n\nGenerated by", scenario.sha256);
+        assert!(report.starts_with(&first), "{report}");
+        assert!(report.contains("only the rail bound can see a wrong shift"), "{report}");
+        assert!(report.contains("90.0 to 95.0 % of the direct power is drawn from VPB"), "{report}");
+
+        let nominal = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, None);
+        assert!(nominal.starts_with("Generated by"), "{nominal}");
+        assert!(!nominal.contains("Scenario") && !nominal.contains("VPB under"), "{nominal}");
+        assert_eq!(report.split_once("## 1. Method").unwrap().1.split_once("Under scenario").unwrap().0,
+                   nominal.split_once("## 1. Method").unwrap().1.split_once("## 2.").unwrap().0);
+    }
+
+    #[test]
+    fn library_folder_follows_the_scenario() {
+        let scenario = Scenario::parse(SCENARIO, Path::new("demo.toml")).unwrap();
+        let mut args = Args {
+            records: vec!["demo.json".into()],
+            liberty_dir: None,
+            scenario: Some("demo.toml".into()),
+            report: "report.md".into(),
+            run_dir: "build/direct".into(),
+            jobs: 1,
+            netlist: None,
+            models: None,
+            section: "tt".into(),
+        };
+        assert_eq!(liberty_dir(&args, Some(&scenario)), PathBuf::from("build/cells/demo"));
+        assert_eq!(liberty_dir(&args, None), PathBuf::from("build/cells/nominal"));
+        args.liberty_dir = Some("elsewhere".into());
+        assert_eq!(liberty_dir(&args, Some(&scenario)), PathBuf::from("elsewhere"));
     }
 }

@@ -5,6 +5,7 @@
 pub mod batch;
 pub mod direct;
 pub mod direct_runs;
+pub mod direct_wpe;
 pub mod hand_check;
 pub mod kit_leakage;
 pub mod states;
