@@ -33,6 +33,8 @@ enum Action {
     KitLeakage(report::kit_leakage::Args),
     /// Hand calculation of one state's written leakage and the cell mean
     HandCheck(report::hand_check::Args),
+    /// inv_1 channel currents under a scenario against 10 mV step runs
+    WpeHandCheck(report::wpe_hand_check::Args),
     /// Read each library in OpenSTA and compare every state's leakage
     OpenstaStates(check::opensta_states::Args),
     /// Compare OpenSTA's path timing and power of two libraries on one case
@@ -51,6 +53,7 @@ fn main() {
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),
         Action::HandCheck(args) => report::hand_check::run(args),
+        Action::WpeHandCheck(args) => report::wpe_hand_check::run(args),
         Action::OpenstaStates(args) => check::opensta_states::run(args),
         Action::OpenstaCompare(args) => check::opensta_compare::run(args),
     };

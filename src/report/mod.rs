@@ -10,3 +10,4 @@ pub mod hand_check;
 pub mod kit_leakage;
 pub mod states;
 pub mod text;
+pub mod wpe_hand_check;
