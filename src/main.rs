@@ -35,6 +35,8 @@ enum Action {
     HandCheck(report::hand_check::Args),
     /// Nominal against scenario leakage of every state, with the channel currents
     WpeReport(report::wpe_leakage::Args),
+    /// inv_1 channel currents under a scenario against 10 mV step runs
+    WpeHandCheck(report::wpe_hand_check::Args),
     /// Read each library in OpenSTA and compare every state's leakage
     OpenstaStates(check::opensta_states::Args),
     /// Compare OpenSTA's path timing and power of two libraries on one case
@@ -56,6 +58,7 @@ fn main() {
         Action::KitLeakage(args) => report::kit_leakage::run(args),
         Action::HandCheck(args) => report::hand_check::run(args),
         Action::WpeReport(args) => report::wpe_leakage::run(args),
+        Action::WpeHandCheck(args) => report::wpe_hand_check::run(args),
         Action::OpenstaStates(args) => check::opensta_states::run(args),
         Action::OpenstaCompare(args) => check::opensta_compare::run(args),
         Action::ScenarioGenerate(args) => wpe::generate::run(args),

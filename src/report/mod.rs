@@ -5,8 +5,10 @@
 pub mod batch;
 pub mod direct;
 pub mod direct_runs;
+pub mod direct_wpe;
 pub mod hand_check;
 pub mod kit_leakage;
 pub mod states;
 pub mod text;
 pub mod wpe_leakage;
+pub mod wpe_hand_check;
