@@ -10,8 +10,13 @@ use anyhow::{bail, Context, Result};
 use super::direct_runs::liberty_for;
 use super::states::{self, State};
 use super::text::{shown, table};
+use super::direct::{Probe, Setup};
+use super::direct_runs::{MODELS, NETLIST};
+use super::direct_wpe;
+use super::text;
 use crate::characterise::record::{CellRecord, StateRecord};
-use crate::wpe::scenario::Scenario;
+use crate::liberty::expr;
+use crate::wpe::scenario::{Polarity, Scenario};
 
 /// Channel current balance: I(VPWR) - I(VNB) against I(VGND) - I(VPB).
 pub const BALANCE_SHARE: f64 = 0.01;
@@ -37,6 +42,67 @@ pub struct Args {
     /// Report to write
     #[arg(long)]
     pub report: PathBuf,
+    /// State compared with a run that shifts one polarity only, as CELL:WHEN:nmos or pmos
+    #[arg(long)]
+    pub one_polarity: String,
+    /// Run folder of that run
+    #[arg(long, default_value = "build/wpe_report")]
+    pub run_dir: PathBuf,
+    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    #[arg(long)]
+    pub netlist: Option<PathBuf>,
+    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
+    #[arg(long)]
+    pub models: Option<PathBuf>,
+    /// Section of the model library
+    #[arg(long, default_value = "tt")]
+    pub section: String,
+}
+
+/// The channel ratio of one state against a run with one polarity shifted.
+pub const ONE_POLARITY_SHARE: f64 = 0.01;
+
+/// The state and polarity of the second run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OnePolarity {
+    pub cell: String,
+    pub when: String,
+    pub polarity: Polarity,
+}
+
+impl OnePolarity {
+    pub fn parse(text: &str) -> Result<OnePolarity> {
+        let parts: Vec<&str> = text.split(':').collect();
+        let [cell, when, polarity] = parts.as_slice() else {
+            bail!("one-polarity state {text:?} is not CELL:WHEN:nmos or CELL:WHEN:pmos");
+        };
+        let polarity = match polarity.to_ascii_lowercase().as_str() {
+            "nmos" => Polarity::Nmos,
+            "pmos" => Polarity::Pmos,
+            other => bail!("one-polarity state {text:?} names polarity {other}, not nmos or pmos"),
+        };
+        State::parse(when)?;
+        Ok(OnePolarity { cell: cell.to_string(), when: when.to_string(), polarity })
+    }
+}
+
+/// The record's channel ratio against the second run's channel current over nominal.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SecondRun {
+    pub target: OnePolarity,
+    pub when: String,
+    pub recorded: f64,
+    pub second: f64,
+}
+
+impl SecondRun {
+    pub fn error(&self) -> f64 {
+        (self.recorded - self.second) / self.second.abs()
+    }
+
+    pub fn passes(&self) -> bool {
+        self.recorded.is_finite() && self.second.is_finite() && (self.recorded - self.second).abs() <= ONE_POLARITY_SHARE * self.second.abs()
+    }
 }
 
 // ----------------------------------------------------------------------
@@ -212,6 +278,39 @@ pub fn cell_rows(record_path: &Path, args: &Args, scenario: &Scenario) -> Result
     Ok(CellRows { cell: shifted.cell, record: record_path.to_path_buf(), liberty, nominal_liberty, rows })
 }
 
+/// Runs the chosen state with one polarity shifted and sets it against the record's ratio.
+pub fn second_run(args: &Args, scenario: &Scenario, cells: &[CellRows], target: &OnePolarity) -> Result<SecondRun> {
+    let cell = cells
+        .iter()
+        .find(|cell| cell.cell == target.cell)
+        .with_context(|| format!("no record of {} for the one-polarity run", target.cell))?;
+    let wanted = State::parse(&target.when)?;
+    let index = cell
+        .rows
+        .iter()
+        .position(|row| State::parse(&row.when).map(|state| expr::equivalent(&state.expr, &wanted.expr)).unwrap_or(false))
+        .with_context(|| format!("{} has no state {} for the one-polarity run", target.cell, target.when))?;
+    let row = &cell.rows[index];
+
+    let record = CellRecord::read(&cell.record)?;
+    let state = record
+        .states
+        .iter()
+        .position(|state| state.when == row.when)
+        .with_context(|| format!("record {} lost state {}", cell.record.display(), row.when))?;
+    let probe = Probe::from_record(&record, state)?;
+    let setup = Setup {
+        models: text::kit_file(&args.models, MODELS).context("model library")?,
+        section: args.section.clone(),
+        netlist: text::kit_file(&args.netlist, NETLIST).context("cell netlist")?,
+    };
+    std::fs::create_dir_all(&args.run_dir)?;
+    let measured = direct_wpe::measure_one_polarity(&args.run_dir, &setup, &probe, scenario, target.polarity)?;
+    let current = |pin: &str| measured.currents.get(pin).copied().with_context(|| format!("second run has no {pin} current"));
+    let channel = -current("VPWR")? - current("VNB")?;
+    Ok(SecondRun { target: target.clone(), when: row.when.clone(), recorded: row.channel_ratio(), second: channel / row.nominal.channel() })
+}
+
 /// Median of a list; none for an empty one.
 pub fn median(values: &[f64]) -> Option<f64> {
     if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
@@ -235,7 +334,7 @@ fn ratio(value: f64) -> String {
     format!("{value:.4}")
 }
 
-pub fn render(command: &str, scenario: &Scenario, cells: &[CellRows]) -> String {
+pub fn render(command: &str, scenario: &Scenario, cells: &[CellRows], second: &SecondRun) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "Generated by `alder-leak wpe-report`. Run `{command}`.\n");
     let _ = writeln!(text, "# Leakage under scenario {}\n", scenario.name);
@@ -315,7 +414,29 @@ on inv_1 stand in for it.\n"
         text.push('\n');
     }
 
-    let _ = writeln!(text, "## {}. Summary\n", cells.len() + 2);
+    let _ = writeln!(text, "## {}. One polarity shifted\n", cells.len() + 2);
+    let _ = writeln!(
+        text,
+        "The channel ratio of {} {} is compared with a second run, an `ngspice -b` operating point after the \
+state's own transient with only the scenario's {} shifts applied, over the nominal channel current. \
+The off device of this state is of that polarity, so the two must agree within 1 %.\n",
+        second.target.cell,
+        second.when,
+        second.target.polarity.name()
+    );
+    text += &table(
+        &["state", "recorded channel ratio", "one polarity shifted", "difference %", "result"],
+        &[vec![
+            format!("{} {}", second.target.cell, second.when),
+            ratio(second.recorded),
+            ratio(second.second),
+            format!("{:+.2}", second.error() * 100.0),
+            if second.passes() { "pass".into() } else { "fail".into() },
+        ]],
+    );
+    text.push('\n');
+
+    let _ = writeln!(text, "## {}. Summary\n", cells.len() + 3);
     let shown_median = |values: &[f64]| median(values).map(ratio).unwrap_or_else(|| "none".into());
     let _ = writeln!(
         text,
@@ -340,14 +461,18 @@ pub fn command_line(args: &Args) -> String {
     words.push(format!("--liberty-dir {}", args.liberty_dir.display()));
     words.push(format!("--nominal-liberty-dir {}", args.nominal_liberty_dir.display()));
     words.push(format!("--report {}", args.report.display()));
+    words.push(format!("--one-polarity {}", args.one_polarity));
+    words.push(format!("--run-dir {}", args.run_dir.display()));
     words.join(" ")
 }
 
 pub fn run(args: Args) -> Result<()> {
+    let target = OnePolarity::parse(&args.one_polarity)?;
     let scenario = Scenario::read(&args.scenario)?;
     let cells: Vec<CellRows> =
         args.records.iter().map(|record| cell_rows(record, &args, &scenario)).collect::<Result<_>>()?;
-    let text = render(&command_line(&args), &scenario, &cells);
+    let second = second_run(&args, &scenario, &cells, &target)?;
+    let text = render(&command_line(&args), &scenario, &cells, &second);
     crate::edit::write_atomic(&args.report, &text)?;
 
     let rows: Vec<&StateRow> = cells.iter().flat_map(|cell| &cell.rows).collect();
@@ -364,8 +489,25 @@ pub fn run(args: Args) -> Result<()> {
         .iter()
         .flat_map(|cell| cell.rows.iter().filter(|row| !row.balanced()).map(move |row| format!("{} {}", cell.cell, row.when)))
         .collect();
+    println!(
+        "{} {} channel ratio {} against {} with the {} shifts alone: {:+.2} %",
+        second.target.cell,
+        second.when,
+        ratio(second.recorded),
+        ratio(second.second),
+        second.target.polarity.name(),
+        second.error() * 100.0
+    );
     if !unbalanced.is_empty() {
         bail!("channel current does not balance within 1 % or 1 fA in {}", unbalanced.join(", "));
+    }
+    if !second.passes() {
+        bail!(
+            "channel ratio of {} {} differs from the one-polarity run by more than 1 % ({:+.2} %)",
+            second.target.cell,
+            second.when,
+            second.error() * 100.0
+        );
     }
     Ok(())
 }
