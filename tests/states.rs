@@ -111,3 +111,97 @@ fn garbled_descriptions_fail() {
     let stray = Cell::parse(&text.replace("data_in : \"D\"", "data_in : \"DATA\""), "stray").unwrap();
     assert!(Model::new(&stray).is_err());
 }
+
+// ----------------------------------------------------------------------
+// Cells without storage
+// ----------------------------------------------------------------------
+
+const INVERTER: &str = "cells/sky130_fd_sc_hd__inv_1.toml";
+
+fn inverter_text() -> String {
+    std::fs::read_to_string(INVERTER).unwrap()
+}
+
+#[test]
+fn inverter_has_two_states_named_by_its_input() {
+    let model = model("sky130_fd_sc_hd__inv_1");
+    assert_eq!(model.output, "Y");
+    let states = model.states().unwrap();
+    let described: Vec<(String, bool, bool)> = states
+        .iter()
+        .map(|state| (model.when(state).unwrap(), state.stored, model.output_value(state).unwrap()))
+        .collect();
+    assert_eq!(described, [("!A".to_string(), true, true), ("A".to_string(), false, false)]);
+}
+
+#[test]
+fn inverter_sequences_start_at_power_up() {
+    let model = model("sky130_fd_sc_hd__inv_1");
+    let states = model.states().unwrap();
+    assert_eq!(model.sequence(&states[0]).unwrap(), [vec![false]]);
+    assert_eq!(model.sequence(&states[1]).unwrap(), [vec![false], vec![true]]);
+}
+
+#[test]
+fn inverter_when_strings_mean_the_kit_states() {
+    let library = parser::parse_file(&kit("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")).unwrap();
+    let name = "sky130_fd_sc_hd__inv_1";
+    let model = model(name);
+    let kit_states = typed::cell_leakage(&library, name).unwrap().states;
+    let ours: Vec<expr::Expr> =
+        model.states().unwrap().iter().map(|state| expr::parse(&model.when(state).unwrap()).unwrap()).collect();
+    assert_eq!(ours.len(), kit_states.len());
+    for when in &ours {
+        let found = kit_states.iter().filter(|state| expr::equivalent(state.when.as_ref().unwrap(), when)).count();
+        assert_eq!(found, 1, "{}", when.to_liberty());
+    }
+}
+
+#[test]
+fn inverter_matches_its_netlist_ports() {
+    let cell = Cell::read(Path::new(INVERTER)).unwrap();
+    assert!(cell.is_combinational());
+    let subcircuit =
+        netlist::read_subcircuit(&kit("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"), &cell.name).unwrap();
+    cell.check_against(&subcircuit).unwrap();
+}
+
+#[test]
+fn cell_without_storage_or_function_fails() {
+    let text = inverter_text().replace("function = \"!A\"\n", "");
+    let error = Cell::parse(&text, "no_function").unwrap_err().to_string();
+    assert!(error.contains("output Y has no function"), "{error}");
+
+    // a description built in code skips the reader's check
+    let mut cell = Cell::read(Path::new(INVERTER)).unwrap();
+    cell.pins[1].function = None;
+    let error = Model::new(&cell).unwrap_err().to_string();
+    assert!(error.contains("output Y has no function, and a cell without storage needs one"), "{error}");
+}
+
+#[test]
+fn garbled_inverter_functions_fail() {
+    let garbled = inverter_text().replace("function = \"!A\"", "function = \"!A &\"");
+    let error = format!("{:#}", Cell::parse(&garbled, "garbled").unwrap_err());
+    assert!(error.contains("function of Y"), "{error}");
+
+    let stray = Cell::parse(&inverter_text().replace("function = \"!A\"", "function = \"!B\""), "stray").unwrap();
+    let error = Model::new(&stray).unwrap_err().to_string();
+    assert!(error.contains("function of Y names B, which is not an input"), "{error}");
+}
+
+#[test]
+fn cell_without_storage_needs_one_output_and_an_input() {
+    let second = inverter_text().replace(
+        "# Supply pins",
+        "[[pin]]\nname = \"Z\"\ndirection = \"output\"\nfunction = \"A\"\n\n# Supply pins",
+    );
+    let cell = Cell::parse(&second, "two_outputs").unwrap();
+    let error = Model::new(&cell).unwrap_err().to_string();
+    assert!(error.contains("needs exactly one output, found 2"), "{error}");
+
+    let mut inputless = Cell::read(Path::new(INVERTER)).unwrap();
+    inputless.pins.remove(0);
+    let error = Model::new(&inputless).unwrap_err().to_string();
+    assert!(error.contains("needs at least one input"), "{error}");
+}

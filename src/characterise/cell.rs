@@ -14,7 +14,7 @@ use crate::spice::netlist::Subcircuit;
 #[serde(deny_unknown_fields)]
 struct File {
     cell: String,
-    storage: String,
+    storage: Option<String>,
     pin: Vec<Pin>,
     pg_pin: Vec<PgPin>,
 }
@@ -50,8 +50,27 @@ pub struct Cell {
     pub name: String,
     pub pins: Vec<Pin>,
     pub pg_pins: Vec<PgPin>,
-    /// The ff or latch group, as Liberty.
-    pub storage: Group,
+    /// The ff or latch group, as Liberty; none for a combinational cell.
+    pub storage: Option<Group>,
+}
+
+/// The one ff or latch group of a description's storage text.
+fn storage_group(text: &str, source: &str) -> Result<Group> {
+    let wrapped = format!("library (storage) {{\n{text}\n}}\n");
+    let library = parser::parse_str(&wrapped, source)
+        .map_err(|error| anyhow::anyhow!("storage group of {source}: {error}"))?;
+    let groups: Vec<&Group> = library
+        .items
+        .iter()
+        .filter_map(|item| match item {
+            crate::liberty::Item::Group(group) => Some(group),
+            _ => None,
+        })
+        .collect();
+    if groups.len() != 1 || !matches!(groups[0].kind.as_str(), "ff" | "latch") {
+        bail!("{source}: storage must hold exactly one ff or latch group");
+    }
+    Ok(groups[0].clone())
 }
 
 impl Cell {
@@ -65,21 +84,10 @@ impl Cell {
         let file: File =
             toml::from_str(text).with_context(|| format!("parsing cell description {source}"))?;
 
-        let wrapped = format!("library (storage) {{\n{}\n}}\n", file.storage);
-        let library = parser::parse_str(&wrapped, source)
-            .map_err(|error| anyhow::anyhow!("storage group of {source}: {error}"))?;
-        let groups: Vec<&Group> = library
-            .items
-            .iter()
-            .filter_map(|item| match item {
-                crate::liberty::Item::Group(group) => Some(group),
-                _ => None,
-            })
-            .collect();
-        if groups.len() != 1 || !matches!(groups[0].kind.as_str(), "ff" | "latch") {
-            bail!("{source}: storage must hold exactly one ff or latch group");
-        }
-        let storage = groups[0].clone();
+        let storage = match &file.storage {
+            Some(text) => Some(storage_group(text, source)?),
+            None => None,
+        };
 
         if file.pin.iter().all(|pin| pin.direction != Direction::Output) {
             bail!("{source}: no output pin");
@@ -97,6 +105,10 @@ impl Cell {
             }
         }
         Ok(Cell { name: file.cell, pins: file.pin, pg_pins: file.pg_pin, storage })
+    }
+
+    pub fn is_combinational(&self) -> bool {
+        self.storage.is_none()
     }
 
     pub fn inputs(&self) -> Vec<&Pin> {

@@ -43,7 +43,9 @@ pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
         group.push_group(leakage);
     }
 
-    group.push_group(cell.storage.clone());
+    if let Some(storage) = &cell.storage {
+        group.push_group(storage.clone());
+    }
 
     for pg_pin in &cell.pg_pins {
         let mut supply = Group::new("pg_pin", vec![Value::quoted(&pg_pin.name)]);

@@ -15,16 +15,19 @@ use super::cell::Cell;
 pub enum Kind {
     FlipFlop,
     Latch,
+    Combinational,
 }
 
-/// Boolean model of one cell's storage group.
+/// Boolean model of one cell's storage group, or of its output function where it has none.
 #[derive(Debug, Clone)]
 pub struct Model {
     pub kind: Kind,
     pub inputs: Vec<String>,
-    pub variable: String,
-    pub inverted_variable: String,
-    /// Output pin that shows the stored value, and its function.
+    /// Storage variable and its inverse, none for a combinational cell
+    pub variable: Option<String>,
+    pub inverted_variable: Option<String>,
+    /// Output pin that shows the stored value (the output value of a combinational
+    /// cell), and its function.
     pub output: String,
     output_function: Expr,
     clocked_on: Option<Expr>,
@@ -35,7 +38,8 @@ pub struct Model {
     preset: Option<Expr>,
 }
 
-/// One leakage state: an input vector (in `Model::inputs` order) and the stored value.
+/// One leakage state: an input vector (in `Model::inputs` order) and the stored value,
+/// which for a combinational cell is the output value.
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]
 pub struct State {
     pub vector: Vec<bool>,
@@ -53,7 +57,10 @@ fn optional(group: &Group, name: &str) -> Result<Option<Expr>> {
 
 impl Model {
     pub fn new(cell: &Cell) -> Result<Model> {
-        let group = &cell.storage;
+        let inputs: Vec<String> = cell.inputs().iter().map(|pin| pin.name.clone()).collect();
+        let Some(group) = &cell.storage else {
+            return Model::combinational(cell, inputs);
+        };
         let kind = match group.kind.as_str() {
             "ff" => Kind::FlipFlop,
             "latch" => Kind::Latch,
@@ -68,7 +75,6 @@ impl Model {
             bail!("clear_preset_var1 is not modelled");
         }
 
-        let inputs: Vec<String> = cell.inputs().iter().map(|pin| pin.name.clone()).collect();
         let outputs = cell.outputs();
         let mut shown = Vec::new();
         for pin in &outputs {
@@ -85,8 +91,8 @@ impl Model {
 
         let model = Model {
             kind,
-            variable,
-            inverted_variable,
+            variable: Some(variable),
+            inverted_variable: Some(inverted_variable),
             output,
             output_function,
             clocked_on: optional(group, "clocked_on")?,
@@ -119,13 +125,52 @@ impl Model {
         Ok(model)
     }
 
+    /// A cell without storage: one output whose function names inputs only.
+    fn combinational(cell: &Cell, inputs: Vec<String>) -> Result<Model> {
+        if inputs.is_empty() {
+            bail!("{}: a cell without storage needs at least one input to name its states", cell.name);
+        }
+        let outputs = cell.outputs();
+        let [pin] = outputs.as_slice() else {
+            bail!("{}: a cell without storage needs exactly one output, found {}", cell.name, outputs.len());
+        };
+        let Some(text) = &pin.function else {
+            bail!("{}: output {} has no function, and a cell without storage needs one", cell.name, pin.name);
+        };
+        let output_function =
+            expr::parse(text).map_err(|error| anyhow::anyhow!("{}: function of {}: {error}", cell.name, pin.name))?;
+        for name in output_function.variables() {
+            if !inputs.contains(&name) {
+                bail!("{}: function of {} names {name}, which is not an input", cell.name, pin.name);
+            }
+        }
+        Ok(Model {
+            kind: Kind::Combinational,
+            inputs,
+            variable: None,
+            inverted_variable: None,
+            output: pin.name.clone(),
+            output_function,
+            clocked_on: None,
+            next_state: None,
+            enable: None,
+            data_in: None,
+            clear: None,
+            preset: None,
+        })
+    }
+
     fn eval(&self, expression: &Expr, vector: &[bool]) -> Result<bool> {
         let lookup = |name: &str| self.inputs.iter().position(|input| input == name).map(|index| vector[index]);
         expression.eval(&lookup).with_context(|| format!("cannot evaluate {}", expression.to_liberty()))
     }
 
-    /// The stored value that a vector forces on its own, if any.
+    /// The stored value that a vector forces on its own, if any. Every vector forces the
+    /// output of a combinational cell.
     pub fn forced(&self, vector: &[bool]) -> Result<Option<bool>> {
+        if self.kind == Kind::Combinational {
+            return self.eval(&self.output_function, vector).map(Some);
+        }
         let clear = match &self.clear { Some(e) => self.eval(e, vector)?, None => false };
         let preset = match &self.preset { Some(e) => self.eval(e, vector)?, None => false };
         if clear && preset {
@@ -177,9 +222,9 @@ impl Model {
     /// Value of the output pin in a state.
     pub fn output_value(&self, state: &State) -> Result<bool> {
         let lookup = |name: &str| {
-            if name == self.variable {
+            if Some(name) == self.variable.as_deref() {
                 Some(state.stored)
-            } else if name == self.inverted_variable {
+            } else if Some(name) == self.inverted_variable.as_deref() {
                 Some(!state.stored)
             } else {
                 self.inputs.iter().position(|input| input == name).map(|index| state.vector[index])
@@ -190,7 +235,7 @@ impl Model {
             .with_context(|| format!("cannot evaluate function of {}", self.output))
     }
 
-    /// The state's when string: inputs in pin order, then the output.
+    /// The state's when string: inputs in pin order, then the output of a cell with storage.
     pub fn when(&self, state: &State) -> Result<String> {
         let mut terms: Vec<String> = self
             .inputs
@@ -198,6 +243,9 @@ impl Model {
             .zip(&state.vector)
             .map(|(name, value)| if *value { name.clone() } else { format!("!{name}") })
             .collect();
+        if self.kind == Kind::Combinational {
+            return Ok(terms.join("&"));
+        }
         let output = self.output_value(state)?;
         terms.push(if output { self.output.clone() } else { format!("!{}", self.output) });
         Ok(terms.join("&"))
