@@ -34,6 +34,7 @@ fn record(states: Vec<StateRecord>) -> CellRecord {
         ngspice: "ngspice-45".into(),
         leakage_power_unit: "1nW".into(),
         output: "Q".into(),
+        combinational: false,
         inputs: vec!["D".into(), "GATE".into()],
         step_time_s: 20e-9,
         edge_time_s: 0.1e-9,

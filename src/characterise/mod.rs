@@ -231,6 +231,7 @@ pub fn run(args: Args) -> Result<()> {
         ngspice,
         leakage_power_unit: units.leakage_power_unit.clone(),
         output: model.output.clone(),
+        combinational: cell.is_combinational(),
         inputs: input_names.clone(),
         step_time_s: STEPPING.step_s,
         edge_time_s: STEPPING.edge_s,

@@ -25,6 +25,9 @@ pub struct CellRecord {
     pub leakage_power_unit: String,
     /// Liberty name of the output that shows the stored value.
     pub output: String,
+    /// A cell without a storage group, whose `stored` values are its output values.
+    #[serde(default)]
+    pub combinational: bool,
     pub inputs: Vec<String>,
     pub step_time_s: f64,
     pub edge_time_s: f64,
