@@ -21,6 +21,8 @@ fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -
         .arg(folder.join("passing"))
         .arg("--failing")
         .arg(folder.join("failing"))
+        .arg("--leakage-left-out")
+        .arg(folder.join("left_out"))
         .arg("--run-dir")
         .arg(folder.join("run"))
         .args(extra)
@@ -67,6 +69,8 @@ fn error_matches_hand_calculation() {
 
     assert_eq!(read(folder.join("passing")), "sky130_fd_sc_hd__dlxtp_1\n");
     assert_eq!(read(folder.join("failing")), "");
+    assert_eq!(read(folder.join("left_out")), "");
+    assert!(!report.contains("Support cells"), "{report}");
 }
 
 #[test]
@@ -134,4 +138,152 @@ fn failed_older_model_run_fails() {
     fails_with(&output, "section definition nokit not found");
     let report = read(folder.join("kit_leakage.md"));
     assert!(report.contains("The older-model runs failed for some cells, so this part of the reason does not hold"), "{report}");
+}
+
+// ----------------------------------------------------------------------
+// Support cells
+// ----------------------------------------------------------------------
+
+const SUPPORT: &str = "tests/cases/kit_support";
+const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
+const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
+
+/// inv_1 and dlxtp_1 against a made-up kit library, with `left_out` as the left-out list.
+fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Output {
+    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let mut command = Command::new(env!("CARGO_BIN_EXE_alder-leak"));
+    command
+        .arg("kit-leakage")
+        .arg(format!("{SUPPORT}/{INVERTER}.json"))
+        .arg(format!("{SUPPORT}/{LATCH}.json"))
+        .args(["--liberty-dir", &format!("{SUPPORT}/{liberty_dir}")])
+        .args(["--kit", &format!("{SUPPORT}/kit.lib")])
+        .args(["--old-models", &combined_models()])
+        .arg("--report")
+        .arg(folder.join("kit_leakage.md"))
+        .arg("--passing")
+        .arg(folder.join("passing"))
+        .arg("--failing")
+        .arg(folder.join("failing"))
+        .arg("--run-dir")
+        .arg(folder.join("run"));
+    if let Some(path) = left_out {
+        command.arg("--leakage-left-out").arg(path);
+    }
+    command.output().unwrap()
+}
+
+/// Every table row of the report whose first cell is `first`, in report order.
+fn rows_of(report: &str, first: &str) -> Vec<Vec<String>> {
+    report
+        .lines()
+        .filter(|line| line.starts_with(&format!("| {first} ")))
+        .map(|line| line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect())
+        .collect()
+}
+
+/// A cell's rows in the rail-split, older-median, verdict and support tables, told apart
+/// by their column counts and order.
+struct CellTables {
+    rail: Vec<String>,
+    older: Vec<String>,
+    verdict: Vec<String>,
+    support: Option<Vec<String>>,
+}
+
+fn cell_tables(report: &str, cell: &str) -> CellTables {
+    let rows = rows_of(report, cell);
+    let width = |count: usize| rows.iter().filter(|row| row.len() == count).cloned().collect::<Vec<_>>();
+    let one = |count: usize| {
+        let found = width(count);
+        assert_eq!(found.len(), 1, "{cell}: rows of {count} cells in:\n{report}");
+        found[0].clone()
+    };
+    let five = width(5);
+    assert!(matches!(five.len(), 1 | 2), "{cell}: rows of 5 cells in:\n{report}");
+    CellTables { rail: one(3), older: one(4), verdict: five[0].clone(), support: five.get(1).cloned() }
+}
+
+/// Kit !A 0.5 pW and A 5.0 pW, ours 0.6255 and 3.745 pW: both states 25.1 % out. The record
+/// puts 90 % of each state on VPB and the older set misses the made-up kit by far, so a
+/// sequential cell with these figures would take the 50 % bound.
+#[test]
+fn support_cell_just_past_the_bound_is_left_out() {
+    let folder = common::scratch("kit_leakage", "support_over");
+    let output = support_run(&folder, "over", Some(&folder.join("left_out")));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    assert_eq!(read(folder.join("left_out")), format!("{INVERTER}\t25.1\n"));
+    assert_eq!(read(folder.join("failing")), "");
+    assert_eq!(read(folder.join("passing")), format!("{LATCH}\n"));
+
+    let report = read(folder.join("kit_leakage.md"));
+    let high = report_row(&report, "!A");
+    assert_eq!(high[1..6], ["1", "0.6255", "0.5000", "+25.10", "90.0"]);
+    let low = report_row(&report, "A");
+    assert_eq!(low[1..6], ["0", "3.7450", "5.0000", "-25.10", "90.0"]);
+    let tables = cell_tables(&report, INVERTER);
+    assert_eq!(tables.rail[1..], ["90.0", "holds"]);
+    assert_eq!(tables.older[3], "holds");
+    assert_eq!(tables.verdict[1..], ["25.1", "25", "-0.1", "leakage left out"]);
+    let pending = format!("left_out:leakage:{INVERTER}");
+    assert_eq!(tables.support.unwrap()[1..], ["25.1", "25", "left out", pending.as_str()]);
+    assert!(cell_tables(&report, LATCH).support.is_none());
+    assert!(
+        report.contains("its leakage_power groups are left out of the written library while the cell keeps its timing"),
+        "{report}"
+    );
+}
+
+#[test]
+fn support_cell_just_inside_the_bound_passes() {
+    let folder = common::scratch("kit_leakage", "support_under");
+    let output = support_run(&folder, "under", Some(&folder.join("left_out")));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    assert_eq!(read(folder.join("passing")), format!("{INVERTER}\n{LATCH}\n"));
+    assert_eq!(read(folder.join("left_out")), "");
+    assert_eq!(read(folder.join("failing")), "");
+    let report = read(folder.join("kit_leakage.md"));
+    let tables = cell_tables(&report, INVERTER);
+    assert_eq!(tables.verdict[1..], ["24.9", "25", "+0.1", "pass"]);
+    assert_eq!(tables.support.unwrap()[1..], ["24.9", "25", "kept", "none"]);
+}
+
+/// dlxtp_1 errors +10, -20, +25.1, -25.1, +30 and -40 %, with half of every state on VPB.
+#[test]
+fn sequential_cell_just_past_the_bound_without_a_reason_fails() {
+    let folder = common::scratch("kit_leakage", "sequential_over");
+    let output = support_run(&folder, "sequential_over", Some(&folder.join("left_out")));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    assert_eq!(read(folder.join("failing")), format!("{LATCH} 25.1\n"));
+    assert_eq!(read(folder.join("passing")), format!("{INVERTER}\n"));
+    assert_eq!(read(folder.join("left_out")), "");
+    let report = read(folder.join("kit_leakage.md"));
+    let tables = cell_tables(&report, LATCH);
+    assert_eq!(tables.rail[1..], ["50.0", "does not hold"]);
+    assert_eq!(tables.verdict[1..], ["25.1", "25", "-0.1", "fail"]);
+    assert!(tables.support.is_none());
+}
+
+#[test]
+fn missing_left_out_list_fails() {
+    let folder = common::scratch("kit_leakage", "left_out_missing");
+    fails_with(&support_run(&folder, "over", None), "--leakage-left-out");
+}
+
+#[test]
+fn left_out_list_in_a_missing_folder_fails() {
+    let folder = common::scratch("kit_leakage", "left_out_folder");
+    let output = support_run(&folder, "over", Some(&folder.join("nokit").join("left_out")));
+    fails_with(&output, "nokit does not exist");
+    assert!(!folder.join("kit_leakage.md").exists(), "report written before the list path was checked");
+    assert!(!folder.join("nokit").exists());
+}
+
+#[test]
+fn left_out_list_naming_a_folder_fails() {
+    let folder = common::scratch("kit_leakage", "left_out_is_folder");
+    fails_with(&support_run(&folder, "over", Some(&folder)), "is a folder, not a file");
 }

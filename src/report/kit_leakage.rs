@@ -45,6 +45,10 @@ pub struct Args {
     /// List of the cells that fail, with their median error in percent
     #[arg(long)]
     pub failing: PathBuf,
+    /// List of the support cells whose leakage groups are left out, with their median
+    /// error in percent, in a folder that exists
+    #[arg(long)]
+    pub leakage_left_out: PathBuf,
     /// Run folder of the older-model runs
     #[arg(long, default_value = "build/kit_leakage")]
     pub run_dir: PathBuf,
@@ -93,6 +97,8 @@ impl StateRow {
 pub struct CellRows {
     pub cell: String,
     pub output: String,
+    /// A cell without a storage group, judged at the plain bound only.
+    pub support: bool,
     pub rows: Vec<StateRow>,
 }
 
@@ -154,6 +160,57 @@ pub fn judge_cell(rows: &[StateRow], model_reason: bool) -> Result<CellVerdict> 
         bound,
         passes: median <= bound,
     })
+}
+
+/// A support cell never takes the widening, because a two-state cell with one VPB-free
+/// state cannot reach the rail-split threshold.
+pub fn judge(cell: &CellRows, reason: &ModelReason) -> Result<CellVerdict> {
+    judge_cell(&cell.rows, !cell.support && reason.holds())
+}
+
+/// Where a judged cell goes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Outcome {
+    /// Held with its leakage groups
+    Passing,
+    /// Left out of the library whole
+    Failing,
+    /// A support cell held with its timing but without its leakage groups
+    LeakageLeftOut,
+}
+
+pub fn outcome(cell: &CellRows, verdict: &CellVerdict) -> Outcome {
+    match (verdict.passes, cell.support) {
+        (true, _) => Outcome::Passing,
+        (false, false) => Outcome::Failing,
+        (false, true) => Outcome::LeakageLeftOut,
+    }
+}
+
+/// Text of the passing, failing and left-out lists.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Lists {
+    pub passing: String,
+    pub failing: String,
+    pub leakage_left_out: String,
+}
+
+pub fn lists(cells: &[CellRows], verdicts: &[CellVerdict]) -> Lists {
+    let mut lists = Lists::default();
+    for (cell, verdict) in cells.iter().zip(verdicts) {
+        let median = magnitude(Some(verdict.median));
+        let _ = match outcome(cell, verdict) {
+            Outcome::Passing => writeln!(lists.passing, "{}", cell.cell),
+            Outcome::Failing => writeln!(lists.failing, "{} {median}", cell.cell),
+            Outcome::LeakageLeftOut => writeln!(lists.leakage_left_out, "{}\t{median}", cell.cell),
+        };
+    }
+    lists
+}
+
+/// Name of a left-out support cell's row in the pending list.
+pub fn pending_row(cell: &str) -> String {
+    format!("left_out:leakage:{cell}")
 }
 
 fn median_of(values: impl Iterator<Item = f64>) -> Option<f64> {
@@ -334,7 +391,7 @@ pub fn rows(input: &CellInput) -> Result<CellRows> {
             vnb_share: vnb / ground,
         });
     }
-    Ok(CellRows { cell: record.cell.clone(), output: record.output.clone(), rows })
+    Ok(CellRows { cell: record.cell.clone(), output: record.output.clone(), support: record.combinational, rows })
 }
 
 /// Runs every state of one cell on the older model set.
@@ -389,13 +446,25 @@ pub struct RunInfo {
     pub old_models: (PathBuf, String, String),
 }
 
-fn verdict_text(verdict: &CellVerdict) -> String {
-    if !verdict.passes {
-        format!("fails (median {:.1} % over its bound of {:.0} %)", verdict.median * 100.0, verdict.bound * 100.0)
-    } else if verdict.bound > BOUND {
-        "passes at 50 % with the measured reason".to_string()
-    } else {
-        "passes at 25 %".to_string()
+fn verdict_text(cell: &CellRows, verdict: &CellVerdict) -> String {
+    let (median, bound) = (verdict.median * 100.0, verdict.bound * 100.0);
+    match outcome(cell, verdict) {
+        Outcome::Failing => format!("fails (median {median:.1} % over its bound of {bound:.0} %)"),
+        Outcome::LeakageLeftOut => format!(
+            "is a support cell whose median of {median:.1} % misses its bound of {bound:.0} %, so its \
+             leakage_power groups are left out of the written library while the cell keeps its timing"
+        ),
+        Outcome::Passing if verdict.bound > BOUND => "passes at 50 % with the measured reason".to_string(),
+        Outcome::Passing if cell.support => "is a support cell and passes at 25 %, its only bound".to_string(),
+        Outcome::Passing => "passes at 25 %".to_string(),
+    }
+}
+
+fn result_text(cell: &CellRows, verdict: &CellVerdict) -> &'static str {
+    match outcome(cell, verdict) {
+        Outcome::Passing => "pass",
+        Outcome::Failing => "fail",
+        Outcome::LeakageLeftOut => "leakage left out",
     }
 }
 
@@ -423,7 +492,7 @@ pub fn render(
     let (models, section, version) = &run.old_models;
     let _ = writeln!(text, ", with {version} and the older models `{}` (section {section}).\n", shown(models));
     text += "# Nominal leakage against the kit\n\n## 1. Method\n\n";
-    let _ = writeln!(
+    let _ = write!(
         text,
         "The written leakage of every state is compared with the kit's shipped tt Liberty, each converted with \
          its own header's leakage_power_unit, and states are matched by the meaning of their when strings. The \
@@ -432,13 +501,24 @@ pub fn render(
          median share of the cell's state power drawn from VPB is over {:.0} %, and the kit's other open model set \
          (libs.tech/ngspice), run on every state of the cell by the direct-run method, misses the kit's table by a \
          median |error| over {:.0} % as well. The class median is taken over every state of the cells that pass, \
-         under the same rule. A cell that fails is left out of the library and listed with its median error.\n",
+         under the same rule. A cell that fails is left out of the library and listed with its median error.",
         BOUND * 100.0,
         WIDE_BOUND * 100.0,
         cells.len() + 2,
         VPB_SHARE_THRESHOLD * 100.0,
         BOUND * 100.0
     );
+    let support_section = cells.len() + 4;
+    if cells.iter().any(|cell| cell.support) {
+        let _ = write!(
+            text,
+            " A support cell, which has no storage group, is judged at {:.0} % only. Where it misses, its \
+             leakage_power groups are left out of the written library and listed, while the cell keeps its timing \
+             (section {support_section}).",
+            BOUND * 100.0
+        );
+    }
+    text += "\n\n";
 
     // Cells
     for (index, (cell, verdict)) in cells.iter().zip(verdicts).enumerate() {
@@ -497,7 +577,7 @@ pub fn render(
             worst.when,
             percent(worst.error()),
             share(verdict.vpb_median),
-            verdict_text(verdict)
+            verdict_text(cell, verdict)
         );
     }
 
@@ -595,7 +675,7 @@ pub fn render(
                 magnitude(Some(verdict.median)),
                 format!("{:.0}", verdict.bound * 100.0),
                 margin(Some(verdict.median), verdict.bound),
-                if verdict.passes { "pass" } else { "fail" }.into(),
+                result_text(cell, verdict).into(),
             ]
         })
         .collect();
@@ -610,6 +690,35 @@ pub fn render(
         if class.passes { "pass" } else { "fail" }.into(),
     ]);
     text += &table(&["cell", "median abs error %", "bound %", "margin %", "result"], &rows);
+
+    // Support cells
+    let support: Vec<(&CellRows, &CellVerdict)> =
+        cells.iter().zip(verdicts).filter(|(cell, _)| cell.support).collect();
+    if !support.is_empty() {
+        let _ = writeln!(
+            text,
+            "\n## {support_section}. Support cells\n\nA support cell has no storage group and is judged at {:.0} % \
+             only, because a two-state cell with one VPB-free state cannot give the measured reason. A support cell \
+             that misses its bound is handled as a missed arc, so its leakage_power groups are left out of the \
+             written library while the cell keeps its timing. Each left-out cell stands in the pending list under \
+             the row named below. The support cells are as follows.\n",
+            BOUND * 100.0
+        );
+        let rows: Vec<Vec<String>> = support
+            .iter()
+            .map(|(cell, verdict)| {
+                let left_out = outcome(cell, verdict) == Outcome::LeakageLeftOut;
+                vec![
+                    cell.cell.clone(),
+                    magnitude(Some(verdict.median)),
+                    format!("{:.0}", verdict.bound * 100.0),
+                    if left_out { "left out" } else { "kept" }.into(),
+                    if left_out { pending_row(&cell.cell) } else { "none".into() },
+                ]
+            })
+            .collect();
+        text += &table(&["cell", "median abs error %", "bound %", "leakage_power groups", "pending row"], &rows);
+    }
     text
 }
 
@@ -624,7 +733,12 @@ pub fn command_line(args: &Args) -> String {
     if let Some(kit) = &args.kit {
         words.extend(["--kit".to_string(), shown(kit)]);
     }
-    for (flag, path) in [("--report", &args.report), ("--passing", &args.passing), ("--failing", &args.failing)] {
+    for (flag, path) in [
+        ("--report", &args.report),
+        ("--passing", &args.passing),
+        ("--failing", &args.failing),
+        ("--leakage-left-out", &args.leakage_left_out),
+    ] {
         words.extend([flag.to_string(), shown(path)]);
     }
     words.extend(["--run-dir".to_string(), shown(&args.run_dir)]);
@@ -645,7 +759,23 @@ fn write_file(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
+/// The left-out list goes into a folder that exists, so a mistyped path fails before any run.
+fn check_list_folder(path: &Path, flag: &str) -> Result<()> {
+    if path.file_name().is_none() {
+        bail!("{flag} {} names no file", path.display());
+    }
+    let folder = path.parent().filter(|parent| !parent.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    if !folder.is_dir() {
+        bail!("{flag} {}: folder {} does not exist", path.display(), folder.display());
+    }
+    if path.is_dir() {
+        bail!("{flag} {} is a folder, not a file", path.display());
+    }
+    Ok(())
+}
+
 pub fn run(args: Args) -> Result<()> {
+    check_list_folder(&args.leakage_left_out, "--leakage-left-out")?;
     let kit_path = text::kit_file(&args.kit, KIT).context("kit Liberty")?;
     let kit = states::load(&kit_path)?;
     let kit_name = shown(&kit_path);
@@ -681,24 +811,17 @@ pub fn run(args: Args) -> Result<()> {
     let verdicts: Vec<CellVerdict> = cells
         .iter()
         .zip(&reasons)
-        .map(|(cell, reason)| judge_cell(&cell.rows, reason.holds()).with_context(|| format!("cell {}", cell.cell)))
+        .map(|(cell, reason)| judge(cell, reason).with_context(|| format!("cell {}", cell.cell)))
         .collect::<Result<_>>()?;
     let class = judge_class(&cells, &verdicts, &reasons);
 
     // Outputs
     let run = RunInfo { command: command_line(&args), kit: kit_path, old_models };
     write_file(&args.report, &render(&run, &cells, &verdicts, &reasons, &class))?;
-    let mut passing = String::new();
-    let mut failing = String::new();
-    for (cell, verdict) in cells.iter().zip(&verdicts) {
-        if verdict.passes {
-            let _ = writeln!(passing, "{}", cell.cell);
-        } else {
-            let _ = writeln!(failing, "{} {:.1}", cell.cell, verdict.median * 100.0);
-        }
-    }
-    write_file(&args.passing, &passing)?;
-    write_file(&args.failing, &failing)?;
+    let lists = lists(&cells, &verdicts);
+    write_file(&args.passing, &lists.passing)?;
+    write_file(&args.failing, &lists.failing)?;
+    write_file(&args.leakage_left_out, &lists.leakage_left_out)?;
 
     if !run_failure.is_empty() {
         bail!("older-model run failed (report {}): {}", args.report.display(), run_failure.join("; "));
@@ -845,12 +968,83 @@ mod tests {
         assert!(!pooled_reason(std::iter::empty()).holds());
     }
 
+    fn cell_rows(name: &str, support: bool, median: f64, vpb: f64) -> CellRows {
+        CellRows { cell: name.into(), output: "Y".into(), support, rows: cell(median, vpb) }
+    }
+
+    #[test]
+    fn support_cell_takes_the_plain_bound_only() {
+        let holding = ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]);
+        assert!(holding.holds());
+
+        let over = cell_rows("s", true, 0.251, 0.9);
+        let verdict = judge(&over, &holding).unwrap();
+        assert!(!verdict.passes && verdict.bound == BOUND && verdict.rail_reason);
+        assert_eq!(outcome(&over, &verdict), Outcome::LeakageLeftOut);
+
+        let under = cell_rows("s", true, 0.249, 0.9);
+        let verdict = judge(&under, &holding).unwrap();
+        assert!(verdict.passes && verdict.bound == BOUND);
+        assert_eq!(outcome(&under, &verdict), Outcome::Passing);
+
+        // the same states as a sequential cell take the widening
+        let sequential = cell_rows("q", false, 0.251, 0.9);
+        let verdict = judge(&sequential, &holding).unwrap();
+        assert!(verdict.passes && verdict.bound == WIDE_BOUND);
+        assert_eq!(outcome(&sequential, &verdict), Outcome::Passing);
+    }
+
+    #[test]
+    fn sequential_cell_past_the_plain_bound_without_a_reason_fails() {
+        let holding = ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]);
+        let not_holding = ModelReason::Measured(vec![check(11.0, 9.0, 10.0)]);
+        let no_rail = cell_rows("q", false, 0.251, 0.5);
+        assert_eq!(outcome(&no_rail, &judge(&no_rail, &holding).unwrap()), Outcome::Failing);
+        let rail = cell_rows("q", false, 0.251, 0.9);
+        assert_eq!(outcome(&rail, &judge(&rail, &not_holding).unwrap()), Outcome::Failing);
+        let under = cell_rows("q", false, 0.249, 0.5);
+        assert_eq!(outcome(&under, &judge(&under, &not_holding).unwrap()), Outcome::Passing);
+    }
+
+    #[test]
+    fn lists_name_each_cell_once() {
+        let holding = ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]);
+        let cells = vec![
+            cell_rows("support_over", true, 0.251, 0.9),
+            cell_rows("sequential_over", false, 0.251, 0.5),
+            cell_rows("support_under", true, 0.249, 0.9),
+            cell_rows("sequential_under", false, 0.249, 0.5),
+            cell_rows("support_far", true, 1.364, 0.5),
+        ];
+        let verdicts: Vec<CellVerdict> = cells.iter().map(|cell| judge(cell, &holding).unwrap()).collect();
+        let lists = lists(&cells, &verdicts);
+        assert_eq!(lists.passing, "support_under\nsequential_under\n");
+        assert_eq!(lists.failing, "sequential_over 25.1\n");
+        assert_eq!(lists.leakage_left_out, "support_over\t25.1\nsupport_far\t136.4\n");
+        assert_eq!(pending_row("support_over"), "left_out:leakage:support_over");
+    }
+
+    #[test]
+    fn class_holds_passing_support_cells_and_not_left_out_ones() {
+        let holding = vec![ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]); 3];
+        let cells = vec![
+            cell_rows("q", false, 0.20, 0.9),
+            cell_rows("under", true, 0.249, 0.9),
+            cell_rows("over", true, 0.251, 0.9),
+        ];
+        let verdicts: Vec<CellVerdict> =
+            cells.iter().zip(&holding).map(|(cell, reason)| judge(cell, reason).unwrap()).collect();
+        let class = judge_class(&cells, &verdicts, &holding);
+        assert_eq!(class.cells, ["q", "under"]);
+        assert!(class.passes);
+    }
+
     #[test]
     fn class_median_over_passing_cells() {
         let cells = vec![
-            CellRows { cell: "a".into(), output: "Q".into(), rows: cell(0.20, 0.9) },
-            CellRows { cell: "b".into(), output: "Q".into(), rows: cell(0.45, 0.9) },
-            CellRows { cell: "c".into(), output: "Q".into(), rows: cell(1.30, 0.9) },
+            CellRows { cell: "a".into(), output: "Q".into(), support: false, rows: cell(0.20, 0.9) },
+            CellRows { cell: "b".into(), output: "Q".into(), support: false, rows: cell(0.45, 0.9) },
+            CellRows { cell: "c".into(), output: "Q".into(), support: false, rows: cell(1.30, 0.9) },
         ];
         let holding = vec![ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]); 3];
         let failing = vec![ModelReason::Measured(vec![check(11.0, 9.0, 10.0)]); 3];
