@@ -70,6 +70,7 @@ fn skeleton(scenario: Option<&Scenario>) -> CellRecord {
         ngspice: "ngspice-45".into(),
         leakage_power_unit: "1nW".into(),
         output: "Y".into(),
+        combinational: true,
         inputs: vec!["A".into()],
         step_time_s: 20e-9,
         edge_time_s: 0.1e-9,
