@@ -92,7 +92,7 @@ direct-runs: direct-runs-nominal $(SCENARIOS:%=direct-runs-%)
 
 direct-runs-nominal: $(RECORDS)
 	$(TOOL) direct-runs $(RECORDS) --liberty-dir $(BUILD)/cells/nominal \
-	    --report reports/direct_runs.md --run-dir $(BUILD)/direct/nominal --jobs $(JOBS)
+	    --report reports/direct_runs.md --run-dir $(BUILD)/direct --jobs $(JOBS)
 
 direct-runs-%: $(RECORDS) scenarios/%.toml
 	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
@@ -108,13 +108,14 @@ wpe-hand-check: $(SCENARIOS:%=wpe-hand-check-%)
 wpe-hand-check-%: $(RECORDS) scenarios/%.toml
 	$(TOOL) wpe-hand-check --nominal $(BUILD)/records/nominal/sky130_fd_sc_hd__inv_1.json \
 	    --record $(BUILD)/records/$*/sky130_fd_sc_hd__inv_1.json --scenario scenarios/$*.toml \
-	    --run-dir $(BUILD)/wpe_hand/$*
+	    --run-dir $(BUILD)/wpe_hand_check/$*
 
 wpe-reports: $(SCENARIOS:%=wpe-report-%)
 
 wpe-report-%: $(RECORDS) scenarios/%.toml
 	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
-	    --liberty-dir $(BUILD)/cells/$* --report reports/leakage_$*.md
+	    --liberty-dir $(BUILD)/cells/$* --report reports/leakage_$*.md \
+	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$*
 
 # ----------------------------------------------------------------------
 # Edit operations
@@ -203,7 +204,7 @@ bench: $(TOOL)
 	bash bench/parse_speed_test.sh
 	bash bench/cache_speed_test.sh
 	bash bench/parse_speed.sh $(TOOL) $(KIT_TT)
-	CELLS="$(CELLS:%=cells/%.toml)" SCENARIOS="$(SCENARIO_FILES)" bash bench/cache_speed.sh $(TOOL)
+	CELLS="$(CHARACTERISED:%=cells/%.toml)" SCENARIOS="$(SCENARIO_FILES)" bash bench/cache_speed.sh $(TOOL)
 
 clean:
 	rm -rf $(BUILD)
