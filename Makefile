@@ -167,7 +167,7 @@ signoff: signoff-nominal $(SCENARIOS:%=signoff-%)
 signoff-nominal: $(LIBRARY)
 	signoff run signoff/alder_leak.toml
 
-signoff-%: $(BUILD)/lib/%/alder_leak_%__$(CORNER).lib
+signoff-%: $(LIBRARIES)
 	signoff run signoff/alder_leak_wpe.toml -D scenario=$*
 
 # ----------------------------------------------------------------------

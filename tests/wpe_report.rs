@@ -42,7 +42,7 @@ fn write_case(folder: &Path, scenario: Option<&str>, currents: BTreeMap<String, 
     let name = if scenario.is_some() { "demo" } else { "nominal" };
     record.scenario = name.into();
     record.scenario_sha256 = scenario.map(|text| sha256_hex(text.as_bytes()));
-    record.scenario_file = scenario.map(|_| "demo.toml".into());
+    record.scenario_file = scenario.map(|_| folder.join("demo.toml").display().to_string());
     record.states[0].currents = currents;
     record.states[0].power_w = value_pw * 1e-12;
     record.states[0].value = value_pw;
