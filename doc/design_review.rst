@@ -49,8 +49,12 @@ where the test does not exist yet.
      - high
      - Separate VPWR, VPB, VGND and VNB sources, every rail current recorded, direct runs
        compare each rail within 5 % or 1 fA. Hand check on inv_1's channel currents.
-     - Rail sources, records and the per-rail direct-run bound are built. The inv_1 hand check
-       and the planted exchange come with the WPE scenarios (pending ``review:2``).
+     - ``make wpe-hand-check`` compares inv_1's channel ratios under each scenario with
+       r^(dVth / 10 mV) from a second run with one device moved by 10 mV (wpe_p3: pMOS -0.45 %,
+       nMOS -0.00 %). The signoff fault ``dvth_exchange`` exchanges the two polarities' shifts
+       of wpe_p3, and the hand check then fails (pMOS +134.5 %, nMOS -54.6 %), as do the
+       direct runs on VPWR in every state while each total stays inside its bound.
+       ``tests/wpe_sign.rs`` holds the sign of the shift on inv_1.
    * - 3
      - nand2_1 !A&!B entered from A&!B: the stack node moves so slowly that windows at 1 us and
        10 us agree and 93.9 fW is written against an operating point of 62.0 fW.
@@ -196,14 +200,20 @@ following table.
      - high
      - A support cell whose leakage misses keeps its timing, and only its ``leakage_power``
        groups are left out and listed with the measured median.
-     - Comes with the support cells (pending ``review:12``).
+     - ``tests/kit_leakage.rs`` holds a support cell just over and just under 25 %. The kit
+       report lists inv_1's states and its median of 44.4 %, and ``left_out:leakage:`` rows in
+       ``signoff/pending`` name the left-out groups. inv_1 joins the written libraries with its
+       timing tables.
    * - 13
      - I(VGND) carries the VPB well current back to ground (9.06 of 9.14 pA in one dfrtp_1
        state), so it shows no WPE shift, and I(VPWR) alone holds nMOS junction current into VNB.
      - medium
      - The channel current is I(VPWR) - I(VNB), checked against I(VGND) - I(VPB) within 1 % or
        1 fA. I(VGND) is reported as the ground return.
-     - Comes with the WPE scenarios (pending ``review:13``).
+     - ``alder-leak wpe-report`` fails on a state whose two channel figures differ by more
+       than 1 % or 1 fA (``tests/wpe_report.rs``, unit tests either side of both limits), and
+       compares inv_1's A-high channel ratio with an ``ngspice -b`` run that shifts the pMOS
+       only, within 1 % (wpe_p3: 0.2772 against 0.2774).
    * - 14
      - Every installed corner file and the project's header use 1nW, so a leakage replacement
        that copies the text unconverted passes a test between such files.
@@ -221,7 +231,10 @@ following table.
      - The key hashes every file that ngspice opens, followed through ``.lib`` and
        ``.include``, and the scenario name and hash are read from the file when a library is
        written.
-     - Comes with the cache (pending ``review:15``).
+     - ``tests/characterise_cache.rs`` edits only a comment of a scenario file (every state
+       hits, and the library and record carry the new hash) and changes one input (the
+       scenario's states miss). ``tests/cache.rs`` changes an included model file, and the key
+       changes.
 
 5. Findings of the support-cell review
 ======================================

@@ -2,18 +2,20 @@
 
 alder-leak is a Liberty toolkit for reliability work on sky130_fd_sc_hd. It parses, edits and
 writes Liberty, and it characterises the state-dependent leakage of sequential cells in
-libngspice, so that each stored state of a flip-flop or latch gets its own `leakage_power` group.
-Later releases add well edge proximity (WPE) scenarios and clock-to-Q and hold timing.
+libngspice, so that each stored state of a flip-flop or latch gets its own `leakage_power` group,
+at nominal and under well edge proximity (WPE) scenarios. Later releases add clock-to-Q and hold
+timing.
 
 ## 1. Set-up
 
 The kit is read in place from `$PDK_ROOT` (sky130A). On a fresh machine two commands are needed:
 
-    make          # builds build/lib/nominal/alder_leak_nominal__tt_025C_1v80.lib
+    make          # builds build/lib/SCENARIO/alder_leak_SCENARIO__tt_025C_1v80.lib, nominal and each scenario
     make test     # runs every test and check, ending with signoff
 
-`make bench` times the parse of the kit's tt library against Yosys and OpenSTA. It is a
-benchmark and is not part of `make test`.
+`make bench` times the parse of the kit's tt library against Yosys and OpenSTA, and the
+characterisation with an empty and with a warm cache, with the count of simulations in each. It
+is a benchmark and is not part of `make test`.
 
 `make JOBS=N` runs N characterisation processes at once, each with one ngspice thread. CI runs
 `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
@@ -26,7 +28,7 @@ The following tools must be on the machine.
 |---|---|
 | Rust (cargo) | the `alder-leak` program and its tests |
 | ngspice 45 with libngspice, pkg-config | characterisation (shared library) and direct runs (`ngspice -b`) |
-| signoff | the project's sign-off, `signoff run signoff/alder_leak.toml` |
+| signoff | the project's sign-off, `signoff run signoff/alder_leak.toml` for nominal and `signoff/alder_leak_wpe.toml` for each scenario |
 | OpenSTA (`sta`) | reads every written library state by state (`opensta-states`) and compares scaled libraries (`opensta-compare`); also used by signoff |
 | Yosys | reads the written libraries inside signoff; peer tool of `make bench` |
 | patch, bash, GNU time | signoff's planted faults; `make bench` |
@@ -39,11 +41,27 @@ every failing item stands in `signoff/pending`, which lists what is not met or n
 Each cell is described in `cells/` (pins, supply pins, storage group). One `alder-leak
 characterise` process a cell loads the combined device models and the kit's cell netlist once,
 enumerates the states from the storage group, reaches each by a short input sequence and settles
-its leakage over transients of 1 ms to 1 s. It writes a one-cell library to
-`build/cells/nominal/` and a record of every measured current to `build/records/nominal/`.
-`alder-leak kit-leakage` compares the states with the kit's tt library and decides which cells the
-merged library holds, and `alder-leak merge` joins them. `alder-leak direct-runs` then checks every
-state against `ngspice -b` operating points.
+its leakage over transients of 1 ms to 1 s. It runs nominal first and then every scenario in
+`scenarios/` on the same loaded circuit, altering each transistor's `delvto` by its shift and
+reading it back, and restoring every instance after each scenario. It writes a one-cell library
+to `build/cells/SCENARIO/` and a record of every measured current to `build/records/SCENARIO/`.
+Each state's result is cached in `build/cache/` under a SHA-256 of the deck, the run's commands,
+the `.spiceinit`, the ngspice version and every model file that the deck opens, so a rerun with
+unchanged inputs simulates nothing. The scenario's name and file hash in a library are read
+from the scenario file, never from the cache.
+
+`alder-leak kit-leakage` compares the nominal states with the kit's tt library and decides which
+cells the merged libraries hold, and `alder-leak merge` joins them for nominal and for each
+scenario. inv_1 is characterised for leakage as a support cell. Its kit median misses the bound,
+so its `leakage_power` groups are left out and listed, and it joins the written libraries with
+its timing tables in a later release. The kit comparison and its rules are given in "alder-leak
+kit leakage comparison".
+
+The three shipped scenarios are constructed, because no open kit ships WPE parameters.
+`wpe_equal` shifts both polarities of inv_1 by about 15 mV, `wpe_p2` gives its pMOS twice the
+nMOS shift and `wpe_p3` three times. Their files are written by `alder-leak scenario-generate`
+from `scenarios/generator.toml`, and their format, the shift and its sign are given in
+"alder-leak WPE scenarios".
 
 ## 4. Edit operations
 
@@ -65,16 +83,25 @@ edit operations".
 
 | stage | what it proves |
 |---|---|
-| unit tests | `cargo test`: parser, writer and round trip over every installed corner, a fuzz test of the parser, edit operations with their hand conversions, state enumeration, settle rule |
-| models | characterisation of the cells and the kit comparison (`reports/kit_leakage.md`) |
-| direct runs | every state against an `ngspice -b` operating point (`reports/direct_runs.md`) |
+| unit tests | `cargo test`: parser, writer and round trip over every installed corner, a fuzz test of the parser, edit operations with their hand conversions, state enumeration, settle rule, scenario files and their generator, the sign of the shift, the cache |
+| models | characterisation of the cells at nominal and under each scenario, and the kit comparison (`reports/kit_leakage.md`) |
+| direct runs | every state of every scenario against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`) |
 | hand check | one state a cell and the cell mean against the rail currents |
+| wpe hand check | inv_1's channel currents under each scenario against a second run with one device moved by 10 mV |
+| wpe reports | every state's nominal and scenario power, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md`) |
 | opensta states | OpenSTA reads each written library with no warning, and an instance held in each state reads that state's value within 0.1 %; the scaled library and the kit's tt library with our leakage put in (from 1nW, 1pW and 1uW sources) read the merged library's values |
 | opensta compare | the kit's tt library and its copy scaled to ps, fF and pW give the same path timing and power split on a flop-to-flop path, within one unit of the last printed digit |
-| signoff | `signoff run signoff/alder_leak.toml`, planted faults included |
+| signoff | `signoff run signoff/alder_leak.toml`, planted faults included, and `signoff run signoff/alder_leak_wpe.toml -D scenario=NAME` for each scenario |
+
+signoff replays a scenario library against the kit netlist, which carries no per-transistor
+shift, so its leakage replay does not see the shift. The direct runs and the WPE hand check stand
+in for it. A shift moves each state's total by about 1 %, because most of it is VPB current that
+a Vth shift does not move, so only the rail and channel currents show a wrong shift.
 
 ## 6. Reports
 
-`reports/kit_leakage.md` and `reports/direct_runs.md` are written by `make test` and committed.
-Each names the command and run that made it. `lib/alder_leak_nominal__tt_025C_1v80.lib` is a
-committed copy of the merged library, and signoff checks that it equals the one just built.
+`reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md` and
+`reports/leakage_SCENARIO.md` are written by `make test` and committed. Each names the command
+and run that made it, and each scenario report starts with the scenario's name and file hash.
+`lib/alder_leak_SCENARIO__tt_025C_1v80.lib` are committed copies of the merged libraries, and
+signoff checks that each equals the one just built.
