@@ -366,9 +366,8 @@ fn scenario_method(scenario: &Scenario, outcomes: &[CellOutcome]) -> String {
          SCA, SCB and SCC of each transistor) as parameters. Before each analysis their control block reads every \
          transistor's delvto in every instance and alters it to that nominal plus dVth for nMOS and minus dVth for \
          pMOS, with dVth = KVTH0WE (SCA + WEB SCB + WEC SCC) evaluated by ngspice. The records, libraries and bounds \
-         are those of the scenario. Because 86 to 98 % of each state of the sequential cells is VPB current at \
-         nominal, which a Vth shift does not move, the totals move by about 1 % under a scenario, and only the rail \
-         bound can see a wrong shift.",
+         are those of the scenario. Most of each sequential state's power is VPB current, which a Vth shift does \
+         not move, so the totals move by about 1 % under a scenario, and only the rail bound can see a wrong shift.",
         scenario.name
     );
     if let Some((low, high)) = vpb_share_range(outcomes) {
