@@ -5,33 +5,10 @@
 set -uo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
-checks=0
-failed=0
+# shellcheck source=checks.sh
+source "$here/checks.sh"
 stubs=$(mktemp -d) || exit 1
 trap 'rm -rf "$stubs"' EXIT
-
-# check NAME EXPECTED_STATUS EXPECTED_TEXT COMMAND...
-check() {
-    local name=$1 expected=$2 text=$3 output status outcome=ok
-    shift 3
-    output=$("$@" 2>&1)
-    status=$?
-    if [[ $expected == pass ]] && ((status != 0)); then
-        outcome="failed with status $status"
-    elif [[ $expected == fail ]] && ((status == 0)); then
-        outcome="passed, should fail"
-    elif [[ $output != *"$text"* ]]; then
-        outcome="no '$text' in its output"
-    fi
-    checks=$((checks + 1))
-    if [[ $outcome == ok ]]; then
-        echo "ok   $name"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $name: $outcome"
-        printf '%s\n' "$output" | sed 's/^/     /'
-    fi
-}
 
 # Stand-in characteriser: the first call of a cell simulates 8 states, a later one hits;
 # STUB_SUMMARY replaces the summary line
@@ -79,5 +56,5 @@ check "no cells" fail "names no cell" bench CELLS=
 check "missing cell description" fail "is missing" bench CELLS="$stubs/cells/none.toml"
 check "missing tool" fail "is not installed" bash -c "CELLS=x bash '$here/cache_speed.sh' '$stubs/none/alder-leak'"
 
-echo "$((checks - failed)) of $checks checks passed"
+echo "$checks checks, $failed failed"
 ((failed == 0))

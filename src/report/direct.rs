@@ -34,6 +34,44 @@ pub struct Setup {
     pub netlist: PathBuf,
 }
 
+/// The kit files of a direct run on the command line.
+#[derive(clap::Args, Debug, Clone, PartialEq)]
+pub struct KitArgs {
+    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    #[arg(long)]
+    pub netlist: Option<PathBuf>,
+    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
+    #[arg(long)]
+    pub models: Option<PathBuf>,
+    /// Section of the model library
+    #[arg(long, default_value = "tt")]
+    pub section: String,
+}
+
+impl KitArgs {
+    /// The files found, each one checked to exist.
+    pub fn setup(&self) -> Result<Setup> {
+        Ok(Setup {
+            models: super::text::kit_file(&self.models, super::direct_runs::MODELS).context("model library")?,
+            section: self.section.clone(),
+            netlist: super::text::kit_file(&self.netlist, super::direct_runs::NETLIST).context("cell netlist")?,
+        })
+    }
+
+    /// The arguments as a command line names them.
+    pub fn words(&self) -> Vec<String> {
+        let mut words = Vec::new();
+        if let Some(netlist) = &self.netlist {
+            words.extend(["--netlist".to_string(), super::text::shown(netlist)]);
+        }
+        if let Some(models) = &self.models {
+            words.extend(["--models".to_string(), super::text::shown(models)]);
+        }
+        words.extend(["--section".to_string(), self.section.clone()]);
+        words
+    }
+}
+
 /// One state of one cell, as the direct run sets it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Probe {

@@ -9,10 +9,10 @@ use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
 
-use super::direct::{self, Measured, Probe, Setup, SUPPLIES};
+use super::direct::{self, KitArgs, Measured, Probe, Setup, SUPPLIES};
 use super::direct_wpe;
 use super::states::{self, State};
-use super::text::{self, percent, picowatts, shown, table};
+use super::text::{percent, picowatts, shown, table};
 use super::batch;
 use crate::characterise::record::CellRecord;
 use crate::wpe::scenario::{Polarity, Scenario};
@@ -46,15 +46,8 @@ pub struct Args {
     /// Cells run at once, one ngspice thread each
     #[arg(long, default_value_t = 1)]
     pub jobs: usize,
-    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
-    #[arg(long)]
-    pub netlist: Option<PathBuf>,
-    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
-    #[arg(long)]
-    pub models: Option<PathBuf>,
-    /// Section of the model library
-    #[arg(long, default_value = "tt")]
-    pub section: String,
+    #[command(flatten)]
+    pub kit: KitArgs,
 }
 
 // ----------------------------------------------------------------------
@@ -331,13 +324,7 @@ pub fn command_line(args: &Args, liberty_dir: &Path) -> String {
     words.extend(["--report".to_string(), shown(&args.report)]);
     words.extend(["--run-dir".to_string(), shown(&args.run_dir)]);
     words.extend(["--jobs".to_string(), args.jobs.to_string()]);
-    if let Some(netlist) = &args.netlist {
-        words.extend(["--netlist".to_string(), shown(netlist)]);
-    }
-    if let Some(models) = &args.models {
-        words.extend(["--models".to_string(), shown(models)]);
-    }
-    words.extend(["--section".to_string(), args.section.clone()]);
+    words.extend(args.kit.words());
     words.join(" ")
 }
 
@@ -504,11 +491,7 @@ pub fn run(args: Args) -> Result<()> {
     if args.jobs == 0 {
         bail!("--jobs must be at least 1");
     }
-    let setup = Setup {
-        models: text::kit_file(&args.models, MODELS).context("model library")?,
-        section: args.section.clone(),
-        netlist: text::kit_file(&args.netlist, NETLIST).context("cell netlist")?,
-    };
+    let setup = args.kit.setup()?;
     let scenario = match &args.scenario {
         Some(path) => Some(Scenario::read(path)?),
         None => None,
@@ -673,9 +656,7 @@ mod tests {
             report: "report.md".into(),
             run_dir: "build/direct".into(),
             jobs: 1,
-            netlist: None,
-            models: None,
-            section: "tt".into(),
+            kit: KitArgs { netlist: None, models: None, section: "tt".into() },
         };
         assert_eq!(liberty_dir(&args, Some(&scenario)), PathBuf::from("build/cells/demo"));
         assert_eq!(liberty_dir(&args, None), PathBuf::from("build/cells/nominal"));

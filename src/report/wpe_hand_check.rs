@@ -7,8 +7,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use super::direct::{self, Alter, Alterations, Probe, Setup};
-use super::direct_runs::{MODELS, NETLIST};
+use super::direct::{self, Alter, Alterations, KitArgs, Probe, Setup};
 use super::direct_wpe::{self, delvto_name, raising_sign};
 use super::text;
 use crate::characterise::record::{CellRecord, StateRecord};
@@ -38,15 +37,8 @@ pub struct Args {
     /// Run folder of the two-step ngspice runs
     #[arg(long, default_value = "build/wpe_hand_check")]
     pub run_dir: PathBuf,
-    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
-    #[arg(long)]
-    pub netlist: Option<PathBuf>,
-    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
-    #[arg(long)]
-    pub models: Option<PathBuf>,
-    /// Section of the model library
-    #[arg(long, default_value = "tt")]
-    pub section: String,
+    #[command(flatten)]
+    pub kit: KitArgs,
 }
 
 // ----------------------------------------------------------------------
@@ -278,11 +270,7 @@ pub fn check(nominal: &CellRecord, shifted: &CellRecord, scenario: &Scenario, fo
 }
 
 pub fn run(args: Args) -> Result<()> {
-    let setup = Setup {
-        models: text::kit_file(&args.models, MODELS).context("model library")?,
-        section: args.section.clone(),
-        netlist: text::kit_file(&args.netlist, NETLIST).context("cell netlist")?,
-    };
+    let setup = args.kit.setup()?;
     let scenario = Scenario::read(&args.scenario)?;
     let nominal = CellRecord::read(&args.nominal)?;
     let shifted = CellRecord::read(&args.record)?;

@@ -10,10 +10,8 @@ use anyhow::{bail, Context, Result};
 use super::direct_runs::liberty_for;
 use super::states::{self, State};
 use super::text::{shown, table};
-use super::direct::{Probe, Setup};
-use super::direct_runs::{MODELS, NETLIST};
+use super::direct::{KitArgs, Probe};
 use super::direct_wpe;
-use super::text;
 use crate::characterise::record::{CellRecord, StateRecord};
 use crate::liberty::expr;
 use crate::wpe::scenario::{Polarity, Scenario};
@@ -49,15 +47,8 @@ pub struct Args {
     /// Run folder of that run
     #[arg(long, default_value = "build/wpe_report")]
     pub run_dir: PathBuf,
-    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
-    #[arg(long)]
-    pub netlist: Option<PathBuf>,
-    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
-    #[arg(long)]
-    pub models: Option<PathBuf>,
-    /// Section of the model library
-    #[arg(long, default_value = "tt")]
-    pub section: String,
+    #[command(flatten)]
+    pub kit: KitArgs,
 }
 
 /// The channel ratio of one state against a run with one polarity shifted.
@@ -283,11 +274,7 @@ pub fn second_run(args: &Args, scenario: &Scenario, cells: &[CellRows], target: 
         .position(|state| state.when == row.when)
         .with_context(|| format!("record {} lost state {}", cell.record.display(), row.when))?;
     let probe = Probe::from_record(&record, state)?;
-    let setup = Setup {
-        models: text::kit_file(&args.models, MODELS).context("model library")?,
-        section: args.section.clone(),
-        netlist: text::kit_file(&args.netlist, NETLIST).context("cell netlist")?,
-    };
+    let setup = args.kit.setup()?;
     std::fs::create_dir_all(&args.run_dir)?;
     let measured = direct_wpe::measure_one_polarity(&args.run_dir, &setup, &probe, scenario, target.polarity)?;
     let current = |pin: &str| measured.currents.get(pin).copied().with_context(|| format!("second run has no {pin} current"));
