@@ -275,7 +275,9 @@ pub fn run(args: Args) -> Result<()> {
                 output: &model.output,
                 output_high: model.output_value(state)?,
             };
-            let mut commands = vec![method_line()];
+            // the expected output level is checked on the run, so a hit must share it
+            let expected = format!("{} {}", run.output, if run.output_high { "high" } else { "low" });
+            let mut commands = vec![method_line(), expected];
             commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
             commands.extend(leakage::commands(&run, vdd, STEPPING));
             let key = opened.as_ref().map(|files| {
