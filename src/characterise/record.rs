@@ -56,9 +56,10 @@ pub struct Corner {
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct StateRecord {
-    /// Liberty when string, inputs in pin order then the output.
+    /// Liberty when string, inputs in pin order, then the output that shows a stored value.
     pub when: String,
     pub inputs: BTreeMap<String, bool>,
+    /// Stored value, or the output level of a cell without storage.
     pub stored: bool,
     /// Input vectors from power-up, one a step; the first is the power-up vector.
     pub sequence: Vec<BTreeMap<String, bool>>,
