@@ -33,7 +33,7 @@ pub const STEPPING: Stepping = Stepping { step_s: 20e-9, edge_s: 0.1e-9 };
 pub const INSTANCE: &str = "x1";
 
 /// Every run folder's .spiceinit.
-pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+pub use crate::spice::SPICEINIT;
 
 #[derive(clap::Args)]
 pub struct Args {

@@ -3,12 +3,13 @@
 // ----------------------------------------------------------------------
 
 use std::collections::BTreeMap;
-use std::fs::File;
 use std::os::unix::process::ExitStatusExt;
 use std::path::Path;
 use std::process::{Command, ExitStatus, Stdio};
 
 use anyhow::{Context, Result};
+
+use crate::report::batch::run_logged;
 
 pub const PROGRAM: &str = "sta";
 
@@ -63,21 +64,11 @@ fn status_words(status: ExitStatus) -> String {
 /// and, for a run that did not end with status 0, a fault naming its status.
 pub fn execute(folder: &Path, script: &Path) -> Result<(String, Option<String>)> {
     let log_path = folder.join(LOG);
-    let log = File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
-    let status = Command::new(PROGRAM)
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(script)
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(Stdio::from(log.try_clone()?))
-        .stderr(Stdio::from(log))
-        .status()
-        .with_context(|| format!("running {PROGRAM} in {}", folder.display()))?;
-
-    let text = std::fs::read(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
+    let flags = [Path::new("-no_init"), Path::new("-no_splash"), Path::new("-exit"), script];
+    let (status, text) = run_logged(PROGRAM, &flags, folder, &log_path)?;
     let fault = (!status.success())
         .then(|| format!("OpenSTA ended with {} (log {})", status_words(status), log_path.display()));
-    Ok((String::from_utf8_lossy(&text).into_owned(), fault))
+    Ok((text, fault))
 }
 
 /// Runs the state script in `folder` and reads its power table.

@@ -5,14 +5,13 @@
 use std::collections::BTreeMap;
 use std::fs::File;
 use std::path::Path;
-use std::process::{Command, Stdio};
+use std::process::{Command, ExitStatus, Stdio};
 
 use anyhow::{bail, Context, Result};
 
 pub const PROGRAM: &str = "ngspice";
 
-/// Written into every run folder, so that no user file applies (HOME may be empty).
-pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+pub use crate::spice::SPICEINIT;
 
 // Lower-case fragments of the lines that mark an ngspice failure
 const ERROR_MARKS: &[&str] = &[
@@ -90,21 +89,11 @@ pub fn run(folder: &Path, name: &str, deck: &str, outputs: &[String]) -> Result<
     }
 
     // Run
-    let log_path = folder.join(format!("{name}.log"));
-    let log = File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
-    let status = Command::new(PROGRAM)
-        .arg("-b")
-        .arg(&deck_name)
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(Stdio::from(log.try_clone()?))
-        .stderr(Stdio::from(log))
-        .status()
-        .with_context(|| format!("running {PROGRAM} in {}", folder.display()))?;
+    let deck_path = Path::new(&deck_name);
+    let (status, text) = run_logged(PROGRAM, &[Path::new("-b"), deck_path], folder, &folder.join(format!("{name}.log")))?;
 
     // Checks
-    let text = std::fs::read(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
-    let lines: Vec<String> = String::from_utf8_lossy(&text).lines().map(str::to_string).collect();
+    let lines: Vec<String> = text.lines().map(str::to_string).collect();
     let errors = error_lines(&lines);
     if !errors.is_empty() {
         bail!(
@@ -122,6 +111,22 @@ pub fn run(folder: &Path, name: &str, deck: &str, outputs: &[String]) -> Result<
         );
     }
     Ok(lines)
+}
+
+/// Runs `program` in `folder` with no input, its output and errors both kept in `log_path`,
+/// and gives its exit status and the log's text.
+pub fn run_logged(program: &str, args: &[&Path], folder: &Path, log_path: &Path) -> Result<(ExitStatus, String)> {
+    let log = File::create(log_path).with_context(|| format!("creating {}", log_path.display()))?;
+    let status = Command::new(program)
+        .args(args)
+        .current_dir(folder)
+        .stdin(Stdio::null())
+        .stdout(Stdio::from(log.try_clone()?))
+        .stderr(Stdio::from(log))
+        .status()
+        .with_context(|| format!("running {program} in {}", folder.display()))?;
+    let text = std::fs::read(log_path).with_context(|| format!("reading {}", log_path.display()))?;
+    Ok((status, String::from_utf8_lossy(&text).into_owned()))
 }
 
 // ----------------------------------------------------------------------
