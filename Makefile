@@ -112,9 +112,10 @@ wpe-hand-check-%: $(RECORDS) scenarios/%.toml
 
 wpe-reports: $(SCENARIOS:%=wpe-report-%)
 
-wpe-report-%: $(RECORDS) scenarios/%.toml
+wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES)
 	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
-	    --liberty-dir $(BUILD)/cells/$* --report reports/leakage_$*.md \
+	    --liberty-dir $(BUILD)/cells/$* --library $(BUILD)/lib/$*/alder_leak_$*__$(CORNER).lib \
+	    --report reports/leakage_$*.md \
 	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$*
 
 # ----------------------------------------------------------------------

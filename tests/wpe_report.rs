@@ -70,6 +70,11 @@ fn case(name: &str) -> PathBuf {
 }
 
 fn report(folder: &Path) -> Output {
+    report_with_library(folder, &folder.join(format!("cells/demo/{CELL}.lib")))
+}
+
+/// The scenario's one-cell library stands in for its merged library unless one is given.
+fn report_with_library(folder: &Path, library: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_alder-leak"))
         .arg("wpe-report")
         .arg(folder.join(format!("records/demo/{CELL}.json")))
@@ -81,6 +86,8 @@ fn report(folder: &Path) -> Output {
         .arg(folder.join("cells/demo"))
         .arg("--nominal-liberty-dir")
         .arg(folder.join("cells/nominal"))
+        .arg("--library")
+        .arg(library)
         .arg("--report")
         .arg(folder.join("leakage_demo.md"))
         .output()
@@ -101,6 +108,29 @@ fn ratios_of_the_written_values_and_the_channel() {
     assert_eq!(&row[4..8], ["10.000", "7.000", "0.7000", "0.9970"], "{row:?}");
     assert_eq!(row[9], "yes");
     assert!(text.contains("median total ratio is 0.9951 and the median channel ratio is 0.7000"), "{text}");
+    assert!(text.contains(&format!("Over the 1 states of the cells that the merged library holds ({CELL})")), "{text}");
+    assert!(!text.contains("does not hold this cell"), "{text}");
+}
+
+#[test]
+fn cell_outside_the_merged_library_is_marked() {
+    let folder = case("outside");
+    let merged = folder.join("merged.lib");
+    let text = std::fs::read_to_string(folder.join(format!("cells/demo/{CELL}.lib"))).unwrap().replace(CELL, "nokit_other");
+    std::fs::write(&merged, text).unwrap();
+    let output = report_with_library(&folder, &merged);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(folder.join("leakage_demo.md")).unwrap();
+    assert!(text.contains("does not hold this cell, so its figures lie outside the written libraries"), "{text}");
+    assert!(text.contains(&format!("Outside the written libraries: {CELL}.")), "{text}");
+    assert!(text.contains("The merged library holds none of these cells."), "{text}");
+    assert_eq!(report_row(&text, "D&!GATE&Q")[3], "0.9951");
+}
+
+#[test]
+fn missing_merged_library_fails() {
+    let folder = case("no_library");
+    fails_with(&report_with_library(&folder, &folder.join("absent.lib")), "absent.lib does not exist");
 }
 
 #[test]
