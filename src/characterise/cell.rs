@@ -14,6 +14,7 @@ use crate::spice::netlist::Subcircuit;
 #[serde(deny_unknown_fields)]
 struct File {
     cell: String,
+    clock_gating_integrated_cell: Option<String>,
     storage: Option<String>,
     pin: Vec<Pin>,
     pg_pin: Vec<PgPin>,
@@ -27,6 +28,12 @@ pub struct Pin {
     #[serde(default)]
     pub clock: bool,
     pub function: Option<String>,
+    /// Output function over internal pins, as a statetable cell gives it
+    pub state_function: Option<String>,
+    /// Statetable node that an internal pin shows
+    pub internal_node: Option<String>,
+    /// Role in a clock-gating integrated cell
+    pub clock_gate: Option<ClockGate>,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
@@ -34,6 +41,51 @@ pub struct Pin {
 pub enum Direction {
     Input,
     Output,
+    Internal,
+}
+
+impl Direction {
+    /// The Liberty and Verilog word.
+    pub fn word(self) -> &'static str {
+        match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+            Direction::Internal => "internal",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum ClockGate {
+    Clock,
+    Enable,
+    Out,
+}
+
+impl ClockGate {
+    /// The pin attribute that marks the role.
+    pub fn attribute(self) -> &'static str {
+        match self {
+            ClockGate::Clock => "clock_gate_clock_pin",
+            ClockGate::Enable => "clock_gate_enable_pin",
+            ClockGate::Out => "clock_gate_out_pin",
+        }
+    }
+
+    fn direction(self) -> Direction {
+        match self {
+            ClockGate::Clock | ClockGate::Enable => Direction::Input,
+            ClockGate::Out => Direction::Output,
+        }
+    }
+}
+
+impl Pin {
+    /// The output's function or state function, whichever it has.
+    pub fn logic(&self) -> Option<&str> {
+        self.function.as_deref().or(self.state_function.as_deref())
+    }
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -50,11 +102,13 @@ pub struct Cell {
     pub name: String,
     pub pins: Vec<Pin>,
     pub pg_pins: Vec<PgPin>,
-    /// The ff or latch group, as Liberty; none for a combinational cell.
+    /// The ff, latch or statetable group, as Liberty; none for a combinational cell.
     pub storage: Option<Group>,
+    /// Kind of clock-gating integrated cell, such as latch_posedge
+    pub clock_gating_integrated_cell: Option<String>,
 }
 
-/// The one ff or latch group of a description's storage text.
+/// The one ff, latch or statetable group of a description's storage text.
 fn storage_group(text: &str, source: &str) -> Result<Group> {
     let wrapped = format!("library (storage) {{\n{text}\n}}\n");
     let library = parser::parse_str(&wrapped, source)
@@ -67,10 +121,82 @@ fn storage_group(text: &str, source: &str) -> Result<Group> {
             _ => None,
         })
         .collect();
-    if groups.len() != 1 || !matches!(groups[0].kind.as_str(), "ff" | "latch") {
-        bail!("{source}: storage must hold exactly one ff or latch group");
+    if groups.len() != 1 || !matches!(groups[0].kind.as_str(), "ff" | "latch" | "statetable") {
+        bail!("{source}: storage must hold exactly one ff, latch or statetable group");
     }
     Ok(groups[0].clone())
+}
+
+/// Attributes that fit the pin's direction, and a function that parses.
+fn check_pin(pin: &Pin, source: &str) -> Result<()> {
+    let name = &pin.name;
+    match pin.direction {
+        Direction::Input => {
+            for (attribute, given) in [
+                ("function", pin.function.is_some()),
+                ("state_function", pin.state_function.is_some()),
+                ("internal_node", pin.internal_node.is_some()),
+            ] {
+                if given {
+                    bail!("{source}: input {name} has a {attribute}");
+                }
+            }
+        }
+        Direction::Output => {
+            if pin.function.is_some() && pin.state_function.is_some() {
+                bail!("{source}: output {name} has both a function and a state_function");
+            }
+            let Some(text) = pin.logic() else {
+                bail!("{source}: output {name} has no function");
+            };
+            expr::parse(text).map_err(|error| anyhow::anyhow!("{source}: function of {name}: {error}"))?;
+            if pin.internal_node.is_some() {
+                bail!("{source}: output {name} has an internal_node, which only an internal pin takes");
+            }
+        }
+        Direction::Internal => {
+            if pin.internal_node.is_none() {
+                bail!("{source}: internal pin {name} has no internal_node");
+            }
+            if pin.logic().is_some() || pin.clock || pin.clock_gate.is_some() {
+                bail!("{source}: internal pin {name} takes only its internal_node");
+            }
+        }
+    }
+    if pin.clock && pin.direction != Direction::Input {
+        bail!("{source}: {name} is a clock but not an input");
+    }
+    Ok(())
+}
+
+/// A clock-gating cell has exactly one pin of each role, and only such a cell has roles.
+fn check_clock_gate(file: &File, source: &str) -> Result<()> {
+    let roles: Vec<(&Pin, ClockGate)> =
+        file.pin.iter().filter_map(|pin| pin.clock_gate.map(|role| (pin, role))).collect();
+    for (pin, role) in &roles {
+        if pin.direction != role.direction() {
+            bail!("{source}: {} marks {}, which needs an {} pin", pin.name, role.attribute(), role.direction().word());
+        }
+    }
+    match &file.clock_gating_integrated_cell {
+        None => {
+            if let Some((pin, role)) = roles.first() {
+                bail!("{source}: {} marks {} in a cell without clock_gating_integrated_cell", pin.name, role.attribute());
+            }
+        }
+        Some(kind) => {
+            if kind.trim().is_empty() {
+                bail!("{source}: clock_gating_integrated_cell is empty");
+            }
+            for role in [ClockGate::Clock, ClockGate::Enable, ClockGate::Out] {
+                let count = roles.iter().filter(|(_, given)| *given == role).count();
+                if count != 1 {
+                    bail!("{source}: a clock-gating cell needs exactly one pin marked {}, found {count}", role.attribute());
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 impl Cell {
@@ -93,18 +219,16 @@ impl Cell {
             bail!("{source}: no output pin");
         }
         for pin in &file.pin {
-            match (pin.direction, &pin.function) {
-                (Direction::Output, None) => bail!("{source}: output {} has no function", pin.name),
-                (Direction::Input, Some(_)) => bail!("{source}: input {} has a function", pin.name),
-                (Direction::Output, Some(function)) => {
-                    expr::parse(function).map_err(|error| {
-                        anyhow::anyhow!("{source}: function of {}: {error}", pin.name)
-                    })?;
-                }
-                _ => {}
-            }
+            check_pin(pin, source)?;
         }
-        Ok(Cell { name: file.cell, pins: file.pin, pg_pins: file.pg_pin, storage })
+        check_clock_gate(&file, source)?;
+        Ok(Cell {
+            name: file.cell,
+            pins: file.pin,
+            pg_pins: file.pg_pin,
+            storage,
+            clock_gating_integrated_cell: file.clock_gating_integrated_cell,
+        })
     }
 
     pub fn is_combinational(&self) -> bool {
@@ -119,11 +243,17 @@ impl Cell {
         self.pins.iter().filter(|pin| pin.direction == Direction::Output).collect()
     }
 
-    /// Every described pin is a port of the netlist and every port is described.
+    pub fn internal_pins(&self) -> Vec<&Pin> {
+        self.pins.iter().filter(|pin| pin.direction == Direction::Internal).collect()
+    }
+
+    /// Every described input and output is a port of the netlist and every port is described.
+    /// Internal pins name nodes inside the cell, so they are no ports.
     pub fn check_against(&self, subcircuit: &Subcircuit) -> Result<()> {
         let described: Vec<&str> = self
             .pins
             .iter()
+            .filter(|pin| pin.direction != Direction::Internal)
             .map(|pin| pin.name.as_str())
             .chain(self.pg_pins.iter().map(|pin| pin.name.as_str()))
             .collect();
