@@ -29,11 +29,14 @@ pub fn mean(values: &[f64]) -> Result<f64> {
     Ok(significant(values.iter().sum::<f64>() / values.len() as f64))
 }
 
-/// The cell group: area, leakage, storage, supply pins and pins.
+/// The cell group: area, leakage, clock gating, storage, supply pins and pins.
 pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
     let mut group = Group::new("cell", vec![Value::quoted(&cell.name)]);
     group.push_simple("area", Value::number(significant(area)));
     group.push_simple("cell_leakage_power", Value::number(record.cell_leakage_power));
+    if let Some(kind) = &cell.clock_gating_integrated_cell {
+        group.push_simple("clock_gating_integrated_cell", Value::quoted(kind));
+    }
 
     for state in &record.states {
         let mut leakage = Group::new("leakage_power", Vec::new());
@@ -59,6 +62,9 @@ pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
 
     for pin in &cell.pins {
         let mut signal = Group::new("pin", vec![Value::quoted(&pin.name)]);
+        if let Some(role) = pin.clock_gate {
+            signal.push_simple(role.attribute(), Value::bare("true"));
+        }
         match pin.direction {
             Direction::Input => {
                 if pin.clock {
@@ -68,7 +74,14 @@ pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
             }
             Direction::Output => {
                 signal.push_simple("direction", Value::bare("output"));
-                signal.push_simple("function", Value::quoted(pin.function.as_deref().unwrap_or("")));
+                match &pin.state_function {
+                    Some(function) => signal.push_simple("state_function", Value::quoted(function)),
+                    None => signal.push_simple("function", Value::quoted(pin.function.as_deref().unwrap_or(""))),
+                }
+            }
+            Direction::Internal => {
+                signal.push_simple("direction", Value::bare("internal"));
+                signal.push_simple("internal_node", Value::quoted(pin.internal_node.as_deref().unwrap_or("")));
             }
         }
         signal.push_simple("related_ground_pin", Value::quoted("VGND"));

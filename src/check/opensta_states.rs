@@ -251,12 +251,11 @@ fn netlist(planned: &[Planned]) -> String {
         for (_, check) in &entry.states {
             let mut connections = Vec::new();
             for pin in &entry.cell.pins {
+                if pin.direction == Direction::Internal {
+                    continue;
+                }
                 let port = format!("{}_{}", check.instance, pin.name);
-                let direction = match pin.direction {
-                    Direction::Input => "input",
-                    Direction::Output => "output",
-                };
-                let _ = writeln!(declarations, "    {direction} {port};");
+                let _ = writeln!(declarations, "    {} {port};", pin.direction.word());
                 connections.push(format!(".{}({port})", pin.name));
                 ports.push(port);
             }
