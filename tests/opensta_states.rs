@@ -124,6 +124,19 @@ fn kit_library_with_named_cells_passes() {
 }
 
 #[test]
+fn kit_scan_enable_and_clock_gate_cells_pass() {
+    let kit = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set")).join(KIT);
+    let folder = scratch("opensta_states", "kit_new_cells");
+    let cells = "sky130_fd_sc_hd__sdfxtp_1,sky130_fd_sc_hd__edfxtp_1,sky130_fd_sc_hd__dlclkp_1,sky130_fd_sc_hd__dfxtp_4";
+    let printed = passes(&opensta_states(&[&kit], &["--cells", cells, "--run-dir", &run_dir(&folder)], None));
+    for (cell, count) in [("sdfxtp_1", 32), ("edfxtp_1", 16), ("dlclkp_1", 6), ("dfxtp_4", 8)] {
+        let line = printed.lines().find(|line| line.contains(cell)).unwrap();
+        assert!(line.contains(&format!("{count} states")) && line.ends_with("  pass"), "{line}");
+    }
+    assert!(printed.contains("4 cells, 62 states"), "{printed}");
+}
+
+#[test]
 fn expected_values_come_from_another_library_in_its_own_unit() {
     let folder = scratch("opensta_states", "expected");
     let kit = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set")).join(KIT);
