@@ -13,7 +13,15 @@ use alder_leak::spice::netlist::{read_subcircuit, Transistor};
 
 use common::{fails_with, scratch};
 
-const CELLS: [&str; 3] = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__inv_1"];
+const CELLS: [&str; 7] = [
+    "sky130_fd_sc_hd__dfrtp_1",
+    "sky130_fd_sc_hd__dlxtp_1",
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__sdfxtp_1",
+    "sky130_fd_sc_hd__edfxtp_1",
+    "sky130_fd_sc_hd__dlclkp_1",
+    "sky130_fd_sc_hd__dfxtp_4",
+];
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 
 /// Scenario name with the inv_1 targets of nMOS and pMOS, in mV.
@@ -66,9 +74,9 @@ fn shipped_files_are_what_the_generator_writes() {
         assert!(fresh == shipped, "scenarios/{name} differs from what the generator writes now");
     }
 
-    // three scenarios, three cells, two polarities
+    // three scenarios, seven cells, two polarities
     let rows: Vec<&str> = stdout.lines().filter(|line| line.starts_with("wpe_")).collect();
-    assert_eq!(rows.len(), 18, "{stdout}");
+    assert_eq!(rows.len(), 42, "{stdout}");
     assert!(stdout.lines().next().unwrap().contains("smallest dVth (mV)"), "{stdout}");
 }
 
@@ -146,6 +154,53 @@ fn values_differ_between_widths() {
         }
     }
     assert!(compared > 0);
+}
+
+// ----------------------------------------------------------------------
+// Spacings against the kit's magic views
+// ----------------------------------------------------------------------
+
+/// Rectangles of one layer of a magic view, in its 5 nm units (magscale 1 2).
+fn layer(text: &str, name: &str) -> Vec<[i64; 4]> {
+    let mut current = "";
+    let mut rectangles = Vec::new();
+    for line in text.lines() {
+        if let Some(heading) = line.strip_prefix("<< ") {
+            current = heading.trim_end_matches(" >>");
+        } else if let (Some(corners), true) = (line.strip_prefix("rect "), current == name) {
+            let values: Vec<i64> = corners.split_whitespace().map(|value| value.parse().unwrap()).collect();
+            rectangles.push(values.try_into().unwrap());
+        }
+    }
+    rectangles
+}
+
+/// SC of each polarity in m: the least distance from a channel to the lower n-well edge
+/// over the channel's own width.
+fn measured_spacing(cell: &str) -> (f64, f64) {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
+    let path = Path::new(&root).join(format!("sky130A/libs.ref/sky130_fd_sc_hd/mag/{cell}.mag"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    assert!(text.contains("\nmagscale 1 2\n"), "{cell}: units are not 5 nm");
+    let wells = layer(&text, "nwell");
+    let lower_edge = |x: i64| wells.iter().filter(|well| well[0] <= x && x <= well[2]).map(|well| well[1]).min().unwrap();
+    let edges = |channel: &[i64; 4]| (channel[0]..=channel[2]).map(lower_edge).collect::<Vec<i64>>();
+
+    let nmos = layer(&text, "scnmos").iter().map(|channel| edges(channel).into_iter().min().unwrap() - channel[3]).min().unwrap();
+    let pmos = layer(&text, "scpmoshvt").iter().map(|channel| channel[1] - edges(channel).into_iter().max().unwrap()).min().unwrap();
+    (nmos as f64 * 5e-9, pmos as f64 * 5e-9)
+}
+
+#[test]
+fn spacings_are_those_of_the_magic_views() {
+    let input = alder_leak::wpe::generate::Input::parse(&std::fs::read_to_string("scenarios/generator.toml").unwrap(), "generator").unwrap();
+    assert_eq!(input.cell.len(), CELLS.len());
+    for cell in CELLS {
+        let (nmos, pmos) = measured_spacing(cell);
+        let given = input.cell[cell];
+        assert!((given.sc_nmos.unwrap() - nmos).abs() < 1e-12, "{cell} nMOS: {nmos:e} m measured");
+        assert!((given.sc_pmos.unwrap() - pmos).abs() < 1e-12, "{cell} pMOS: {pmos:e} m measured");
+    }
 }
 
 // ----------------------------------------------------------------------
