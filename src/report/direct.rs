@@ -79,7 +79,9 @@ pub struct Probe {
     pub when: String,
     pub inputs: Vec<String>,
     pub output: String,
-    pub stored: bool,
+    /// Level the output must sit at, which differs from the stored value where the output
+    /// is gated (GCLK = CLK&M0)
+    pub output_high: bool,
     pub sequence: Vec<BTreeMap<String, bool>>,
     pub voltage: f64,
     pub temperature: f64,
@@ -126,7 +128,7 @@ impl Probe {
             when: state.when.clone(),
             inputs: record.inputs.clone(),
             output: record.output.clone(),
-            stored: state.stored,
+            output_high: output_level(record, state)?,
             sequence: state.sequence.clone(),
             voltage: record.corner.voltage,
             temperature: record.corner.temperature,
@@ -177,9 +179,23 @@ fn number(value: f64) -> String {
     }
 }
 
+/// Level of the output in a recorded state: the last term of its when string, or the stored
+/// value of a cell without storage, whose when string names inputs only.
+pub fn output_level(record: &CellRecord, state: &StateRecord) -> Result<bool> {
+    if record.combinational {
+        return Ok(state.stored);
+    }
+    let last = state.when.rsplit('&').next().unwrap_or("").trim();
+    match last.strip_prefix('!') {
+        Some(name) if name == record.output => Ok(false),
+        None if last == record.output => Ok(true),
+        _ => bail!("record of {} state {}: the when string does not end with the output {}", record.cell, state.when, record.output),
+    }
+}
+
 /// Output voltage within RAIL_SHARE of the rail it should sit on.
-pub fn on_rail(output_v: f64, voltage: f64, stored: bool) -> bool {
-    let rail = if stored { voltage } else { 0.0 };
+pub fn on_rail(output_v: f64, voltage: f64, high: bool) -> bool {
+    let rail = if high { voltage } else { 0.0 };
     (output_v - rail).abs() <= RAIL_SHARE * voltage
 }
 
@@ -603,7 +619,7 @@ mod tests {
             when: "D&!GATE&Q".into(),
             inputs: vec!["D".into(), "GATE".into()],
             output: "Q".into(),
-            stored: true,
+            output_high: true,
             sequence: vec![vector(false, false), vector(true, false), vector(true, true), vector(true, false)],
             voltage: 1.8,
             temperature: 25.0,
@@ -726,6 +742,35 @@ mod tests {
         edge.edge_time_s = edge.step_time_s;
         let error = Probe::from_record(&edge, 0).unwrap_err();
         assert!(error.to_string().contains("edge shorter than the step"), "{error}");
+    }
+
+    #[test]
+    fn output_level_comes_from_the_when_string() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/clock_gate/sky130_fd_sc_hd__dlclkp_1.json");
+        let record = CellRecord::read(&path).unwrap();
+        let level = |when: &str, stored: bool| {
+            let mut state = record.states[0].clone();
+            state.when = when.to_string();
+            state.stored = stored;
+            output_level(&record, &state)
+        };
+
+        // a gated output low while the latch holds 1
+        assert!(!level("!CLK&GATE&!GCLK", true).unwrap());
+        assert!(level("CLK&GATE&GCLK", true).unwrap());
+        assert!(!level("CLK&GATE&!GCLK", false).unwrap());
+        for when in ["CLK&GATE", "CLK&GATE&!Q", "CLK&GATE&GCLKX", ""] {
+            let error = level(when, true).unwrap_err().to_string();
+            assert!(error.contains("does not end with the output GCLK"), "{when}: {error}");
+        }
+
+        let mut combinational = record.clone();
+        combinational.combinational = true;
+        combinational.states[0].when = "!A".into();
+        for stored in [false, true] {
+            combinational.states[0].stored = stored;
+            assert_eq!(output_level(&combinational, &combinational.states[0]).unwrap(), stored);
+        }
     }
 
     #[test]

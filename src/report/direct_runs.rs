@@ -99,7 +99,7 @@ pub struct StateRow {
     pub when: String,
     pub total: Check,
     pub rails: Vec<(String, Check)>,
-    pub stored: bool,
+    pub output_high: bool,
     pub output_v: f64,
     pub transient_output_v: f64,
     pub output_on_rail: bool,
@@ -145,7 +145,7 @@ impl StateRow {
                 "output at {:.3} V after the transient and {:.3} V at the operating point, {} expected",
                 self.transient_output_v,
                 self.output_v,
-                if self.stored { "high" } else { "low" }
+                if self.output_high { "high" } else { "low" }
             ));
         }
         faults
@@ -182,16 +182,17 @@ pub fn compare(
             rails.push((supply.to_string(), Check::rail(*ours, *theirs)));
         }
         let voltage = record.corner.voltage;
+        let high = direct::output_level(record, state)?;
         let vpb = direct.currents.get("VPB").with_context(|| "direct run has no VPB current".to_string())?;
         rows.push(StateRow {
             when: state.when.clone(),
             total: Check::total(liberty_w[pair], direct.power_w),
             rails,
-            stored: state.stored,
+            output_high: high,
             output_v: direct.output_v,
             transient_output_v: direct.transient_output_v,
-            output_on_rail: direct::on_rail(direct.output_v, voltage, state.stored)
-                && direct::on_rail(direct.transient_output_v, voltage, state.stored),
+            output_on_rail: direct::on_rail(direct.output_v, voltage, high)
+                && direct::on_rail(direct.transient_output_v, voltage, high),
             vpb_share: -voltage * vpb / direct.power_w,
         });
     }
@@ -529,7 +530,7 @@ mod tests {
             when: when.to_string(),
             total: Check::total(ours, direct),
             rails: SUPPLIES.iter().map(|name| (name.to_string(), Check::rail(1e-12, 1e-12))).collect(),
-            stored: true,
+            output_high: true,
             output_v: 1.8,
             transient_output_v: 1.8,
             output_on_rail: true,

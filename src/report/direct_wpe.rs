@@ -278,7 +278,7 @@ scc = 2.0e-5
             when: if high { "A" } else { "!A" }.into(),
             inputs: vec!["A".into()],
             output: "Y".into(),
-            stored: !high,
+            output_high: !high,
             sequence: vec![vector],
             voltage: 1.8,
             temperature: 25.0,

@@ -402,7 +402,7 @@ fn older_model_run(input: &CellInput, run_dir: &Path, setup: &Setup) -> Result<V
     let figures = direct::measure(&run_dir.join(&record.cell), setup, "older model set", &probes)?;
     let mut checks = Vec::new();
     for (index, (probe, figure)) in probes.iter().zip(&figures).enumerate() {
-        if !direct::on_rail(figure.output_v, probe.voltage, probe.stored) {
+        if !direct::on_rail(figure.output_v, probe.voltage, probe.output_high) {
             bail!("{} {}: output at {:.3} V is off its rail in the older-model run", probe.cell, probe.when, figure.output_v);
         }
         checks.push(ModelCheck {
