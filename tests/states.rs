@@ -339,12 +339,14 @@ fn kit_clock_gate_table_at_every_row() {
     assert_eq!(table.steady(&[false, true]).unwrap(), [true]);
     assert_eq!(table.steady(&[true, false]).unwrap(), [false, true]);
 
-    // the description holds the same table
+    // the description holds the same table, as does one written over three lines
     let described = Cell::read(Path::new(CLOCK_GATE)).unwrap();
     let ours = Statetable::parse(described.storage.as_ref().unwrap()).unwrap();
+    let continued = Statetable::parse(&table_group("L L : - : L, \\\n L H : - : H, \\\n H - : - : N")).unwrap();
     for values in [[false, false], [false, true], [true, false], [true, true]] {
         for current in [false, true] {
             assert_eq!(ours.next(&values, current).unwrap(), table.next(&values, current).unwrap());
+            assert_eq!(continued.next(&values, current).unwrap(), table.next(&values, current).unwrap());
         }
     }
 }
