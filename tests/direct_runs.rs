@@ -99,6 +99,7 @@ fn direct_value_matches_printed_currents() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "a made-up 100 pW value passed");
     assert!(stderr.contains("1 of 1 states fail"), "{stderr}");
+    assert!(stderr.contains(": total 100.0000 pW against "), "failing value not printed: {stderr}");
 
     // Hand computation from the printed operating point (D held high, GATE low)
     let printed = std::fs::read_to_string(folder.join("run/sky130_fd_sc_hd__dlxtp_1/op_1.txt")).unwrap();

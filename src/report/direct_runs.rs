@@ -487,6 +487,22 @@ pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutco
     text
 }
 
+/// A failing cell, each failing state beneath it with its figures.
+pub fn failure_text(outcome: &CellOutcome) -> String {
+    if let Some(problem) = &outcome.problem {
+        return format!("{}: {problem}", outcome.cell);
+    }
+    if outcome.rows.is_empty() {
+        return format!("{}: no state compared", outcome.cell);
+    }
+    let failing: Vec<&StateRow> = outcome.rows.iter().filter(|row| !row.passes()).collect();
+    let mut text = format!("{}: {} of {} states fail", outcome.cell, failing.len(), outcome.rows.len());
+    for row in failing {
+        let _ = write!(text, "\n    {}: {}", row.when, row.faults().join(", "));
+    }
+    text
+}
+
 pub fn run(args: Args) -> Result<()> {
     if args.jobs == 0 {
         bail!("--jobs must be at least 1");
@@ -506,14 +522,7 @@ pub fn run(args: Args) -> Result<()> {
     }
     std::fs::write(&args.report, report).with_context(|| format!("writing {}", args.report.display()))?;
 
-    let failed: Vec<String> = outcomes
-        .iter()
-        .filter(|outcome| !outcome.passes())
-        .map(|outcome| match &outcome.problem {
-            Some(problem) => format!("{}: {problem}", outcome.cell),
-            None => format!("{}: {} of {} states fail", outcome.cell, outcome.rows.iter().filter(|row| !row.passes()).count(), outcome.rows.len()),
-        })
-        .collect();
+    let failed: Vec<String> = outcomes.iter().filter(|outcome| !outcome.passes()).map(failure_text).collect();
     if !failed.is_empty() {
         bail!("direct runs fail (report {}):\n  {}", args.report.display(), failed.join("\n  "));
     }
@@ -601,6 +610,30 @@ mod tests {
         let mut missing = row("A", 10e-12, 10e-12);
         missing.rails.pop();
         assert!(!missing.passes());
+    }
+
+    #[test]
+    fn failure_text_names_each_failing_state_with_its_figures() {
+        let outcome = CellOutcome {
+            cell: "demo".into(),
+            record: "demo.json".into(),
+            liberty: "demo.lib".into(),
+            rows: vec![row("A", 10e-12, 10e-12), row("B", 23.891e-12, 12.4337e-12), row("C", 12.4347e-12, 23.8914e-12)],
+            problem: None,
+        };
+        assert_eq!(
+            failure_text(&outcome),
+            "demo: 2 of 3 states fail\n    B: total 23.8910 pW against 12.4337 pW (bound 1.0000 pW)\n    \
+             C: total 12.4347 pW against 23.8914 pW (bound 1.1946 pW)"
+        );
+        let reversed = CellOutcome { rows: outcome.rows.iter().rev().cloned().collect(), ..outcome.clone() };
+        assert!(failure_text(&reversed).starts_with("demo: 2 of 3 states fail\n    C: total 12.4347 pW"));
+
+        let empty = CellOutcome { rows: Vec::new(), ..outcome.clone() };
+        assert!(!empty.passes());
+        assert_eq!(failure_text(&empty), "demo: no state compared");
+        let problem = CellOutcome { problem: Some("record demo.json: no such file".into()), ..outcome };
+        assert_eq!(failure_text(&problem), "demo: record demo.json: no such file");
     }
 
     const SCENARIO: &str = "name = \"demo\"\ndescription = \"Constructed for a test.\"\n\
