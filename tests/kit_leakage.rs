@@ -71,6 +71,8 @@ fn error_matches_hand_calculation() {
     assert_eq!(read(folder.join("failing")), "");
     assert_eq!(read(folder.join("left_out")), "");
     assert!(!report.contains("Support cells"), "{report}");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(stderr, "sky130_fd_sc_hd__dlxtp_1: median |error| 13.2 % against 25 %, pass\n");
 }
 
 #[test]
@@ -83,6 +85,12 @@ fn cell_past_its_bound_is_listed() {
     // 7.1637) in the middle of the six
     let hand = ((18.0 / 8.4088 - 1.0) + (16.0 / 7.1637 - 1.0)) / 2.0 * 100.0;
     assert_eq!(read(folder.join("failing")), format!("sky130_fd_sc_hd__dlxtp_1 {hand:.1}\n"));
+
+    // the median is printed before the run stops
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let line = format!("sky130_fd_sc_hd__dlxtp_1: median |error| {hand:.1} % against 50 %, fail\n");
+    let stop = stderr.find("no cell passes").unwrap();
+    assert!(stderr[..stop].contains(&line), "expected '{line}' before the stop in: {stderr}");
 }
 
 // ----------------------------------------------------------------------

@@ -477,6 +477,23 @@ fn magnitude(value: Option<f64>) -> String {
     value.map(|value| format!("{:.1}", value * 100.0)).unwrap_or_else(|| "none".to_string())
 }
 
+/// One line a cell with its median, bound and result, printed on every run so that the
+/// figures show when no cell passes and no report is read.
+pub fn median_lines(cells: &[CellRows], verdicts: &[CellVerdict]) -> String {
+    let mut text = String::new();
+    for (cell, verdict) in cells.iter().zip(verdicts) {
+        let _ = writeln!(
+            text,
+            "{}: median |error| {} % against {:.0} %, {}",
+            cell.cell,
+            magnitude(Some(verdict.median)),
+            verdict.bound * 100.0,
+            result_text(cell, verdict)
+        );
+    }
+    text
+}
+
 fn margin(value: Option<f64>, bound: f64) -> String {
     value.map(|value| format!("{:+.1}", (bound - value) * 100.0)).unwrap_or_else(|| "none".to_string())
 }
@@ -814,6 +831,7 @@ pub fn run(args: Args) -> Result<()> {
         .map(|(cell, reason)| judge(cell, reason).with_context(|| format!("cell {}", cell.cell)))
         .collect::<Result<_>>()?;
     let class = judge_class(&cells, &verdicts, &reasons);
+    eprint!("{}", median_lines(&cells, &verdicts));
 
     // Outputs
     let run = RunInfo { command: command_line(&args), kit: kit_path, old_models };
@@ -1022,6 +1040,29 @@ mod tests {
         assert_eq!(lists.failing, "sequential_over 25.1\n");
         assert_eq!(lists.leakage_left_out, "support_over\t25.1\nsupport_far\t136.4\n");
         assert_eq!(pending_row("support_over"), "left_out:leakage:support_over");
+    }
+
+    #[test]
+    fn median_lines_give_every_cell_in_order() {
+        let holding = ModelReason::Measured(vec![check(14.0, 9.0, 10.0)]);
+        let cells = vec![
+            cell_rows("sequential_far", false, 0.999, 0.9),
+            cell_rows("support_over", true, 0.251, 0.9),
+            cell_rows("sequential_under", false, 0.249, 0.5),
+            cell_rows("sequential_wide", false, 0.499, 0.9),
+        ];
+        let verdicts: Vec<CellVerdict> = cells.iter().map(|cell| judge(cell, &holding).unwrap()).collect();
+        assert_eq!(
+            median_lines(&cells, &verdicts),
+            "sequential_far: median |error| 99.9 % against 50 %, fail\n\
+             support_over: median |error| 25.1 % against 25 %, leakage left out\n\
+             sequential_under: median |error| 24.9 % against 25 %, pass\n\
+             sequential_wide: median |error| 49.9 % against 50 %, pass\n"
+        );
+        let reversed: Vec<CellRows> = cells.iter().rev().cloned().collect();
+        let verdicts: Vec<CellVerdict> = reversed.iter().map(|cell| judge(cell, &holding).unwrap()).collect();
+        assert!(median_lines(&reversed, &verdicts).starts_with("sequential_wide: median |error| 49.9 %"));
+        assert_eq!(median_lines(&[], &[]), "");
     }
 
     #[test]
