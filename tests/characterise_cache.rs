@@ -118,3 +118,31 @@ fn warm_damaged_and_stale_cache_runs() {
     assert_eq!(counts(&stale), "12 states in 2 cases, 6 simulated, 6 from the cache", "{stale}");
     std::fs::remove_dir_all(&folder).ok();
 }
+
+/// A relative cache folder is taken from the folder characterise starts in. The session
+/// changes into its run folder before the cache is opened, so the Makefile's build/cache
+/// lands in build/run/CELL/build/cache, one cache a cell.
+#[test]
+#[ignore = "listed miss: a relative --cache is opened beneath the run folder"]
+fn relative_cache_folder_is_taken_from_the_start_folder() {
+    let folder = common::scratch("characterise_cache", "relative");
+    let root = std::env::current_dir().unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_alder-leak"))
+        .current_dir(&folder)
+        .arg("characterise")
+        .arg("--cell")
+        .arg(root.join("cells/sky130_fd_sc_hd__inv_1.toml"))
+        .arg("--header")
+        .arg(root.join("headers/tt_025C_1v80.lib"))
+        .arg("--deck")
+        .arg(root.join("decks/leakage_state.sp"))
+        .args(["--library-name", "alder_leak_{scenario}__tt_025C_1v80"])
+        .args(["--cells-dir", "cells", "--records-dir", "records", "--run-dir", "run", "--cache", "cache"])
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let entries = |path: &Path| std::fs::read_dir(path).map(|list| list.count()).unwrap_or(0);
+    assert_eq!(entries(&folder.join("run/cache")), 0, "cache opened beneath the run folder");
+    assert_eq!(entries(&folder.join("cache")), 2);
+    std::fs::remove_dir_all(&folder).ok();
+}
