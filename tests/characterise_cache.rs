@@ -119,11 +119,9 @@ fn warm_damaged_and_stale_cache_runs() {
     std::fs::remove_dir_all(&folder).ok();
 }
 
-/// A relative cache folder is taken from the folder characterise starts in. The session
-/// changes into its run folder before the cache is opened, so the Makefile's build/cache
-/// lands in build/run/CELL/build/cache, one cache a cell.
+/// A relative cache folder is taken from the folder characterise starts in, although the
+/// session changes into its run folder before the cache is opened.
 #[test]
-#[ignore = "listed miss: a relative --cache is opened beneath the run folder"]
 fn relative_cache_folder_is_taken_from_the_start_folder() {
     let folder = common::scratch("characterise_cache", "relative");
     let root = std::env::current_dir().unwrap();

@@ -195,6 +195,7 @@ pub fn run(args: Args) -> Result<()> {
     let kit = KitFiles::from_environment()?;
     let cells_dir = absolute(&args.cells_dir)?;
     let records_dir = absolute(&args.records_dir)?;
+    let cache_dir = args.cache.as_deref().map(absolute).transpose()?;
 
     // inputs
     let cell = Cell::read(&args.cell)?;
@@ -248,7 +249,7 @@ pub fn run(args: Args) -> Result<()> {
     let states = model.states()?;
 
     // cache, keyed by every file the deck opens
-    let cache = match &args.cache {
+    let cache = match &cache_dir {
         Some(folder) => Some(Cache::open(folder)?),
         None => None,
     };
