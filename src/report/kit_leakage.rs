@@ -74,7 +74,8 @@ pub struct Args {
 #[derive(Debug, Clone, PartialEq)]
 pub struct StateRow {
     pub when: String,
-    pub stored: bool,
+    /// Level of the output that the when string names (GCLK of a clock gate is not its stored value)
+    pub output_high: bool,
     pub ours_w: f64,
     pub kit_w: f64,
     /// Shares of the state power from VPB, VPWR and the inputs held high.
@@ -152,8 +153,8 @@ pub fn judge_cell(rows: &[StateRow], model_reason: bool) -> Result<CellVerdict> 
     let bound = if median <= BOUND || !(rail_reason && model_reason) { BOUND } else { WIDE_BOUND };
     Ok(CellVerdict {
         median,
-        median_low: median_error(rows.iter().filter(|row| !row.stored)),
-        median_high: median_error(rows.iter().filter(|row| row.stored)),
+        median_low: median_error(rows.iter().filter(|row| !row.output_high)),
+        median_high: median_error(rows.iter().filter(|row| row.output_high)),
         worst,
         vpb_median,
         rail_reason,
@@ -381,7 +382,7 @@ pub fn rows(input: &CellInput) -> Result<CellRows> {
         let ground = vgnd + vnb;
         rows.push(StateRow {
             when: state.when.clone(),
-            stored: state.stored,
+            output_high: super::direct::output_level(record, state)?,
             ours_w: input.ours_w[index],
             kit_w: input.kit_w[index],
             vpb_share: vpb,
@@ -553,7 +554,7 @@ pub fn render(
             .map(|row| {
                 vec![
                     row.when.clone(),
-                    if row.stored { "1" } else { "0" }.to_string(),
+                    if row.output_high { "1" } else { "0" }.to_string(),
                     picowatts(row.ours_w),
                     picowatts(row.kit_w),
                     percent(row.error()),
@@ -569,8 +570,8 @@ pub fn render(
             &["when", cell.output.as_str(), "ours pW", "kit pW", "error %", "VPB %", "VPWR %", "inputs %", "VGND %", "VNB %"],
             &rows,
         );
-        let count = |stored: Option<bool>| {
-            cell.rows.iter().filter(|row| stored.is_none_or(|value| row.stored == value)).count().to_string()
+        let count = |level: Option<bool>| {
+            cell.rows.iter().filter(|row| level.is_none_or(|value| row.output_high == value)).count().to_string()
         };
         let _ = writeln!(
             text,
@@ -862,10 +863,10 @@ pub fn run(args: Args) -> Result<()> {
 mod tests {
     use super::*;
 
-    fn row(when: &str, stored: bool, ours: f64, kit: f64, vpb: f64) -> StateRow {
+    fn row(when: &str, output_high: bool, ours: f64, kit: f64, vpb: f64) -> StateRow {
         StateRow {
             when: when.to_string(),
-            stored,
+            output_high,
             ours_w: ours,
             kit_w: kit,
             vpb_share: vpb,
