@@ -9,8 +9,9 @@ TOOL     := target/release/alder-leak
 BUILD    := build
 NOMINAL  := alder_leak_nominal__$(CORNER)
 
-# Cells characterised; CI runs this fixed sample whole
-CELLS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
+# Sequential cells, every one characterised in CI
+CELLS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
+            sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dfxtp_4
 # Support cells, characterised for leakage only until their timing is built
 SUPPORT  := sky130_fd_sc_hd__inv_1
 CHARACTERISED := $(CELLS) $(SUPPORT)
@@ -37,7 +38,7 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models direct-runs hand-check wpe-hand-check wpe-reports opensta-states \
+.PHONY: all test unit models kit-leakage direct-runs hand-check wpe-hand-check wpe-reports opensta-states \
         opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
@@ -77,6 +78,8 @@ $(PASSING): $(RECORDS) $(TOOL)
 	    --leakage-left-out $(BUILD)/check/kit_leakage.left_out \
 	    --run-dir $(BUILD)/kit_leakage --jobs $(JOBS)
 
+kit-leakage: $(PASSING)
+
 # Sequential cells that pass; support cells join with their timing tables
 $(LIBRARIES): $(BUILD)/lib/%.lib: $(PASSING)
 	mkdir -p $(dir $@)
@@ -98,6 +101,11 @@ direct-runs-%: $(RECORDS) scenarios/%.toml
 	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
 	    --liberty-dir $(BUILD)/cells/$* --report reports/direct_runs_$*.md \
 	    --run-dir $(BUILD)/direct/$* --jobs $(JOBS)
+
+# Nominal direct runs of one cell, report under build, for the planted faults
+direct-nominal-%: $(BUILD)/records/nominal/%.json
+	$(TOOL) direct-runs $< --liberty-dir $(BUILD)/cells/nominal \
+	    --report $(BUILD)/check/direct_runs_$*.md --run-dir $(BUILD)/direct --jobs 1
 
 hand-check: $(LIBRARY)
 	$(TOOL) hand-check --library $(LIBRARY) $(CELLS:%=$(BUILD)/records/nominal/%.json)

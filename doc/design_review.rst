@@ -81,7 +81,11 @@ where the test does not exist yet.
        a crash and not on value.
      - high
      - The patch edits the netlist text loaded into ngspice (``prepare_netlist``).
-     - Comes with the planted faults (pending ``review:5``).
+     - The signoff fault ``length_double`` (``tests/faults/length_double.patch``) doubles X19's
+       length in ``prepare_netlist``. The cache key holds the filled deck, so every state runs
+       again (``tests/netlist_key.rs`` holds the key change), no ngspice error appears, and
+       ``make direct-nominal-sky130_fd_sc_hd__dfrtp_1`` fails on value: RESET_B&CLK&D&!Q is
+       written as 17.9966 pW against 20.6114 pW from the direct run.
    * - 6
      - OpenSTA with ``create_clock`` on CLK warns and averages the two CLK states.
      - medium
@@ -96,7 +100,10 @@ where the test does not exist yet.
      - medium
      - Swap dfrtp_1's lowest and highest states (12.43 and 23.89 pW). The unit row names signoff,
        kit leakage and direct runs.
-     - Comes with the planted faults (pending ``review:7``).
+     - The signoff fault ``when_swap`` (``tests/faults/when_swap.patch``) exchanges the when
+       strings of those two states in the writer, and the nominal direct runs of dfrtp_1 fail on
+       both (!RESET_B&CLK&!D&!Q written as 23.8910 pW against 12.4337 pW). The unit fault is
+       row 11.
    * - 8
      - Yosys ``abc -liberty`` stops on a library whose only combinational cells are inv_1,
        nand2_1 and nor2_1.
@@ -192,7 +199,12 @@ following table.
      - high
      - The direct runs depend on the per-cell files. kit-leakage prints every cell's median
        before it stops, and the fault is a command entry that expects that median.
-     - Comes with the planted faults (pending ``review:11``).
+     - The signoff fault ``leakage_unit`` (``tests/faults/leakage_unit.patch``) writes 1pW in
+       every per-cell library while the values stay in nW. ``make -k kit-leakage
+       direct-nominal-sky130_fd_sc_hd__dfrtp_1`` prints each cell's median (99.9 %) before
+       kit-leakage stops with no passing cell, and the direct runs on the per-cell files fail on
+       every dfrtp_1 state. ``tests/fault_patches.rs`` holds that every patch applies without
+       fuzz.
    * - 12
      - The kit medians of the support cells are 44 % (inv_1), 25 % (nand2_1), 65 % (nor2_1) and
        136 % (buf_1). A two-state cell with one state free of VPB current cannot show the
