@@ -2,6 +2,7 @@
 // mod.rs      Cell characterisation in one libngspice process
 // ----------------------------------------------------------------------
 
+pub mod capacitance;
 pub mod cell;
 pub mod leakage;
 pub mod lef;
