@@ -35,9 +35,28 @@ fn characterise(folder: &Path, scenario: &Path) -> String {
     stderr
 }
 
+/// The summary of the states, the last line.
 fn counts(stderr: &str) -> String {
     let line = stderr.lines().last().unwrap_or("");
     line.split_once(": ").map(|(_, counts)| counts.to_string()).unwrap_or_default()
+}
+
+/// The summary of the capacitance runs, the line before the last.
+fn pin_counts(stderr: &str) -> String {
+    let line = stderr.lines().rev().nth(1).unwrap_or("");
+    line.split_once(": ").map(|(_, counts)| counts.to_string()).unwrap_or_default()
+}
+
+/// Runs simulated, states and capacitance runs together.
+fn simulated(stderr: &str) -> usize {
+    [counts(stderr), pin_counts(stderr)]
+        .iter()
+        .map(|summary| {
+            let words: Vec<&str> = summary.split_whitespace().collect();
+            let at = words.iter().position(|word| *word == "simulated,").unwrap_or_else(|| panic!("{stderr}"));
+            words[at - 1].parse::<usize>().unwrap()
+        })
+        .sum()
 }
 
 fn outputs(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
@@ -74,11 +93,15 @@ fn warm_damaged_and_stale_cache_runs() {
     // cold, then warm with the records removed: no simulation, the same files
     let cold = characterise(&folder, &scenario);
     assert_eq!(counts(&cold), "12 states in 2 cases, 12 simulated, 0 from the cache", "{cold}");
-    assert_eq!(entries(&folder).len(), 12);
+    assert_eq!(pin_counts(&cold), "8 capacitance runs in 2 cases, 8 simulated, 0 from the cache", "{cold}");
+    assert_eq!(entries(&folder).len(), 20);
     let first = outputs(&folder);
     clear_outputs(&folder);
     let warm = characterise(&folder, &scenario);
     assert_eq!(counts(&warm), "12 states in 2 cases, 0 simulated, 12 from the cache", "{warm}");
+    assert_eq!(pin_counts(&warm), "8 capacitance runs in 2 cases, 0 simulated, 8 from the cache", "{warm}");
+    assert_eq!(warm.matches("x 1pf from ").count(), 8, "{warm}");
+    assert_eq!(warm.matches(", output held, from the cache").count(), 8, "{warm}");
     assert_eq!(outputs(&folder), first);
 
     // a garbled entry and a truncated one are reported, run again and repaired
@@ -87,17 +110,28 @@ fn warm_damaged_and_stale_cache_runs() {
     let text = std::fs::read(&list[1]).unwrap();
     std::fs::write(&list[1], &text[..text.len() / 2]).unwrap();
     let damaged = characterise(&folder, &scenario);
-    assert_eq!(counts(&damaged), "12 states in 2 cases, 2 simulated, 10 from the cache", "{damaged}");
+    assert_eq!(simulated(&damaged), 2, "{damaged}");
     assert_eq!(damaged.matches("cache entry rejected, run again").count(), 2, "{damaged}");
     assert_eq!(outputs(&folder), first);
     let repaired = characterise(&folder, &scenario);
-    assert_eq!(counts(&repaired), "12 states in 2 cases, 0 simulated, 12 from the cache", "{repaired}");
+    assert_eq!(simulated(&repaired), 0, "{repaired}");
+
+    // a damaged capacitance entry is run again, whatever its place in the listing
+    let pin_entry = entries(&folder)
+        .into_iter()
+        .find(|path| std::fs::read_to_string(path).unwrap().contains("\"charge_c\""))
+        .expect("a capacitance entry");
+    std::fs::write(&pin_entry, "not a cache entry\n").unwrap();
+    let damaged_pin = characterise(&folder, &scenario);
+    assert_eq!(pin_counts(&damaged_pin), "8 capacitance runs in 2 cases, 1 simulated, 7 from the cache", "{damaged_pin}");
+    assert_eq!(counts(&damaged_pin), "12 states in 2 cases, 0 simulated, 12 from the cache", "{damaged_pin}");
+    assert_eq!(outputs(&folder), first);
 
     // an entry stored under another key's name is rejected too
     let list = entries(&folder);
     std::fs::copy(&list[2], &list[3]).unwrap();
     let moved = characterise(&folder, &scenario);
-    assert_eq!(counts(&moved), "12 states in 2 cases, 1 simulated, 11 from the cache", "{moved}");
+    assert_eq!(simulated(&moved), 1, "{moved}");
     assert!(moved.contains("holds key"), "{moved}");
 
     // a comment alone: every state hits, and the library and record carry the new file's hash
@@ -106,6 +140,7 @@ fn warm_damaged_and_stale_cache_runs() {
     std::fs::write(&commented, &text).unwrap();
     let comment = characterise(&folder, &commented);
     assert_eq!(counts(&comment), "12 states in 2 cases, 0 simulated, 12 from the cache", "{comment}");
+    assert_eq!(pin_counts(&comment), "8 capacitance runs in 2 cases, 0 simulated, 8 from the cache", "{comment}");
     let hash = sha256_hex(text.as_bytes());
     let library = std::fs::read_to_string(folder.join(format!("cells/demo_wpe/{CELL}.lib"))).unwrap();
     assert!(library.contains(&format!("SHA-256 {hash}")), "{library}");
@@ -116,5 +151,6 @@ fn warm_damaged_and_stale_cache_runs() {
     std::fs::write(&commented, text.replace("kvth0we = 0.012", "kvth0we = 0.015")).unwrap();
     let stale = characterise(&folder, &commented);
     assert_eq!(counts(&stale), "12 states in 2 cases, 6 simulated, 6 from the cache", "{stale}");
+    assert_eq!(pin_counts(&stale), "8 capacitance runs in 2 cases, 4 simulated, 4 from the cache", "{stale}");
     std::fs::remove_dir_all(&folder).ok();
 }

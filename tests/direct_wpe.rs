@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use std::sync::OnceLock;
 
-use alder_leak::characterise::record::{CellRecord, Corner, StateRecord};
+use alder_leak::characterise::record::{Capacitance, CellRecord, Corner, StateRecord};
 use alder_leak::report::direct::{self, Alterations, Measured, Probe, Setup};
 use alder_leak::report::direct_runs::{MODELS, NETLIST};
 use alder_leak::report::direct_wpe;
@@ -76,6 +76,8 @@ fn skeleton(scenario: Option<&Scenario>) -> CellRecord {
         edge_time_s: 0.1e-9,
         states: vec![state(false), state(true)],
         cell_leakage_power: 0.0,
+        capacitive_load_unit: "1pf".into(),
+        capacitance: Capacitance { rule: String::new(), ramp_time_s: 1e-9, settle_time_s: 20e-9, max_step_s: 20e-12, pins: Vec::new() },
     }
 }
 

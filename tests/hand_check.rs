@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------
 
 
-use alder_leak::characterise::record::{CellRecord, Corner, StateRecord};
+use alder_leak::characterise::record::{Capacitance, CellRecord, Corner, StateRecord};
 use alder_leak::liberty::parser;
 use alder_leak::report::hand_check::{check_cell, chosen_state, hand_power_w};
 
@@ -43,6 +43,8 @@ fn record(states: Vec<StateRecord>) -> CellRecord {
         edge_time_s: 0.1e-9,
         states,
         cell_leakage_power: 0.015,
+        capacitive_load_unit: "1pf".into(),
+        capacitance: Capacitance { rule: String::new(), ramp_time_s: 1e-9, settle_time_s: 20e-9, max_step_s: 20e-12, pins: Vec::new() },
     }
 }
 

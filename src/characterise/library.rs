@@ -30,7 +30,7 @@ pub fn mean(values: &[f64]) -> Result<f64> {
 }
 
 /// The cell group: area, leakage, storage, supply pins and pins.
-pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
+pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Result<Group> {
     let mut group = Group::new("cell", vec![Value::quoted(&cell.name)]);
     group.push_simple("area", Value::number(significant(area)));
     group.push_simple("cell_leakage_power", Value::number(record.cell_leakage_power));
@@ -59,12 +59,17 @@ pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
 
     for pin in &cell.pins {
         let mut signal = Group::new("pin", vec![Value::quoted(&pin.name)]);
+        let mut rise_capacitance = None;
         match pin.direction {
             Direction::Input => {
+                let [capacitance, rise, fall] = input_capacitance(record, &pin.name)?;
+                rise_capacitance = Some(rise);
+                signal.push_simple("capacitance", Value::number(capacitance));
                 if pin.clock {
                     signal.push_simple("clock", Value::bare("true"));
                 }
                 signal.push_simple("direction", Value::bare("input"));
+                signal.push_simple("fall_capacitance", Value::number(fall));
             }
             Direction::Output => {
                 signal.push_simple("direction", Value::bare("output"));
@@ -73,9 +78,30 @@ pub fn cell_group(cell: &Cell, area: f64, record: &CellRecord) -> Group {
         }
         signal.push_simple("related_ground_pin", Value::quoted("VGND"));
         signal.push_simple("related_power_pin", Value::quoted("VPWR"));
+        if let Some(rise) = rise_capacitance {
+            signal.push_simple("rise_capacitance", Value::number(rise));
+        }
         group.push_group(signal);
     }
-    group
+    for measured in &record.capacitance.pins {
+        if !cell.inputs().iter().any(|pin| pin.name == measured.pin) {
+            bail!("{}: the record gives a capacitance for {}, which is not an input", cell.name, measured.pin);
+        }
+    }
+    Ok(group)
+}
+
+/// Mean, rise and fall capacitance of an input pin. A pin without them is refused, because
+/// OpenSTA reads a missing capacitance as 0 without a warning.
+fn input_capacitance(record: &CellRecord, pin: &str) -> Result<[f64; 3]> {
+    let Some(measured) = record.capacitance.pin(pin) else {
+        bail!("{}: input pin {pin} has no capacitance in the record", record.cell);
+    };
+    let values = [measured.capacitance, measured.rise.value, measured.fall.value];
+    if let Some(bad) = values.iter().find(|value| !(value.is_finite() && **value > 0.0)) {
+        bail!("{}: input pin {pin} has capacitance {bad}, which is not positive", record.cell);
+    }
+    Ok(values)
 }
 
 #[cfg(test)]

@@ -22,9 +22,10 @@ use crate::spice::{netlist, session::Session, template};
 use crate::wpe::scenario::Scenario;
 use crate::wpe::shift::{self, Shift};
 
+use capacitance::{Choice, Edge};
 use cell::Cell;
 use leakage::{Stepping, StateRun};
-use record::{CellRecord, Corner, StateRecord};
+use record::{Capacitance, CellRecord, Corner, EdgeCapacitance, PinCapacitance, StateRecord};
 use states::Model;
 
 /// Sequence timing: one input change every 20 ns, 100 ps edges.
@@ -161,6 +162,15 @@ pub struct CachedState {
     pub measured: leakage::Measured,
 }
 
+/// One pin edge's result as the cache keeps it, with the same evidence as a state.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CachedCapacitance {
+    pub scenario: String,
+    pub scenario_sha256: Option<String>,
+    pub measured: capacitance::Measured,
+}
+
 /// The measuring rule, part of every cache key, so that a changed rule misses.
 pub fn method_line() -> String {
     format!(
@@ -208,6 +218,7 @@ pub fn run(args: Args) -> Result<()> {
         .with_context(|| format!("header {} has no operating_conditions", args.header.display()))?
         .clone();
     let vdd = conditions.voltage * units.voltage_unit_v;
+    let load_unit = capacitance::load_unit(&header).with_context(|| format!("header {}", args.header.display()))?;
     let subcircuit = netlist::read_subcircuit(&kit.netlist, &cell.name)?;
     cell.check_against(&subcircuit)?;
     let transistors = subcircuit.transistors()?;
@@ -248,6 +259,14 @@ pub fn run(args: Args) -> Result<()> {
     let nominals = shift::nominals(&mut session, INSTANCE, &transistors)?;
     let states = model.states()?;
 
+    // each input pin's state for each edge, the same in every case
+    let mut choices: Vec<[Choice; 2]> = Vec::new();
+    for pin in &input_names {
+        let rise = capacitance::choose(&model, pin, Edge::Rise).with_context(|| format!("{} pin {pin}", cell.name))?;
+        let fall = capacitance::choose(&model, pin, Edge::Fall).with_context(|| format!("{} pin {pin}", cell.name))?;
+        choices.push([rise, fall]);
+    }
+
     // cache, keyed by every file the deck opens
     let cache = match &args.cache {
         Some(folder) => Some(Cache::open(folder)?),
@@ -258,6 +277,7 @@ pub fn run(args: Args) -> Result<()> {
         None => None,
     };
     let (mut simulated, mut cached) = (0, 0);
+    let (mut pins_simulated, mut pins_cached) = (0, 0);
 
     for case in &cases {
         let applied = match &case.scenario {
@@ -342,6 +362,85 @@ pub fn run(args: Args) -> Result<()> {
                 windows: measured.windows,
             });
         }
+
+        // input pin capacitance on the same loaded circuit
+        let mut pins = Vec::new();
+        for pair in &choices {
+            let mut edges = Vec::new();
+            for choice in pair {
+                let run = capacitance::Run::new(&model, choice)?;
+                let when = model.when(&choice.state)?;
+                let expected = format!(
+                    "{} {} from {when}, {} {}",
+                    choice.pin,
+                    choice.edge.name(),
+                    choice.method.name(),
+                    run.output
+                );
+                let mut commands = vec![capacitance::method_line(STEPPING), expected];
+                commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
+                commands.extend(capacitance::commands(&run, vdd, STEPPING));
+                let key = opened.as_ref().map(|files| {
+                    cache::key(&KeyParts { deck: &deck, commands: &commands, spiceinit: SPICEINIT, ngspice: &ngspice, files })
+                });
+                let label = format!("{} {} pin {} {}", cell.name, case.name, choice.pin, choice.edge.name());
+                let stored = match (&cache, &key) {
+                    (Some(cache), Some(key)) => match cache.get::<CachedCapacitance>(key)? {
+                        Lookup::Hit(entry) => Some(entry.measured),
+                        Lookup::Absent => None,
+                        Lookup::Rejected(reason) => {
+                            eprintln!("{label}: cache entry rejected, run again: {reason}");
+                            None
+                        }
+                    },
+                    _ => None,
+                };
+                let from_cache = stored.is_some();
+                let measured = match stored {
+                    Some(measured) => {
+                        pins_cached += 1;
+                        measured
+                    }
+                    None => {
+                        let measured = capacitance::measure(&mut session, &run, vdd, STEPPING)
+                            .with_context(|| format!("{label} from {when}"))?;
+                        pins_simulated += 1;
+                        if let (Some(cache), Some(key)) = (&cache, &key) {
+                            let entry = CachedCapacitance {
+                                scenario: case.name.clone(),
+                                scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
+                                measured: measured.clone(),
+                            };
+                            cache.put(key, &entry)?;
+                        }
+                        measured
+                    }
+                };
+                let value = library::significant(measured.capacitance_f / units.capacitive_load_unit_f);
+                eprintln!(
+                    "{label}: {value} x {load_unit} from {when}, {}{}",
+                    choice.method.name(),
+                    if from_cache { ", from the cache" } else { "" }
+                );
+                edges.push(EdgeCapacitance {
+                    when,
+                    inputs: model.named(&choice.state.vector),
+                    stored: choice.state.stored,
+                    output_high: run.output_before,
+                    method: choice.method,
+                    sequence: run.sequence.iter().map(|vector| model.named(vector)).collect(),
+                    measured,
+                    value,
+                });
+            }
+            let [rise, fall]: [EdgeCapacitance; 2] = edges.try_into().expect("two edges a pin");
+            pins.push(PinCapacitance {
+                pin: pair[0].pin.clone(),
+                capacitance: library::significant((rise.value + fall.value) / 2.0),
+                rise,
+                fall,
+            });
+        }
         if case.scenario.is_some() {
             shift::restore(&mut session, &nominals)?;
         }
@@ -371,6 +470,14 @@ pub fn run(args: Args) -> Result<()> {
             edge_time_s: STEPPING.edge_s,
             states: records,
             cell_leakage_power: library::mean(&values)?,
+            capacitive_load_unit: load_unit.clone(),
+            capacitance: Capacitance {
+                rule: capacitance::rule(&model).to_string(),
+                ramp_time_s: capacitance::RAMP_S,
+                settle_time_s: capacitance::SETTLE_S,
+                max_step_s: capacitance::MAX_STEP_S,
+                pins,
+            },
         };
 
         // single-cell library
@@ -379,7 +486,7 @@ pub fn run(args: Args) -> Result<()> {
         if let Some(scenario) = &case.scenario {
             library_group.items.insert(1, crate::liberty::Item::Comment(scenario_comment(scenario)));
         }
-        library_group.push_group(library::cell_group(&cell, area, &record));
+        library_group.push_group(library::cell_group(&cell, area, &record)?);
         let text = writer::write(&library_group);
         let output = cells_dir.join(&case.name).join(format!("{}.lib", cell.name));
         let record_path = records_dir.join(&case.name).join(format!("{}.json", cell.name));
@@ -396,6 +503,12 @@ pub fn run(args: Args) -> Result<()> {
         std::fs::write(&partial, text)?;
         std::fs::rename(&partial, &output)?;
     }
+    eprintln!(
+        "{}: {} capacitance runs in {} cases, {pins_simulated} simulated, {pins_cached} from the cache",
+        cell.name,
+        pins_simulated + pins_cached,
+        cases.len()
+    );
     eprintln!(
         "{}: {} states in {} cases, {simulated} simulated, {cached} from the cache",
         cell.name,

@@ -8,6 +8,8 @@ use std::path::Path;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
+use super::capacitance::{Edge, Measured, Method};
+
 /// Everything measured for one cell in one scenario, written next to its Liberty file.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -42,6 +44,9 @@ pub struct CellRecord {
     pub states: Vec<StateRecord>,
     /// Mean of the states' values, in leakage_power_unit.
     pub cell_leakage_power: f64,
+    /// The header's capacitive_load_unit, as one word (e.g. "1pf").
+    pub capacitive_load_unit: String,
+    pub capacitance: Capacitance,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -83,6 +88,63 @@ pub struct Window {
     pub points: usize,
     pub power_w: f64,
     pub currents: BTreeMap<String, f64>,
+}
+
+/// Input pin capacitance, each edge taken as charge over swing on a ramp of the pin.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Capacitance {
+    /// How each pin's state was picked.
+    pub rule: String,
+    /// Ramp from 0 to 100 % of the supply, one step after the state's last vector.
+    pub ramp_time_s: f64,
+    /// Settling after the ramp, inside the integral.
+    pub settle_time_s: f64,
+    pub max_step_s: f64,
+    pub pins: Vec<PinCapacitance>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise: EdgeCapacitance,
+    pub fall: EdgeCapacitance,
+    /// Mean of the rise and fall values, in capacitive_load_unit.
+    pub capacitance: f64,
+}
+
+/// One edge of one pin: the state it starts from and what was measured.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct EdgeCapacitance {
+    /// When string of the state before the edge.
+    pub when: String,
+    pub inputs: BTreeMap<String, bool>,
+    pub stored: bool,
+    /// Output level before the edge.
+    pub output_high: bool,
+    pub method: Method,
+    /// Input vectors from power-up to the state; the ramp follows one step after the last.
+    pub sequence: Vec<BTreeMap<String, bool>>,
+    pub measured: Measured,
+    /// capacitance_f in capacitive_load_unit, rounded to six significant digits.
+    pub value: f64,
+}
+
+impl Capacitance {
+    pub fn pin(&self, name: &str) -> Option<&PinCapacitance> {
+        self.pins.iter().find(|pin| pin.pin == name)
+    }
+}
+
+impl PinCapacitance {
+    pub fn edge(&self, edge: Edge) -> &EdgeCapacitance {
+        match edge {
+            Edge::Rise => &self.rise,
+            Edge::Fall => &self.fall,
+        }
+    }
 }
 
 impl CellRecord {
