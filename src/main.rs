@@ -31,6 +31,8 @@ enum Action {
     DirectRuns(report::direct_runs::Args),
     /// Compare written leakage with the kit's shipped Liberty
     KitLeakage(report::kit_leakage::Args),
+    /// Compare one pin's written capacitance with small-signal AC runs over its swing
+    CapacitanceCheck(report::capacitance_check::Args),
     /// Hand calculation of one state's written leakage and the cell mean
     HandCheck(report::hand_check::Args),
     /// Nominal against scenario leakage of every state, with the channel currents
@@ -56,6 +58,7 @@ fn main() {
         Action::Parse(args) => liberty::parser::run(args),
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),
+        Action::CapacitanceCheck(args) => report::capacitance_check::run(args),
         Action::HandCheck(args) => report::hand_check::run(args),
         Action::WpeReport(args) => report::wpe_leakage::run(args),
         Action::WpeHandCheck(args) => report::wpe_hand_check::run(args),

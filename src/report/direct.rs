@@ -323,16 +323,16 @@ impl Alterations {
     }
 }
 
-fn node(instance: usize, pin: &str) -> String {
+pub fn node(instance: usize, pin: &str) -> String {
     format!("s{instance}_{}", pin.to_ascii_lowercase())
 }
 
-fn source(instance: usize, pin: &str) -> String {
+pub fn source(instance: usize, pin: &str) -> String {
     format!("v{instance}_{}", pin.to_ascii_lowercase())
 }
 
 /// Nodes of instance `instance` that no source drives: internal ones and outputs.
-fn free_nodes(instance: usize, probe: &Probe, ports: &Ports) -> Vec<String> {
+pub fn free_nodes(instance: usize, probe: &Probe, ports: &Ports) -> Vec<String> {
     let driven: BTreeSet<String> =
         SUPPLIES.iter().map(|pin| pin.to_string()).chain(probe.inputs.iter().cloned()).collect();
     let mut nodes: Vec<String> =
@@ -490,7 +490,7 @@ pub fn operating_point_deck(
     fill(setup, filling, alterations, probes.len())
 }
 
-fn transient_file(instance: usize) -> String {
+pub fn transient_file(instance: usize) -> String {
     format!("transient_{instance}.txt")
 }
 

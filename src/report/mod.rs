@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 
 pub mod batch;
+pub mod capacitance_check;
 pub mod direct;
 pub mod direct_runs;
 pub mod direct_wpe;
