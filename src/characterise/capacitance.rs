@@ -560,6 +560,15 @@ mod tests {
         assert!(evaluate(&waves, &run, 1.8, STEPPING).is_ok());
         waves.output_v[60] = 1.619;
         assert!(evaluate(&waves, &run, 1.8, STEPPING).is_err());
+
+        // a rise to 0.18 V stays on the low rail, to 0.181 V leaves it
+        run.output_before = false;
+        waves.output_v = vec![0.0; waves.time.len()];
+        waves.output_v[70] = 0.18;
+        assert!(evaluate(&waves, &run, 1.8, STEPPING).is_ok());
+        waves.output_v[70] = 0.181;
+        let error = evaluate(&waves, &run, 1.8, STEPPING).unwrap_err();
+        assert!(error.to_string().contains("leaves its low rail (0.0000 V to 0.1810 V)"), "{error}");
     }
 
     #[test]

@@ -262,9 +262,9 @@ pub fn run(args: Args) -> Result<()> {
     // each input pin's state for each edge, the same in every case
     let mut choices: Vec<[Choice; 2]> = Vec::new();
     for pin in &input_names {
-        let rise = capacitance::choose(&model, pin, Edge::Rise).with_context(|| format!("{} pin {pin}", cell.name))?;
-        let fall = capacitance::choose(&model, pin, Edge::Fall).with_context(|| format!("{} pin {pin}", cell.name))?;
-        choices.push([rise, fall]);
+        let [rise, fall] =
+            Edge::BOTH.map(|edge| capacitance::choose(&model, pin, edge).with_context(|| format!("{} pin {pin}", cell.name)));
+        choices.push([rise?, fall?]);
     }
 
     // cache, keyed by every file the deck opens

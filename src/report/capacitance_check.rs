@@ -214,7 +214,6 @@ pub struct Checked {
     pub written_c: f64,
     pub small_signal_c: f64,
     pub difference: f64,
-    pub capacitances_f: Vec<f64>,
 }
 
 /// Small-signal capacitance at each bias, with the bias and the output checked at each: the
@@ -290,7 +289,7 @@ pub fn check(folder: &Path, setup: &Setup, record: &CellRecord, pin: &str, edge:
     let small_signal_c = integrate(&biases(probe.voltage), &capacitances_f, 0.0, probe.voltage);
     let written_c = written.value * unit_f * probe.voltage;
     let difference = compare(written_c, small_signal_c)?;
-    Ok(Checked { written_c, small_signal_c, difference, capacitances_f })
+    Ok(Checked { written_c, small_signal_c, difference })
 }
 
 pub fn run(args: Args) -> Result<()> {
