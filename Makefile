@@ -26,7 +26,7 @@ RECORDS   := $(CHARACTERISED:%=$(BUILD)/records/nominal/%.json)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
 LIBRARIES := $(foreach case,$(CASES),$(BUILD)/lib/$(case)/alder_leak_$(case)__$(CORNER).lib)
 WRITTEN   := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/cells/$(case)/%.lib))
-SOURCES   := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
+SOURCES   := $(shell find src -name '*.rs') $(wildcard decks/*.sp) Cargo.toml Cargo.lock build.rs
 
 # Edit operations on the kit's tt library and on the merged library, written under build/ only
 KIT_TT    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -38,7 +38,7 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models kit-leakage direct-runs hand-check wpe-hand-check wpe-reports opensta-states \
+.PHONY: all test unit models kit-leakage direct-runs hand-check capacitance-check wpe-hand-check wpe-reports opensta-states \
         opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
@@ -109,6 +109,14 @@ direct-nominal-%: $(BUILD)/records/nominal/%.json
 
 hand-check: $(LIBRARY)
 	$(TOOL) hand-check --library $(LIBRARY) $(CELLS:%=$(BUILD)/records/nominal/%.json)
+
+# One pin's written capacitance against small-signal AC runs over its swing, at nominal and
+# under the largest scenario
+capacitance-check: $(RECORDS) $(BUILD)/records/wpe_p3/sky130_fd_sc_hd__dlclkp_1.json
+	$(TOOL) capacitance-check --record $(BUILD)/records/nominal/sky130_fd_sc_hd__dfrtp_1.json --pin D \
+	    --edge rise --run-dir $(BUILD)/capacitance_check/nominal
+	$(TOOL) capacitance-check --record $(BUILD)/records/wpe_p3/sky130_fd_sc_hd__dlclkp_1.json --pin CLK \
+	    --edge fall --run-dir $(BUILD)/capacitance_check/wpe_p3
 
 # Channel currents of inv_1 under each scenario against a 10 mV run (design review finding 2)
 wpe-hand-check: $(SCENARIOS:%=wpe-hand-check-%)
@@ -194,7 +202,7 @@ test:
 	$(call stage,unit tests,unit)
 	$(call stage,models,-j $(JOBS) all)
 	$(call stage,direct runs,direct-runs)
-	$(call stage,hand check,hand-check)
+	$(call stage,hand check,hand-check capacitance-check)
 	$(call stage,wpe hand check,wpe-hand-check)
 	$(call stage,wpe reports,wpe-reports)
 	$(call stage,opensta states,opensta-states)
