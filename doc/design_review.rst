@@ -272,7 +272,11 @@ built yet, so each stands in ``signoff/pending`` under its number.
      - high
      - Support-cell inputs are measured with the output switching, on the arc's own side
        state, and the writer refuses an input pin without a capacitance.
-     - Comes with the support cells (pending ``review:16``).
+     - The writer refuses an input pin without a capacitance, or with one that is not positive
+       (``tests/cell_group.rs``). inv_1's A is measured with the output switching (2.0576 fF
+       rising, 2.0554 fF falling at nominal), and a cell with storage is refused that method
+       (``tests/capacitance_session.rs``). The timed paths come with the support cells
+       (pending ``review:16``).
    * - 17
      - An inv_1 chain timed stage by stage with straight ramps misses the whole-path run by
        2 % at 0.1 ns up to 18 % at 1.5 ns into 0.5 fF, because of the next gate's Miller charge.

@@ -177,6 +177,7 @@ fn relative_cache_folder_is_taken_from_the_start_folder() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let entries = |path: &Path| std::fs::read_dir(path).map(|list| list.count()).unwrap_or(0);
     assert_eq!(entries(&folder.join("run/cache")), 0, "cache opened beneath the run folder");
-    assert_eq!(entries(&folder.join("cache")), 2);
+    // two states and the two edges of A
+    assert_eq!(entries(&folder.join("cache")), 4);
     std::fs::remove_dir_all(&folder).ok();
 }

@@ -50,9 +50,23 @@ the `.spiceinit`, the ngspice version and every model file that the deck opens, 
 unchanged inputs simulates nothing. The scenario's name and file hash in a library are read
 from the scenario file, never from the cache.
 
-`alder-leak kit-leakage` compares the nominal states with the kit's tt library and decides which
-cells the merged libraries hold, and `alder-leak merge` joins them for nominal and for each
-scenario. inv_1 is characterised for leakage as a support cell. Its kit median misses the bound,
+The same process measures every input pin's capacitance as charge over swing. The pin is ramped
+from rail to rail in 1 ns from a state where the edge moves neither the stored value nor the
+output, and the current of its source is integrated over the ramp and 20 ns after it. The rise
+and fall values and their mean are written as `rise_capacitance`, `fall_capacitance` and
+`capacitance`, and the writer refuses an input pin without them, because OpenSTA reads a missing
+capacitance as 0. inv_1 switches its output in every state, so its input is measured with the
+output switching. The kit's cell netlists hold transistors only, with no capacitor, and the
+measured values lie below the kit's tables (dfrtp_1's D is 1.09 fF in `make test` against the
+kit's 1.98 fF). The cause of that gap has not been measured.
+
+The six sequential cells are sky130_fd_sc_hd__dfrtp_1, __sdfxtp_1, __edfxtp_1, __dlxtp_1,
+__dlclkp_1 (an integrated clock gate, modelled by its `statetable`) and __dfxtp_4, with 12, 32,
+16, 6, 6 and 8 states. `alder-leak kit-leakage` compares the nominal states with the kit's tt
+library and decides which cells the merged libraries hold, and `alder-leak merge` joins them for
+nominal and for each scenario. In `make test` dfrtp_1, dlxtp_1 and dlclkp_1 pass, and sdfxtp_1
+(median 71.6 %), edfxtp_1 (57.1 %) and dfxtp_4 (137.2 %) miss the bound, so they are left out of
+every written library and stand in `signoff/pending` with their medians. inv_1 is characterised for leakage as a support cell. Its kit median misses the bound,
 so its `leakage_power` groups are left out and listed, and it joins the written libraries with
 its timing tables in a later release. The kit comparison and its rules are given in "alder-leak
 kit leakage comparison".
@@ -86,7 +100,7 @@ edit operations".
 | unit tests | `cargo test`: parser, writer and round trip over every installed corner, a fuzz test of the parser, edit operations with their hand conversions, state enumeration, settle rule, scenario files and their generator, the sign of the shift, the cache |
 | models | characterisation of the cells at nominal and under each scenario, and the kit comparison (`reports/kit_leakage.md`) |
 | direct runs | every state of every scenario against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`) |
-| hand check | one state a cell and the cell mean against the rail currents |
+| hand check | one state a cell and the cell mean against the rail currents; one pin's charge against small-signal AC runs over its swing (`capacitance-check`, 5 %) |
 | wpe hand check | inv_1's channel currents under each scenario against a second run with one device moved by 10 mV |
 | wpe reports | every state's nominal and scenario power, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md`) |
 | opensta states | OpenSTA reads each written library with no warning, and an instance held in each state reads that state's value within 0.1 %; the scaled library and the kit's tt library with our leakage put in (from 1nW, 1pW and 1uW sources) read the merged library's values |
