@@ -171,6 +171,22 @@ pub struct CachedCapacitance {
     pub measured: capacitance::Measured,
 }
 
+/// The cached entry under `key`, none without a cache or an entry. A rejected entry is reported
+/// under `label` and run again.
+fn cached<T: serde::de::DeserializeOwned>(cache: Option<&Cache>, key: Option<&String>, label: &str) -> Result<Option<T>> {
+    let (Some(cache), Some(key)) = (cache, key) else {
+        return Ok(None);
+    };
+    Ok(match cache.get::<T>(key)? {
+        Lookup::Hit(entry) => Some(entry),
+        Lookup::Absent => None,
+        Lookup::Rejected(reason) => {
+            eprintln!("{label}: cache entry rejected, run again: {reason}");
+            None
+        }
+    })
+}
+
 /// The measuring rule, part of every cache key, so that a changed rule misses.
 pub fn method_line() -> String {
     format!(
@@ -277,7 +293,12 @@ pub fn run(args: Args) -> Result<()> {
         Some(_) => Some(cache::opened_files(&deck, &std::env::current_dir()?)?),
         None => None,
     };
-    let (mut simulated, mut cached) = (0, 0);
+    let key_of = |commands: &[String]| {
+        opened.as_ref().map(|files| {
+            cache::key(&KeyParts { deck: &deck, commands, spiceinit: SPICEINIT, ngspice: &ngspice, files })
+        })
+    };
+    let (mut simulated, mut states_cached) = (0, 0);
     let (mut pins_simulated, mut pins_cached) = (0, 0);
 
     for case in &cases {
@@ -302,20 +323,9 @@ pub fn run(args: Args) -> Result<()> {
             let mut commands = vec![method_line(), expected];
             commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
             commands.extend(leakage::commands(&run, vdd, STEPPING));
-            let key = opened.as_ref().map(|files| {
-                cache::key(&KeyParts { deck: &deck, commands: &commands, spiceinit: SPICEINIT, ngspice: &ngspice, files })
-            });
-            let stored = match (&cache, &key) {
-                (Some(cache), Some(key)) => match cache.get::<CachedState>(key)? {
-                    Lookup::Hit(entry) => Some(entry.measured),
-                    Lookup::Absent => None,
-                    Lookup::Rejected(reason) => {
-                        eprintln!("{} {} {when}: cache entry rejected, run again: {reason}", cell.name, case.name);
-                        None
-                    }
-                },
-                _ => None,
-            };
+            let key = key_of(&commands);
+            let label = format!("{} {} {when}", cell.name, case.name);
+            let stored = cached::<CachedState>(cache.as_ref(), key.as_ref(), &label)?.map(|entry| entry.measured);
             let from_cache = stored.is_some();
             let measured = match stored {
                 Some(measured) => measured,
@@ -327,7 +337,7 @@ pub fn run(args: Args) -> Result<()> {
                 }
             };
             if from_cache {
-                cached += 1;
+                states_cached += 1;
             }
             let value = library::significant(measured.power_w / units.leakage_power_unit_w);
             if !(value > 0.0) {
@@ -381,21 +391,10 @@ pub fn run(args: Args) -> Result<()> {
                 let mut commands = vec![capacitance::method_line(STEPPING), expected];
                 commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
                 commands.extend(capacitance::commands(&run, vdd, STEPPING));
-                let key = opened.as_ref().map(|files| {
-                    cache::key(&KeyParts { deck: &deck, commands: &commands, spiceinit: SPICEINIT, ngspice: &ngspice, files })
-                });
+                let key = key_of(&commands);
                 let label = format!("{} {} pin {} {}", cell.name, case.name, choice.pin, choice.edge.name());
-                let stored = match (&cache, &key) {
-                    (Some(cache), Some(key)) => match cache.get::<CachedCapacitance>(key)? {
-                        Lookup::Hit(entry) => Some(entry.measured),
-                        Lookup::Absent => None,
-                        Lookup::Rejected(reason) => {
-                            eprintln!("{label}: cache entry rejected, run again: {reason}");
-                            None
-                        }
-                    },
-                    _ => None,
-                };
+                let stored =
+                    cached::<CachedCapacitance>(cache.as_ref(), key.as_ref(), &label)?.map(|entry| entry.measured);
                 let from_cache = stored.is_some();
                 let measured = match stored {
                     Some(measured) => {
@@ -511,9 +510,9 @@ pub fn run(args: Args) -> Result<()> {
         cases.len()
     );
     eprintln!(
-        "{}: {} states in {} cases, {simulated} simulated, {cached} from the cache",
+        "{}: {} states in {} cases, {simulated} simulated, {states_cached} from the cache",
         cell.name,
-        simulated + cached,
+        simulated + states_cached,
         cases.len()
     );
     Ok(())
