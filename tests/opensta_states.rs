@@ -59,11 +59,11 @@ fn committed_library_passes() {
     let output = opensta_states(&[Path::new(COMMITTED)], &["--run-dir", &run_dir(&folder)], None);
     let printed = passes(&output);
     assert!(printed.starts_with("OpenSTA 3.1.0, limit 0.1 % of each Liberty value\n"), "{printed}");
-    for (cell, count) in [(DFRTP, 12), (DLXTP, 6)] {
+    for (cell, count) in [(DFRTP, 12), (DLXTP, 6), ("sky130_fd_sc_hd__dlclkp_1", 6)] {
         let line = printed.lines().find(|line| line.contains(cell)).unwrap();
         assert!(line.contains(&format!("{count} states")) && line.ends_with("  pass"), "{line}");
     }
-    assert!(printed.contains("1 library, 2 cells, 18 states") && printed.contains(", 0 faults"), "{printed}");
+    assert!(printed.contains("1 library, 3 cells, 24 states") && printed.contains(", 0 faults"), "{printed}");
 }
 
 #[test]
