@@ -58,13 +58,17 @@ $(TOOL): $(SOURCES)
 
 CASE_OUTPUTS := $(foreach case,$(CASES),$(BUILD)/cells/$(case)/%.lib $(BUILD)/records/$(case)/%.json)
 
+# A line a cell at its start and end and one a state as it settles, on the terminal and in the log
 $(CASE_OUTPUTS) &: cells/%.toml headers/$(CORNER).lib decks/leakage_state.sp $(SCENARIO_FILES) $(TOOL)
-	mkdir -p $(BUILD)/log
-	$(TOOL) characterise --cell $< --header headers/$(CORNER).lib \
-	    --library-name 'alder_leak_{scenario}__$(CORNER)' $(SCENARIO_FILES:%=--scenario %) \
-	    --cells-dir $(BUILD)/cells --records-dir $(BUILD)/records --cache $(CACHE) \
-	    --run-dir $(BUILD)/run/$* > $(BUILD)/log/$*.log 2>&1 \
-	    || { tail -n 20 $(BUILD)/log/$*.log; exit 1; }
+	@mkdir -p $(BUILD)/log
+	@set -o pipefail; start=$$(date +%s); { \
+	    echo "== characterise $*: started $$(date -u +%H:%M:%S), nominal and $(words $(SCENARIOS)) scenarios"; \
+	    $(TOOL) characterise --cell $< --header headers/$(CORNER).lib \
+	        --library-name 'alder_leak_{scenario}__$(CORNER)' $(SCENARIO_FILES:%=--scenario %) \
+	        --cells-dir $(BUILD)/cells --records-dir $(BUILD)/records --cache $(CACHE) \
+	        --run-dir $(BUILD)/run/$* 2>&1; status=$$?; \
+	    echo "== characterise $*: ended after $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status; \
+	} | tee $(BUILD)/log/$*.log
 
 # ----------------------------------------------------------------------
 # Kit comparison decides which cells the libraries hold
@@ -128,10 +132,12 @@ wpe-hand-check-%: $(RECORDS) scenarios/%.toml
 
 wpe-reports: $(SCENARIOS:%=wpe-report-%)
 
-wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES)
+# Cells outside the libraries take their kit median from kit-leakage's lists
+wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
 	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
 	    --liberty-dir $(BUILD)/cells/$* --library $(BUILD)/lib/$*/alder_leak_$*__$(CORNER).lib \
-	    --report reports/leakage_$*.md \
+	    --report reports/leakage_$*.md --svg reports/leakage_$*.svg \
+	    --kit-list $(BUILD)/check/kit_leakage.failing --kit-list $(BUILD)/check/kit_leakage.left_out \
 	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$*
 
 # ----------------------------------------------------------------------

@@ -8,4 +8,5 @@ pub mod edit;
 pub mod liberty;
 pub mod report;
 pub mod spice;
+pub mod verify;
 pub mod wpe;

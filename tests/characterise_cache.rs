@@ -95,6 +95,22 @@ fn warm_damaged_and_stale_cache_runs() {
     assert_eq!(counts(&cold), "12 states in 2 cases, 12 simulated, 0 from the cache", "{cold}");
     assert_eq!(pin_counts(&cold), "8 capacitance runs in 2 cases, 8 simulated, 0 from the cache", "{cold}");
     assert_eq!(entries(&folder).len(), 20);
+
+    // one progress line a state, with the written value and the windows used
+    for case in ["nominal", "demo_wpe"] {
+        let record = CellRecord::read(&folder.join(format!("records/{case}/{CELL}.json"))).unwrap();
+        assert_eq!(record.states.len(), 6);
+        for (index, state) in record.states.iter().enumerate() {
+            let line = format!(
+                "{CELL} {case} state {} of 6: {} {} x 1nW ({} windows)",
+                index + 1,
+                state.when,
+                state.value,
+                state.windows.len()
+            );
+            assert!(cold.lines().any(|printed| printed == line), "no line {line:?} in {cold}");
+        }
+    }
     let first = outputs(&folder);
     clear_outputs(&folder);
     let warm = characterise(&folder, &scenario);

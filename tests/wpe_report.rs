@@ -64,6 +64,7 @@ fn write_case(folder: &Path, scenario: Option<&str>, currents: BTreeMap<String, 
 fn case(name: &str) -> PathBuf {
     let folder = common::scratch("wpe_report", name);
     std::fs::write(folder.join("demo.toml"), SCENARIO).unwrap();
+    std::fs::write(folder.join("kit.failing"), "").unwrap();
     write_case(&folder, None, currents(20.0, 1000.0, 1010.0, 10.0), 1.836);
     write_case(&folder, Some(SCENARIO), currents(15.0, 1000.0, 1007.0, 8.0), 1.827);
     folder
@@ -90,6 +91,10 @@ fn report_with_library(folder: &Path, library: &Path) -> Output {
         .arg(library)
         .arg("--report")
         .arg(folder.join("leakage_demo.md"))
+        .arg("--svg")
+        .arg(folder.join("leakage_demo.svg"))
+        .arg("--kit-list")
+        .arg(folder.join("kit.failing"))
         .output()
         .unwrap()
 }
@@ -110,11 +115,21 @@ fn ratios_of_the_written_values_and_the_channel() {
     assert!(text.contains("median total ratio is 0.9951 and the median channel ratio is 0.7000"), "{text}");
     assert!(text.contains(&format!("Over the 1 states of the cells that the merged library holds ({CELL})")), "{text}");
     assert!(!text.contains("does not hold this cell"), "{text}");
+
+    // 1000 fA from VPB at 1.8 V is 1.8 pW of 1.836 pW
+    assert!(text.contains("VPB well current draws a median of 98.0 % of a state's leakage power (1 of 1 states above 80 %)"), "{text}");
+    let summary = report_row(&text, CELL);
+    assert_eq!(&summary[1..], ["held", "1", "D&!GATE&Q", "1.8270", "D&!GATE&Q", "1.8270", "0.9951", "0.7000"], "{summary:?}");
+    assert_eq!(report_row(&text, "0.995 to 1")[1], "1", "{text}");
+    assert_eq!(report_row(&text, "below 0.95")[1], "0", "{text}");
+    let svg = std::fs::read_to_string(folder.join("leakage_demo.svg")).unwrap();
+    assert!(svg.starts_with("<svg") || svg.starts_with("<?xml"), "{svg}");
 }
 
 #[test]
 fn cell_outside_the_merged_library_is_marked() {
     let folder = case("outside");
+    std::fs::write(folder.join("kit.failing"), format!("{CELL} 57.1\n")).unwrap();
     let merged = folder.join("merged.lib");
     let text = std::fs::read_to_string(folder.join(format!("cells/demo/{CELL}.lib"))).unwrap().replace(CELL, "nokit_other");
     std::fs::write(&merged, text).unwrap();
@@ -125,6 +140,36 @@ fn cell_outside_the_merged_library_is_marked() {
     assert!(text.contains(&format!("Outside the written libraries: {CELL}.")), "{text}");
     assert!(text.contains("The merged library holds none of these cells."), "{text}");
     assert_eq!(report_row(&text, "D&!GATE&Q")[3], "0.9951");
+    assert_eq!(report_row(&text, CELL)[1], "left out, kit median 57.1 %");
+}
+
+#[test]
+fn cell_outside_the_library_and_every_kit_list_fails() {
+    let folder = case("outside_unlisted");
+    let merged = folder.join("merged.lib");
+    let text = std::fs::read_to_string(folder.join(format!("cells/demo/{CELL}.lib"))).unwrap().replace(CELL, "nokit_other");
+    std::fs::write(&merged, text).unwrap();
+    fails_with(&report_with_library(&folder, &merged), "lies outside the merged library but stands in no kit list");
+}
+
+#[test]
+fn garbled_or_missing_kit_list_fails() {
+    let folder = case("kit_garbled");
+    std::fs::write(folder.join("kit.failing"), format!("{CELL}\n")).unwrap();
+    fails_with(&report(&folder), "is not CELL MEDIAN");
+    std::fs::remove_file(folder.join("kit.failing")).unwrap();
+    fails_with(&report(&folder), "reading kit list");
+}
+
+#[test]
+fn empty_record_set_fails() {
+    let folder = case("empty");
+    let path = folder.join(format!("records/demo/{CELL}.json"));
+    let mut record = CellRecord::read(&path).unwrap();
+    record.states.clear();
+    record.write(&path).unwrap();
+    fails_with(&report(&folder), "holds no states");
+    assert!(!folder.join("leakage_demo.md").exists());
 }
 
 #[test]

@@ -50,6 +50,10 @@ the `.spiceinit`, the ngspice version and every model file that the deck opens, 
 unchanged inputs simulates nothing. The scenario's name and file hash in a library are read
 from the scenario file, never from the cache.
 
+While it runs, the process prints one line a state to standard error (cell, case, state i of n,
+value and settle windows used), and make frames each cell with a line at its start and end.
+`build/log/CELL.log` keeps the same lines.
+
 The same process measures every input pin's capacitance as charge over swing. The pin is ramped
 from rail to rail in 1 ns from a state where the edge moves neither the stored value nor the
 output, and the current of its source is integrated over the ramp and 20 ns after it. The rise
@@ -102,7 +106,7 @@ edit operations".
 | direct runs | every state of every scenario against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`) |
 | hand check | one state a cell and the cell mean against the rail currents; one pin's charge against small-signal AC runs over its swing (`capacitance-check`, 5 %) |
 | wpe hand check | inv_1's channel currents under each scenario against a second run with one device moved by 10 mV |
-| wpe reports | every state's nominal and scenario power, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md`) |
+| wpe reports | every state's nominal and scenario power, histograms of the total and channel ratios, each cell's highest and lowest state read back from the written one-cell libraries, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md` and `.svg`) |
 | opensta states | OpenSTA reads each written library with no warning, and an instance held in each state reads that state's value within 0.1 %; the scaled library and the kit's tt library with our leakage put in (from 1nW, 1pW and 1uW sources) read the merged library's values |
 | opensta compare | the kit's tt library and its copy scaled to ps, fF and pW give the same path timing and power split on a flop-to-flop path, within one unit of the last printed digit |
 | signoff | `signoff run signoff/alder_leak.toml`, planted faults included, and `signoff run signoff/alder_leak_wpe.toml -D scenario=NAME` for each scenario |
@@ -115,7 +119,18 @@ a Vth shift does not move, so only the rail and channel currents show a wrong sh
 ## 6. Reports
 
 `reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md` and
-`reports/leakage_SCENARIO.md` are written by `make test` and committed. Each names the command
-and run that made it, and each scenario report starts with the scenario's name and file hash.
+`reports/leakage_SCENARIO.md` with its picture `reports/leakage_SCENARIO.svg` are written by
+`make test` and committed. Each names the command and run that made it, and each scenario report
+starts with the scenario's name and file hash.
+
+A scenario's leakage report leads with a summary table that names every cell's highest and lowest
+state under the scenario, by the value in its one-cell library, with the cell's median total and
+channel ratios. Cells left out of the libraries are marked with their kit median, and equal
+values name the state that comes first in the record. Two histograms over every state of every
+characterised cell follow. The total ratio is counted in bins of 0.005 from 0.95 to 1 and the
+channel ratio in bins of 0.05 from 0.25 to 0.7, each with one bin below and one above, and a
+value on an edge counts in the bin that starts at it. `alder-leak wpe-report` then reads the
+summary back from the report's text and fails where a named state does not hold the greatest or
+least value of its one-cell library, or where a printed value differs from the written one.
 `lib/alder_leak_SCENARIO__tt_025C_1v80.lib` are committed copies of the merged libraries, and
 signoff checks that each equals the one just built.
