@@ -131,6 +131,9 @@ characterised cell follow. The total ratio is counted in bins of 0.005 from 0.95
 channel ratio in bins of 0.05 from 0.25 to 0.7, each with one bin below and one above, and a
 value on an edge counts in the bin that starts at it. `alder-leak wpe-report` then reads the
 summary back from the report's text and fails where a named state does not hold the greatest or
-least value of its one-cell library, or where a printed value differs from the written one.
+least value of its one-cell library, or where a printed value differs from the written one. The
+signoff fault `summary_swap` exchanges every cell's highest and lowest state in the summary, and
+this check then fails on the values.
+
 `lib/alder_leak_SCENARIO__tt_025C_1v80.lib` are committed copies of the merged libraries, and
 signoff checks that each equals the one just built.
