@@ -201,6 +201,13 @@ pub fn method_line() -> String {
     )
 }
 
+/// One line to standard error. The line goes out in a single write, so that the lines of
+/// cells that make runs side by side stay whole on a shared terminal.
+fn progress(line: &str) {
+    use std::io::Write as _;
+    let _ = std::io::stderr().write_all(format!("{line}\n").as_bytes());
+}
+
 /// One characterisation case: nominal, or a scenario with its shifts.
 struct Case {
     name: String,
@@ -351,7 +358,7 @@ pub fn run(args: Args) -> Result<()> {
                 };
                 cache.put(key, &entry)?;
             }
-            eprintln!(
+            progress(&format!(
                 "{} {} state {} of {}: {when} {value} x {} ({} windows{})",
                 cell.name,
                 case.name,
@@ -360,7 +367,7 @@ pub fn run(args: Args) -> Result<()> {
                 units.leakage_power_unit,
                 measured.windows.len(),
                 if from_cache { ", from the cache" } else { "" }
-            );
+            ));
             records.push(StateRecord {
                 when,
                 inputs: model.named(&state.vector),
@@ -417,11 +424,11 @@ pub fn run(args: Args) -> Result<()> {
                     }
                 };
                 let value = library::significant(measured.capacitance_f / units.capacitive_load_unit_f);
-                eprintln!(
+                progress(&format!(
                     "{label}: {value} x {load_unit} from {when}, {}{}",
                     choice.method.name(),
                     if from_cache { ", from the cache" } else { "" }
-                );
+                ));
                 edges.push(EdgeCapacitance {
                     when,
                     inputs: model.named(&choice.state.vector),
