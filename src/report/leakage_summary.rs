@@ -7,7 +7,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-use super::text::table;
+use super::text::{picowatts, table};
 use super::wpe_leakage::{median, CellRows};
 
 /// Heading of the summary table's first column, which the summary check looks for.
@@ -99,9 +99,9 @@ pub fn render(summaries: &[CellSummary]) -> String {
                 libraries,
                 summary.states.to_string(),
                 summary.highest.when.clone(),
-                format!("{:.4}", summary.highest.value_w * 1e12),
+                picowatts(summary.highest.value_w),
                 summary.lowest.when.clone(),
-                format!("{:.4}", summary.lowest.value_w * 1e12),
+                picowatts(summary.lowest.value_w),
                 format!("{:.4}", summary.median_total),
                 format!("{:.4}", summary.median_channel),
             ]
