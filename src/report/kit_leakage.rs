@@ -2,6 +2,7 @@
 // kit_leakage.rs  Nominal leakage against the kit's tt Liberty
 // ----------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -212,6 +213,32 @@ pub fn lists(cells: &[CellRows], verdicts: &[CellVerdict]) -> Lists {
 /// Name of a left-out support cell's row in the pending list.
 pub fn pending_row(cell: &str) -> String {
     format!("left_out:leakage:{cell}")
+}
+
+/// Kit medians in % from kit-leakage's failing and left-out lists, one `CELL MEDIAN` a line.
+pub fn list_medians(lists: &[&Path]) -> Result<BTreeMap<String, f64>> {
+    let mut medians = BTreeMap::new();
+    for path in lists {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading kit list {}", path.display()))?;
+        for (number, line) in text.lines().enumerate() {
+            if line.trim().is_empty() {
+                continue;
+            }
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let [cell, median] = words.as_slice() else {
+                bail!("{} line {}: {line:?} is not CELL MEDIAN", path.display(), number + 1);
+            };
+            let value: f64 = median
+                .parse()
+                .ok()
+                .filter(|value: &f64| value.is_finite())
+                .with_context(|| format!("{} line {}: median {median:?} is not a number", path.display(), number + 1))?;
+            if medians.insert(cell.to_string(), value).is_some() {
+                bail!("{}: cell {cell} is listed twice", path.display());
+            }
+        }
+    }
+    Ok(medians)
 }
 
 fn median_of(values: impl Iterator<Item = f64>) -> Option<f64> {
@@ -1104,5 +1131,28 @@ mod tests {
 
         let none = judge_class(&cells[2..], &verdicts[2..], &holding[2..]);
         assert!(none.cells.is_empty() && !none.passes);
+    }
+
+    #[test]
+    fn kit_lists_read_and_garbled_lines_fail() {
+        let folder = std::env::temp_dir().join(format!("alder_leak_list_medians_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let failing = folder.join("failing");
+        let left_out = folder.join("left_out");
+        std::fs::write(&failing, "sky130_fd_sc_hd__sdfxtp_1 71.6\n").unwrap();
+        std::fs::write(&left_out, "sky130_fd_sc_hd__inv_1\t44.4\n\n").unwrap();
+        let medians = list_medians(&[&failing, &left_out]).unwrap();
+        assert_eq!(medians["sky130_fd_sc_hd__sdfxtp_1"], 71.6);
+        assert_eq!(medians["sky130_fd_sc_hd__inv_1"], 44.4);
+
+        std::fs::write(&left_out, "sky130_fd_sc_hd__inv_1\n").unwrap();
+        assert!(list_medians(&[&left_out]).unwrap_err().to_string().contains("is not CELL MEDIAN"));
+        std::fs::write(&left_out, "sky130_fd_sc_hd__inv_1 44.4x\n").unwrap();
+        assert!(list_medians(&[&left_out]).unwrap_err().to_string().contains("is not a number"));
+        std::fs::write(&left_out, "sky130_fd_sc_hd__sdfxtp_1 1.0\n").unwrap();
+        assert!(list_medians(&[&failing, &left_out]).unwrap_err().to_string().contains("listed twice"));
+        let absent = folder.join("absent");
+        assert!(list_medians(&[&absent]).unwrap_err().to_string().contains("reading kit list"));
+        let _ = std::fs::remove_dir_all(&folder);
     }
 }

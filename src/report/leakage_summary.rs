@@ -2,9 +2,6 @@
 // leakage_summary.rs  Highest and lowest state of each cell
 // ----------------------------------------------------------------------
 
-use std::collections::BTreeMap;
-use std::path::Path;
-
 use anyhow::{bail, Context, Result};
 
 use super::text::{picowatts, table};
@@ -110,36 +107,6 @@ pub fn render(summaries: &[CellSummary]) -> String {
     table(&HEADINGS, &rows)
 }
 
-// ----------------------------------------------------------------------
-// Kit medians of the cells outside the libraries
-// ----------------------------------------------------------------------
-
-/// Kit medians in % from kit-leakage's failing and left-out lists, one `CELL MEDIAN` a line.
-pub fn kit_medians(lists: &[&Path]) -> Result<BTreeMap<String, f64>> {
-    let mut medians = BTreeMap::new();
-    for path in lists {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading kit list {}", path.display()))?;
-        for (number, line) in text.lines().enumerate() {
-            if line.trim().is_empty() {
-                continue;
-            }
-            let words: Vec<&str> = line.split_whitespace().collect();
-            let [cell, median] = words.as_slice() else {
-                bail!("{} line {}: {line:?} is not CELL MEDIAN", path.display(), number + 1);
-            };
-            let value: f64 = median
-                .parse()
-                .ok()
-                .filter(|value: &f64| value.is_finite())
-                .with_context(|| format!("{} line {}: median {median:?} is not a number", path.display(), number + 1))?;
-            if medians.insert(cell.to_string(), value).is_some() {
-                bail!("{}: cell {cell} is listed twice", path.display());
-            }
-        }
-    }
-    Ok(medians)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -204,28 +171,5 @@ mod tests {
         assert!(lines[2].contains("| held "), "{text}");
         assert!(lines[3].contains("| left out, kit median 71.6 % | 2 "), "{text}");
         assert!(lines[3].contains("| B ") && lines[3].contains("| 23.8900 ") && lines[3].contains("| 12.4300 "), "{text}");
-    }
-
-    #[test]
-    fn kit_lists_read_and_garbled_lines_fail() {
-        let folder = std::env::temp_dir().join(format!("alder_leak_kit_lists_{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let failing = folder.join("failing");
-        let left_out = folder.join("left_out");
-        std::fs::write(&failing, "sky130_fd_sc_hd__sdfxtp_1 71.6\n").unwrap();
-        std::fs::write(&left_out, "sky130_fd_sc_hd__inv_1\t44.4\n\n").unwrap();
-        let medians = kit_medians(&[&failing, &left_out]).unwrap();
-        assert_eq!(medians["sky130_fd_sc_hd__sdfxtp_1"], 71.6);
-        assert_eq!(medians["sky130_fd_sc_hd__inv_1"], 44.4);
-
-        std::fs::write(&left_out, "sky130_fd_sc_hd__inv_1\n").unwrap();
-        assert!(kit_medians(&[&left_out]).unwrap_err().to_string().contains("is not CELL MEDIAN"));
-        std::fs::write(&left_out, "sky130_fd_sc_hd__inv_1 44.4x\n").unwrap();
-        assert!(kit_medians(&[&left_out]).unwrap_err().to_string().contains("is not a number"));
-        std::fs::write(&left_out, "sky130_fd_sc_hd__sdfxtp_1 1.0\n").unwrap();
-        assert!(kit_medians(&[&failing, &left_out]).unwrap_err().to_string().contains("listed twice"));
-        let absent = folder.join("absent");
-        assert!(kit_medians(&[&absent]).unwrap_err().to_string().contains("reading kit list"));
-        let _ = std::fs::remove_dir_all(&folder);
     }
 }

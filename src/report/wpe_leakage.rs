@@ -10,7 +10,7 @@ use anyhow::{bail, Context, Result};
 
 use super::direct_runs::liberty_for;
 use super::states::{self, State};
-use super::text::{shown, table};
+use super::text::{picowatts, shown, table};
 use super::direct::{KitArgs, Probe};
 use super::direct_wpe;
 use super::histogram::{self, Histogram};
@@ -510,8 +510,8 @@ cell joins with its timing tables.\n",
             .map(|row| {
                 vec![
                     row.when.clone(),
-                    format!("{:.4}", row.nominal_w * 1e12),
-                    format!("{:.4}", row.shifted_w * 1e12),
+                    picowatts(row.nominal_w),
+                    picowatts(row.shifted_w),
                     ratio(row.total_ratio()),
                     femtoamperes(row.nominal.channel()),
                     femtoamperes(row.shifted.channel()),
@@ -593,7 +593,7 @@ pub fn run(args: Args) -> Result<()> {
     let scenario = Scenario::read(&args.scenario)?;
     let held = held_cells(&args.library)?;
     let lists: Vec<&Path> = args.kit_lists.iter().map(PathBuf::as_path).collect();
-    let kit_medians = leakage_summary::kit_medians(&lists)?;
+    let kit_medians = super::kit_leakage::list_medians(&lists)?;
     let mut cells: Vec<CellRows> =
         args.records.iter().map(|record| cell_rows(record, &args, &scenario)).collect::<Result<_>>()?;
     for cell in &mut cells {
