@@ -23,6 +23,8 @@ CASES          := nominal $(SCENARIOS)
 CACHE          := $(BUILD)/cache
 
 RECORDS   := $(CHARACTERISED:%=$(BUILD)/records/nominal/%.json)
+ALL_RECORDS := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/records/$(case)/%.json))
+EXTRACTED := $(CHARACTERISED:%=$(BUILD)/extracted/%.spice)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
 LIBRARIES := $(foreach case,$(CASES),$(BUILD)/lib/$(case)/alder_leak_$(case)__$(CORNER).lib)
 WRITTEN   := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/cells/$(case)/%.lib))
@@ -38,8 +40,8 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models kit-leakage direct-runs hand-check capacitance-check wpe-hand-check wpe-reports opensta-states \
-        opensta-compare signoff bench clean
+.PHONY: all test unit models kit-leakage direct-runs hand-check capacitance-check wiring-check wpe-hand-check \
+        wpe-reports extracted-report opensta-states opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(LIBRARIES)
@@ -53,18 +55,30 @@ $(TOOL): $(SOURCES)
 	touch $@
 
 # ----------------------------------------------------------------------
+# Extracted netlists: the kit's layout extracted with capacitance by signoff
+# ----------------------------------------------------------------------
+
+$(BUILD)/extracted/%.spice:
+	signoff extract signoff/alder_leak.toml $* --to $(BUILD)/extracted
+	test -s $@
+
+# ----------------------------------------------------------------------
 # Characterisation, one ngspice process a cell for nominal and every scenario
 # ----------------------------------------------------------------------
 
 CASE_OUTPUTS := $(foreach case,$(CASES),$(BUILD)/cells/$(case)/%.lib $(BUILD)/records/$(case)/%.json)
 
-# A line a cell at its start and end and one a state as it settles, on the terminal and in the log
-$(CASE_OUTPUTS) &: cells/%.toml headers/$(CORNER).lib decks/leakage_state.sp $(SCENARIO_FILES) $(TOOL)
+# Leakage on the plain netlist, pin capacitance and the extracted-leakage study on the extracted
+# one. A line a cell at its start and end and one a state as it settles, on the terminal and in
+# the log.
+$(CASE_OUTPUTS) &: cells/%.toml $(BUILD)/extracted/%.spice headers/$(CORNER).lib decks/leakage_state.sp \
+                   $(SCENARIO_FILES) $(TOOL)
 	@mkdir -p $(BUILD)/log
 	@set -o pipefail; start=$$(date +%s); { \
 	    echo "== characterise $*: started $$(date -u +%H:%M:%S), nominal and $(words $(SCENARIOS)) scenarios"; \
 	    $(TOOL) characterise --cell $< --header headers/$(CORNER).lib \
 	        --library-name 'alder_leak_{scenario}__$(CORNER)' $(SCENARIO_FILES:%=--scenario %) \
+	        --extracted $(BUILD)/extracted/$*.spice \
 	        --cells-dir $(BUILD)/cells --records-dir $(BUILD)/records --cache $(CACHE) \
 	        --run-dir $(BUILD)/run/$* 2>&1; status=$$?; \
 	    echo "== characterise $*: ended after $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status; \
@@ -122,6 +136,10 @@ capacitance-check: $(RECORDS) $(BUILD)/records/wpe_p3/sky130_fd_sc_hd__dlclkp_1.
 	$(TOOL) capacitance-check --record $(BUILD)/records/wpe_p3/sky130_fd_sc_hd__dlclkp_1.json --pin CLK \
 	    --edge fall --run-dir $(BUILD)/capacitance_check/wpe_p3
 
+# dfrtp_1's D capacitance on the extracted netlist less the plain one against the wiring on D
+wiring-check: $(RECORDS)
+	$(TOOL) wiring-check --record $(BUILD)/records/nominal/sky130_fd_sc_hd__dfrtp_1.json --pin D
+
 # Channel currents of inv_1 under each scenario against a 10 mV run (design review finding 2)
 wpe-hand-check: $(SCENARIOS:%=wpe-hand-check-%)
 
@@ -139,6 +157,10 @@ wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
 	    --report reports/leakage_$*.md --svg reports/leakage_$*.svg \
 	    --kit-list $(BUILD)/check/kit_leakage.failing --kit-list $(BUILD)/check/kit_leakage.left_out \
 	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$*
+
+# Every state on the extracted netlist against its written plain value, nominal and every scenario
+extracted-report: $(ALL_RECORDS)
+	$(TOOL) extracted-report $(ALL_RECORDS) --report reports/leakage_extracted.md
 
 # ----------------------------------------------------------------------
 # Edit operations
@@ -208,9 +230,9 @@ test:
 	$(call stage,unit tests,unit)
 	$(call stage,models,-j $(JOBS) all)
 	$(call stage,direct runs,direct-runs)
-	$(call stage,hand check,hand-check capacitance-check)
+	$(call stage,hand check,hand-check capacitance-check wiring-check)
 	$(call stage,wpe hand check,wpe-hand-check)
-	$(call stage,wpe reports,wpe-reports)
+	$(call stage,wpe reports,wpe-reports extracted-report)
 	$(call stage,opensta states,opensta-states)
 	$(call stage,opensta compare,opensta-compare)
 	$(call stage,signoff,signoff)
@@ -222,12 +244,13 @@ unit:
 # Benchmark: parse of the kit's tt library and the cache, never part of test
 # ----------------------------------------------------------------------
 
-bench: $(TOOL)
+bench: $(TOOL) $(EXTRACTED)
 	@: $${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}
 	bash bench/parse_speed_test.sh
 	bash bench/cache_speed_test.sh
 	bash bench/parse_speed.sh $(TOOL) $(KIT_TT)
-	CELLS="$(CHARACTERISED:%=cells/%.toml)" SCENARIOS="$(SCENARIO_FILES)" bash bench/cache_speed.sh $(TOOL)
+	CELLS="$(CHARACTERISED:%=cells/%.toml)" SCENARIOS="$(SCENARIO_FILES)" EXTRACTED=$(BUILD)/extracted \
+	    bash bench/cache_speed.sh $(TOOL)
 
 clean:
 	rm -rf $(BUILD)

@@ -11,11 +11,12 @@ source "$here/parse_speed.sh"
 CELLS="${CELLS:-}"
 SCENARIOS="${SCENARIOS:-}"
 HEADER="${HEADER:-headers/tt_025C_1v80.lib}"
+EXTRACTED="${EXTRACTED:-build/extracted}"
 
-# Summary line of one process: "CELL: N states in M cases, S simulated, C from the cache"
+# Summary line of one process: "CELL: N states in M cases on 2 netlists, S simulated, C from the cache"
 counts_of() {
     local log=$1 line
-    line=$(grep -E '^[A-Za-z0-9_]+: [0-9]+ states in [0-9]+ cases, [0-9]+ simulated, [0-9]+ from the cache$' "$log" | tail -n 1)
+    line=$(grep -E '^[A-Za-z0-9_]+: [0-9]+ states in [0-9]+ cases on 2 netlists, [0-9]+ simulated, [0-9]+ from the cache$' "$log" | tail -n 1)
     [[ -n $line ]] || fail "no summary line in $log"
     [[ $line =~ ([0-9]+)\ simulated,\ ([0-9]+)\ from ]] || fail "summary line not understood: $line"
     echo "${BASH_REMATCH[1]} ${BASH_REMATCH[2]}"
@@ -33,6 +34,7 @@ characterise_all() {
         name=$(basename "$cell" .toml)
         "$ALDER_LEAK" characterise --cell "$cell" --header "$HEADER" \
             --library-name 'alder_leak_{scenario}__bench' "${scenario_args[@]}" \
+            --extracted "$EXTRACTED/$name.spice" \
             --cells-dir "$SCRATCH/cells" --records-dir "$SCRATCH/records" --cache "$SCRATCH/cache" \
             --run-dir "$SCRATCH/run/$name" > "$SCRATCH/$pass.$name.log" 2>&1
         status=$?
@@ -56,6 +58,10 @@ main() {
     local file
     for file in $CELLS $SCENARIOS "$HEADER"; do
         [[ -f $file ]] || fail "$file is missing"
+    done
+    for file in $CELLS; do
+        file="$EXTRACTED/$(basename "$file" .toml).spice"
+        [[ -f $file ]] || fail "$file is missing (make $file)"
     done
 
     SCRATCH=$(mktemp -d) || fail "cannot make a scratch folder"

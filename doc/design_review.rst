@@ -13,7 +13,7 @@ Before design work, the plan was put to a design review. The reviewers had only 
 specification, the plan and the measured facts of the machine, and worked concrete cases in
 ngspice on the kit. A second reading of the plan and the specification, without simulation,
 added three cases on timing and scaling (section 3). The later work items each had a review of
-their own before they were built (sections 4 and 5). Each finding is kept here with its failing case, its severity,
+their own before they were built (sections 4 to 6). Each finding is kept here with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose part is not built yet names the part
 that will bring it, and its row stands in ``signoff/pending`` until then.
 
@@ -298,3 +298,75 @@ built yet, so each stands in ``signoff/pending`` under its number.
      - C V^2 is taken off on the output-rise edge only, and the hand check compares the
        internal part at the lightest load on both edges.
      - Comes with the internal power tables (pending ``review:19``).
+
+6. Findings of the extracted-netlist and Phase 2 review
+=======================================================
+
+After pin capacitance and timing were moved onto the netlists extracted with capacitance from the
+kit's layout and Phase 2 was laid out, one reviewer with the specification, the plan, the earlier
+findings and the five work items looked for faults between the parts and ran short ngspice and
+signoff cases on the extracted netlists. The findings are listed in the following table. None of
+these parts is built yet, so each finding stands in ``signoff/pending`` under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 20
+     - Full Phase 2 in CI on two cores needs 660 constraint searches over four cases at about
+       48 s each (8 s to load the models and 12 s for eight extracted dfrtp_1 instances over
+       7 ns at a 2 ps step) and 176 CLK-to-Q rows at 23 s each. That is 8.8 and 1.1 CPU hours
+       against the 60 minute limit, and the fixed sample of finding 4 had dropped out of the
+       plan.
+     - high
+     - CI builds a fixed sample (dfrtp_1's arcs and hold at nominal and wpe_p3, with leakage
+       and the support cells whole), and ``make`` builds the whole product. ``lib/`` holds the
+       sample that signoff's rebuilt check compares, and ``make signoff`` signs off the whole
+       product with its last lines given in each closing note.
+     - ``.ci/run`` on two cores from an empty cache times every stage within its budget line.
+       This comes with the Phase 2 sample (pending ``review:20``).
+   * - 21
+     - At a 0.01 ns clock slew, dfrtp_1's setup is 73.7, 145.1 and 187.4 ps and its hold
+       -37.2, -104.1 and -138.4 ps at data slews of 0.01, 0.255 and 0.5 ns. A 3 by 3 table
+       misses the midpoint by 14.5 ps (bound 7.3 ps) and 16.3 ps (bound 5.2 ps), and the direct
+       runs would fail a correct table.
+     - high
+     - Constraint grids gain points by the between-point rule, up to 6 an axis.
+     - The direct constraint run at a clock slew of 0.01 ns and a data slew of 0.255 ns, at
+       nominal and under wpe_p3, comes with the Phase 2 constraints (pending ``review:21``).
+   * - 22
+     - Under wpe_p3 at 0.01 ns slews, dfrtp_1's hold moves by -0.94 ps and its setup by
+       +4.6 ps. Four bisections that each stop at 1 ps can differ by 2 ps on a correct table,
+       four times the 0.5 ps floor of the shift, and the step decides which hold decrease is
+       the largest.
+     - high
+     - A constraint is the offset at which the delay crosses 1.1 times its value at a long
+       setup, interpolated on a 2 ps sweep. The product and the direct runs use this definition
+       in their templates alike.
+     - The hold shift at (0.01, 0.01) ns under wpe_p3 is held within 0.5 ps, and a crossing
+       between two sweep offsets is compared with its hand value. Both come with the Phase 2
+       constraints (pending ``review:22``).
+   * - 23
+     - The 100 um met3 wire is 15.7 Ohm and 8.57 fF against inv_1's 8.5 kOhm drive. A factor
+       of 2 on the wire's R therefore moves the Elmore check by 0.09 %, which passes a 10 %
+       bound.
+     - medium
+     - The R and C of the wire netlist are each checked against the LEF arithmetic within 1 %,
+       by a DC run and a charge run.
+     - The per-micrometre figures are compared with hand values from a LEF fixture, and a wire
+       with one segment's R doubled must fail. Both come with the inverter-chain study (pending
+       ``review:23``).
+   * - 24
+     - ``lib/`` and ``reports/`` hold 196 KB. Full Phase 2 tables in four libraries (about
+       270 KB) and point-by-point shift reports (about 150 KB) would pass the 300 KB budget
+       twice over.
+     - medium
+     - ``lib/`` holds the CI sample. Reports give summaries, and point-by-point tables go to
+       ``build/`` as CSV.
+     - The size of ``lib/`` and ``reports/`` is stated in each closing note of Phase 2
+       (pending ``review:24``).

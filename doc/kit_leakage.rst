@@ -21,7 +21,8 @@ states. For an even count the median is the mean of the middle two.
 Every state of every cell is also run on the kit's older model set (``libs.tech/ngspice``) by the
 direct-run method, and the report gives those values beside the written and the kit values. The
 command then decides which cells the written library holds with their leakage, and writes the report
-and three lists.
+and three lists. The report also carries a drive-strength sweep of the inverters (section 4) and a
+comparison of every input pin's capacitance with the kit's (section 5). Neither one judges a cell.
 
 2. Bound and widening
 =====================
@@ -59,7 +60,71 @@ left-out list names the cells whose groups must be left out when the library is 
 gives every support cell's median in its Support cells section, and names the pending row
 ``left_out:leakage:CELL`` of each left-out cell. Such a cell does not join the class.
 
-4. Outputs
+4. Drive-strength sweep
+=======================
+
+The Measured reason section of the report ends with a sweep of inv_1, inv_2, inv_4, inv_8 and
+inv_16, each with A high and with A low. It shows how the pMOS-off leakage of ours and of the kit
+follows the pMOS width, the effect described in the architecture, section 11.
+
+Every cell is run on the kit's plain netlist with the characterisation's model set
+(``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, section ``tt``, unless ``--models`` and
+``--section`` name others) by the direct-run method. A is held at its level from power-up through a
+state-setting transient, and the operating point that follows starts from the settled nodes. Both
+decks set ``gmin=1e-15``. The voltage, temperature and stepping are taken from the records, which
+must agree. Each cell has a run of its own in ``RUN_DIR/drive_sweep/CELL``, and ``--jobs`` cells are
+run at once.
+
+The kit's value of a state is the cell's ``leakage_power`` group whose ``when`` means A, or !A, in
+the kit Liberty read in place. Ours is the power delivered by VPWR, VPB and the input held high, as
+in the direct runs. The sweep table holds the following columns, with the A-high rows first and
+each state in order of drive strength.
+
+=================  ==================================================================
+Column             Content
+=================  ==================================================================
+``A``              Level of the input (1 or 0)
+``cell``           Cell name
+``pMOS width um``  Summed drawn width of the cell's pMOS devices in the netlist
+``kit pW``         The kit's value
+``ours pW``        Power delivered by VPWR, VPB and A where high
+``ours / kit``     Ratio of the two
+``VPB %``          Share of ours delivered by VPB
+=================  ==================================================================
+
+The sentence under the table is computed from the same values. It gives how many times ours and
+the kit's value grow from inv_1 to inv_16 against the growth of the pMOS width, and the range of
+ours per unit of pMOS width relative to inv_1.
+
+The kit values and the pMOS widths are read before any run. A cell whose kit entry lacks either
+group, or holds two groups of the same meaning, therefore fails the command before ngspice starts.
+A failed run, or an output off its rail, fails the command with no value put in its place. The
+report is still written, with the ngspice errors in place of the table.
+
+``--skip-drive-sweep`` leaves the sweep out, and the section then says that it was not run. The
+checks of the comparison use it, because the sweep takes ten ngspice processes.
+
+5. Pin capacitance
+==================
+
+The last section of the report compares every input pin of every record with the kit's Liberty.
+Each pin has three rows, for its rise value, its fall value and their mean. A row gives the value
+on the plain netlist (the record's ``plain_capacitance``), the value on the extracted netlist (its
+``capacitance``, which is written to Liberty) and the kit's value, all in fF, with the ratios
+extracted / kit and plain / kit. A rise or fall value is compared with the kit pin's
+``rise_capacitance`` or ``fall_capacitance``, or with its ``capacitance`` where the pin has no such
+attribute. The mean is compared with ``capacitance``. The row names the kit attribute used, and a
+second table lists the two netlists of each record.
+
+The record's values are converted with its ``capacitive_load_unit`` and the kit's with its own
+header. The command fails before any run, naming the record and the pin, in these cases:
+
+* An input of the record has no capacitance on one of the netlists.
+* A pin is measured on one netlist and not on the other, or twice on one.
+* The kit cell has no such pin, or the pin has no ``capacitance``.
+* A value is not a positive number.
+
+6. Outputs
 ==========
 
 The outputs are listed in the following table. The report and the three lists are written before the
@@ -71,8 +136,8 @@ Option                         Content
 =============================  =======================================================================
 ``--report FILE``              Markdown report: the method, each cell's states with the rail split
                                and their medians (all states, output low and output high), the
-                               measured reason, the verdicts and, where support cells are given,
-                               their section.
+                               measured reason with the drive-strength sweep, the verdicts, the
+                               support cells where any are given, and the pin capacitance.
 ``--passing FILE``             The cells that keep their leakage, one name a line.
 ``--failing FILE``             The sequential cells left out whole: the name, a space and the
                                median absolute error in percent with one decimal.
@@ -80,5 +145,21 @@ Option                         Content
                                name, a tab and the median absolute error in percent with one decimal.
 =============================  =======================================================================
 
-The command fails when an older-model run fails, when no cell keeps its leakage, or when the
-class misses its bound.
+The runs are set by the options in the following table.
+
+=============================  =======================================================================
+Option                         Content
+=============================  =======================================================================
+``--run-dir DIR``              Run folders ``old_models/CELL`` and ``drive_sweep/CELL``
+                               (default ``build/kit_leakage``).
+``--jobs N``                   Cells run at once in each set of runs, one ngspice thread each.
+``--netlist FILE``             Kit cell netlist of both sets of runs, read in place.
+``--old-models FILE``          Older model library and its section (``--old-section``, default
+                               ``tt``).
+``--models FILE``              The characterisation's model library for the sweep and its section
+                               (``--section``, default ``tt``).
+``--skip-drive-sweep``         Leaves the sweep out.
+=============================  =======================================================================
+
+The command fails when an older-model or drive-strength run fails, when no cell keeps its leakage,
+or when the class misses its bound.

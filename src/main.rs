@@ -4,7 +4,7 @@
 
 use clap::{Parser, Subcommand};
 
-use alder_leak::{characterise, check, edit, liberty, report, wpe};
+use alder_leak::{characterise, check, edit, liberty, report, verify, wpe};
 
 #[derive(Parser)]
 #[command(name = "alder-leak", version, about = "Liberty toolkit and leakage characteriser")]
@@ -33,12 +33,16 @@ enum Action {
     KitLeakage(report::kit_leakage::Args),
     /// Compare one pin's written capacitance with small-signal AC runs over its swing
     CapacitanceCheck(report::capacitance_check::Args),
+    /// One pin's extracted capacitance less its plain one against the wiring on its net
+    WiringCheck(verify::wiring_charge::Args),
     /// Hand calculation of one state's written leakage and the cell mean
     HandCheck(report::hand_check::Args),
     /// Nominal against scenario leakage of every state, with the channel currents
     WpeReport(report::wpe_leakage::Args),
     /// inv_1 channel currents under a scenario against 10 mV step runs
     WpeHandCheck(report::wpe_hand_check::Args),
+    /// Every state's leakage on the extracted netlist against the written plain value
+    ExtractedReport(report::extracted_leakage::Args),
     /// Read each library in OpenSTA and compare every state's leakage
     OpenstaStates(check::opensta_states::Args),
     /// Compare OpenSTA's path timing and power of two libraries on one case
@@ -59,9 +63,11 @@ fn main() {
         Action::DirectRuns(args) => report::direct_runs::run(args),
         Action::KitLeakage(args) => report::kit_leakage::run(args),
         Action::CapacitanceCheck(args) => report::capacitance_check::run(args),
+        Action::WiringCheck(args) => verify::wiring_charge::run(args),
         Action::HandCheck(args) => report::hand_check::run(args),
         Action::WpeReport(args) => report::wpe_leakage::run(args),
         Action::WpeHandCheck(args) => report::wpe_hand_check::run(args),
+        Action::ExtractedReport(args) => report::extracted_leakage::run(args),
         Action::OpenstaStates(args) => check::opensta_states::run(args),
         Action::OpenstaCompare(args) => check::opensta_compare::run(args),
         Action::ScenarioGenerate(args) => wpe::generate::run(args),

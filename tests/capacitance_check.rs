@@ -19,11 +19,13 @@ const INV: &str = "sky130_fd_sc_hd__inv_1";
 const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
 const SCENARIO: &str = "tests/cases/characterise/demo_wpe.toml";
 
-/// Records of inv_1 at nominal and of dlxtp_1 at nominal and under the test scenario.
+/// Records of inv_1 at nominal and of dlxtp_1 at nominal and under the test scenario. The two
+/// cells are characterised side by side, one ngspice thread each.
 fn records() -> &'static Path {
     static FOLDER: OnceLock<PathBuf> = OnceLock::new();
     FOLDER.get_or_init(|| {
         let folder = scratch("capacitance_check", "records");
+        let mut children = Vec::new();
         for (cell, scenarios) in [(INV, &[][..]), (LATCH, &[SCENARIO][..])] {
             let mut command = Command::new(env!("CARGO_BIN_EXE_alder-leak"));
             command
@@ -32,15 +34,22 @@ fn records() -> &'static Path {
             for scenario in scenarios {
                 command.args(["--scenario", scenario]);
             }
-            let output = command
+            let child = command
+                .arg("--extracted")
+                .arg(format!("tests/fixtures/extracted/{cell}.spice"))
                 .arg("--cells-dir")
                 .arg(folder.join("cells"))
                 .arg("--records-dir")
                 .arg(folder.join("records"))
                 .arg("--run-dir")
                 .arg(folder.join("run").join(cell))
-                .output()
+                .stderr(std::process::Stdio::piped())
+                .spawn()
                 .unwrap();
+            children.push(child);
+        }
+        for child in children {
+            let output = child.wait_with_output().unwrap();
             assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
         }
         folder

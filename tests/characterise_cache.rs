@@ -15,11 +15,19 @@ const SCENARIO: &str = "tests/cases/characterise/demo_wpe.toml";
 
 /// Runs characterise into `folder` with its cache, and returns standard error.
 fn characterise(folder: &Path, scenario: &Path) -> String {
-    let output = Command::new(env!("CARGO_BIN_EXE_alder-leak"))
+    let output = characterise_output(folder, scenario);
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    assert!(output.status.success(), "{stderr}");
+    stderr
+}
+
+fn characterise_output(folder: &Path, scenario: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_alder-leak"))
         .args(["characterise", "--cell", &format!("cells/{CELL}.toml"), "--header", "headers/tt_025C_1v80.lib"])
         .args(["--library-name", "alder_leak_{scenario}__tt_025C_1v80"])
         .arg("--scenario")
         .arg(scenario)
+        .args(["--extracted", &format!("tests/fixtures/extracted/{CELL}.spice")])
         .arg("--cells-dir")
         .arg(folder.join("cells"))
         .arg("--records-dir")
@@ -29,10 +37,7 @@ fn characterise(folder: &Path, scenario: &Path) -> String {
         .arg("--cache")
         .arg(folder.join("cache"))
         .output()
-        .unwrap();
-    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-    assert!(output.status.success(), "{stderr}");
-    stderr
+        .unwrap()
 }
 
 /// The summary of the states, the last line.
@@ -84,6 +89,11 @@ fn entries(folder: &Path) -> Vec<PathBuf> {
     entries
 }
 
+/// Entries of measured figures, without the two of each netlist's nominal delvto.
+fn figure_entries(folder: &Path) -> Vec<PathBuf> {
+    entries(folder).into_iter().filter(|path| !std::fs::read_to_string(path).unwrap().contains("\"nominals\"")).collect()
+}
+
 // One folder and cache through every case, in order, because each case starts from the last.
 #[test]
 fn warm_damaged_and_stale_cache_runs() {
@@ -92,9 +102,10 @@ fn warm_damaged_and_stale_cache_runs() {
 
     // cold, then warm with the records removed: no simulation, the same files
     let cold = characterise(&folder, &scenario);
-    assert_eq!(counts(&cold), "12 states in 2 cases, 12 simulated, 0 from the cache", "{cold}");
-    assert_eq!(pin_counts(&cold), "8 capacitance runs in 2 cases, 8 simulated, 0 from the cache", "{cold}");
-    assert_eq!(entries(&folder).len(), 20);
+    assert_eq!(counts(&cold), "24 states in 2 cases on 2 netlists, 24 simulated, 0 from the cache", "{cold}");
+    assert_eq!(pin_counts(&cold), "16 capacitance runs in 2 cases on 2 netlists, 16 simulated, 0 from the cache", "{cold}");
+    assert_eq!(entries(&folder).len(), 42);
+    assert_eq!(figure_entries(&folder).len(), 40);
 
     // one progress line a state, with the written value and the windows used
     for case in ["nominal", "demo_wpe"] {
@@ -114,14 +125,18 @@ fn warm_damaged_and_stale_cache_runs() {
     let first = outputs(&folder);
     clear_outputs(&folder);
     let warm = characterise(&folder, &scenario);
-    assert_eq!(counts(&warm), "12 states in 2 cases, 0 simulated, 12 from the cache", "{warm}");
-    assert_eq!(pin_counts(&warm), "8 capacitance runs in 2 cases, 0 simulated, 8 from the cache", "{warm}");
-    assert_eq!(warm.matches("x 1pf from ").count(), 8, "{warm}");
-    assert_eq!(warm.matches(", output held, from the cache").count(), 8, "{warm}");
+    assert_eq!(counts(&warm), "24 states in 2 cases on 2 netlists, 0 simulated, 24 from the cache", "{warm}");
+    assert_eq!(pin_counts(&warm), "16 capacitance runs in 2 cases on 2 netlists, 0 simulated, 16 from the cache", "{warm}");
+    assert_eq!(warm.matches("x 1pf from ").count(), 16, "{warm}");
+    assert_eq!(warm.matches(", output held, from the cache").count(), 16, "{warm}");
     assert_eq!(outputs(&folder), first);
+    for netlist in ["plain", "extracted"] {
+        let log = std::fs::read_to_string(folder.join(format!("run/{netlist}/ngspice.log"))).unwrap();
+        assert!(!log.contains("Circuit:"), "a warm run loaded the {netlist} circuit: {log}");
+    }
 
     // a garbled entry and a truncated one are reported, run again and repaired
-    let list = entries(&folder);
+    let list = figure_entries(&folder);
     std::fs::write(&list[0], "not a cache entry\n").unwrap();
     let text = std::fs::read(&list[1]).unwrap();
     std::fs::write(&list[1], &text[..text.len() / 2]).unwrap();
@@ -139,12 +154,12 @@ fn warm_damaged_and_stale_cache_runs() {
         .expect("a capacitance entry");
     std::fs::write(&pin_entry, "not a cache entry\n").unwrap();
     let damaged_pin = characterise(&folder, &scenario);
-    assert_eq!(pin_counts(&damaged_pin), "8 capacitance runs in 2 cases, 1 simulated, 7 from the cache", "{damaged_pin}");
-    assert_eq!(counts(&damaged_pin), "12 states in 2 cases, 0 simulated, 12 from the cache", "{damaged_pin}");
+    assert_eq!(pin_counts(&damaged_pin), "16 capacitance runs in 2 cases on 2 netlists, 1 simulated, 15 from the cache", "{damaged_pin}");
+    assert_eq!(counts(&damaged_pin), "24 states in 2 cases on 2 netlists, 0 simulated, 24 from the cache", "{damaged_pin}");
     assert_eq!(outputs(&folder), first);
 
     // an entry stored under another key's name is rejected too
-    let list = entries(&folder);
+    let list = figure_entries(&folder);
     std::fs::copy(&list[2], &list[3]).unwrap();
     let moved = characterise(&folder, &scenario);
     assert_eq!(simulated(&moved), 1, "{moved}");
@@ -155,8 +170,8 @@ fn warm_damaged_and_stale_cache_runs() {
     let text = format!("# a comment alone\n{}", std::fs::read_to_string(&scenario).unwrap());
     std::fs::write(&commented, &text).unwrap();
     let comment = characterise(&folder, &commented);
-    assert_eq!(counts(&comment), "12 states in 2 cases, 0 simulated, 12 from the cache", "{comment}");
-    assert_eq!(pin_counts(&comment), "8 capacitance runs in 2 cases, 0 simulated, 8 from the cache", "{comment}");
+    assert_eq!(counts(&comment), "24 states in 2 cases on 2 netlists, 0 simulated, 24 from the cache", "{comment}");
+    assert_eq!(pin_counts(&comment), "16 capacitance runs in 2 cases on 2 netlists, 0 simulated, 16 from the cache", "{comment}");
     let hash = sha256_hex(text.as_bytes());
     let library = std::fs::read_to_string(folder.join(format!("cells/demo_wpe/{CELL}.lib"))).unwrap();
     assert!(library.contains(&format!("SHA-256 {hash}")), "{library}");
@@ -166,8 +181,21 @@ fn warm_damaged_and_stale_cache_runs() {
     // one input changed: the scenario's states miss, nominal still hits
     std::fs::write(&commented, text.replace("kvth0we = 0.012", "kvth0we = 0.015")).unwrap();
     let stale = characterise(&folder, &commented);
-    assert_eq!(counts(&stale), "12 states in 2 cases, 6 simulated, 6 from the cache", "{stale}");
-    assert_eq!(pin_counts(&stale), "8 capacitance runs in 2 cases, 4 simulated, 4 from the cache", "{stale}");
+    assert_eq!(counts(&stale), "24 states in 2 cases on 2 netlists, 12 simulated, 12 from the cache", "{stale}");
+    assert_eq!(pin_counts(&stale), "16 capacitance runs in 2 cases on 2 netlists, 8 simulated, 8 from the cache", "{stale}");
+
+    // a cached nominal delvto that the loaded circuit does not hold fails the next run that loads it
+    let nominal = entries(&folder)
+        .into_iter()
+        .find(|path| std::fs::read_to_string(path).unwrap().contains("msky130_fd_pr__pfet_01v8_hvt[delvto]\",\n        -0.014\n"))
+        .expect("a nominal delvto entry");
+    let text = std::fs::read_to_string(&nominal).unwrap();
+    std::fs::write(&nominal, text.replacen("\n        -0.014\n", "\n        -0.015\n", 1)).unwrap();
+    let scenario_text = std::fs::read_to_string(&commented).unwrap();
+    std::fs::write(&commented, scenario_text.replace("kvth0we = 0.015", "kvth0we = 0.018")).unwrap();
+    let output = characterise_output(&folder, &commented);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("differs from the cached one"), "{}", String::from_utf8_lossy(&output.stderr));
     std::fs::remove_dir_all(&folder).ok();
 }
 
@@ -187,13 +215,15 @@ fn relative_cache_folder_is_taken_from_the_start_folder() {
         .arg("--deck")
         .arg(root.join("decks/leakage_state.sp"))
         .args(["--library-name", "alder_leak_{scenario}__tt_025C_1v80"])
+        .arg("--extracted")
+        .arg(root.join("tests/fixtures/extracted/sky130_fd_sc_hd__inv_1.spice"))
         .args(["--cells-dir", "cells", "--records-dir", "records", "--run-dir", "run", "--cache", "cache"])
         .output()
         .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let entries = |path: &Path| std::fs::read_dir(path).map(|list| list.count()).unwrap_or(0);
     assert_eq!(entries(&folder.join("run/cache")), 0, "cache opened beneath the run folder");
-    // two states and the two edges of A
-    assert_eq!(entries(&folder.join("cache")), 4);
+    // two states, the two edges of A and the nominal delvto on each netlist
+    assert_eq!(entries(&folder.join("cache")), 10);
     std::fs::remove_dir_all(&folder).ok();
 }

@@ -4,14 +4,24 @@
 
 mod common;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use alder_leak::characterise::record::CellRecord;
+use alder_leak::liberty::Group;
+use alder_leak::report::direct::KitArgs;
+use alder_leak::report::drive_sweep::{self, Conditions};
+use alder_leak::report::kit_leakage::{capacitance_section, pin_capacitance};
+use alder_leak::report::states;
 use common::{fails_with, read, report_row, CASES, NGSPICE};
 
-fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-    Command::new(env!("CARGO_BIN_EXE_alder-leak"))
+// The drive-strength sweep is ten ngspice processes on the combined models, so the checks of
+// the comparison leave it out and the sweep has checks of its own.
+const SKIP_SWEEP: &str = "--skip-drive-sweep";
+
+fn kit_leakage_command(folder: &Path, record: &str, liberty_dir: &str) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_alder-leak"));
+    command
         .arg("kit-leakage")
         .arg(format!("{CASES}/{record}"))
         .args(["--liberty-dir", &format!("{CASES}/{liberty_dir}")])
@@ -24,10 +34,13 @@ fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -
         .arg("--leakage-left-out")
         .arg(folder.join("left_out"))
         .arg("--run-dir")
-        .arg(folder.join("run"))
-        .args(extra)
-        .output()
-        .unwrap()
+        .arg(folder.join("run"));
+    command
+}
+
+fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
+    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    kit_leakage_command(folder, record, liberty_dir).arg(SKIP_SWEEP).args(extra).output().unwrap()
 }
 
 /// The combined models stand in for the older set where only the comparison is tested,
@@ -71,6 +84,9 @@ fn error_matches_hand_calculation() {
     assert_eq!(read(folder.join("failing")), "");
     assert_eq!(read(folder.join("left_out")), "");
     assert!(!report.contains("Support cells"), "{report}");
+    assert!(report.contains("### 3.3 Drive strength\n\nThe drive-strength sweep was not run (`--skip-drive-sweep`)."), "{report}");
+    assert!(report.contains("## 5. Pin capacitance"), "{report}");
+    assert_eq!(row_of(&report, &["sky130_fd_sc_hd__dlxtp_1", "GATE", "mean"])[6], "capacitance");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(stderr, "sky130_fd_sc_hd__dlxtp_1: median |error| 13.2 % against 25 %, pass\n");
 }
@@ -165,7 +181,7 @@ fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Out
         .arg(format!("{SUPPORT}/{INVERTER}.json"))
         .arg(format!("{SUPPORT}/{LATCH}.json"))
         .args(["--liberty-dir", &format!("{SUPPORT}/{liberty_dir}")])
-        .args(["--kit", &format!("{SUPPORT}/kit.lib")])
+        .args(["--kit", &format!("{SUPPORT}/kit_pins.lib")])
         .args(["--old-models", &combined_models()])
         .arg("--report")
         .arg(folder.join("kit_leakage.md"))
@@ -174,7 +190,8 @@ fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Out
         .arg("--failing")
         .arg(folder.join("failing"))
         .arg("--run-dir")
-        .arg(folder.join("run"));
+        .arg(folder.join("run"))
+        .arg(SKIP_SWEEP);
     if let Some(path) = left_out {
         command.arg("--leakage-left-out").arg(path);
     }
@@ -190,8 +207,21 @@ fn rows_of(report: &str, first: &str) -> Vec<Vec<String>> {
         .collect()
 }
 
+/// The one table row whose leading cells are `leading`.
+fn row_of(report: &str, leading: &[&str]) -> Vec<String> {
+    let rows: Vec<Vec<String>> = report
+        .lines()
+        .filter(|line| line.starts_with('|'))
+        .map(|line| line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect::<Vec<_>>())
+        .filter(|row| row.len() >= leading.len() && row.iter().zip(leading).all(|(cell, wanted)| cell == wanted))
+        .collect();
+    assert_eq!(rows.len(), 1, "rows starting {leading:?} in:\n{report}");
+    rows[0].clone()
+}
+
 /// A cell's rows in the rail-split, older-median, verdict and support tables, told apart
-/// by their column counts and order.
+/// by their column counts and order. The pin-capacitance section that ends the report is left
+/// out, because its netlist table has as many columns as the rail split.
 struct CellTables {
     rail: Vec<String>,
     older: Vec<String>,
@@ -200,7 +230,8 @@ struct CellTables {
 }
 
 fn cell_tables(report: &str, cell: &str) -> CellTables {
-    let rows = rows_of(report, cell);
+    let end = report.find(". Pin capacitance\n").unwrap_or(report.len());
+    let rows = rows_of(&report[..end], cell);
     let width = |count: usize| rows.iter().filter(|row| row.len() == count).cloned().collect::<Vec<_>>();
     let one = |count: usize| {
         let found = width(count);
@@ -237,6 +268,8 @@ fn support_cell_just_past_the_bound_is_left_out() {
     let pending = format!("left_out:leakage:{INVERTER}");
     assert_eq!(tables.support.unwrap()[1..], ["25.1", "25", "left out", pending.as_str()]);
     assert!(cell_tables(&report, LATCH).support.is_none());
+    assert!(report.contains("\n## 6. Support cells\n"), "{report}");
+    assert!(report.contains("\n## 7. Pin capacitance\n"), "{report}");
     assert!(
         report.contains("its leakage_power groups are left out of the written library while the cell keeps its timing"),
         "{report}"
@@ -294,4 +327,165 @@ fn left_out_list_in_a_missing_folder_fails() {
 fn left_out_list_naming_a_folder_fails() {
     let folder = common::scratch("kit_leakage", "left_out_is_folder");
     fails_with(&support_run(&folder, "over", Some(&folder)), "is a folder, not a file");
+}
+
+// ----------------------------------------------------------------------
+// Drive-strength sweep
+// ----------------------------------------------------------------------
+
+/// inv_1 with A high against the characteriser's nominal record of inv_1, whose A-high value
+/// the direct runs reproduce within 0.01 %.
+#[test]
+fn sweep_of_inv_1_with_a_high_agrees_with_the_direct_run() {
+    let text = read(PathBuf::from("tests/cases/drive_sweep/sky130_fd_sc_hd__inv_1.json"));
+    let record: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let state = record["states"].as_array().unwrap().iter().find(|state| state["when"] == "A").unwrap();
+    let number = |value: &serde_json::Value| value.as_f64().unwrap();
+    let expected_w = number(&state["power_w"]);
+    let voltage = number(&record["corner"]["voltage"]);
+    let expected_vpb = -voltage * number(&state["currents"]["VPB"]) / expected_w;
+
+    let conditions = Conditions {
+        voltage,
+        temperature: number(&record["corner"]["temperature"]),
+        step_time_s: number(&record["step_time_s"]),
+        edge_time_s: number(&record["edge_time_s"]),
+    };
+    let setup = KitArgs { netlist: None, models: None, section: "tt".into() }.setup().unwrap();
+    let folder = common::scratch("kit_leakage", "sweep_inv_1");
+    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let measured =
+        drive_sweep::measure_cell(&folder, &setup, "sky130_fd_sc_hd__inv_1", &[true], &conditions).unwrap();
+
+    assert_eq!(measured.len(), 1);
+    assert!(measured[0].input_high);
+    let error = (measured[0].power_w - expected_w) / expected_w;
+    assert!(error.abs() < 0.05, "sweep {:e} W, direct run {expected_w:e} W", measured[0].power_w);
+    assert!((measured[0].vpb_share - expected_vpb).abs() < 0.05, "VPB share {} against {expected_vpb}", measured[0].vpb_share);
+}
+
+/// A model library without devices fails every run at once, the older-model runs included.
+#[test]
+fn failed_drive_strength_run_fails_the_command() {
+    let folder = common::scratch("kit_leakage", "sweep_failed");
+    let models = "tests/cases/drive_sweep/no_devices.lib.spice";
+    let output = {
+        let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        kit_leakage_command(&folder, "dlxtp_1_six.json", "ours")
+            .args(["--models", models, "--old-models", models])
+            .output()
+            .unwrap()
+    };
+    fails_with(&output, "drive-strength run failed");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("sky130_fd_sc_hd__inv_16: ngspice on"), "{stderr}");
+
+    let report = read(folder.join("kit_leakage.md"));
+    assert!(report.contains("The drive-strength runs failed, so the sweep gives no values."), "{report}");
+    for cell in drive_sweep::CELLS {
+        let deck = folder.join("run/drive_sweep").join(cell).join("transient.sp");
+        assert!(deck.is_file(), "{} missing", deck.display());
+    }
+}
+
+// ----------------------------------------------------------------------
+// Pin capacitance
+// ----------------------------------------------------------------------
+
+fn support_record(cell: &str) -> CellRecord {
+    CellRecord::read(Path::new(&format!("{SUPPORT}/{cell}.json"))).unwrap()
+}
+
+/// The made-up kit of the support checks, whose pins in fF are inv_1 A 2.5 with rise 2.6 and
+/// no fall, dlxtp_1 D 1.6 (rise 1.7, fall 1.5) and GATE 1.8 (1.9, 1.7).
+fn pins_kit() -> Group {
+    states::load(Path::new(&format!("{SUPPORT}/kit_pins.lib"))).unwrap()
+}
+
+#[test]
+fn pin_capacitance_of_the_fixture_records() {
+    let kit = pins_kit();
+    let inverter = support_record(INVERTER);
+    let mut latch = support_record(LATCH);
+    // extracted values apart from the plain ones, to tell the columns apart
+    for pin in &mut latch.capacitance.pins {
+        pin.rise.value *= 1.5;
+        pin.fall.value *= 1.5;
+        pin.capacitance *= 1.5;
+    }
+    let cells = [pin_capacitance(&inverter, &kit, "kit").unwrap(), pin_capacitance(&latch, &kit, "kit").unwrap()];
+    let text = capacitance_section(7, &cells);
+    assert!(text.starts_with("## 7. Pin capacitance\n"), "{text}");
+
+    let femto = |picofarads: f64| format!("{:.4}", picofarads * 1e3);
+    let ratio = |picofarads: f64, kit: f64| format!("{:.3}", picofarads * 1e3 / kit);
+    let a = inverter.plain_capacitance.pin("A").unwrap();
+    for (value, ours, kit, attribute) in [
+        ("rise", a.rise.value, 2.6, "rise_capacitance"),
+        ("fall", a.fall.value, 2.5, "capacitance"),
+        ("mean", a.capacitance, 2.5, "capacitance"),
+    ] {
+        let row = row_of(&text, &[INVERTER, "A", value]);
+        assert_eq!(row[3..], [femto(ours), femto(ours), format!("{kit:.4}"), attribute.into(), ratio(ours, kit), ratio(ours, kit)]);
+    }
+    let plain = support_record(LATCH).plain_capacitance;
+    for (pin, value, ours, kit, attribute) in [
+        ("D", "rise", plain.pin("D").unwrap().rise.value, 1.7, "rise_capacitance"),
+        ("D", "fall", plain.pin("D").unwrap().fall.value, 1.5, "fall_capacitance"),
+        ("GATE", "mean", plain.pin("GATE").unwrap().capacitance, 1.8, "capacitance"),
+    ] {
+        let row = row_of(&text, &[LATCH, pin, value]);
+        assert_eq!(row[3], femto(ours));
+        assert_eq!(row[4], femto(ours * 1.5));
+        assert_eq!(row[5..], [format!("{kit:.4}"), attribute.into(), ratio(ours * 1.5, kit), ratio(ours, kit)]);
+    }
+    let netlists = row_of(&text, &[LATCH, "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]);
+    assert_eq!(netlists[2], "build/extracted/sky130_fd_sc_hd__dlxtp_1.spice");
+}
+
+#[test]
+fn record_missing_a_pin_fails() {
+    let kit = pins_kit();
+    let check = |record: &CellRecord, expected: &str| {
+        let error = format!("{:#}", pin_capacitance(record, &kit, "kit").unwrap_err());
+        assert!(error.contains(expected), "expected '{expected}' in: {error}");
+    };
+
+    let mut plain = support_record(LATCH);
+    plain.plain_capacitance.pins.retain(|pin| pin.pin != "GATE");
+    check(&plain, "record of sky130_fd_sc_hd__dlxtp_1: input GATE has no capacitance on the plain netlist");
+    let mut extracted = support_record(LATCH);
+    extracted.capacitance.pins.remove(0);
+    check(&extracted, "record of sky130_fd_sc_hd__dlxtp_1: input D has no capacitance on the extracted netlist");
+    let mut extra = support_record(LATCH);
+    extra.capacitance.pins[1].pin = "nokit".into();
+    check(&extra, "pin nokit on the extracted netlist is not an input");
+    let mut twice = support_record(LATCH);
+    let first = twice.plain_capacitance.pins[0].clone();
+    twice.plain_capacitance.pins.push(first);
+    check(&twice, "pin D is measured twice on the plain netlist");
+    let mut garbled = support_record(INVERTER);
+    garbled.capacitance.pins[0].fall.value = 0.0;
+    check(&garbled, "pin A fall capacitance 0 on the extracted netlist is not a positive number");
+}
+
+#[test]
+fn kit_without_the_pin_fails() {
+    let kit = pins_kit();
+    let check = |record: &CellRecord, expected: &str| {
+        let error = format!("{:#}", pin_capacitance(record, &kit, "kit").unwrap_err());
+        assert!(error.contains(expected), "expected '{expected}' in: {error}");
+    };
+    let renamed = |name: &str| {
+        let mut record = support_record(INVERTER);
+        record.inputs = vec![name.to_string()];
+        record.capacitance.pins[0].pin = name.to_string();
+        record.plain_capacitance.pins[0].pin = name.to_string();
+        record
+    };
+    check(&renamed("nokit"), "kit: cell sky130_fd_sc_hd__inv_1 has no pin nokit");
+    check(&renamed("Y"), "kit: pin Y of sky130_fd_sc_hd__inv_1 has no capacitance");
+    let mut cell = support_record(INVERTER);
+    cell.cell = "sky130_fd_sc_hd__nokit_1".into();
+    check(&cell, "kit has no cell sky130_fd_sc_hd__nokit_1");
 }

@@ -17,7 +17,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::liberty::{parser, typed, writer, Value};
 use crate::spice::cache::{self, Cache, KeyParts, Lookup};
-use crate::spice::{netlist, session::Session, template};
+use crate::spice::{device_map, netlist, session::Session, template};
 
 use crate::wpe::scenario::Scenario;
 use crate::wpe::shift::{self, Shift};
@@ -25,7 +25,7 @@ use crate::wpe::shift::{self, Shift};
 use capacitance::{Choice, Edge};
 use cell::Cell;
 use leakage::{Stepping, StateRun};
-use record::{Capacitance, CellRecord, Corner, EdgeCapacitance, PinCapacitance, StateRecord};
+use record::{Capacitance, CellRecord, Corner, EdgeCapacitance, ExtractedState, PinCapacitance, StateRecord};
 use states::Model;
 
 /// Sequence timing: one input change every 20 ns, 100 ps edges.
@@ -57,6 +57,14 @@ pub struct Args {
     /// Leakage deck template
     #[arg(long, default_value = "decks/leakage_state.sp")]
     pub deck: PathBuf,
+    /// The cell's layout extracted with capacitance (build/extracted/CELL.spice), on which pin
+    /// capacitance is measured
+    #[arg(long)]
+    pub extracted: PathBuf,
+    /// Measure the extracted netlist alone and write what was measured to this file; set by
+    /// characterise for its own second process
+    #[arg(long, hide = true)]
+    pub extracted_part: Option<PathBuf>,
     /// Parent of the written single-cell libraries, SCENARIO/CELL.lib
     #[arg(long)]
     pub cells_dir: PathBuf,
@@ -208,11 +216,12 @@ fn progress(line: &str) {
     let _ = std::io::stderr().write_all(format!("{line}\n").as_bytes());
 }
 
-/// One characterisation case: nominal, or a scenario with its shifts.
+/// One characterisation case: nominal, or a scenario with its shifts on both netlists.
 struct Case {
     name: String,
     scenario: Option<Scenario>,
     shifts: Vec<Shift>,
+    extracted_shifts: Vec<Shift>,
 }
 
 /// Comment under the generated-by line of a scenario's library.
@@ -223,6 +232,365 @@ pub fn scenario_comment(scenario: &Scenario) -> String {
         scenario.path.display(),
         scenario.sha256
     )
+}
+
+/// The cell's subcircuit from its extracted netlist. A missing file names the make target that
+/// writes it.
+pub fn read_extracted(path: &Path, plain: &netlist::Subcircuit) -> Result<netlist::Subcircuit> {
+    if !path.is_file() {
+        bail!(
+            "no extracted netlist {}: `make {}` writes it with signoff extract",
+            path.display(),
+            path.display()
+        );
+    }
+    let extracted = netlist::read_subcircuit(path, &plain.name)?;
+    if extracted.ports != plain.ports {
+        bail!(
+            "extracted netlist {} orders the ports of {} as {}, the kit netlist as {}",
+            path.display(),
+            plain.name,
+            extracted.ports.join(" "),
+            plain.ports.join(" ")
+        );
+    }
+    Ok(extracted)
+}
+
+/// One loaded circuit, with the files its deck opens for the cache key.
+struct Circuit {
+    label: &'static str,
+    deck: String,
+    opened: Option<cache::OpenedFiles>,
+}
+
+/// Everything one characterise process shares between cases and circuits.
+struct Shared<'a> {
+    cell: &'a Cell,
+    model: &'a Model,
+    inputs: &'a [String],
+    states: &'a [states::State],
+    choices: &'a [[Choice; 2]],
+    vdd: f64,
+    units: &'a typed::Header,
+    load_unit: &'a str,
+    cache: Option<&'a Cache>,
+    ngspice: &'a str,
+}
+
+/// Run and cache counts of one kind.
+#[derive(Debug, Clone, Default, serde::Serialize, serde::Deserialize)]
+struct Counts {
+    simulated: usize,
+    cached: usize,
+}
+
+impl Shared<'_> {
+    fn key(&self, circuit: &Circuit, commands: &[String]) -> Option<String> {
+        circuit.opened.as_ref().map(|files| {
+            cache::key(&KeyParts { deck: &circuit.deck, commands, spiceinit: SPICEINIT, ngspice: self.ngspice, files })
+        })
+    }
+
+    /// Every state of one case on the loaded circuit, from the cache where it holds them.
+    fn states(
+        &self,
+        session: &mut Session,
+        loaded: &mut Loaded,
+        case: &Case,
+        applied: &[shift::Applied],
+        counts: &mut Counts,
+    ) -> Result<Vec<MeasuredState>> {
+        let circuit = loaded.circuit;
+        let cell = self.cell;
+        let mut measured_states = Vec::new();
+        for (index, state) in self.states.iter().enumerate() {
+            let when = self.model.when(state)?;
+            let sequence = self.model.sequence(state)?;
+            let run = StateRun {
+                inputs: self.inputs,
+                sequence: &sequence,
+                output: &self.model.output,
+                output_high: self.model.output_value(state)?,
+            };
+            // the expected output level is checked on the run, so a hit must share it
+            let expected = format!("{} {}", run.output, if run.output_high { "high" } else { "low" });
+            let mut commands = vec![method_line(), expected];
+            commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
+            commands.extend(leakage::commands(&run, self.vdd, STEPPING));
+            let key = self.key(circuit, &commands);
+            let label = match circuit.label {
+                "plain" => format!("{} {} {when}", cell.name, case.name),
+                other => format!("{} {} {other} {when}", cell.name, case.name),
+            };
+            let stored = cached::<CachedState>(self.cache, key.as_ref(), &label)?.map(|entry| entry.measured);
+            let from_cache = stored.is_some();
+            let measured = match stored {
+                Some(measured) => {
+                    counts.cached += 1;
+                    measured
+                }
+                None => {
+                    loaded.ready(session, applied)?;
+                    let measured = leakage::measure(session, &run, self.vdd, STEPPING)
+                        .with_context(|| format!("{} {} state {when} on the {} netlist", cell.name, case.name, circuit.label))?;
+                    counts.simulated += 1;
+                    measured
+                }
+            };
+            let value = library::significant(measured.power_w / self.units.leakage_power_unit_w);
+            if !(value > 0.0) {
+                bail!("{} {} state {when} on the {} netlist: leakage {value} is not positive", cell.name, case.name, circuit.label);
+            }
+            if let (Some(cache), Some(key), false) = (self.cache, &key, from_cache) {
+                let entry = CachedState {
+                    scenario: case.name.clone(),
+                    scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
+                    measured: measured.clone(),
+                };
+                cache.put(key, &entry)?;
+            }
+            progress(&format!(
+                "{} {} {}state {} of {}: {when} {value} x {} ({} windows{})",
+                cell.name,
+                case.name,
+                if circuit.label == "plain" { String::new() } else { format!("{} ", circuit.label) },
+                index + 1,
+                self.states.len(),
+                self.units.leakage_power_unit,
+                measured.windows.len(),
+                if from_cache { ", from the cache" } else { "" }
+            ));
+            measured_states.push(MeasuredState { when, measured, value });
+        }
+        Ok(measured_states)
+    }
+
+    /// Both edges of every input pin of one case on the loaded circuit.
+    fn pins(
+        &self,
+        session: &mut Session,
+        loaded: &mut Loaded,
+        case: &Case,
+        applied: &[shift::Applied],
+        counts: &mut Counts,
+    ) -> Result<Vec<PinCapacitance>> {
+        let circuit = loaded.circuit;
+        let cell = self.cell;
+        let mut pins = Vec::new();
+        for pair in self.choices {
+            let mut edges = Vec::new();
+            for choice in pair {
+                let run = capacitance::Run::new(self.model, choice)?;
+                let when = self.model.when(&choice.state)?;
+                let expected = format!(
+                    "{} {} from {when}, {} {}",
+                    choice.pin,
+                    choice.edge.name(),
+                    choice.method.name(),
+                    run.output
+                );
+                let mut commands = vec![capacitance::method_line(STEPPING), expected];
+                commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
+                commands.extend(capacitance::commands(&run, self.vdd, STEPPING));
+                let key = self.key(circuit, &commands);
+                let label = format!("{} {} pin {} {} ({})", cell.name, case.name, choice.pin, choice.edge.name(), circuit.label);
+                let stored =
+                    cached::<CachedCapacitance>(self.cache, key.as_ref(), &label)?.map(|entry| entry.measured);
+                let from_cache = stored.is_some();
+                let measured = match stored {
+                    Some(measured) => {
+                        counts.cached += 1;
+                        measured
+                    }
+                    None => {
+                        loaded.ready(session, applied)?;
+                        let measured = capacitance::measure(session, &run, self.vdd, STEPPING)
+                            .with_context(|| format!("{label} from {when}"))?;
+                        counts.simulated += 1;
+                        if let (Some(cache), Some(key)) = (self.cache, &key) {
+                            let entry = CachedCapacitance {
+                                scenario: case.name.clone(),
+                                scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
+                                measured: measured.clone(),
+                            };
+                            cache.put(key, &entry)?;
+                        }
+                        measured
+                    }
+                };
+                let value = library::significant(measured.capacitance_f / self.units.capacitive_load_unit_f);
+                progress(&format!(
+                    "{label}: {value} x {} from {when}, {}{}",
+                    self.load_unit,
+                    choice.method.name(),
+                    if from_cache { ", from the cache" } else { "" }
+                ));
+                edges.push(EdgeCapacitance {
+                    when,
+                    inputs: self.model.named(&choice.state.vector),
+                    stored: choice.state.stored,
+                    output_high: run.output_before,
+                    method: choice.method,
+                    sequence: run.sequence.iter().map(|vector| self.model.named(vector)).collect(),
+                    measured,
+                    value,
+                });
+            }
+            let [rise, fall]: [EdgeCapacitance; 2] = edges.try_into().expect("two edges a pin");
+            pins.push(PinCapacitance {
+                pin: pair[0].pin.clone(),
+                capacitance: library::significant((rise.value + fall.value) / 2.0),
+                rise,
+                fall,
+            });
+        }
+        Ok(pins)
+    }
+}
+
+/// One state as measured on one circuit, its value in leakage_power_unit.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MeasuredState {
+    when: String,
+    measured: leakage::Measured,
+    value: f64,
+}
+
+/// What one case measured on one circuit.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Measurements {
+    applied: Vec<shift::Applied>,
+    states: Vec<MeasuredState>,
+    pins: Vec<PinCapacitance>,
+}
+
+/// The extracted circuit's measurements as its own process hands them back.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Part {
+    cases: Vec<Measurements>,
+    states: Counts,
+    pins: Counts,
+}
+
+/// Each device's delvto as loaded, as the cache keeps it.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CachedNominals {
+    nominals: Vec<(String, f64)>,
+}
+
+/// A circuit that is loaded into the session only when a run misses the cache, so that a process
+/// whose every figure is cached spends no time on the model load.
+struct Loaded<'a> {
+    circuit: &'a Circuit,
+    transistors: &'a [netlist::Transistor],
+    nominals: Vec<(String, f64)>,
+    loaded: bool,
+    shifted: bool,
+}
+
+impl<'a> Loaded<'a> {
+    fn load(&mut self, session: &mut Session) -> Result<Vec<(String, f64)>> {
+        session.load(&self.circuit.deck)?;
+        if !session.log().iter().any(|line| line.contains("Compatibility modes selected: hs")) {
+            bail!("run folder .spiceinit was not read (ngbehavior hsa not reported)");
+        }
+        self.loaded = true;
+        shift::nominals(session, INSTANCE, self.transistors)
+    }
+
+    /// Every device's delvto, from the cache or read from the loaded circuit.
+    fn new(session: &mut Session, context: &Shared, circuit: &'a Circuit, transistors: &'a [netlist::Transistor]) -> Result<Loaded<'a>> {
+        let mut loaded = Loaded { circuit, transistors, nominals: Vec::new(), loaded: false, shifted: false };
+        let names: Vec<&str> = transistors.iter().map(|transistor| transistor.name.as_str()).collect();
+        let key = context.key(circuit, &[format!("nominal delvto of {INSTANCE} {}", names.join(" "))]);
+        let label = format!("{} {} nominal delvto", context.cell.name, circuit.label);
+        loaded.nominals = match cached::<CachedNominals>(context.cache, key.as_ref(), &label)? {
+            Some(entry) => entry.nominals,
+            None => {
+                let nominals = loaded.load(session)?;
+                if let (Some(cache), Some(key)) = (context.cache, &key) {
+                    cache.put(key, &CachedNominals { nominals: nominals.clone() })?;
+                }
+                nominals
+            }
+        };
+        Ok(loaded)
+    }
+
+    /// Loads the circuit and sets the case's shifts, each at most once.
+    fn ready(&mut self, session: &mut Session, applied: &[shift::Applied]) -> Result<()> {
+        if !self.loaded {
+            let read = self.load(session)?;
+            if read != self.nominals {
+                bail!("{}: delvto read from the loaded {} circuit differs from the cached one", self.circuit.deck.lines().next().unwrap_or(""), self.circuit.label);
+            }
+        }
+        if !self.shifted && !applied.is_empty() {
+            shift::set(session, applied)?;
+            self.shifted = true;
+        }
+        Ok(())
+    }
+
+    /// Back to nominal after a case whose shifts were set.
+    fn finish_case(&mut self, session: &mut Session) -> Result<()> {
+        if self.shifted {
+            shift::restore(session, &self.nominals)?;
+            self.shifted = false;
+        }
+        Ok(())
+    }
+}
+
+/// Runs every case on `circuit`, loading it only if a run misses the cache.
+#[allow(clippy::too_many_arguments)]
+fn run_circuit(
+    session: &mut Session,
+    context: &Shared,
+    circuit: &Circuit,
+    transistors: &[netlist::Transistor],
+    cases: &[Case],
+    state_counts: &mut Counts,
+    pin_counts: &mut Counts,
+) -> Result<Vec<Measurements>> {
+    let mut loaded = Loaded::new(session, context, circuit, transistors)?;
+    let mut measured = Vec::new();
+    for case in cases {
+        let shifts = if circuit.label == "plain" { &case.shifts } else { &case.extracted_shifts };
+        let applied = match &case.scenario {
+            Some(_) => shift::plan(INSTANCE, shifts, &loaded.nominals)?,
+            None => Vec::new(),
+        };
+        let states = context.states(session, &mut loaded, case, &applied, state_counts)?;
+        let pins = context.pins(session, &mut loaded, case, &applied, pin_counts)?;
+        loaded.finish_case(session)?;
+        measured.push(Measurements { applied, states, pins });
+    }
+    Ok(measured)
+}
+
+/// Runs the extracted circuit in a process of its own and reads back what it measured. A second
+/// circuit loaded into one libngspice takes about three times as long as the first, so each
+/// netlist gets a fresh process, one after the other.
+fn extracted_part(run_dir: &Path) -> Result<Part> {
+    let output = absolute(&run_dir.join("extracted.json"))?;
+    let _ = std::fs::remove_file(&output);
+    let status = std::process::Command::new(std::env::current_exe()?)
+        .args(std::env::args_os().skip(1))
+        .arg("--extracted-part")
+        .arg(&output)
+        .status()
+        .context("starting the extracted-netlist process")?;
+    if !status.success() {
+        bail!("the extracted-netlist process failed ({status})");
+    }
+    let text = std::fs::read_to_string(&output).with_context(|| format!("reading {}", output.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", output.display()))
 }
 
 pub fn run(args: Args) -> Result<()> {
@@ -246,41 +614,57 @@ pub fn run(args: Args) -> Result<()> {
     let subcircuit = netlist::read_subcircuit(&kit.netlist, &cell.name)?;
     cell.check_against(&subcircuit)?;
     let transistors = subcircuit.transistors()?;
+    let extracted_path = absolute(&args.extracted)?;
+    let extracted = read_extracted(&extracted_path, &subcircuit)?;
+    let map = device_map::map(&subcircuit, &extracted)?;
+    if args.extracted_part.is_none() {
+        progress(&map.summary());
+    }
+    let extracted_transistors = map.extracted_transistors();
     let area = lef::area(&kit.lef, &cell.name)?;
     let deck_template = std::fs::read_to_string(&args.deck)
         .with_context(|| format!("reading deck template {}", args.deck.display()))?;
 
-    // scenarios, each checked against the netlist before any run
+    // scenarios, each checked against both netlists before any run
     if !args.scenarios.is_empty() && !args.library_name.contains("{scenario}") {
         bail!("library name {} has no {{scenario}}, so every scenario would share it", args.library_name);
     }
-    let mut cases = vec![Case { name: "nominal".to_string(), scenario: None, shifts: Vec::new() }];
+    let mut cases =
+        vec![Case { name: "nominal".to_string(), scenario: None, shifts: Vec::new(), extracted_shifts: Vec::new() }];
     for path in &args.scenarios {
         let scenario = Scenario::read(path)?;
         if cases.iter().any(|case| case.name == scenario.name) {
             bail!("scenario {} is given twice", scenario.name);
         }
         let shifts = shift::shifts(&scenario, &cell.name, &transistors)?;
-        cases.push(Case { name: scenario.name.clone(), scenario: Some(scenario), shifts });
+        let extracted_shifts =
+            map.extracted_shifts(&shifts).with_context(|| format!("scenario {} on {}", scenario.name, extracted_path.display()))?;
+        cases.push(Case { name: scenario.name.clone(), scenario: Some(scenario), shifts, extracted_shifts });
     }
 
-    // deck
+    // decks
     let input_names: Vec<String> = model.inputs.clone();
-    let deck = leakage_deck(&deck_template, &kit, &args.section, &conditions, vdd, &subcircuit, &input_names)?;
+    let plain_deck = leakage_deck(&deck_template, &kit, &args.section, &conditions, vdd, &subcircuit, &input_names)?;
+    let extracted_deck = leakage_deck(&deck_template, &kit, &args.section, &conditions, vdd, &extracted, &input_names)?;
 
-    // one session, circuit loaded once
-    let mut session = Session::start(&args.run_dir, SPICEINIT)?;
+    // the extracted netlist first, in its own process
+    let part = match &args.extracted_part {
+        Some(_) => None,
+        None => Some(extracted_part(&args.run_dir)?),
+    };
+    let run_dir = match &args.extracted_part {
+        Some(_) => args.run_dir.join("extracted"),
+        None => args.run_dir.join("plain"),
+    };
+
+    // one session, its netlist loaded once
+    let mut session = Session::start(&run_dir, SPICEINIT)?;
     let version = session.command("version -s")?;
     let ngspice = version
         .iter()
         .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
         .with_context(|| format!("ngspice printed no version: {}", version.join(" | ")))?
         .to_string();
-    session.load(&deck)?;
-    if !session.log().iter().any(|line| line.contains("Compatibility modes selected: hs")) {
-        bail!("run folder .spiceinit was not read (ngbehavior hsa not reported)");
-    }
-    let nominals = shift::nominals(&mut session, INSTANCE, &transistors)?;
     let states = model.states()?;
 
     // each input pin's state for each edge, the same in every case
@@ -291,165 +675,93 @@ pub fn run(args: Args) -> Result<()> {
         choices.push([rise?, fall?]);
     }
 
-    // cache, keyed by every file the deck opens
+    // cache, keyed by every file each deck opens and the deck itself
     let cache = match &cache_dir {
         Some(folder) => Some(Cache::open(folder)?),
         None => None,
     };
-    let opened = match &cache {
-        Some(_) => Some(cache::opened_files(&deck, &std::env::current_dir()?)?),
-        None => None,
-    };
-    let key_of = |commands: &[String]| {
-        opened.as_ref().map(|files| {
-            cache::key(&KeyParts { deck: &deck, commands, spiceinit: SPICEINIT, ngspice: &ngspice, files })
+    let base = std::env::current_dir()?;
+    let opened = |deck: &str| -> Result<Option<cache::OpenedFiles>> {
+        Ok(match &cache {
+            Some(_) => Some(cache::opened_files(deck, &base)?),
+            None => None,
         })
     };
-    let (mut simulated, mut states_cached) = (0, 0);
-    let (mut pins_simulated, mut pins_cached) = (0, 0);
+    let plain = Circuit { label: "plain", opened: opened(&plain_deck)?, deck: plain_deck };
+    let layout = Circuit { label: "extracted", opened: opened(&extracted_deck)?, deck: extracted_deck };
+    let context = Shared {
+        cell: &cell,
+        model: &model,
+        inputs: &input_names,
+        states: &states,
+        choices: &choices,
+        vdd,
+        units: &units,
+        load_unit: &load_unit,
+        cache: cache.as_ref(),
+        ngspice: &ngspice,
+    };
+    let (mut state_counts, mut pin_counts) = (Counts::default(), Counts::default());
 
-    for case in &cases {
-        let applied = match &case.scenario {
-            Some(_) => shift::apply(&mut session, INSTANCE, &case.shifts, &nominals)?,
-            None => Vec::new(),
-        };
+    // pin capacitance as written and the leakage study on the extracted netlist
+    if let Some(output) = &args.extracted_part {
+        let cases =
+            run_circuit(&mut session, &context, &layout, &extracted_transistors, &cases, &mut state_counts, &mut pin_counts)?;
+        let part = Part { cases, states: state_counts, pins: pin_counts };
+        let partial = output.with_extension("partial");
+        std::fs::write(&partial, serde_json::to_string(&part)?)?;
+        std::fs::rename(&partial, output)?;
+        return Ok(());
+    }
+    let part = part.expect("the extracted part runs first");
+    if part.cases.len() != cases.len() {
+        bail!("the extracted-netlist process measured {} cases, not {}", part.cases.len(), cases.len());
+    }
+    let on_layout = part.cases;
+    state_counts = part.states;
+    pin_counts = part.pins;
 
-        // states
-        let mut records = Vec::new();
-        for (index, state) in states.iter().enumerate() {
-            let when = model.when(state)?;
-            let sequence = model.sequence(state)?;
-            let run = StateRun {
-                inputs: &input_names,
-                sequence: &sequence,
-                output: &model.output,
-                output_high: model.output_value(state)?,
-            };
-            // the expected output level is checked on the run, so a hit must share it
-            let expected = format!("{} {}", run.output, if run.output_high { "high" } else { "low" });
-            let mut commands = vec![method_line(), expected];
-            commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
-            commands.extend(leakage::commands(&run, vdd, STEPPING));
-            let key = key_of(&commands);
-            let label = format!("{} {} {when}", cell.name, case.name);
-            let stored = cached::<CachedState>(cache.as_ref(), key.as_ref(), &label)?.map(|entry| entry.measured);
-            let from_cache = stored.is_some();
-            let measured = match stored {
-                Some(measured) => measured,
-                None => {
-                    let measured = leakage::measure(&mut session, &run, vdd, STEPPING)
-                        .with_context(|| format!("{} {} state {when}", cell.name, case.name))?;
-                    simulated += 1;
-                    measured
-                }
-            };
-            if from_cache {
-                states_cached += 1;
-            }
-            let value = library::significant(measured.power_w / units.leakage_power_unit_w);
-            if !(value > 0.0) {
-                bail!("{} {} state {when}: leakage {value} is not positive", cell.name, case.name);
-            }
-            if let (Some(cache), Some(key), false) = (&cache, &key, from_cache) {
-                let entry = CachedState {
-                    scenario: case.name.clone(),
-                    scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
-                    measured: measured.clone(),
-                };
-                cache.put(key, &entry)?;
-            }
-            progress(&format!(
-                "{} {} state {} of {}: {when} {value} x {} ({} windows{})",
-                cell.name,
-                case.name,
-                index + 1,
-                states.len(),
-                units.leakage_power_unit,
-                measured.windows.len(),
-                if from_cache { ", from the cache" } else { "" }
-            ));
+    // leakage as written on the plain netlist
+    let on_plain = run_circuit(&mut session, &context, &plain, &transistors, &cases, &mut state_counts, &mut pin_counts)?;
+
+    let capacitance_of = |netlist_path: &Path, measured: &Measurements| Capacitance {
+        rule: capacitance::rule(&model).to_string(),
+        ramp_time_s: capacitance::RAMP_S,
+        settle_time_s: capacitance::SETTLE_S,
+        max_step_s: capacitance::MAX_STEP_S,
+        netlist: netlist_path.display().to_string(),
+        shifts: measured.applied.clone(),
+        pins: measured.pins.clone(),
+    };
+    for ((case, plain), layout) in cases.iter().zip(on_plain).zip(on_layout) {
+        let mut records: Vec<StateRecord> = Vec::new();
+        for (state, measured) in states.iter().zip(&plain.states) {
             records.push(StateRecord {
-                when,
+                when: measured.when.clone(),
                 inputs: model.named(&state.vector),
                 stored: state.stored,
-                sequence: sequence.iter().map(|vector| model.named(vector)).collect(),
-                currents: measured.currents,
-                power_w: measured.power_w,
-                value,
-                output_v: measured.output_v,
-                windows: measured.windows,
+                sequence: model.sequence(state)?.iter().map(|vector| model.named(vector)).collect(),
+                currents: measured.measured.currents.clone(),
+                power_w: measured.measured.power_w,
+                value: measured.value,
+                output_v: measured.measured.output_v,
+                windows: measured.measured.windows.clone(),
             });
         }
-
-        // input pin capacitance on the same loaded circuit
-        let mut pins = Vec::new();
-        for pair in &choices {
-            let mut edges = Vec::new();
-            for choice in pair {
-                let run = capacitance::Run::new(&model, choice)?;
-                let when = model.when(&choice.state)?;
-                let expected = format!(
-                    "{} {} from {when}, {} {}",
-                    choice.pin,
-                    choice.edge.name(),
-                    choice.method.name(),
-                    run.output
-                );
-                let mut commands = vec![capacitance::method_line(STEPPING), expected];
-                commands.extend(applied.iter().map(|item| shift::alter_command(&item.parameter, item.delvto_v)));
-                commands.extend(capacitance::commands(&run, vdd, STEPPING));
-                let key = key_of(&commands);
-                let label = format!("{} {} pin {} {}", cell.name, case.name, choice.pin, choice.edge.name());
-                let stored =
-                    cached::<CachedCapacitance>(cache.as_ref(), key.as_ref(), &label)?.map(|entry| entry.measured);
-                let from_cache = stored.is_some();
-                let measured = match stored {
-                    Some(measured) => {
-                        pins_cached += 1;
-                        measured
-                    }
-                    None => {
-                        let measured = capacitance::measure(&mut session, &run, vdd, STEPPING)
-                            .with_context(|| format!("{label} from {when}"))?;
-                        pins_simulated += 1;
-                        if let (Some(cache), Some(key)) = (&cache, &key) {
-                            let entry = CachedCapacitance {
-                                scenario: case.name.clone(),
-                                scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
-                                measured: measured.clone(),
-                            };
-                            cache.put(key, &entry)?;
-                        }
-                        measured
-                    }
-                };
-                let value = library::significant(measured.capacitance_f / units.capacitive_load_unit_f);
-                progress(&format!(
-                    "{label}: {value} x {load_unit} from {when}, {}{}",
-                    choice.method.name(),
-                    if from_cache { ", from the cache" } else { "" }
-                ));
-                edges.push(EdgeCapacitance {
-                    when,
-                    inputs: model.named(&choice.state.vector),
-                    stored: choice.state.stored,
-                    output_high: run.output_before,
-                    method: choice.method,
-                    sequence: run.sequence.iter().map(|vector| model.named(vector)).collect(),
-                    measured,
-                    value,
-                });
-            }
-            let [rise, fall]: [EdgeCapacitance; 2] = edges.try_into().expect("two edges a pin");
-            pins.push(PinCapacitance {
-                pin: pair[0].pin.clone(),
-                capacitance: library::significant((rise.value + fall.value) / 2.0),
-                rise,
-                fall,
-            });
-        }
-        if case.scenario.is_some() {
-            shift::restore(&mut session, &nominals)?;
+        let extracted_states: Vec<ExtractedState> = layout
+            .states
+            .iter()
+            .map(|state| ExtractedState {
+                when: state.when.clone(),
+                currents: state.measured.currents.clone(),
+                power_w: state.measured.power_w,
+                value: state.value,
+                output_v: state.measured.output_v,
+                windows: state.measured.windows.len(),
+            })
+            .collect();
+        if records.len() != states.len() || extracted_states.iter().map(|state| &state.when).ne(records.iter().map(|state| &state.when)) {
+            bail!("{} {}: the two netlists' states differ in number or order", cell.name, case.name);
         }
 
         let values: Vec<f64> = records.iter().map(|state| state.value).collect();
@@ -458,7 +770,7 @@ pub fn run(args: Args) -> Result<()> {
             scenario: case.name.clone(),
             scenario_file: case.scenario.as_ref().map(|scenario| scenario.path.display().to_string()),
             scenario_sha256: case.scenario.as_ref().map(|scenario| scenario.sha256.clone()),
-            shifts: applied,
+            shifts: plain.applied.clone(),
             corner: Corner {
                 name: conditions.name.clone(),
                 process: args.section.clone(),
@@ -478,13 +790,9 @@ pub fn run(args: Args) -> Result<()> {
             states: records,
             cell_leakage_power: library::mean(&values)?,
             capacitive_load_unit: load_unit.clone(),
-            capacitance: Capacitance {
-                rule: capacitance::rule(&model).to_string(),
-                ramp_time_s: capacitance::RAMP_S,
-                settle_time_s: capacitance::SETTLE_S,
-                max_step_s: capacitance::MAX_STEP_S,
-                pins,
-            },
+            capacitance: capacitance_of(&args.extracted, &layout),
+            plain_capacitance: capacitance_of(&kit.netlist, &plain),
+            extracted_states,
         };
 
         // single-cell library
@@ -511,16 +819,20 @@ pub fn run(args: Args) -> Result<()> {
         std::fs::rename(&partial, &output)?;
     }
     eprintln!(
-        "{}: {} capacitance runs in {} cases, {pins_simulated} simulated, {pins_cached} from the cache",
+        "{}: {} capacitance runs in {} cases on 2 netlists, {} simulated, {} from the cache",
         cell.name,
-        pins_simulated + pins_cached,
-        cases.len()
+        pin_counts.simulated + pin_counts.cached,
+        cases.len(),
+        pin_counts.simulated,
+        pin_counts.cached
     );
     eprintln!(
-        "{}: {} states in {} cases, {simulated} simulated, {states_cached} from the cache",
+        "{}: {} states in {} cases on 2 netlists, {} simulated, {} from the cache",
         cell.name,
-        simulated + states_cached,
-        cases.len()
+        state_counts.simulated + state_counts.cached,
+        cases.len(),
+        state_counts.simulated,
+        state_counts.cached
     );
     Ok(())
 }

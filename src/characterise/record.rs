@@ -46,7 +46,31 @@ pub struct CellRecord {
     pub cell_leakage_power: f64,
     /// The header's capacitive_load_unit, as one word (e.g. "1pf").
     pub capacitive_load_unit: String,
+    /// Pin capacitance on the kit's layout extracted with capacitance, as written to Liberty.
     pub capacitance: Capacitance,
+    /// The same pins measured in the same way on the plain netlist, for the kit report's
+    /// comparison only; never written to Liberty.
+    pub plain_capacitance: Capacitance,
+    /// Every state's leakage on the extracted netlist, in the order of `states`, for the
+    /// extracted-netlist study only; never written to Liberty.
+    pub extracted_states: Vec<ExtractedState>,
+}
+
+/// One state's leakage on the extracted netlist, settled in the same way as on the plain one.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ExtractedState {
+    pub when: String,
+    /// Branch currents as in `StateRecord::currents`, in A.
+    pub currents: BTreeMap<String, f64>,
+    /// Power delivered by VPWR, VPB and the inputs held high, in W.
+    pub power_w: f64,
+    /// power_w in leakage_power_unit, rounded to six significant digits.
+    pub value: f64,
+    /// Output voltage at the end of the sequence and at the end of the hold.
+    pub output_v: [f64; 2],
+    /// Settle windows used.
+    pub windows: usize,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -101,6 +125,13 @@ pub struct Capacitance {
     /// Settling after the ramp, inside the integral.
     pub settle_time_s: f64,
     pub max_step_s: f64,
+    /// Netlist file whose subcircuit the pins were measured on.
+    pub netlist: String,
+    /// Each measured device's delvto as loaded and as altered for the scenario. On the
+    /// extracted netlist these are the extracted devices, each with the shift of the kit
+    /// instance that the device map pairs it with.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub shifts: Vec<crate::wpe::shift::Applied>,
     pub pins: Vec<PinCapacitance>,
 }
 

@@ -152,7 +152,7 @@ pub fn ac_deck(
     }
 
     let mut alters = String::new();
-    for shift in &record.shifts {
+    for shift in &record.capacitance.shifts {
         if !shift.parameter.starts_with("@m.x1.") {
             bail!("alter {} names no transistor of instance x1", shift.parameter);
         }
@@ -266,7 +266,17 @@ pub fn read_capacitances(
     Ok(capacitances)
 }
 
+/// The netlist the record's capacitance was measured on, as an absolute path for the run folder.
+pub fn measured_netlist(record: &CellRecord) -> Result<PathBuf> {
+    let path = Path::new(&record.capacitance.netlist);
+    std::fs::canonicalize(path).with_context(|| {
+        format!("netlist {} that the capacitance of {} was measured on is missing (make {})", path.display(), record.cell, path.display())
+    })
+}
+
+/// Runs on the netlist that the record's capacitance was measured on, whatever `setup` names.
 pub fn check(folder: &Path, setup: &Setup, record: &CellRecord, pin: &str, edge: Edge) -> Result<Checked> {
+    let setup = &Setup { netlist: measured_netlist(record)?, ..setup.clone() };
     let (written, probe) = pin_state(record, pin, edge)?;
     let unit_f = typed::unit_scale(&record.capacitive_load_unit, "f")
         .with_context(|| format!("record of {} capacitive_load_unit", record.cell))?;
@@ -294,18 +304,22 @@ pub fn check(folder: &Path, setup: &Setup, record: &CellRecord, pin: &str, edge:
 
 pub fn run(args: Args) -> Result<()> {
     let record = CellRecord::read(&args.record)?;
+    if args.kit.netlist.is_some() {
+        bail!("capacitance-check runs on the netlist named in the record ({}), so --netlist is not taken", record.capacitance.netlist);
+    }
     let setup = args.kit.setup()?;
     let (written, _) = pin_state(&record, &args.pin, args.edge)?;
     let outcome = check(&args.run_dir, &setup, &record, &args.pin, args.edge);
     let checked = outcome.with_context(|| format!("{} {} {} ({})", record.cell, args.pin, args.edge.name(), record.scenario))?;
     println!(
-        "{} {} {} from {} ({}, {}): written {} x {} over {} V is {:.6e} C, small-signal {:.6e} C from {BIAS_POINTS} bias points at {FREQUENCY_HZ:e} Hz, {:+.2} % (limit {} %)",
+        "{} {} {} from {} ({}, {}) on {}: written {} x {} over {} V is {:.6e} C, small-signal {:.6e} C from {BIAS_POINTS} bias points at {FREQUENCY_HZ:e} Hz, {:+.2} % (limit {} %)",
         record.cell,
         args.pin,
         args.edge.name(),
         written.when,
         written.method.name(),
         record.scenario,
+        record.capacitance.netlist,
         written.value,
         record.capacitive_load_unit,
         record.corner.voltage,

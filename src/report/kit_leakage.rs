@@ -13,10 +13,11 @@ use anyhow::{bail, Context, Result};
 use super::batch;
 use super::direct::{self, Probe, Setup};
 use super::direct_runs::{self, liberty_for};
+use super::drive_sweep::{self, Sweep};
 use super::states::{self, State};
 use super::text::{self, percent, picowatts, shown, table};
-use crate::characterise::record::CellRecord;
-use crate::liberty::Group;
+use crate::characterise::record::{Capacitance, CellRecord};
+use crate::liberty::{typed, Group};
 
 pub const KIT: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 pub const OLD_MODELS: &str = "sky130A/libs.tech/ngspice/sky130.lib.spice";
@@ -50,7 +51,7 @@ pub struct Args {
     /// error in percent, in a folder that exists
     #[arg(long)]
     pub leakage_left_out: PathBuf,
-    /// Run folder of the older-model runs
+    /// Run folder of the older-model and drive-strength runs
     #[arg(long, default_value = "build/kit_leakage")]
     pub run_dir: PathBuf,
     /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
@@ -62,7 +63,16 @@ pub struct Args {
     /// Section of the older model library
     #[arg(long, default_value = "tt")]
     pub old_section: String,
-    /// Cells run at once on the older model set, one ngspice thread each
+    /// Model library of the characterisation, run in the drive-strength sweep [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
+    #[arg(long)]
+    pub models: Option<PathBuf>,
+    /// Section of the characterisation's model library
+    #[arg(long, default_value = "tt")]
+    pub section: String,
+    /// Leave out the drive-strength sweep, whose section then says that it was not run
+    #[arg(long)]
+    pub skip_drive_sweep: bool,
+    /// Cells run at once, one ngspice thread each
     #[arg(long, default_value_t = 1)]
     pub jobs: usize,
 }
@@ -465,6 +475,151 @@ fn older_model_runs(inputs: &[CellInput], run_dir: &Path, setup: &Setup, jobs: u
 }
 
 // ----------------------------------------------------------------------
+// Pin capacitance
+// ----------------------------------------------------------------------
+
+/// One value of one pin on both netlists against the kit's, in F.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinRow {
+    pub pin: String,
+    /// rise, fall, or the mean of the two
+    pub value: &'static str,
+    pub plain_f: f64,
+    pub extracted_f: f64,
+    pub kit_f: f64,
+    pub kit_attribute: &'static str,
+}
+
+/// Every input pin of one record, with the netlists it was measured on.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellCapacitance {
+    pub cell: String,
+    pub plain_netlist: String,
+    pub extracted_netlist: String,
+    pub rows: Vec<PinRow>,
+}
+
+/// Every input measured exactly once on one netlist, and nothing else.
+fn check_pins(record: &CellRecord, measured: &Capacitance, netlist: &str) -> Result<()> {
+    let mut pins: Vec<&str> = Vec::new();
+    for pin in &measured.pins {
+        if pins.contains(&pin.pin.as_str()) {
+            bail!("record of {}: pin {} is measured twice on the {netlist} netlist", record.cell, pin.pin);
+        }
+        if !record.inputs.contains(&pin.pin) {
+            bail!("record of {}: pin {} on the {netlist} netlist is not an input", record.cell, pin.pin);
+        }
+        pins.push(&pin.pin);
+    }
+    for input in &record.inputs {
+        if !pins.contains(&input.as_str()) {
+            bail!("record of {}: input {input} has no capacitance on the {netlist} netlist", record.cell);
+        }
+    }
+    Ok(())
+}
+
+fn kit_attribute(pin: &Group, name: &str, owner: &str) -> Result<Option<f64>> {
+    let Some(value) = pin.attribute(name) else { return Ok(None) };
+    match value.as_f64() {
+        Some(number) if number > 0.0 && number.is_finite() => Ok(Some(number)),
+        _ => bail!("{owner} has {name} \"{}\", which is not a positive number", value.text()),
+    }
+}
+
+/// Rise, fall and mean of every input pin, plain and extracted, against the kit's pin.
+pub fn pin_capacitance(record: &CellRecord, kit: &Group, kit_name: &str) -> Result<CellCapacitance> {
+    let cell = &record.cell;
+    let unit_f = typed::unit_scale(&record.capacitive_load_unit, "f")
+        .with_context(|| format!("record of {cell}: capacitive_load_unit"))?;
+    let kit_unit_f = typed::header(kit).with_context(|| format!("header of {kit_name}"))?.capacitive_load_unit_f;
+    check_pins(record, &record.plain_capacitance, "plain")?;
+    check_pins(record, &record.capacitance, "extracted")?;
+    let kit_cell = kit.group("cell", cell).with_context(|| format!("{kit_name} has no cell {cell}"))?;
+
+    let mut rows = Vec::new();
+    for input in &record.inputs {
+        let plain = record.plain_capacitance.pin(input).expect("pins checked");
+        let extracted = record.capacitance.pin(input).expect("pins checked");
+        let kit_pin = kit_cell
+            .group("pin", input)
+            .with_context(|| format!("{kit_name}: cell {cell} has no pin {input}"))?;
+        let owner = format!("{kit_name}: pin {input} of {cell}");
+        let kit_mean = kit_attribute(kit_pin, "capacitance", &owner)?
+            .with_context(|| format!("{owner} has no capacitance"))?;
+        let kit_rise = kit_attribute(kit_pin, "rise_capacitance", &owner)?;
+        let kit_fall = kit_attribute(kit_pin, "fall_capacitance", &owner)?;
+
+        let edge = |value: &'static str, plain: f64, extracted: f64, kit: Option<f64>, attribute: &'static str| -> Result<PinRow> {
+            for (netlist, number) in [("plain", plain), ("extracted", extracted)] {
+                if !(number > 0.0 && number.is_finite()) {
+                    bail!("record of {cell}: pin {input} {value} capacitance {number} on the {netlist} netlist is not a positive number");
+                }
+            }
+            let (kit_f, kit_attribute) = match kit {
+                Some(number) => (number * kit_unit_f, attribute),
+                None => (kit_mean * kit_unit_f, "capacitance"),
+            };
+            Ok(PinRow { pin: input.clone(), value, plain_f: plain * unit_f, extracted_f: extracted * unit_f, kit_f, kit_attribute })
+        };
+        rows.push(edge("rise", plain.rise.value, extracted.rise.value, kit_rise, "rise_capacitance")?);
+        rows.push(edge("fall", plain.fall.value, extracted.fall.value, kit_fall, "fall_capacitance")?);
+        rows.push(edge("mean", plain.capacitance, extracted.capacitance, Some(kit_mean), "capacitance")?);
+    }
+    Ok(CellCapacitance {
+        cell: cell.clone(),
+        plain_netlist: record.plain_capacitance.netlist.clone(),
+        extracted_netlist: record.capacitance.netlist.clone(),
+        rows,
+    })
+}
+
+fn femtofarads(farads: f64) -> String {
+    format!("{:.4}", farads * 1e15)
+}
+
+pub fn capacitance_section(number: usize, cells: &[CellCapacitance]) -> String {
+    let mut text = format!(
+        "## {number}. Pin capacitance\n\nEvery input pin of the records is given below on the kit's plain netlist and on \
+         the extracted netlist, whose values are the ones written to Liberty, beside the kit's value (capacitances in \
+         fF). A rise or fall value is compared with the kit pin's rise_capacitance or fall_capacitance, or with its \
+         capacitance where the pin has no such attribute. The mean of the two edges is compared with its \
+         capacitance.\n\n"
+    );
+    let rows: Vec<Vec<String>> = cells
+        .iter()
+        .flat_map(|cell| {
+            cell.rows.iter().map(|row| {
+                vec![
+                    cell.cell.clone(),
+                    row.pin.clone(),
+                    row.value.to_string(),
+                    femtofarads(row.plain_f),
+                    femtofarads(row.extracted_f),
+                    femtofarads(row.kit_f),
+                    row.kit_attribute.to_string(),
+                    format!("{:.3}", row.extracted_f / row.kit_f),
+                    format!("{:.3}", row.plain_f / row.kit_f),
+                ]
+            })
+        })
+        .collect();
+    text += &table(
+        &["cell", "pin", "value", "plain fF", "extracted fF", "kit fF", "kit attribute", "extracted / kit", "plain / kit"],
+        &rows,
+    );
+    text += "\nThe pins were measured on the following netlists.\n\n";
+    let rows: Vec<Vec<String>> = cells
+        .iter()
+        .map(|cell| {
+            vec![cell.cell.clone(), shown(Path::new(&cell.plain_netlist)), shown(Path::new(&cell.extracted_netlist))]
+        })
+        .collect();
+    text += &table(&["cell", "plain netlist", "extracted netlist"], &rows);
+    text
+}
+
+// ----------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------
 
@@ -472,6 +627,8 @@ pub struct RunInfo {
     pub command: String,
     pub kit: PathBuf,
     pub old_models: (PathBuf, String, String),
+    /// Models, section and netlist of the drive-strength sweep, where it was run
+    pub models: Option<(PathBuf, String, PathBuf)>,
 }
 
 fn verdict_text(cell: &CellRows, verdict: &CellVerdict) -> String {
@@ -532,7 +689,9 @@ pub fn render(
     verdicts: &[CellVerdict],
     reasons: &[ModelReason],
     class: &ClassVerdict,
-) -> String {
+    sweep: &Sweep,
+    capacitance: &[CellCapacitance],
+) -> Result<String> {
     let mut text = format!("Generated by `alder-leak kit-leakage`. Run `{}` against the kit Liberty `{}`", run.command, shown(&run.kit));
     let (models, section, version) = &run.old_models;
     let _ = writeln!(text, ", with {version} and the older models `{}` (section {section}).\n", shown(models));
@@ -554,7 +713,9 @@ pub fn render(
         BOUND * 100.0
     );
     let support_section = cells.len() + 4;
-    if cells.iter().any(|cell| cell.support) {
+    let any_support = cells.iter().any(|cell| cell.support);
+    let capacitance_number = if any_support { support_section + 1 } else { support_section };
+    if any_support {
         let _ = write!(
             text,
             " A support cell, which has no storage group, is judged at {:.0} % only. Where it misses, its \
@@ -563,6 +724,12 @@ pub fn render(
             BOUND * 100.0
         );
     }
+    let _ = write!(
+        text,
+        " Section {}.3 gives a drive-strength sweep of the inverters on the characterisation's models, which \
+         judges no cell, and section {capacitance_number} compares every input pin's capacitance with the kit's.",
+        cells.len() + 2
+    );
     text += "\n\n";
 
     // Cells
@@ -707,6 +874,8 @@ pub fn render(
             failures.join("\n")
         );
     }
+    let _ = writeln!(text, "\n### {section}.3 Drive strength\n");
+    text += &sweep_text(run, sweep)?;
     text += "\n";
 
     // Verdicts
@@ -764,7 +933,38 @@ pub fn render(
             .collect();
         text += &table(&["cell", "median abs error %", "bound %", "leakage_power groups", "pending row"], &rows);
     }
-    text
+
+    // Pin capacitance
+    text += "\n";
+    text += &capacitance_section(capacitance_number, capacitance);
+    Ok(text)
+}
+
+fn sweep_text(run: &RunInfo, sweep: &Sweep) -> Result<String> {
+    let (rows, conditions) = match sweep {
+        Sweep::Measured { rows, conditions } => (rows, conditions),
+        Sweep::Failed(why) => {
+            return Ok(format!("The drive-strength runs failed, so the sweep gives no values.\n\n```\n{why}\n```\n"));
+        }
+        Sweep::Skipped => return Ok("The drive-strength sweep was not run (`--skip-drive-sweep`).\n".to_string()),
+    };
+    let Some((models, section, netlist)) = &run.models else {
+        bail!("the drive-strength sweep was run without its model library");
+    };
+    let mut text = format!(
+        "The inverters {} were run with A high and with A low on the kit's plain netlist `{}` and the \
+         characterisation's models `{}` (section {section}) at {} V and {} C, each cell in a run of its own by the \
+         direct-run method. Ours is the power delivered by VPWR, VPB and the input held high, and the kit's value \
+         is its leakage_power group with when A or !A. The two compare as follows (powers in pW).\n\n",
+        drive_sweep::cell_list(rows)?,
+        shown(netlist),
+        shown(models),
+        conditions.voltage,
+        conditions.temperature
+    );
+    text += &drive_sweep::sweep_table(rows)?;
+    let _ = writeln!(text, "\n{}", drive_sweep::summary(rows)?);
+    Ok(text)
 }
 
 // ----------------------------------------------------------------------
@@ -793,6 +993,13 @@ pub fn command_line(args: &Args) -> String {
     words.extend(["--old-section".to_string(), args.old_section.clone(), "--jobs".to_string(), args.jobs.to_string()]);
     if let Some(netlist) = &args.netlist {
         words.extend(["--netlist".to_string(), shown(netlist)]);
+    }
+    if let Some(models) = &args.models {
+        words.extend(["--models".to_string(), shown(models)]);
+    }
+    words.extend(["--section".to_string(), args.section.clone()]);
+    if args.skip_drive_sweep {
+        words.push("--skip-drive-sweep".to_string());
     }
     words.join(" ")
 }
@@ -831,15 +1038,32 @@ pub fn run(args: Args) -> Result<()> {
         inputs.push(read_cell(record, &args.liberty_dir, &kit, &kit_name)?);
     }
     let cells: Vec<CellRows> = inputs.iter().map(rows).collect::<Result<_>>()?;
-
-    // Older model set, every state of every cell
+    let capacitance: Vec<CellCapacitance> =
+        inputs.iter().map(|input| pin_capacitance(&input.record, &kit, &kit_name)).collect::<Result<_>>()?;
     if args.jobs == 0 {
         bail!("--jobs must be at least 1");
     }
+    let netlist = text::kit_file(&args.netlist, direct_runs::NETLIST).context("cell netlist")?;
+
+    // Sweep cells, read before any run
+    let sweep_plan = if args.skip_drive_sweep {
+        None
+    } else {
+        let records: Vec<&CellRecord> = inputs.iter().map(|input| &input.record).collect();
+        let conditions = drive_sweep::conditions(&records)?;
+        let setup = Setup {
+            models: text::kit_file(&args.models, direct_runs::MODELS).context("model library")?,
+            section: args.section.clone(),
+            netlist: netlist.clone(),
+        };
+        Some((setup, conditions, drive_sweep::prepare(&kit, &kit_name, &netlist)?))
+    };
+
+    // Older model set, every state of every cell
     let setup = Setup {
         models: text::kit_file(&args.old_models, OLD_MODELS).context("older model library")?,
         section: args.old_section.clone(),
-        netlist: text::kit_file(&args.netlist, direct_runs::NETLIST).context("cell netlist")?,
+        netlist,
     };
     let version = batch::version()?;
     let reasons = older_model_runs(&inputs, &args.run_dir.join("old_models"), &setup, args.jobs);
@@ -852,6 +1076,20 @@ pub fn run(args: Args) -> Result<()> {
         .collect();
     let old_models = (setup.models, setup.section, version);
 
+    // Drive-strength sweep
+    let sweep = match &sweep_plan {
+        None => Sweep::Skipped,
+        Some((setup, conditions, sweep_cells)) => {
+            let run_dir = args.run_dir.join("drive_sweep");
+            let outcomes = drive_sweep::measure_all(&run_dir, setup, sweep_cells, conditions, args.jobs);
+            match drive_sweep::rows(sweep_cells, outcomes) {
+                Ok(rows) => Sweep::Measured { rows, conditions: *conditions },
+                Err(error) => Sweep::Failed(format!("{error:#}")),
+            }
+        }
+    };
+    let models = sweep_plan.map(|(setup, _, _)| (setup.models, setup.section, setup.netlist));
+
     // Verdicts
     let verdicts: Vec<CellVerdict> = cells
         .iter()
@@ -862,15 +1100,22 @@ pub fn run(args: Args) -> Result<()> {
     eprint!("{}", median_lines(&cells, &verdicts));
 
     // Outputs
-    let run = RunInfo { command: command_line(&args), kit: kit_path, old_models };
-    write_file(&args.report, &render(&run, &cells, &verdicts, &reasons, &class))?;
+    let run = RunInfo { command: command_line(&args), kit: kit_path, old_models, models };
+    write_file(&args.report, &render(&run, &cells, &verdicts, &reasons, &class, &sweep, &capacitance)?)?;
     let lists = lists(&cells, &verdicts);
     write_file(&args.passing, &lists.passing)?;
     write_file(&args.failing, &lists.failing)?;
     write_file(&args.leakage_left_out, &lists.leakage_left_out)?;
 
+    let mut failures = Vec::new();
     if !run_failure.is_empty() {
-        bail!("older-model run failed (report {}): {}", args.report.display(), run_failure.join("; "));
+        failures.push(format!("older-model run failed: {}", run_failure.join("; ")));
+    }
+    if let Sweep::Failed(why) = &sweep {
+        failures.push(format!("drive-strength run failed: {why}"));
+    }
+    if !failures.is_empty() {
+        bail!("{} (report {})", failures.join("; "), args.report.display());
     }
     if class.cells.is_empty() {
         bail!("no cell passes its kit median bound (report {})", args.report.display());

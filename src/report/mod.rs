@@ -7,6 +7,8 @@ pub mod capacitance_check;
 pub mod direct;
 pub mod direct_runs;
 pub mod direct_wpe;
+pub mod drive_sweep;
+pub mod extracted_leakage;
 pub mod hand_check;
 pub mod histogram;
 pub mod kit_leakage;

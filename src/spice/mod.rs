@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 
 pub mod cache;
+pub mod device_map;
 pub mod ffi;
 pub mod netlist;
 pub mod session;

@@ -114,6 +114,26 @@ pub fn nominals(instances: &mut dyn Instances, instance: &str, transistors: &[Tr
         .collect()
 }
 
+/// Each transistor's delvto under its shift, from the nominals, without touching a circuit.
+pub fn plan(instance: &str, shifts: &[Shift], nominals: &[(String, f64)]) -> Result<Vec<Applied>> {
+    let mut planned = Vec::new();
+    for shift in shifts {
+        let path = parameter(instance, &shift.transistor, &shift.device);
+        let Some((_, nominal)) = nominals.iter().find(|(known, _)| *known == path) else {
+            bail!("no nominal delvto was read for {path}");
+        };
+        planned.push(Applied {
+            transistor: shift.transistor.clone(),
+            device: shift.device.clone(),
+            parameter: path,
+            nominal_v: *nominal,
+            dvth_v: shift.dvth_v,
+            delvto_v: delvto(*nominal, shift),
+        });
+    }
+    Ok(planned)
+}
+
 /// Alters every transistor's delvto to nominal plus its shift and reads each back.
 pub fn apply(
     instances: &mut dyn Instances,
@@ -121,25 +141,18 @@ pub fn apply(
     shifts: &[Shift],
     nominals: &[(String, f64)],
 ) -> Result<Vec<Applied>> {
-    let mut applied = Vec::new();
-    for shift in shifts {
-        let path = parameter(instance, &shift.transistor, &shift.device);
-        let Some((_, nominal)) = nominals.iter().find(|(known, _)| *known == path) else {
-            bail!("no nominal delvto was read for {path}");
-        };
-        let value = delvto(*nominal, shift);
-        instances.alter(&path, value)?;
-        read_back(instances, &path, value)?;
-        applied.push(Applied {
-            transistor: shift.transistor.clone(),
-            device: shift.device.clone(),
-            parameter: path,
-            nominal_v: *nominal,
-            dvth_v: shift.dvth_v,
-            delvto_v: value,
-        });
+    let planned = plan(instance, shifts, nominals)?;
+    set(instances, &planned)?;
+    Ok(planned)
+}
+
+/// Alters each planned delvto and reads it back.
+pub fn set(instances: &mut dyn Instances, planned: &[Applied]) -> Result<()> {
+    for item in planned {
+        instances.alter(&item.parameter, item.delvto_v)?;
+        read_back(instances, &item.parameter, item.delvto_v)?;
     }
-    Ok(applied)
+    Ok(())
 }
 
 /// Sets every instance back to its nominal delvto and reads each back.

@@ -39,7 +39,7 @@ every failing item stands in `signoff/pending`, which lists what is not met or n
 ## 3. Flow
 
 Each cell is described in `cells/` (pins, supply pins, storage group). One `alder-leak
-characterise` process a cell loads the combined device models and the kit's cell netlist once,
+characterise` run a cell loads the combined device models and the kit's plain cell netlist once,
 enumerates the states from the storage group, reaches each by a short input sequence and settles
 its leakage over transients of 1 ms to 1 s. It runs nominal first and then every scenario in
 `scenarios/` on the same loaded circuit, altering each transistor's `delvto` by its shift and
@@ -54,15 +54,28 @@ While it runs, the process prints one line a state to standard error (cell, case
 value and settle windows used), and make frames each cell with a line at its start and end.
 `build/log/CELL.log` keeps the same lines.
 
-The same process measures every input pin's capacitance as charge over swing. The pin is ramped
-from rail to rail in 1 ns from a state where the edge moves neither the stored value nor the
-output, and the current of its source is integrated over the ramp and 20 ns after it. The rise
-and fall values and their mean are written as `rise_capacitance`, `fall_capacitance` and
-`capacitance`, and the writer refuses an input pin without them, because OpenSTA reads a missing
-capacitance as 0. inv_1 switches its output in every state, so its input is measured with the
-output switching. The kit's cell netlists hold transistors only, with no capacitor, and the
-measured values lie below the kit's tables (dfrtp_1's D is 1.09 fF in `make test` against the
-kit's 1.98 fF). The cause of that gap has not been measured.
+Pin capacitance is measured on the kit's layout extracted with capacitance, because the plain
+netlist holds transistors with W and L only and so has no junction or wiring capacitance
+(architecture, section 12.1). `make` writes `build/extracted/CELL.spice` for every characterised
+cell with `signoff extract`. These files are built and never committed, and characterise stops
+with the name of the make target when one is missing. A device map pairs each extracted device
+with one kit instance by device type, W, L, gate net and the unordered pair of channel nets, with
+the plain netlist's trailing `#` dropped. Devices in parallel with equal type and size pair as a
+group and take one shift. A device that pairs with nothing, or a map that is not one to one up to
+such twins, stops the run before any simulation. Scenario files keep naming kit instances, and
+each shift reaches its extracted device through the map.
+
+Characterise runs the extracted netlist in a second process of its own before the plain one,
+because a second circuit loaded into one libngspice took 38 s here against 13 s for the first.
+Every input pin is ramped from rail to rail in 1 ns from a state where the edge moves neither the
+stored value nor the output, and the current of its source is integrated over the ramp and 20 ns
+after it. The rise and fall values and their mean are written as `rise_capacitance`,
+`fall_capacitance` and `capacitance`, and the writer refuses an input pin without them, because
+OpenSTA reads a missing capacitance as 0. inv_1 switches its output in every state, so its input
+is measured with the output switching. The same pins are measured on the plain netlist for the
+kit report, and every state is settled again on the extracted netlist for the extracted-leakage
+study. Neither goes into a library. Each device's nominal `delvto` is cached with the figures, so
+a process whose every figure is in the cache loads no circuit.
 
 The six sequential cells are sky130_fd_sc_hd__dfrtp_1, __sdfxtp_1, __edfxtp_1, __dlxtp_1,
 __dlclkp_1 (an integrated clock gate, modelled by its `statetable`) and __dfxtp_4, with 12, 32,
@@ -104,24 +117,33 @@ edit operations".
 | unit tests | `cargo test`: parser, writer and round trip over every installed corner, a fuzz test of the parser, edit operations with their hand conversions, state enumeration, settle rule, scenario files and their generator, the sign of the shift, the cache |
 | models | characterisation of the cells at nominal and under each scenario, and the kit comparison (`reports/kit_leakage.md`) |
 | direct runs | every state of every scenario against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`) |
-| hand check | one state a cell and the cell mean against the rail currents; one pin's charge against small-signal AC runs over its swing (`capacitance-check`, 5 %) |
+| hand check | one state a cell and the cell mean against the rail currents; one pin's charge on the extracted netlist against small-signal AC runs over its swing (`capacitance-check`, 5 %); dfrtp_1's D capacitance on the extracted netlist less the plain one against the sum of the capacitors on D (`wiring-check`, 20 %) |
 | wpe hand check | inv_1's channel currents under each scenario against a second run with one device moved by 10 mV |
-| wpe reports | every state's nominal and scenario power, histograms of the total and channel ratios, each cell's highest and lowest state read back from the written one-cell libraries, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md` and `.svg`) |
+| wpe reports | every state on the extracted netlist against its written plain value, nominal and under each scenario (`reports/leakage_extracted.md`); every state's nominal and scenario power, histograms of the total and channel ratios, each cell's highest and lowest state read back from the written one-cell libraries, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md` and `.svg`) |
 | opensta states | OpenSTA reads each written library with no warning, and an instance held in each state reads that state's value within 0.1 %; the scaled library and the kit's tt library with our leakage put in (from 1nW, 1pW and 1uW sources) read the merged library's values |
 | opensta compare | the kit's tt library and its copy scaled to ps, fF and pW give the same path timing and power split on a flop-to-flop path, within one unit of the last printed digit |
 | signoff | `signoff run signoff/alder_leak.toml`, planted faults included, and `signoff run signoff/alder_leak_wpe.toml -D scenario=NAME` for each scenario |
 
-signoff replays a scenario library against the kit netlist, which carries no per-transistor
-shift, so its leakage replay does not see the shift. The direct runs and the WPE hand check stand
+Both signoff configurations set `parasitics = "c"`, so signoff replays every library on the kit's
+layout extracted with capacitance, the netlist of the pin capacitance. Its leakage replay then
+compares plain-netlist leakage with extracted runs inside its factor of 1.35. signoff replays a
+scenario library without per-transistor shifts, so its leakage replay does not see the shift. The direct runs and the WPE hand check stand
 in for it. A shift moves each state's total by about 1 %, because most of it is VPB current that
 a Vth shift does not move, so only the rail and channel currents show a wrong shift.
 
 ## 6. Reports
 
-`reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md` and
-`reports/leakage_SCENARIO.md` with its picture `reports/leakage_SCENARIO.svg` are written by
-`make test` and committed. Each names the command and run that made it, and each scenario report
+`reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`,
+`reports/leakage_SCENARIO.md` with its picture `reports/leakage_SCENARIO.svg` and
+`reports/leakage_extracted.md` are written by `make test` and committed. Each names the command and run that made it, and each scenario report
 starts with the scenario's name and file hash.
+
+The kit report gives, beside the kit comparison of every state, the drive-strength sweep of its
+measured reason (inv_1 to inv_16 in both input states, run by `kit-leakage` itself on the plain
+netlist) and a table of every input pin's rise and fall capacitance on the plain and the
+extracted netlist against the kit's value. `reports/leakage_extracted.md` sets every state's
+extracted-netlist leakage beside its written plain value for nominal and each scenario, with the
+median and the worst difference of each cell and case. Its values go into no library.
 
 A scenario's leakage report leads with a summary table that names every cell's highest and lowest
 state under the scenario, by the value in its one-cell library, with the cell's median total and
