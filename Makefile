@@ -125,6 +125,11 @@ direct-nominal-%: $(BUILD)/records/nominal/%.json
 	$(TOOL) direct-runs $< --liberty-dir $(BUILD)/cells/nominal \
 	    --report $(BUILD)/check/direct_runs_$*.md --run-dir $(BUILD)/direct --jobs 1
 
+# Direct runs of one cell under wpe_p3, report under build, for the planted faults
+direct-wpe_p3-%: $(BUILD)/records/wpe_p3/%.json scenarios/wpe_p3.toml
+	$(TOOL) direct-runs $< --scenario scenarios/wpe_p3.toml --liberty-dir $(BUILD)/cells/wpe_p3 \
+	    --report $(BUILD)/check/direct_runs_wpe_p3_$*.md --run-dir $(BUILD)/direct/wpe_p3 --jobs 1
+
 hand-check: $(LIBRARY)
 	$(TOOL) hand-check --library $(LIBRARY) $(CELLS:%=$(BUILD)/records/nominal/%.json)
 
@@ -143,7 +148,8 @@ wiring-check: $(RECORDS)
 # Channel currents of inv_1 under each scenario against a 10 mV run (design review finding 2)
 wpe-hand-check: $(SCENARIOS:%=wpe-hand-check-%)
 
-wpe-hand-check-%: $(RECORDS) scenarios/%.toml
+wpe-hand-check-%: $(BUILD)/records/nominal/sky130_fd_sc_hd__inv_1.json $(BUILD)/records/%/sky130_fd_sc_hd__inv_1.json \
+                  scenarios/%.toml
 	$(TOOL) wpe-hand-check --nominal $(BUILD)/records/nominal/sky130_fd_sc_hd__inv_1.json \
 	    --record $(BUILD)/records/$*/sky130_fd_sc_hd__inv_1.json --scenario scenarios/$*.toml \
 	    --run-dir $(BUILD)/wpe_hand_check/$*
@@ -237,8 +243,9 @@ test:
 	$(call stage,opensta compare,opensta-compare)
 	$(call stage,signoff,signoff)
 
+# Tests that run ngspice take one thread each, so the test threads are the job count too
 unit:
-	cargo test --release --locked -j $(JOBS)
+	cargo test --release --locked -j $(JOBS) -- --test-threads $(JOBS)
 
 # ----------------------------------------------------------------------
 # Benchmark: parse of the kit's tt library and the cache, never part of test

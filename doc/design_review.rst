@@ -52,8 +52,8 @@ where the test does not exist yet.
      - ``make wpe-hand-check`` compares inv_1's channel ratios under each scenario with
        r^(dVth / 10 mV) from a second run with one device moved by 10 mV (wpe_p3: pMOS -0.45 %,
        nMOS -0.00 %). The signoff fault ``dvth_exchange`` exchanges the two polarities' shifts
-       of wpe_p3, and the hand check then fails (pMOS +134.5 %, nMOS -54.6 %), as do the
-       direct runs on VPWR in every state while each total stays inside its bound.
+       of wpe_p3, and the hand check then fails (pMOS +134.5 %, nMOS -54.6 %), as do inv_1's
+       direct runs on VPWR while each total stays inside its bound.
        ``tests/wpe_sign.rs`` holds the sign of the shift on inv_1.
    * - 3
      - nand2_1 !A&!B entered from A&!B: the stack node moves so slowly that windows at 1 us and

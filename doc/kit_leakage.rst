@@ -72,8 +72,10 @@ Every cell is run on the kit's plain netlist with the characterisation's model s
 ``--section`` name others) by the direct-run method. A is held at its level from power-up through a
 state-setting transient, and the operating point that follows starts from the settled nodes. Both
 decks set ``gmin=1e-15``. The voltage, temperature and stepping are taken from the records, which
-must agree. Each cell has a run of its own in ``RUN_DIR/drive_sweep/CELL``, and ``--jobs`` cells are
-run at once.
+must agree. The cells are dealt into ``--jobs`` groups, and each group is one ngspice run with
+every state of its cells, in a folder of ``RUN_DIR/drive_sweep`` named after its cells joined by
+``+``, because a model load takes longer than the runs it serves. The older-model runs are grouped
+in the same way under ``RUN_DIR/old_models``.
 
 The kit's value of a state is the cell's ``leakage_power`` group whose ``when`` means A, or !A, in
 the kit Liberty read in place. Ours is the power delivered by VPWR, VPB and the input held high, as
@@ -150,9 +152,10 @@ The runs are set by the options in the following table.
 =============================  =======================================================================
 Option                         Content
 =============================  =======================================================================
-``--run-dir DIR``              Run folders ``old_models/CELL`` and ``drive_sweep/CELL``
+``--run-dir DIR``              Run folders ``old_models/CELLS`` and ``drive_sweep/CELLS``
                                (default ``build/kit_leakage``).
-``--jobs N``                   Cells run at once in each set of runs, one ngspice thread each.
+``--jobs N``                   Groups of cells run at once in each set of runs, one ngspice run a
+                               group with one thread.
 ``--netlist FILE``             Kit cell netlist of both sets of runs, read in place.
 ``--old-models FILE``          Older model library and its section (``--old-section``, default
                                ``tt``).

@@ -7,10 +7,9 @@ mod common;
 use std::path::Path;
 use std::process::{Command, Output};
 
-use common::{fails_with, report_row, CASES, NGSPICE};
+use common::{fails_with, report_row, CASES};
 
 fn direct_runs(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     Command::new(env!("CARGO_BIN_EXE_alder-leak"))
         .arg("direct-runs")
         .arg(format!("{CASES}/{record}"))

@@ -16,7 +16,7 @@ use alder_leak::report::direct_wpe;
 use alder_leak::report::text;
 use alder_leak::wpe::scenario::{Polarity, Scenario};
 
-use common::{fails_with, scratch, NGSPICE};
+use common::{fails_with, scratch};
 
 const SCENARIO: &str = "tests/cases/direct_wpe/direct_p3.toml";
 const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -162,7 +162,6 @@ fn write(built_folder: &Path, scenario: &str, record: &CellRecord) {
 fn built() -> &'static Built {
     static BUILT: OnceLock<Built> = OnceLock::new();
     BUILT.get_or_init(|| {
-        let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
         let folder = scratch("direct_wpe", "built");
         let setup = setup();
         let scenario = scenario();
@@ -201,7 +200,6 @@ fn built() -> &'static Built {
 }
 
 fn tool(arguments: &[&str]) -> Output {
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     Command::new(env!("CARGO_BIN_EXE_alder-leak")).args(arguments).output().unwrap()
 }
 
@@ -363,7 +361,6 @@ fn one_polarity_run_moves_only_its_own_device() {
     let built = built();
     let scenario = scenario();
     let folder = scratch("direct_wpe", "one_polarity");
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let record = skeleton(Some(&scenario));
     for polarity in [Polarity::Pmos, Polarity::Nmos] {
         let index = record.states.iter().position(|state| state.inputs["A"] == (polarity == Polarity::Pmos)).unwrap();

@@ -13,7 +13,7 @@ use alder_leak::report::direct::KitArgs;
 use alder_leak::report::drive_sweep::{self, Conditions};
 use alder_leak::report::kit_leakage::{capacitance_section, pin_capacitance};
 use alder_leak::report::states;
-use common::{fails_with, read, report_row, CASES, NGSPICE};
+use common::{fails_with, read, report_row, CASES};
 
 // The drive-strength sweep is ten ngspice processes on the combined models, so the checks of
 // the comparison leave it out and the sweep has checks of its own.
@@ -39,7 +39,6 @@ fn kit_leakage_command(folder: &Path, record: &str, liberty_dir: &str) -> Comman
 }
 
 fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     kit_leakage_command(folder, record, liberty_dir).arg(SKIP_SWEEP).args(extra).output().unwrap()
 }
 
@@ -174,7 +173,6 @@ const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
 
 /// inv_1 and dlxtp_1 against a made-up kit library, with `left_out` as the left-out list.
 fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Output {
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let mut command = Command::new(env!("CARGO_BIN_EXE_alder-leak"));
     command
         .arg("kit-leakage")
@@ -353,7 +351,6 @@ fn sweep_of_inv_1_with_a_high_agrees_with_the_direct_run() {
     };
     let setup = KitArgs { netlist: None, models: None, section: "tt".into() }.setup().unwrap();
     let folder = common::scratch("kit_leakage", "sweep_inv_1");
-    let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let measured =
         drive_sweep::measure_cell(&folder, &setup, "sky130_fd_sc_hd__inv_1", &[true], &conditions).unwrap();
 
@@ -370,7 +367,6 @@ fn failed_drive_strength_run_fails_the_command() {
     let folder = common::scratch("kit_leakage", "sweep_failed");
     let models = "tests/cases/drive_sweep/no_devices.lib.spice";
     let output = {
-        let _guard = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
         kit_leakage_command(&folder, "dlxtp_1_six.json", "ours")
             .args(["--models", models, "--old-models", models])
             .output()
@@ -382,9 +378,10 @@ fn failed_drive_strength_run_fails_the_command() {
 
     let report = read(folder.join("kit_leakage.md"));
     assert!(report.contains("The drive-strength runs failed, so the sweep gives no values."), "{report}");
+    // one job: one run holds every cell
+    let deck = read(folder.join("run/drive_sweep").join(drive_sweep::CELLS.join("+")).join("transient.sp"));
     for cell in drive_sweep::CELLS {
-        let deck = folder.join("run/drive_sweep").join(cell).join("transient.sp");
-        assert!(deck.is_file(), "{} missing", deck.display());
+        assert!(deck.contains(&format!(" {cell}\n")), "{cell} missing from the sweep deck");
     }
 }
 

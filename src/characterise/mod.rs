@@ -836,3 +836,38 @@ pub fn run(args: Args) -> Result<()> {
     );
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PLAIN: &str = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n\
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
+
+    fn plain() -> netlist::Subcircuit {
+        netlist::find_subcircuit(PLAIN, "sky130_fd_sc_hd__inv_1").unwrap()
+    }
+
+    #[test]
+    fn missing_extracted_netlist_names_its_make_target() {
+        let path = Path::new("build/extracted/nokit_inv_1.spice");
+        let error = read_extracted(path, &plain()).unwrap_err().to_string();
+        assert!(error.contains("`make build/extracted/nokit_inv_1.spice`"), "{error}");
+    }
+
+    #[test]
+    fn extracted_ports_in_another_order_fail() {
+        let folder = std::env::temp_dir().join(format!("alder_leak_extracted_ports_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("sky130_fd_sc_hd__inv_1.spice");
+        let swapped = "* inv_1\n.subckt sky130_fd_sc_hd__inv_1 Y A VGND VNB VPB VPWR\n\
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n";
+        std::fs::write(&path, swapped).unwrap();
+        let error = read_extracted(&path, &plain()).unwrap_err().to_string();
+        assert!(error.contains("orders the ports"), "{error}");
+        std::fs::write(&path, swapped.replace("Y A VGND VNB VPB VPWR\n", "A VGND VNB VPB VPWR Y\n")).unwrap();
+        assert_eq!(read_extracted(&path, &plain()).unwrap().ports, plain().ports);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+}

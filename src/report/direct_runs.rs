@@ -4,7 +4,6 @@
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
@@ -40,10 +39,11 @@ pub struct Args {
     /// Report to write
     #[arg(long)]
     pub report: PathBuf,
-    /// Parent of the run folders, one a cell (beneath a folder of the scenario's name)
+    /// Parent of the run folders, one a group of cells named after them (beneath a folder of the
+    /// scenario's name)
     #[arg(long, default_value = "build/direct")]
     pub run_dir: PathBuf,
-    /// Cells run at once, one ngspice thread each
+    /// Groups of cells run at once, each one ngspice run with one thread
     #[arg(long, default_value_t = 1)]
     pub jobs: usize,
     #[command(flatten)]
@@ -244,58 +244,104 @@ pub fn read_inputs(record_path: &Path, liberty_path: &Path) -> Result<(CellRecor
     Ok((record, leakage.values_w, pairs))
 }
 
-/// One cell against its direct runs, shifted by `scenario` where one is given.
-pub fn check_cell(
-    record_path: &Path,
+/// One cell's inputs, read and checked before any run.
+struct Prepared {
+    record: CellRecord,
+    liberty_w: Vec<f64>,
+    pairs: Vec<usize>,
+    probes: Vec<Probe>,
+}
+
+fn prepare(record_path: &Path, liberty: &Path, scenario: Option<&Scenario>, outcome: &mut CellOutcome) -> Result<Prepared> {
+    let (record, liberty_w, pairs) = read_inputs(record_path, liberty)?;
+    outcome.cell = record.cell.clone();
+    match scenario {
+        Some(scenario) => direct_wpe::check_record(&record, scenario)?,
+        None => direct_wpe::check_nominal(&record)?,
+    }
+    let probes: Vec<Probe> =
+        (0..record.states.len()).map(|index| Probe::from_record(&record, index)).collect::<Result<_>>()?;
+    Ok(Prepared { record, liberty_w, pairs, probes })
+}
+
+/// A group of cells against their direct runs, shifted by `scenario` where one is given. The
+/// states of every cell whose inputs read cleanly go into one deck, in a folder named after its
+/// cells, because a model load takes longer than the runs it serves.
+pub fn check_cells(
+    record_paths: &[&PathBuf],
     liberty_dir: &Path,
     run_dir: &Path,
     setup: &Setup,
     scenario: Option<&Scenario>,
-) -> CellOutcome {
-    let liberty = liberty_for(record_path, liberty_dir);
-    let mut outcome = CellOutcome {
-        cell: record_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default(),
-        record: record_path.to_path_buf(),
-        liberty: liberty.clone(),
-        rows: Vec::new(),
-        problem: None,
-    };
-    let result = (|| -> Result<Vec<StateRow>> {
-        let (record, liberty_w, pairs) = read_inputs(record_path, &liberty)?;
-        outcome.cell = record.cell.clone();
-        match scenario {
-            Some(scenario) => direct_wpe::check_record(&record, scenario)?,
-            None => direct_wpe::check_nominal(&record)?,
-        }
-        let probes: Vec<Probe> =
-            (0..record.states.len()).map(|index| Probe::from_record(&record, index)).collect::<Result<_>>()?;
-        let measured = match scenario {
-            Some(scenario) => {
-                let folder = run_dir.join(&scenario.name).join(&record.cell);
-                let name = format!("{} {}", record.cell, scenario.name);
-                direct_wpe::measure_scenario(&folder, setup, &name, &probes, scenario, &[Polarity::Nmos, Polarity::Pmos])?
-            }
-            None => direct::measure(&run_dir.join(&record.cell), setup, &record.cell, &probes)?,
+) -> Vec<CellOutcome> {
+    let mut outcomes = Vec::new();
+    let mut prepared = Vec::new();
+    for record_path in record_paths {
+        let liberty = liberty_for(record_path, liberty_dir);
+        let mut outcome = CellOutcome {
+            cell: record_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default(),
+            record: record_path.to_path_buf(),
+            liberty: liberty.clone(),
+            rows: Vec::new(),
+            problem: None,
         };
-        compare(&record, &liberty_w, &pairs, &measured)
-    })();
-    match result {
-        Ok(rows) => outcome.rows = rows,
-        Err(error) => outcome.problem = Some(format!("{error:#}")),
+        match prepare(record_path, &liberty, scenario, &mut outcome) {
+            Ok(cell) => prepared.push((outcomes.len(), cell)),
+            Err(error) => outcome.problem = Some(format!("{error:#}")),
+        }
+        outcomes.push(outcome);
     }
-    outcome
+    if prepared.is_empty() {
+        return outcomes;
+    }
+
+    // one deck for the group
+    let cells: Vec<&str> = prepared.iter().map(|(_, cell)| cell.record.cell.as_str()).collect();
+    let probes: Vec<Probe> = prepared.iter().flat_map(|(_, cell)| cell.probes.iter().cloned()).collect();
+    let name = cells.join(" ");
+    let measured = match scenario {
+        Some(scenario) => {
+            let folder = run_dir.join(&scenario.name).join(cells.join("+"));
+            direct_wpe::measure_scenario(&folder, setup, &format!("{name} {}", scenario.name), &probes, scenario, &[Polarity::Nmos, Polarity::Pmos])
+        }
+        None => direct::measure(&run_dir.join(cells.join("+")), setup, &name, &probes),
+    };
+
+    // figures back to their cells, in deck order
+    let mut start = 0;
+    for (index, cell) in &prepared {
+        let count = cell.probes.len();
+        let result = match &measured {
+            Ok(figures) if figures.len() == probes.len() => {
+                compare(&cell.record, &cell.liberty_w, &cell.pairs, &figures[start..start + count])
+            }
+            Ok(figures) => Err(anyhow::anyhow!("the direct run returned {} figures for {} states", figures.len(), probes.len())),
+            Err(error) => Err(anyhow::anyhow!("{error:#}")),
+        };
+        match result {
+            Ok(rows) => outcomes[*index].rows = rows,
+            Err(error) => outcomes[*index].problem = Some(format!("{error:#}")),
+        }
+        start += count;
+    }
+    outcomes
 }
 
+/// The records dealt into at most `jobs` groups, one ngspice run a group.
 fn check_all(args: &Args, liberty_dir: &Path, setup: &Setup, scenario: Option<&Scenario>) -> Vec<CellOutcome> {
-    let next = AtomicUsize::new(0);
+    let groups = args.jobs.min(args.records.len()).max(1);
     let outcomes: Mutex<Vec<Option<CellOutcome>>> = Mutex::new(vec![None; args.records.len()]);
     std::thread::scope(|scope| {
-        for _ in 0..args.jobs.min(args.records.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(record) = args.records.get(index) else { break };
-                let outcome = check_cell(record, liberty_dir, &args.run_dir, setup, scenario);
-                outcomes.lock().expect("no panics while held")[index] = Some(outcome);
+        for group in 0..groups {
+            let outcomes = &outcomes;
+            scope.spawn(move || {
+                let members: Vec<usize> = (group..args.records.len()).step_by(groups).collect();
+                let paths: Vec<&PathBuf> = members.iter().map(|&index| &args.records[index]).collect();
+                let checked = check_cells(&paths, liberty_dir, &args.run_dir, setup, scenario);
+                let mut outcomes = outcomes.lock().expect("no panics while held");
+                for (index, outcome) in members.into_iter().zip(checked) {
+                    outcomes[index] = Some(outcome);
+                }
             });
         }
     });

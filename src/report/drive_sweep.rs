@@ -4,7 +4,6 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
@@ -210,7 +209,9 @@ pub fn measure_cell(
     probes.iter().zip(&figures).map(|(probe, figure)| measurement(probe, figure)).collect()
 }
 
-/// Both states of every cell, `jobs` cells at a time, each in its own folder.
+/// Both states of every cell. The cells are dealt into at most `jobs` groups and each group is
+/// one ngspice run in a folder named after its cells, because a model load takes longer than the
+/// runs it serves.
 pub fn measure_all(
     run_dir: &Path,
     setup: &Setup,
@@ -218,16 +219,30 @@ pub fn measure_all(
     conditions: &Conditions,
     jobs: usize,
 ) -> Vec<Result<Vec<Measurement>>> {
-    let next = AtomicUsize::new(0);
+    let groups = jobs.max(1).min(cells.len());
     let outcomes: Mutex<Vec<Option<Result<Vec<Measurement>>>>> =
         Mutex::new((0..cells.len()).map(|_| None).collect());
     std::thread::scope(|scope| {
-        for _ in 0..jobs.max(1).min(cells.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(cell) = cells.get(index) else { break };
-                let outcome = measure_cell(&run_dir.join(&cell.cell), setup, &cell.cell, &[true, false], conditions);
-                outcomes.lock().expect("no panics while held")[index] = Some(outcome);
+        for group in 0..groups {
+            let outcomes = &outcomes;
+            scope.spawn(move || {
+                let members: Vec<usize> = (group..cells.len()).step_by(groups).collect();
+                let probes: Vec<Probe> = members
+                    .iter()
+                    .flat_map(|&index| [true, false].map(|high| probe(&cells[index].cell, high, conditions)))
+                    .collect();
+                let names: Vec<&str> = members.iter().map(|&index| cells[index].cell.as_str()).collect();
+                let folder = run_dir.join(names.join("+"));
+                let measured = direct::measure(&folder, setup, "drive-strength sweep", &probes).and_then(|figures| {
+                    probes.iter().zip(&figures).map(|(probe, figure)| measurement(probe, figure)).collect::<Result<Vec<_>>>()
+                });
+                let mut outcomes = outcomes.lock().expect("no panics while held");
+                for &index in &members {
+                    outcomes[index] = Some(match &measured {
+                        Ok(all) => Ok(all.iter().filter(|measurement| measurement.cell == cells[index].cell).cloned().collect()),
+                        Err(error) => Err(anyhow::anyhow!("{error:#}")),
+                    });
+                }
             });
         }
     });

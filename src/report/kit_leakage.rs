@@ -5,7 +5,6 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
@@ -72,7 +71,7 @@ pub struct Args {
     /// Leave out the drive-strength sweep, whose section then says that it was not run
     #[arg(long)]
     pub skip_drive_sweep: bool,
-    /// Cells run at once, one ngspice thread each
+    /// Groups of cells run at once in each set of runs, each one ngspice run with one thread
     #[arg(long, default_value_t = 1)]
     pub jobs: usize,
 }
@@ -433,13 +432,10 @@ pub fn rows(input: &CellInput) -> Result<CellRows> {
 }
 
 /// Runs every state of one cell on the older model set.
-fn older_model_run(input: &CellInput, run_dir: &Path, setup: &Setup) -> Result<Vec<ModelCheck>> {
-    let record = &input.record;
-    let probes: Vec<Probe> =
-        (0..record.states.len()).map(|index| Probe::from_record(record, index)).collect::<Result<_>>()?;
-    let figures = direct::measure(&run_dir.join(&record.cell), setup, "older model set", &probes)?;
+/// One cell's states against the figures of its instances.
+fn older_model_checks(input: &CellInput, probes: &[Probe], figures: &[direct::Measured]) -> Result<Vec<ModelCheck>> {
     let mut checks = Vec::new();
-    for (index, (probe, figure)) in probes.iter().zip(&figures).enumerate() {
+    for (index, (probe, figure)) in probes.iter().zip(figures).enumerate() {
         if !direct::on_rail(figure.output_v, probe.voltage, probe.output_high) {
             bail!("{} {}: output at {:.3} V is off its rail in the older-model run", probe.cell, probe.when, figure.output_v);
         }
@@ -454,20 +450,64 @@ fn older_model_run(input: &CellInput, run_dir: &Path, setup: &Setup) -> Result<V
     Ok(checks)
 }
 
-/// Older-model runs of every cell, `jobs` at a time.
+/// Every state of a group of cells in one run, in a folder named after its cells, because a
+/// model load takes longer than the runs it serves.
+fn older_model_group(inputs: &[&CellInput], run_dir: &Path, setup: &Setup) -> Vec<ModelReason> {
+    let mut probes_of = Vec::new();
+    for input in inputs {
+        let record = &input.record;
+        probes_of.push((0..record.states.len()).map(|index| Probe::from_record(record, index)).collect::<Result<Vec<Probe>>>());
+    }
+    let ready: Vec<(&CellInput, &Vec<Probe>)> =
+        inputs.iter().zip(&probes_of).filter_map(|(input, probes)| probes.as_ref().ok().map(|probes| (*input, probes))).collect();
+    let cells: Vec<&str> = ready.iter().map(|(input, _)| input.record.cell.as_str()).collect();
+    let probes: Vec<Probe> = ready.iter().flat_map(|(_, probes)| probes.iter().cloned()).collect();
+    let measured = if probes.is_empty() {
+        Ok(Vec::new())
+    } else {
+        direct::measure(&run_dir.join(cells.join("+")), setup, "older model set", &probes)
+    };
+
+    let mut start = 0;
+    inputs
+        .iter()
+        .zip(&probes_of)
+        .map(|(input, probes)| {
+            let probes = match probes {
+                Ok(probes) => probes,
+                Err(error) => return ModelReason::NotMeasured(format!("{error:#}")),
+            };
+            let figures = match &measured {
+                Ok(figures) if figures.len() == ready.iter().map(|(_, probes)| probes.len()).sum::<usize>() => {
+                    &figures[start..start + probes.len()]
+                }
+                Ok(figures) => return ModelReason::NotMeasured(format!("the older-model run returned {} figures", figures.len())),
+                Err(error) => return ModelReason::NotMeasured(format!("{error:#}")),
+            };
+            start += probes.len();
+            match older_model_checks(input, probes, figures) {
+                Ok(checks) => ModelReason::Measured(checks),
+                Err(error) => ModelReason::NotMeasured(format!("{error:#}")),
+            }
+        })
+        .collect()
+}
+
+/// Older-model runs of every cell, dealt into at most `jobs` groups.
 fn older_model_runs(inputs: &[CellInput], run_dir: &Path, setup: &Setup, jobs: usize) -> Vec<ModelReason> {
-    let next = AtomicUsize::new(0);
+    let groups = jobs.min(inputs.len()).max(1);
     let reasons: Mutex<Vec<Option<ModelReason>>> = Mutex::new(vec![None; inputs.len()]);
     std::thread::scope(|scope| {
-        for _ in 0..jobs.min(inputs.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(input) = inputs.get(index) else { break };
-                let reason = match older_model_run(input, run_dir, setup) {
-                    Ok(checks) => ModelReason::Measured(checks),
-                    Err(error) => ModelReason::NotMeasured(format!("{error:#}")),
-                };
-                reasons.lock().expect("no panics while held")[index] = Some(reason);
+        for group in 0..groups {
+            let reasons = &reasons;
+            scope.spawn(move || {
+                let members: Vec<usize> = (group..inputs.len()).step_by(groups).collect();
+                let group_inputs: Vec<&CellInput> = members.iter().map(|&index| &inputs[index]).collect();
+                let measured = older_model_group(&group_inputs, run_dir, setup);
+                let mut reasons = reasons.lock().expect("no panics while held");
+                for (index, reason) in members.into_iter().zip(measured) {
+                    reasons[index] = Some(reason);
+                }
             });
         }
     });
@@ -953,8 +993,8 @@ fn sweep_text(run: &RunInfo, sweep: &Sweep) -> Result<String> {
     };
     let mut text = format!(
         "The inverters {} were run with A high and with A low on the kit's plain netlist `{}` and the \
-         characterisation's models `{}` (section {section}) at {} V and {} C, each cell in a run of its own by the \
-         direct-run method. Ours is the power delivered by VPWR, VPB and the input held high, and the kit's value \
+         characterisation's models `{}` (section {section}) at {} V and {} C, by the direct-run method in as many \
+         ngspice runs as the command's jobs, each holding whole cells. Ours is the power delivered by VPWR, VPB and the input held high, and the kit's value \
          is its leakage_power group with when A or !A. The two compare as follows (powers in pW).\n\n",
         drive_sweep::cell_list(rows)?,
         shown(netlist),

@@ -6,15 +6,11 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Output;
-use std::sync::Mutex;
 
 use alder_leak::liberty::ast::Group;
 use alder_leak::liberty::{compare, parser, writer};
 
 pub const CASES: &str = "tests/cases/report";
-
-// One ngspice at a time
-pub static NGSPICE: Mutex<()> = Mutex::new(());
 
 /// An empty folder of this test binary's own.
 pub fn scratch(group: &str, name: &str) -> PathBuf {

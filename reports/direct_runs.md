@@ -13,19 +13,19 @@ The states of `build/records/nominal/sky130_fd_sc_hd__dfrtp_1.json` and `build/c
 | when                | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ------------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !RESET_B&!CLK&!D&!Q | 16.6223    | 16.6217   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !RESET_B&!CLK&D&!Q  | 18.2258    | 18.2254   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !RESET_B&CLK&!D&!Q  | 12.4347    | 12.4337   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| !RESET_B&!CLK&D&!Q  | 18.2258    | 18.2254   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !RESET_B&CLK&!D&!Q  | 12.4347    | 12.4338   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
 | !RESET_B&CLK&D&!Q   | 20.5565    | 20.5562   | +0.00   | 1.0278   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&!D&!Q  | 16.6551    | 16.6550   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| RESET_B&!CLK&!D&Q   | 18.1542    | 18.1533   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| RESET_B&!CLK&D&!Q   | 18.2581    | 18.2579   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| RESET_B&!CLK&D&Q    | 19.6024    | 19.6019   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| RESET_B&CLK&!D&!Q   | 12.4890    | 12.4893   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| RESET_B&CLK&!D&Q    | 15.9237    | 15.9240   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| RESET_B&CLK&D&!Q    | 20.6109    | 20.6114   | -0.00   | 1.0306   | VPWR -0.00   | 0.000    | pass   |
-| RESET_B&CLK&D&Q     | 23.8910    | 23.8914   | -0.00   | 1.1946   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&!CLK&!D&!Q  | 16.6551    | 16.6544   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| RESET_B&!CLK&!D&Q   | 18.1542    | 18.1546   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&!CLK&D&!Q   | 18.2581    | 18.2571   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| RESET_B&!CLK&D&Q    | 19.6024    | 19.6027   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&CLK&!D&!Q   | 12.4890    | 12.4880   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| RESET_B&CLK&!D&Q    | 15.9237    | 15.9233   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| RESET_B&CLK&D&!Q    | 20.6109    | 20.6105   | +0.00   | 1.0305   | VPB -0.00    | 0.000    | pass   |
+| RESET_B&CLK&D&Q     | 23.8910    | 23.8909   | +0.00   | 1.1945   | VPWR +0.00   | 1.800    | pass   |
 
-The worst state is !RESET_B&CLK&!D&!Q at +0.01 % (0.0010 pW, 0.00 of its bound).
+The worst state is RESET_B&!CLK&D&!Q at +0.01 % (0.0010 pW, 0.00 of its bound).
 Every state passes.
 
 ## 3. sky130_fd_sc_hd__sdfxtp_1
@@ -36,38 +36,38 @@ The states of `build/records/nominal/sky130_fd_sc_hd__sdfxtp_1.json` and `build/
 | -------------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !CLK&!D&!SCD&!SCE&!Q | 16.8918    | 16.8922   | -0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
 | !CLK&!D&!SCD&!SCE&Q  | 12.8239    | 12.8243   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&!SCD&SCE&!Q  | 19.4458    | 19.4458   | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
+| !CLK&!D&!SCD&SCE&!Q  | 19.4458    | 19.4457   | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
 | !CLK&!D&!SCD&SCE&Q   | 15.3779    | 15.3779   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
 | !CLK&!D&SCD&!SCE&!Q  | 16.9244    | 16.9249   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | !CLK&!D&SCD&!SCE&Q   | 12.8565    | 12.8569   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&SCD&SCE&!Q   | 17.3178    | 17.3175   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&SCD&SCE&!Q   | 17.3178    | 17.3176   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
 | !CLK&!D&SCD&SCE&Q    | 13.0948    | 13.0944   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | !CLK&D&!SCD&!SCE&!Q  | 19.6153    | 19.6159   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | !CLK&D&!SCD&!SCE&Q   | 15.3923    | 15.3931   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
 | !CLK&D&!SCD&SCE&!Q   | 19.5053    | 19.5053   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&D&!SCD&SCE&Q    | 15.4374    | 15.4374   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| !CLK&D&SCD&!SCE&!Q   | 19.6127    | 19.6112   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !CLK&D&SCD&!SCE&Q    | 15.3898    | 15.3886   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !CLK&D&SCD&SCE&!Q    | 19.7271    | 19.7264   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&D&SCD&SCE&Q     | 15.5042    | 15.5039   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| CLK&!D&!SCD&!SCE&!Q  | 12.7251    | 12.7263   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| !CLK&D&!SCD&SCE&Q    | 15.4374    | 15.4374   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&SCD&!SCE&!Q   | 19.6127    | 19.6130   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&D&SCD&!SCE&Q    | 15.3898    | 15.3903   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&D&SCD&SCE&!Q    | 19.7271    | 19.7268   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&D&SCD&SCE&Q     | 15.5042    | 15.5045   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&!D&!SCD&!SCE&!Q  | 12.7251    | 12.7261   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
 | CLK&!D&!SCD&!SCE&Q   | 10.5015    | 10.5011   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&!D&!SCD&SCE&!Q   | 15.2791    | 15.2801   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&!SCD&SCE&Q    | 13.0555    | 13.0557   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&!D&SCD&!SCE&!Q   | 12.7577    | 12.7587   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&!SCD&SCE&!Q   | 15.2791    | 15.2802   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&!SCD&SCE&Q    | 13.0555    | 13.0555   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&!D&SCD&!SCE&!Q   | 12.7577    | 12.7591   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
 | CLK&!D&SCD&!SCE&Q    | 10.5341    | 10.5337   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&!D&SCD&SCE&!Q    | 19.6387    | 19.6401   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&SCD&SCE&Q     | 17.2603    | 17.2607   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| CLK&D&!SCD&!SCE&!Q   | 21.9363    | 21.9368   | -0.00   | 1.0968   | VPB +0.00    | 0.000    | pass   |
-| CLK&D&!SCD&!SCE&Q    | 19.5580    | 19.5569   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| CLK&D&!SCD&SCE&!Q    | 15.3386    | 15.3398   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&D&!SCD&SCE&Q     | 13.1151    | 13.1150   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| CLK&D&SCD&!SCE&!Q    | 21.9337    | 21.9339   | -0.00   | 1.0967   | VPB +0.00    | 0.000    | pass   |
-| CLK&D&SCD&!SCE&Q     | 19.5555    | 19.5559   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&D&SCD&SCE&!Q     | 22.0485    | 22.0494   | -0.00   | 1.1025   | VPWR -0.00   | 0.000    | pass   |
-| CLK&D&SCD&SCE&Q      | 19.6701    | 19.6699   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&!D&SCD&SCE&!Q    | 19.6387    | 19.6397   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&SCD&SCE&Q     | 17.2603    | 17.2607   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&D&!SCD&!SCE&!Q   | 21.9363    | 21.9364   | -0.00   | 1.0968   | VPWR -0.00   | 0.000    | pass   |
+| CLK&D&!SCD&!SCE&Q    | 19.5580    | 19.5570   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&!SCD&SCE&!Q    | 15.3386    | 15.3400   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&D&!SCD&SCE&Q     | 13.1151    | 13.1149   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&D&SCD&!SCE&!Q    | 21.9337    | 21.9337   | -0.00   | 1.0967   | VPWR -0.00   | 0.000    | pass   |
+| CLK&D&SCD&!SCE&Q     | 19.5555    | 19.5545   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&SCD&SCE&!Q     | 22.0485    | 22.0496   | -0.01   | 1.1025   | VPB +0.01    | 0.000    | pass   |
+| CLK&D&SCD&SCE&Q      | 19.6701    | 19.6699   | +0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
 
-The worst state is !CLK&D&SCD&!SCE&!Q at +0.01 % (0.0015 pW, 0.00 of its bound).
+The worst state is CLK&!D&SCD&!SCE&!Q at -0.01 % (-0.0014 pW, 0.00 of its bound).
 Every state passes.
 
 ## 4. sky130_fd_sc_hd__edfxtp_1
@@ -76,24 +76,24 @@ The states of `build/records/nominal/sky130_fd_sc_hd__edfxtp_1.json` and `build/
 
 | when           | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | -------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!DE&!Q | 11.0796    | 11.0801   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&!DE&Q  | 14.4552    | 14.4546   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| !CLK&!D&DE&!Q  | 13.6062    | 13.6075   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| !CLK&!D&DE&Q   | 12.7618    | 12.7623   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&D&!DE&!Q  | 11.1391    | 11.1397   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| !CLK&D&!DE&Q   | 16.8649    | 16.8644   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| !CLK&D&DE&!Q   | 17.9365    | 17.9355   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !CLK&D&DE&Q    | 19.3919    | 19.3921   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| CLK&!D&!DE&!Q  | 11.1382    | 11.1379   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| CLK&!D&!DE&Q   | 18.6803    | 18.6796   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&!D&DE&!Q   | 13.6648    | 13.6644   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&!DE&!Q | 11.0796    | 11.0801   | -0.00   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| !CLK&!D&!DE&Q  | 14.4552    | 14.4557   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&!D&DE&!Q  | 13.6062    | 13.6064   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&!D&DE&Q   | 12.7618    | 12.7616   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !CLK&D&!DE&!Q  | 11.1391    | 11.1397   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&D&!DE&Q   | 16.8649    | 16.8651   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&DE&!Q   | 17.9365    | 17.9368   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&D&DE&Q    | 19.3919    | 19.3916   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&!D&!DE&!Q  | 11.1382    | 11.1378   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| CLK&!D&!DE&Q   | 18.6803    | 18.6800   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!D&DE&!Q   | 13.6648    | 13.6645   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&!D&DE&Q    | 14.6223    | 14.6210   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| CLK&D&!DE&!Q   | 11.1978    | 11.1973   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| CLK&D&!DE&!Q   | 11.1978    | 11.1974   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&D&!DE&Q    | 21.0896    | 21.0889   | +0.00   | 1.0544   | VPB -0.00    | 1.800    | pass   |
-| CLK&D&DE&!Q    | 20.4640    | 20.4632   | +0.00   | 1.0232   | VPB -0.00    | 0.000    | pass   |
+| CLK&D&DE&!Q    | 20.4640    | 20.4639   | +0.00   | 1.0232   | VPWR -0.00   | 0.000    | pass   |
 | CLK&D&DE&Q     | 23.6166    | 23.6155   | +0.00   | 1.1808   | VPB -0.00    | 1.800    | pass   |
 
-The worst state is !CLK&!D&DE&!Q at -0.01 % (-0.0013 pW, 0.00 of its bound).
+The worst state is CLK&!D&DE&Q at +0.01 % (0.0013 pW, 0.00 of its bound).
 Every state passes.
 
 ## 5. sky130_fd_sc_hd__dlxtp_1
@@ -102,14 +102,14 @@ The states of `build/records/nominal/sky130_fd_sc_hd__dlxtp_1.json` and `build/c
 
 | when        | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ----------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !D&!GATE&!Q | 9.9811     | 9.9808    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !D&!GATE&Q  | 5.9181     | 5.9177    | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| !D&!GATE&!Q | 9.9811     | 9.9806    | +0.00   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| !D&!GATE&Q  | 5.9181     | 5.9180    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | !D&GATE&!Q  | 9.9417     | 9.9414    | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| D&!GATE&!Q  | 12.5084    | 12.5086   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| D&!GATE&Q   | 8.3962     | 8.3965    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| D&GATE&Q    | 8.3829     | 8.3825    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| D&!GATE&!Q  | 12.5084    | 12.5085   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| D&!GATE&Q   | 8.3962     | 8.3964    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| D&GATE&Q    | 8.3829     | 8.3832    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 
-The worst state is D&GATE&Q at +0.00 % (0.0004 pW, 0.00 of its bound).
+The worst state is !D&!GATE&!Q at +0.00 % (0.0005 pW, 0.00 of its bound).
 Every state passes.
 
 ## 6. sky130_fd_sc_hd__dlclkp_1
@@ -118,14 +118,14 @@ The states of `build/records/nominal/sky130_fd_sc_hd__dlclkp_1.json` and `build/
 
 | when             | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!GATE&!GCLK | 8.3271     | 8.3267    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&GATE&!GCLK  | 9.9684     | 9.9682    | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!GATE&!GCLK | 8.3271     | 8.3272    | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&GATE&!GCLK  | 9.9684     | 9.9679    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&!GATE&!GCLK  | 8.3562     | 8.3561    | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| CLK&!GATE&GCLK   | 12.6085    | 12.6083   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&GATE&!GCLK   | 8.3887     | 8.3888    | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| CLK&GATE&GCLK    | 12.6081    | 12.6074   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&!GATE&GCLK   | 12.6085    | 12.6086   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&GATE&!GCLK   | 8.3887     | 8.3888    | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| CLK&GATE&GCLK    | 12.6081    | 12.6080   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
 
-The worst state is CLK&GATE&GCLK at +0.01 % (0.0007 pW, 0.00 of its bound).
+The worst state is !CLK&GATE&!GCLK at +0.00 % (0.0005 pW, 0.00 of its bound).
 Every state passes.
 
 ## 7. sky130_fd_sc_hd__dfxtp_4
@@ -134,16 +134,16 @@ The states of `build/records/nominal/sky130_fd_sc_hd__dfxtp_4.json` and `build/c
 
 | when       | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!Q | 24.9557    | 24.9562   | -0.00   | 1.2478   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&Q  | 13.3797    | 13.3803   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&D&!Q  | 26.5906    | 26.5905   | +0.00   | 1.3295   | VPB -0.00    | 0.000    | pass   |
-| !CLK&D&Q   | 14.8598    | 14.8597   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| CLK&!D&!Q  | 20.7903    | 20.7896   | +0.00   | 1.0395   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&!Q | 24.9557    | 24.9564   | -0.00   | 1.2478   | VPB +0.00    | 0.000    | pass   |
+| !CLK&!D&Q  | 13.3797    | 13.3802   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&D&!Q  | 26.5906    | 26.5905   | +0.00   | 1.3295   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&D&Q   | 14.8598    | 14.8589   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&!D&!Q  | 20.7903    | 20.7906   | -0.00   | 1.0395   | VPB +0.00    | 0.000    | pass   |
 | CLK&!D&Q   | 11.0587    | 11.0572   | +0.01   | 1.0000   | VPB -0.02    | 1.800    | pass   |
-| CLK&D&!Q   | 28.9127    | 28.9119   | +0.00   | 1.4456   | VPB -0.00    | 0.000    | pass   |
-| CLK&D&Q    | 19.0263    | 19.0254   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&D&!Q   | 28.9127    | 28.9123   | +0.00   | 1.4456   | VPWR -0.00   | 0.000    | pass   |
+| CLK&D&Q    | 19.0263    | 19.0246   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 
-The worst state is CLK&!D&Q at +0.01 % (0.0015 pW, 0.00 of its bound).
+The worst state is CLK&D&Q at +0.01 % (0.0017 pW, 0.00 of its bound).
 Every state passes.
 
 ## 8. sky130_fd_sc_hd__inv_1
@@ -153,7 +153,7 @@ The states of `build/records/nominal/sky130_fd_sc_hd__inv_1.json` and `build/cel
 | when | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !A   | 0.2249     | 0.2250    | -0.01   | 1.0000   | VPB +40.70   | 1.800    | pass   |
-| A    | 2.7278     | 2.7278    | +0.00   | 1.0000   | VPWR -0.04   | 0.000    | pass   |
+| A    | 2.7278     | 2.7278    | -0.00   | 1.0000   | VPWR -0.04   | 0.000    | pass   |
 
 The worst state is !A at -0.01 % (-0.0000 pW, 0.00 of its bound).
 Every state passes.
@@ -164,10 +164,10 @@ The cells compare as follows.
 
 | cell                      | states | worst state        | worst error % | failing states | result |
 | ------------------------- | ------ | ------------------ | ------------- | -------------- | ------ |
-| sky130_fd_sc_hd__dfrtp_1  | 12     | !RESET_B&CLK&!D&!Q | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__sdfxtp_1 | 32     | !CLK&D&SCD&!SCE&!Q | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__edfxtp_1 | 16     | !CLK&!D&DE&!Q      | -0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dlxtp_1  | 6      | D&GATE&Q           | +0.00         | 0              | pass   |
-| sky130_fd_sc_hd__dlclkp_1 | 6      | CLK&GATE&GCLK      | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&!D&Q           | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__dfrtp_1  | 12     | RESET_B&!CLK&D&!Q  | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__sdfxtp_1 | 32     | CLK&!D&SCD&!SCE&!Q | -0.01         | 0              | pass   |
+| sky130_fd_sc_hd__edfxtp_1 | 16     | CLK&!D&DE&Q        | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__dlxtp_1  | 6      | !D&!GATE&!Q        | +0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dlclkp_1 | 6      | !CLK&GATE&!GCLK    | +0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&D&Q            | +0.01         | 0              | pass   |
 | sky130_fd_sc_hd__inv_1    | 2      | !A                 | -0.01         | 0              | pass   |

@@ -20,14 +20,14 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__dfrtp_1.json` and `build
 | !RESET_B&!CLK&D&!Q  | 18.0628    | 18.0622   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
 | !RESET_B&CLK&!D&!Q  | 12.3646    | 12.3635   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
 | !RESET_B&CLK&D&!Q   | 20.4794    | 20.4787   | +0.00   | 1.0239   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&!D&!Q  | 16.5407    | 16.5400   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&!D&Q   | 17.9786    | 17.9777   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| RESET_B&!CLK&D&!Q   | 18.0777    | 18.0771   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&D&Q    | 19.4163    | 19.4159   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| RESET_B&CLK&!D&!Q   | 12.3891    | 12.3890   | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
-| RESET_B&CLK&!D&Q    | 15.6529    | 15.6524   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| RESET_B&CLK&D&!Q    | 20.5039    | 20.5040   | -0.00   | 1.0252   | VPWR +0.00   | 0.000    | pass   |
-| RESET_B&CLK&D&Q     | 23.6685    | 23.6682   | +0.00   | 1.1834   | VPB -0.00    | 1.800    | pass   |
+| RESET_B&!CLK&!D&!Q  | 16.5407    | 16.5401   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| RESET_B&!CLK&!D&Q   | 17.9786    | 17.9789   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&!CLK&D&!Q   | 18.0777    | 18.0771   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| RESET_B&!CLK&D&Q    | 19.4163    | 19.4170   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
+| RESET_B&CLK&!D&!Q   | 12.3891    | 12.3880   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| RESET_B&CLK&!D&Q    | 15.6529    | 15.6520   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| RESET_B&CLK&D&!Q    | 20.5039    | 20.5033   | +0.00   | 1.0252   | VPWR +0.01   | 0.000    | pass   |
+| RESET_B&CLK&D&Q     | 23.6685    | 23.6679   | +0.00   | 1.1834   | VPWR -0.00   | 1.800    | pass   |
 
 The worst state is !RESET_B&CLK&!D&!Q at +0.01 % (0.0011 pW, 0.00 of its bound).
 Every state passes.
@@ -40,38 +40,38 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__sdfxtp_1.json` and `buil
 | -------------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !CLK&!D&!SCD&!SCE&!Q | 16.7052    | 16.7054   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | !CLK&!D&!SCD&!SCE&Q  | 12.6213    | 12.6216   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&!SCD&SCE&!Q  | 19.2829    | 19.2828   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&!SCD&SCE&!Q  | 19.2829    | 19.2828   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
 | !CLK&!D&!SCD&SCE&Q   | 15.1990    | 15.1989   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| !CLK&!D&SCD&!SCE&!Q  | 16.7202    | 16.7205   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&!D&SCD&!SCE&!Q  | 16.7202    | 16.7205   | -0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
 | !CLK&!D&SCD&!SCE&Q   | 12.6363    | 12.6366   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&SCD&SCE&!Q   | 17.0496    | 17.0500   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&SCD&SCE&Q    | 12.8664    | 12.8668   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&!D&SCD&SCE&!Q   | 17.0496    | 17.0499   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&!D&SCD&SCE&Q    | 12.8664    | 12.8667   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
 | !CLK&D&!SCD&!SCE&!Q  | 19.3611    | 19.3621   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
 | !CLK&D&!SCD&!SCE&Q   | 15.1778    | 15.1788   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
-| !CLK&D&!SCD&SCE&!Q   | 19.3305    | 19.3304   | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
-| !CLK&D&!SCD&SCE&Q    | 15.2465    | 15.2467   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| !CLK&D&SCD&!SCE&!Q   | 19.3607    | 19.3593   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !CLK&D&SCD&!SCE&Q    | 15.1775    | 15.1764   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !CLK&D&SCD&SCE&!Q    | 19.4766    | 19.4772   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| !CLK&D&SCD&SCE&Q     | 15.2933    | 15.2943   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
-| CLK&!D&!SCD&!SCE&!Q  | 12.5530    | 12.5538   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| !CLK&D&!SCD&SCE&!Q   | 19.3305    | 19.3304   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&D&!SCD&SCE&Q    | 15.2465    | 15.2466   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&SCD&!SCE&!Q   | 19.3607    | 19.3602   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&D&SCD&!SCE&Q    | 15.1775    | 15.1770   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !CLK&D&SCD&SCE&!Q    | 19.4766    | 19.4770   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&D&SCD&SCE&Q     | 15.2933    | 15.2938   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
+| CLK&!D&!SCD&!SCE&!Q  | 12.5530    | 12.5534   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | CLK&!D&!SCD&!SCE&Q   | 10.2264    | 10.2262   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | CLK&!D&!SCD&SCE&!Q   | 15.1307    | 15.1315   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&!SCD&SCE&Q    | 12.8041    | 12.8046   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&!D&SCD&!SCE&!Q   | 12.5680    | 12.5684   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| CLK&!D&SCD&!SCE&Q    | 10.2414    | 10.2412   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| CLK&!D&SCD&SCE&!Q    | 19.4439    | 19.4447   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| CLK&!D&SCD&SCE&Q     | 17.0180    | 17.0184   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&D&!SCD&!SCE&!Q   | 21.7550    | 21.7549   | +0.00   | 1.0877   | VPWR -0.00   | 0.000    | pass   |
+| CLK&!D&!SCD&SCE&Q    | 12.8041    | 12.8043   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&!D&SCD&!SCE&!Q   | 12.5680    | 12.5688   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&SCD&!SCE&Q    | 10.2414    | 10.2411   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&!D&SCD&SCE&!Q    | 19.4439    | 19.4443   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| CLK&!D&SCD&SCE&Q     | 17.0180    | 17.0185   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&D&!SCD&!SCE&!Q   | 21.7550    | 21.7548   | +0.00   | 1.0877   | VPWR -0.00   | 0.000    | pass   |
 | CLK&D&!SCD&!SCE&Q    | 19.3291    | 19.3284   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | CLK&D&!SCD&SCE&!Q    | 15.1783    | 15.1792   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&D&!SCD&SCE&Q     | 12.8517    | 12.8520   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&D&SCD&!SCE&!Q    | 21.7546    | 21.7543   | +0.00   | 1.0877   | VPWR -0.00   | 0.000    | pass   |
+| CLK&D&!SCD&SCE&Q     | 12.8517    | 12.8519   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&D&SCD&!SCE&!Q    | 21.7546    | 21.7541   | +0.00   | 1.0877   | VPWR -0.01   | 0.000    | pass   |
 | CLK&D&SCD&!SCE&Q     | 19.3287    | 19.3281   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&D&SCD&SCE&!Q     | 21.8705    | 21.8721   | -0.01   | 1.0936   | VPB +0.01    | 0.000    | pass   |
-| CLK&D&SCD&SCE&Q      | 19.4446    | 19.4455   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&D&SCD&SCE&!Q     | 21.8705    | 21.8727   | -0.01   | 1.0936   | VPB +0.01    | 0.000    | pass   |
+| CLK&D&SCD&SCE&Q      | 19.4446    | 19.4457   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
 
-The worst state is !CLK&D&SCD&!SCE&!Q at +0.01 % (0.0014 pW, 0.00 of its bound).
+The worst state is CLK&D&SCD&SCE&!Q at -0.01 % (-0.0022 pW, 0.00 of its bound).
 Every state passes.
 
 ## 4. sky130_fd_sc_hd__edfxtp_1
@@ -80,24 +80,24 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__edfxtp_1.json` and `buil
 
 | when           | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | -------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!DE&!Q | 10.9617    | 10.9620   | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| !CLK&!D&!DE&Q  | 14.1911    | 14.1905   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| !CLK&!D&DE&!Q  | 13.5064    | 13.5076   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| !CLK&!D&DE&Q   | 12.5582    | 12.5591   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
-| !CLK&D&!DE&!Q  | 11.0094    | 11.0098   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&D&!DE&Q   | 16.6183    | 16.6175   | +0.00   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !CLK&D&DE&!Q   | 17.7603    | 17.7596   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&D&DE&Q    | 19.1631    | 19.1640   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&!D&!DE&!Q | 10.9617    | 10.9621   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&!D&!DE&Q  | 14.1911    | 14.1916   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&!D&DE&!Q  | 13.5064    | 13.5065   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&DE&Q   | 12.5582    | 12.5584   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
+| !CLK&D&!DE&!Q  | 11.0094    | 11.0097   | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !CLK&D&!DE&Q   | 16.6183    | 16.6186   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&D&DE&!Q   | 17.7603    | 17.7611   | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !CLK&D&DE&Q    | 19.1631    | 19.1636   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
 | CLK&!D&!DE&!Q  | 11.0069    | 11.0065   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
 | CLK&!D&!DE&Q   | 18.3881    | 18.3883   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
 | CLK&!D&DE&!Q   | 13.5517    | 13.5512   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| CLK&!D&DE&Q    | 14.3060    | 14.3055   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!D&DE&Q    | 14.3060    | 14.3052   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 | CLK&D&!DE&!Q   | 11.0546    | 11.0542   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
 | CLK&D&!DE&Q    | 20.8153    | 20.8151   | +0.00   | 1.0408   | VPWR +0.00   | 1.800    | pass   |
-| CLK&D&DE&!Q    | 20.3259    | 20.3255   | +0.00   | 1.0163   | VPWR -0.01   | 0.000    | pass   |
-| CLK&D&DE&Q     | 23.3604    | 23.3603   | +0.00   | 1.1680   | VPWR +0.00   | 1.800    | pass   |
+| CLK&D&DE&!Q    | 20.3259    | 20.3257   | +0.00   | 1.0163   | VPWR -0.01   | 0.000    | pass   |
+| CLK&D&DE&Q     | 23.3604    | 23.3602   | +0.00   | 1.1680   | VPWR +0.00   | 1.800    | pass   |
 
-The worst state is !CLK&!D&DE&!Q at -0.01 % (-0.0012 pW, 0.00 of its bound).
+The worst state is !CLK&D&DE&!Q at -0.00 % (-0.0008 pW, 0.00 of its bound).
 Every state passes.
 
 ## 5. sky130_fd_sc_hd__dlxtp_1
@@ -106,14 +106,14 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__dlxtp_1.json` and `build
 
 | when        | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ----------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !D&!GATE&!Q | 9.8291     | 9.8290    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !D&!GATE&Q  | 5.7533     | 5.7529    | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !D&GATE&!Q  | 9.7972     | 9.7967    | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| D&!GATE&!Q  | 12.3742    | 12.3741   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| D&!GATE&Q   | 8.2706     | 8.2708    | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| D&GATE&Q    | 8.2587     | 8.2583    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !D&!GATE&!Q | 9.8291     | 9.8286    | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| !D&!GATE&Q  | 5.7533     | 5.7533    | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !D&GATE&!Q  | 9.7972     | 9.7964    | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| D&!GATE&!Q  | 12.3742    | 12.3740   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| D&!GATE&Q   | 8.2706     | 8.2706    | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| D&GATE&Q    | 8.2587     | 8.2590    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 
-The worst state is !D&GATE&!Q at +0.01 % (0.0005 pW, 0.00 of its bound).
+The worst state is !D&GATE&!Q at +0.01 % (0.0008 pW, 0.00 of its bound).
 Every state passes.
 
 ## 6. sky130_fd_sc_hd__dlclkp_1
@@ -122,14 +122,14 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__dlclkp_1.json` and `buil
 
 | when             | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!GATE&!GCLK | 8.2411     | 8.2407    | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| !CLK&GATE&!GCLK  | 9.7778     | 9.7778    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&!GATE&!GCLK  | 8.2427     | 8.2425    | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&!GATE&GCLK   | 12.3295    | 12.3293   | +0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
-| CLK&GATE&!GCLK   | 8.2505     | 8.2506    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&GATE&GCLK    | 12.3294    | 12.3288   | +0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
+| !CLK&!GATE&!GCLK | 8.2411     | 8.2413    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !CLK&GATE&!GCLK  | 9.7778     | 9.7774    | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| CLK&!GATE&!GCLK  | 8.2427     | 8.2426    | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| CLK&!GATE&GCLK   | 12.3295    | 12.3295   | +0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
+| CLK&GATE&!GCLK   | 8.2505     | 8.2505    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| CLK&GATE&GCLK    | 12.3294    | 12.3293   | +0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
 
-The worst state is CLK&GATE&GCLK at +0.00 % (0.0006 pW, 0.00 of its bound).
+The worst state is !CLK&GATE&!GCLK at +0.00 % (0.0004 pW, 0.00 of its bound).
 Every state passes.
 
 ## 7. sky130_fd_sc_hd__dfxtp_4
@@ -138,16 +138,16 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__dfxtp_4.json` and `build
 
 | when       | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!Q | 24.7886    | 24.7891   | -0.00   | 1.2395   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&Q  | 13.0069    | 13.0075   | -0.00   | 1.0000   | VPWR +0.01   | 1.800    | pass   |
-| !CLK&D&!Q  | 26.3580    | 26.3584   | -0.00   | 1.3179   | VPWR +0.00   | 0.000    | pass   |
-| !CLK&D&Q   | 14.4770    | 14.4774   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&!D&!Q  | 20.6374    | 20.6374   | +0.00   | 1.0319   | VPWR -0.00   | 0.000    | pass   |
-| CLK&!D&Q   | 10.6133    | 10.6120   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| !CLK&!D&!Q | 24.7886    | 24.7895   | -0.00   | 1.2395   | VPWR +0.00   | 0.000    | pass   |
+| !CLK&!D&Q  | 13.0069    | 13.0073   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&D&!Q  | 26.3580    | 26.3581   | -0.00   | 1.3179   | VPWR +0.00   | 0.000    | pass   |
+| !CLK&D&Q   | 14.4770    | 14.4766   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
+| CLK&!D&!Q  | 20.6374    | 20.6380   | -0.00   | 1.0319   | VPWR -0.00   | 0.000    | pass   |
+| CLK&!D&Q   | 10.6133    | 10.6121   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 | CLK&D&!Q   | 28.7530    | 28.7526   | +0.00   | 1.4376   | VPWR -0.00   | 0.000    | pass   |
-| CLK&D&Q    | 18.6292    | 18.6282   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&Q    | 18.6292    | 18.6278   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 
-The worst state is CLK&!D&Q at +0.01 % (0.0013 pW, 0.00 of its bound).
+The worst state is CLK&D&Q at +0.01 % (0.0014 pW, 0.00 of its bound).
 Every state passes.
 
 ## 8. sky130_fd_sc_hd__inv_1
@@ -159,7 +159,7 @@ The states of `build/records/wpe_equal/sky130_fd_sc_hd__inv_1.json` and `build/c
 | !A   | 0.1587     | 0.1587    | -0.00   | 1.0000   | VPB -4.65    | 1.800    | pass   |
 | A    | 2.7249     | 2.7249    | -0.00   | 1.0000   | VPWR -0.06   | 0.000    | pass   |
 
-The worst state is !A at -0.00 % (-0.0000 pW, 0.00 of its bound).
+The worst state is A at -0.00 % (-0.0000 pW, 0.00 of its bound).
 Every state passes.
 
 ## 9. Summary
@@ -169,9 +169,9 @@ The cells compare as follows.
 | cell                      | states | worst state        | worst error % | failing states | result |
 | ------------------------- | ------ | ------------------ | ------------- | -------------- | ------ |
 | sky130_fd_sc_hd__dfrtp_1  | 12     | !RESET_B&CLK&!D&!Q | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__sdfxtp_1 | 32     | !CLK&D&SCD&!SCE&!Q | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__edfxtp_1 | 16     | !CLK&!D&DE&!Q      | -0.01         | 0              | pass   |
+| sky130_fd_sc_hd__sdfxtp_1 | 32     | CLK&D&SCD&SCE&!Q   | -0.01         | 0              | pass   |
+| sky130_fd_sc_hd__edfxtp_1 | 16     | !CLK&D&DE&!Q       | -0.00         | 0              | pass   |
 | sky130_fd_sc_hd__dlxtp_1  | 6      | !D&GATE&!Q         | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dlclkp_1 | 6      | CLK&GATE&GCLK      | +0.00         | 0              | pass   |
-| sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&!D&Q           | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__inv_1    | 2      | !A                 | -0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dlclkp_1 | 6      | !CLK&GATE&!GCLK    | +0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&D&Q            | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__inv_1    | 2      | A                  | -0.00         | 0              | pass   |

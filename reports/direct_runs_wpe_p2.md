@@ -16,20 +16,20 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__dfrtp_1.json` and `build/ce
 
 | when                | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ------------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !RESET_B&!CLK&!D&!Q | 16.4950    | 16.4944   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !RESET_B&!CLK&D&!Q  | 18.0313    | 18.0311   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !RESET_B&CLK&!D&!Q  | 12.3561    | 12.3560   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !RESET_B&!CLK&!D&!Q | 16.4950    | 16.4943   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !RESET_B&!CLK&D&!Q  | 18.0313    | 18.0310   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !RESET_B&CLK&!D&!Q  | 12.3561    | 12.3560   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
 | !RESET_B&CLK&D&!Q   | 20.4689    | 20.4692   | -0.00   | 1.0235   | VPWR -0.00   | 0.000    | pass   |
 | RESET_B&!CLK&!D&!Q  | 16.5101    | 16.5094   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&!D&Q   | 17.9706    | 17.9697   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| RESET_B&!CLK&D&!Q   | 18.0460    | 18.0452   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&D&Q    | 19.4094    | 19.4090   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| RESET_B&CLK&!D&!Q   | 12.3807    | 12.3811   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| RESET_B&CLK&!D&Q    | 15.6055    | 15.6052   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| RESET_B&CLK&D&!Q    | 20.4934    | 20.4939   | -0.00   | 1.0247   | VPB +0.00    | 0.000    | pass   |
-| RESET_B&CLK&D&Q     | 23.6211    | 23.6209   | +0.00   | 1.1810   | VPWR +0.00   | 1.800    | pass   |
+| RESET_B&!CLK&!D&Q   | 17.9706    | 17.9709   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&!CLK&D&!Q   | 18.0460    | 18.0456   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| RESET_B&!CLK&D&Q    | 19.4094    | 19.4099   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&CLK&!D&!Q   | 12.3807    | 12.3806   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| RESET_B&CLK&!D&Q    | 15.6055    | 15.6047   | +0.00   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| RESET_B&CLK&D&!Q    | 20.4934    | 20.4937   | -0.00   | 1.0247   | VPB +0.00    | 0.000    | pass   |
+| RESET_B&CLK&D&Q     | 23.6211    | 23.6206   | +0.00   | 1.1810   | VPB -0.00    | 1.800    | pass   |
 
-The worst state is RESET_B&!CLK&!D&Q at +0.01 % (0.0009 pW, 0.00 of its bound).
+The worst state is RESET_B&CLK&!D&Q at +0.00 % (0.0008 pW, 0.00 of its bound).
 Every state passes.
 
 ## 3. sky130_fd_sc_hd__sdfxtp_1
@@ -38,40 +38,40 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__sdfxtp_1.json` and `build/c
 
 | when                 | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | -------------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!SCD&!SCE&!Q | 16.6743    | 16.6743   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&!D&!SCD&!SCE&Q  | 12.6132    | 12.6135   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&!SCD&SCE&!Q  | 19.2494    | 19.2491   | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
-| !CLK&!D&!SCD&SCE&Q   | 15.1883    | 15.1883   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| !CLK&!D&SCD&!SCE&!Q  | 16.6893    | 16.6894   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&!SCD&!SCE&!Q | 16.6743    | 16.6743   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&!D&!SCD&!SCE&Q  | 12.6132    | 12.6136   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&!D&!SCD&SCE&!Q  | 19.2494    | 19.2490   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&!SCD&SCE&Q   | 15.1883    | 15.1882   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !CLK&!D&SCD&!SCE&!Q  | 16.6893    | 16.6894   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | !CLK&!D&SCD&!SCE&Q   | 12.6282    | 12.6286   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&SCD&SCE&!Q   | 16.9827    | 16.9821   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&SCD&SCE&!Q   | 16.9827    | 16.9822   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | !CLK&!D&SCD&SCE&Q    | 12.8243    | 12.8243   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| !CLK&D&!SCD&!SCE&!Q  | 19.3256    | 19.3258   | -0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
+| !CLK&D&!SCD&!SCE&!Q  | 19.3256    | 19.3259   | -0.00   | 1.0000   | VPWR +0.01   | 0.000    | pass   |
 | !CLK&D&!SCD&!SCE&Q   | 15.1674    | 15.1680   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 | !CLK&D&!SCD&SCE&!Q   | 19.2970    | 19.2967   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&D&!SCD&SCE&Q    | 15.2360    | 15.2360   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| !CLK&D&SCD&!SCE&!Q   | 19.3254    | 19.3237   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !CLK&D&SCD&!SCE&Q    | 15.1674    | 15.1666   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !CLK&D&SCD&SCE&!Q    | 19.4251    | 19.4243   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&D&SCD&SCE&Q     | 15.2667    | 15.2665   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&!D&!SCD&!SCE&!Q  | 12.5448    | 12.5460   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&!SCD&!SCE&Q   | 10.1968    | 10.1967   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&!D&!SCD&SCE&!Q   | 15.1199    | 15.1210   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&!SCD&SCE&Q    | 12.7719    | 12.7725   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
-| CLK&!D&SCD&!SCE&!Q   | 12.5598    | 12.5607   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&SCD&!SCE&Q    | 10.2118    | 10.2118   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| CLK&!D&SCD&SCE&!Q    | 19.3977    | 19.3988   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| !CLK&D&!SCD&SCE&Q    | 15.2360    | 15.2359   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&SCD&!SCE&!Q   | 19.3254    | 19.3250   | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
+| !CLK&D&SCD&!SCE&Q    | 15.1674    | 15.1676   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&D&SCD&SCE&!Q    | 19.4251    | 19.4244   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&D&SCD&SCE&Q     | 15.2667    | 15.2669   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&!D&!SCD&!SCE&!Q  | 12.5448    | 12.5456   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&!SCD&!SCE&Q   | 10.1968    | 10.1966   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!D&!SCD&SCE&!Q   | 15.1199    | 15.1211   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&!SCD&SCE&Q    | 12.7719    | 12.7721   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&!D&SCD&!SCE&!Q   | 12.5598    | 12.5611   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&!D&SCD&!SCE&Q    | 10.2118    | 10.2117   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!D&SCD&SCE&!Q    | 19.3977    | 19.3986   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | CLK&!D&SCD&SCE&Q     | 16.9526    | 16.9528   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&D&!SCD&!SCE&!Q   | 21.7404    | 21.7409   | -0.00   | 1.0870   | VPB +0.00    | 0.000    | pass   |
+| CLK&D&!SCD&!SCE&!Q   | 21.7404    | 21.7405   | -0.00   | 1.0870   | VPWR +0.00   | 0.000    | pass   |
 | CLK&D&!SCD&!SCE&Q    | 19.2953    | 19.2947   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&D&!SCD&SCE&!Q    | 15.1675    | 15.1689   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&D&!SCD&SCE&Q     | 12.8196    | 12.8199   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&D&SCD&!SCE&!Q    | 21.7403    | 21.7408   | -0.00   | 1.0870   | VPB +0.00    | 0.000    | pass   |
-| CLK&D&SCD&!SCE&Q     | 19.2951    | 19.2953   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| CLK&D&SCD&SCE&!Q     | 21.8400    | 21.8406   | -0.00   | 1.0920   | VPB +0.00    | 0.000    | pass   |
-| CLK&D&SCD&SCE&Q      | 19.3950    | 19.3947   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&D&!SCD&SCE&!Q    | 15.1675    | 15.1687   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
+| CLK&D&!SCD&SCE&Q     | 12.8196    | 12.8198   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&D&SCD&!SCE&!Q    | 21.7403    | 21.7406   | -0.00   | 1.0870   | VPB +0.00    | 0.000    | pass   |
+| CLK&D&SCD&!SCE&Q     | 19.2951    | 19.2945   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&D&SCD&SCE&!Q     | 21.8400    | 21.8411   | -0.01   | 1.0921   | VPB +0.01    | 0.000    | pass   |
+| CLK&D&SCD&SCE&Q      | 19.3950    | 19.3951   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
 
-The worst state is !CLK&D&SCD&!SCE&!Q at +0.01 % (0.0017 pW, 0.00 of its bound).
+The worst state is CLK&!D&SCD&!SCE&!Q at -0.01 % (-0.0013 pW, 0.00 of its bound).
 Every state passes.
 
 ## 4. sky130_fd_sc_hd__edfxtp_1
@@ -81,23 +81,23 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__edfxtp_1.json` and `build/c
 | when           | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | -------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !CLK&!D&!DE&!Q | 10.9520    | 10.9524   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&!DE&Q  | 14.1426    | 14.1426   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| !CLK&!D&DE&!Q  | 13.4940    | 13.4953   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| !CLK&!D&DE&Q   | 12.5256    | 12.5264   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
+| !CLK&!D&!DE&Q  | 14.1426    | 14.1436   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
+| !CLK&!D&DE&!Q  | 13.4940    | 13.4942   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&DE&Q   | 12.5256    | 12.5254   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | !CLK&D&!DE&!Q  | 10.9996    | 11.0001   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| !CLK&D&!DE&Q   | 16.5848    | 16.5848   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| !CLK&D&DE&!Q   | 17.7299    | 17.7293   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&D&DE&Q    | 19.1278    | 19.1278   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| CLK&!D&!DE&!Q  | 10.9972    | 10.9969   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&D&!DE&Q   | 16.5848    | 16.5856   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| !CLK&D&DE&!Q   | 17.7299    | 17.7298   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&D&DE&Q    | 19.1278    | 19.1273   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!D&!DE&!Q  | 10.9972    | 10.9969   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&!D&!DE&Q   | 18.3172    | 18.3163   | +0.00   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 | CLK&!D&DE&!Q   | 13.5393    | 13.5389   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| CLK&!D&DE&Q    | 14.2514    | 14.2499   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&!D&DE&Q    | 14.2514    | 14.2498   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 | CLK&D&!DE&!Q   | 11.0449    | 11.0446   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&D&!DE&Q    | 20.7594    | 20.7585   | +0.00   | 1.0379   | VPB -0.00    | 1.800    | pass   |
-| CLK&D&DE&!Q    | 20.2927    | 20.2923   | +0.00   | 1.0146   | VPB -0.00    | 0.000    | pass   |
-| CLK&D&DE&Q     | 23.3020    | 23.3003   | +0.01   | 1.1650   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&DE&!Q    | 20.2927    | 20.2925   | +0.00   | 1.0146   | VPB -0.00    | 0.000    | pass   |
+| CLK&D&DE&Q     | 23.3020    | 23.3006   | +0.01   | 1.1650   | VPB -0.01    | 1.800    | pass   |
 
-The worst state is CLK&!D&DE&Q at +0.01 % (0.0015 pW, 0.00 of its bound).
+The worst state is CLK&!D&DE&Q at +0.01 % (0.0016 pW, 0.00 of its bound).
 Every state passes.
 
 ## 5. sky130_fd_sc_hd__dlxtp_1
@@ -106,14 +106,14 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__dlxtp_1.json` and `build/ce
 
 | when        | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ----------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !D&!GATE&!Q | 9.7994     | 9.7988    | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !D&!GATE&Q  | 5.7488     | 5.7484    | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !D&GATE&!Q  | 9.7736     | 9.7732    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !D&!GATE&!Q | 9.7994     | 9.7993    | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
+| !D&!GATE&Q  | 5.7488     | 5.7487    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !D&GATE&!Q  | 9.7736     | 9.7735    | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
 | D&!GATE&!Q  | 12.3420    | 12.3419   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| D&!GATE&Q   | 8.2633     | 8.2636    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| D&GATE&Q    | 8.2515     | 8.2511    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| D&!GATE&Q   | 8.2633     | 8.2634    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| D&GATE&Q    | 8.2515     | 8.2518    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 
-The worst state is !D&!GATE&!Q at +0.01 % (0.0006 pW, 0.00 of its bound).
+The worst state is D&GATE&Q at -0.00 % (-0.0003 pW, 0.00 of its bound).
 Every state passes.
 
 ## 6. sky130_fd_sc_hd__dlclkp_1
@@ -122,14 +122,14 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__dlclkp_1.json` and `build/c
 
 | when             | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!GATE&!GCLK | 8.2348     | 8.2343    | +0.01   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| !CLK&GATE&!GCLK  | 9.7544     | 9.7544    | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| CLK&!GATE&!GCLK  | 8.2362     | 8.2361    | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&!GATE&GCLK   | 12.2964    | 12.2964   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&!GATE&!GCLK | 8.2348     | 8.2349    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !CLK&GATE&!GCLK  | 9.7544     | 9.7544    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| CLK&!GATE&!GCLK  | 8.2362     | 8.2362    | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| CLK&!GATE&GCLK   | 12.2964    | 12.2966   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
 | CLK&GATE&!GCLK   | 8.2441     | 8.2442    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&GATE&GCLK    | 12.2963    | 12.2960   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&GATE&GCLK    | 12.2963    | 12.2968   | -0.00   | 1.0000   | VPWR -0.01   | 1.800    | pass   |
 
-The worst state is !CLK&!GATE&!GCLK at +0.01 % (0.0005 pW, 0.00 of its bound).
+The worst state is CLK&GATE&GCLK at -0.00 % (-0.0005 pW, 0.00 of its bound).
 Every state passes.
 
 ## 7. sky130_fd_sc_hd__dfxtp_4
@@ -138,14 +138,14 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__dfxtp_4.json` and `build/ce
 
 | when       | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!Q | 24.7521    | 24.7527   | -0.00   | 1.2376   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&Q  | 12.9990    | 12.9995   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&D&!Q  | 26.3206    | 26.3208   | -0.00   | 1.3160   | VPWR +0.00   | 0.000    | pass   |
-| !CLK&D&Q   | 14.4703    | 14.4705   | -0.00   | 1.0000   | VPWR +0.01   | 1.800    | pass   |
-| CLK&!D&!Q  | 20.6243    | 20.6235   | +0.00   | 1.0312   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&!Q | 24.7521    | 24.7528   | -0.00   | 1.2376   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&Q  | 12.9990    | 12.9993   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
+| !CLK&D&!Q  | 26.3206    | 26.3213   | -0.00   | 1.3161   | VPWR +0.00   | 0.000    | pass   |
+| !CLK&D&Q   | 14.4703    | 14.4702   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
+| CLK&!D&!Q  | 20.6243    | 20.6247   | -0.00   | 1.0312   | VPB +0.00    | 0.000    | pass   |
 | CLK&!D&Q   | 10.5839    | 10.5825   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 | CLK&D&!Q   | 28.7378    | 28.7367   | +0.00   | 1.4368   | VPB -0.00    | 0.000    | pass   |
-| CLK&D&Q    | 18.5996    | 18.5984   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&Q    | 18.5996    | 18.5983   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 
 The worst state is CLK&!D&Q at +0.01 % (0.0014 pW, 0.00 of its bound).
 Every state passes.
@@ -156,7 +156,7 @@ The states of `build/records/wpe_p2/sky130_fd_sc_hd__inv_1.json` and `build/cell
 
 | when | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !A   | 0.1587     | 0.1587    | +0.00   | 1.0000   | VPB -4.65    | 1.800    | pass   |
+| !A   | 0.1587     | 0.1587    | -0.00   | 1.0000   | VPB -4.65    | 1.800    | pass   |
 | A    | 2.7231     | 2.7231    | +0.00   | 1.0000   | VPWR -0.04   | 0.000    | pass   |
 
 The worst state is A at +0.00 % (0.0000 pW, 0.00 of its bound).
@@ -168,10 +168,10 @@ The cells compare as follows.
 
 | cell                      | states | worst state        | worst error % | failing states | result |
 | ------------------------- | ------ | ------------------ | ------------- | -------------- | ------ |
-| sky130_fd_sc_hd__dfrtp_1  | 12     | RESET_B&!CLK&!D&Q  | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__sdfxtp_1 | 32     | !CLK&D&SCD&!SCE&!Q | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__dfrtp_1  | 12     | RESET_B&CLK&!D&Q   | +0.00         | 0              | pass   |
+| sky130_fd_sc_hd__sdfxtp_1 | 32     | CLK&!D&SCD&!SCE&!Q | -0.01         | 0              | pass   |
 | sky130_fd_sc_hd__edfxtp_1 | 16     | CLK&!D&DE&Q        | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dlxtp_1  | 6      | !D&!GATE&!Q        | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dlclkp_1 | 6      | !CLK&!GATE&!GCLK   | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__dlxtp_1  | 6      | D&GATE&Q           | -0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dlclkp_1 | 6      | CLK&GATE&GCLK      | -0.00         | 0              | pass   |
 | sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&!D&Q           | +0.01         | 0              | pass   |
 | sky130_fd_sc_hd__inv_1    | 2      | A                  | +0.00         | 0              | pass   |

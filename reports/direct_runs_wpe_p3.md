@@ -19,17 +19,17 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__dfrtp_1.json` and `build/ce
 | !RESET_B&!CLK&!D&!Q | 16.4712    | 16.4710   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
 | !RESET_B&!CLK&D&!Q  | 18.0075    | 18.0078   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | !RESET_B&CLK&!D&!Q  | 12.3523    | 12.3515   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !RESET_B&CLK&D&!Q   | 20.4641    | 20.4638   | +0.00   | 1.0232   | VPWR -0.00   | 0.000    | pass   |
-| RESET_B&!CLK&!D&!Q  | 16.4863    | 16.4860   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&!D&Q   | 17.9665    | 17.9656   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| RESET_B&!CLK&D&!Q   | 18.0224    | 18.0222   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| RESET_B&!CLK&D&Q    | 19.4063    | 19.4058   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| RESET_B&CLK&!D&!Q   | 12.3769    | 12.3769   | -0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
-| RESET_B&CLK&!D&Q    | 15.5693    | 15.5693   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| RESET_B&CLK&D&!Q    | 20.4887    | 20.4889   | -0.00   | 1.0244   | VPWR +0.00   | 0.000    | pass   |
-| RESET_B&CLK&D&Q     | 23.5847    | 23.5846   | +0.00   | 1.1792   | VPWR +0.00   | 1.800    | pass   |
+| !RESET_B&CLK&D&!Q   | 20.4641    | 20.4638   | +0.00   | 1.0232   | VPWR -0.01   | 0.000    | pass   |
+| RESET_B&!CLK&!D&!Q  | 16.4863    | 16.4861   | +0.00   | 1.0000   | VPWR +0.01   | 0.000    | pass   |
+| RESET_B&!CLK&!D&Q   | 17.9665    | 17.9668   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
+| RESET_B&!CLK&D&!Q   | 18.0224    | 18.0227   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| RESET_B&!CLK&D&Q    | 19.4063    | 19.4072   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| RESET_B&CLK&!D&!Q   | 12.3769    | 12.3761   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
+| RESET_B&CLK&!D&Q    | 15.5693    | 15.5684   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| RESET_B&CLK&D&!Q    | 20.4887    | 20.4884   | +0.00   | 1.0244   | VPB -0.00    | 0.000    | pass   |
+| RESET_B&CLK&D&Q     | 23.5847    | 23.5843   | +0.00   | 1.1792   | VPWR +0.00   | 1.800    | pass   |
 
-The worst state is RESET_B&!CLK&!D&Q at +0.01 % (0.0009 pW, 0.00 of its bound).
+The worst state is RESET_B&CLK&!D&Q at +0.01 % (0.0009 pW, 0.00 of its bound).
 Every state passes.
 
 ## 3. sky130_fd_sc_hd__sdfxtp_1
@@ -39,39 +39,39 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__sdfxtp_1.json` and `build/c
 | when                 | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | -------------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !CLK&!D&!SCD&!SCE&!Q | 16.6506    | 16.6509   | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| !CLK&!D&!SCD&!SCE&Q  | 12.6087    | 12.6090   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&!D&!SCD&!SCE&Q  | 12.6087    | 12.6091   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
 | !CLK&!D&!SCD&SCE&!Q  | 19.2243    | 19.2242   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&!D&!SCD&SCE&Q   | 15.1823    | 15.1823   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&!D&!SCD&SCE&Q   | 15.1823    | 15.1823   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
 | !CLK&!D&SCD&!SCE&!Q  | 16.6656    | 16.6659   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
 | !CLK&!D&SCD&!SCE&Q   | 12.6237    | 12.6241   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&!D&SCD&SCE&!Q   | 16.9290    | 16.9288   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&SCD&SCE&!Q   | 16.9290    | 16.9289   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
 | !CLK&!D&SCD&SCE&Q    | 12.7908    | 12.7905   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | !CLK&D&!SCD&!SCE&!Q  | 19.2995    | 19.3003   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
 | !CLK&D&!SCD&!SCE&Q   | 15.1614    | 15.1620   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 | !CLK&D&!SCD&SCE&!Q   | 19.2719    | 19.2718   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&D&!SCD&SCE&Q    | 15.2300    | 15.2301   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&D&SCD&!SCE&!Q   | 19.3001    | 19.2983   | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !CLK&D&SCD&!SCE&Q    | 15.1616    | 15.1603   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !CLK&D&SCD&SCE&!Q    | 19.3845    | 19.3843   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&D&SCD&SCE&Q     | 15.2463    | 15.2460   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&!D&!SCD&!SCE&!Q  | 12.5404    | 12.5409   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| CLK&!D&!SCD&!SCE&Q   | 10.1745    | 10.1741   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !CLK&D&!SCD&SCE&Q    | 15.2300    | 15.2300   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&SCD&!SCE&!Q   | 19.3001    | 19.2997   | +0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&D&SCD&!SCE&Q    | 15.1616    | 15.1614   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&SCD&SCE&!Q    | 19.3845    | 19.3841   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !CLK&D&SCD&SCE&Q     | 15.2463    | 15.2464   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&!D&!SCD&!SCE&!Q  | 12.5404    | 12.5405   | -0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
+| CLK&!D&!SCD&!SCE&Q   | 10.1745    | 10.1742   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | CLK&!D&!SCD&SCE&!Q   | 15.1140    | 15.1145   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| CLK&!D&!SCD&SCE&Q    | 12.7482    | 12.7486   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&!D&SCD&!SCE&!Q   | 12.5555    | 12.5555   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
-| CLK&!D&SCD&!SCE&Q    | 10.1896    | 10.1893   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!D&!SCD&SCE&Q    | 12.7482    | 12.7483   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&!D&SCD&!SCE&!Q   | 12.5555    | 12.5559   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| CLK&!D&SCD&!SCE&Q    | 10.1896    | 10.1892   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 | CLK&!D&SCD&SCE&!Q    | 19.3623    | 19.3635   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| CLK&!D&SCD&SCE&Q     | 16.9004    | 16.9005   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
-| CLK&D&!SCD&!SCE&!Q   | 21.7329    | 21.7324   | +0.00   | 1.0866   | VPB -0.00    | 0.000    | pass   |
-| CLK&D&!SCD&!SCE&Q    | 19.2709    | 19.2698   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| CLK&D&!SCD&SCE&!Q    | 15.1617    | 15.1623   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| CLK&D&!SCD&SCE&Q     | 12.7960    | 12.7960   | +0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| CLK&D&SCD&!SCE&!Q    | 21.7332    | 21.7330   | +0.00   | 1.0866   | VPWR +0.00   | 0.000    | pass   |
-| CLK&D&SCD&!SCE&Q     | 19.2713    | 19.2709   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| CLK&D&SCD&SCE&!Q     | 21.8178    | 21.8194   | -0.01   | 1.0910   | VPB +0.01    | 0.000    | pass   |
-| CLK&D&SCD&SCE&Q      | 19.3559    | 19.3563   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| CLK&!D&SCD&SCE&Q     | 16.9004    | 16.9005   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
+| CLK&D&!SCD&!SCE&!Q   | 21.7329    | 21.7330   | -0.00   | 1.0867   | VPWR -0.00   | 0.000    | pass   |
+| CLK&D&!SCD&!SCE&Q    | 19.2709    | 19.2697   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&!SCD&SCE&!Q    | 15.1617    | 15.1622   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| CLK&D&!SCD&SCE&Q     | 12.7960    | 12.7959   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| CLK&D&SCD&!SCE&!Q    | 21.7332    | 21.7328   | +0.00   | 1.0866   | VPB -0.00    | 0.000    | pass   |
+| CLK&D&SCD&!SCE&Q     | 19.2713    | 19.2702   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&SCD&SCE&!Q     | 21.8178    | 21.8197   | -0.01   | 1.0910   | VPB +0.01    | 0.000    | pass   |
+| CLK&D&SCD&SCE&Q      | 19.3559    | 19.3567   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 
-The worst state is !CLK&D&SCD&!SCE&!Q at +0.01 % (0.0018 pW, 0.00 of its bound).
+The worst state is CLK&D&SCD&SCE&!Q at -0.01 % (-0.0019 pW, 0.00 of its bound).
 Every state passes.
 
 ## 4. sky130_fd_sc_hd__edfxtp_1
@@ -81,23 +81,23 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__edfxtp_1.json` and `build/c
 | when           | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | -------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !CLK&!D&!DE&!Q | 10.9464    | 10.9469   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| !CLK&!D&!DE&Q  | 14.1055    | 14.1047   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !CLK&!D&DE&!Q  | 13.4870    | 13.4883   | -0.01   | 1.0000   | VPB +0.01    | 0.000    | pass   |
-| !CLK&!D&DE&Q   | 12.5018    | 12.5023   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| !CLK&D&!DE&!Q  | 10.9941    | 10.9945   | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| !CLK&D&!DE&Q   | 16.5617    | 16.5610   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
-| !CLK&D&DE&!Q   | 17.7078    | 17.7074   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&D&DE&Q    | 19.1024    | 19.1024   | -0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&!D&!DE&Q  | 14.1055    | 14.1063   | -0.01   | 1.0000   | VPB +0.01    | 1.800    | pass   |
+| !CLK&!D&DE&!Q  | 13.4870    | 13.4873   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&DE&Q   | 12.5018    | 12.5014   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !CLK&D&!DE&!Q  | 10.9941    | 10.9946   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
+| !CLK&D&!DE&Q   | 16.5617    | 16.5613   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
+| !CLK&D&DE&!Q   | 17.7078    | 17.7082   | -0.00   | 1.0000   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&D&DE&Q    | 19.1024    | 19.1025   | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
 | CLK&!D&!DE&!Q  | 10.9917    | 10.9914   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&!D&!DE&Q   | 18.2606    | 18.2606   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
 | CLK&!D&DE&!Q   | 13.5323    | 13.5320   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&!D&DE&Q    | 14.2087    | 14.2078   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| CLK&D&!DE&!Q   | 11.0394    | 11.0390   | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| CLK&D&!DE&!Q   | 11.0394    | 11.0391   | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
 | CLK&D&!DE&Q    | 20.7165    | 20.7156   | +0.00   | 1.0358   | VPB -0.00    | 1.800    | pass   |
-| CLK&D&DE&!Q    | 20.2694    | 20.2689   | +0.00   | 1.0134   | VPB -0.00    | 0.000    | pass   |
-| CLK&D&DE&Q     | 23.2570    | 23.2566   | +0.00   | 1.1628   | VPB -0.00    | 1.800    | pass   |
+| CLK&D&DE&!Q    | 20.2694    | 20.2693   | +0.00   | 1.0135   | VPWR -0.00   | 0.000    | pass   |
+| CLK&D&DE&Q     | 23.2570    | 23.2565   | +0.00   | 1.1628   | VPWR -0.01   | 1.800    | pass   |
 
-The worst state is !CLK&!D&DE&!Q at -0.01 % (-0.0013 pW, 0.00 of its bound).
+The worst state is CLK&D&!DE&Q at +0.00 % (0.0009 pW, 0.00 of its bound).
 Every state passes.
 
 ## 5. sky130_fd_sc_hd__dlxtp_1
@@ -106,14 +106,14 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__dlxtp_1.json` and `build/ce
 
 | when        | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ----------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !D&!GATE&!Q | 9.7770     | 9.7765    | +0.01   | 1.0000   | VPB -0.01    | 0.000    | pass   |
-| !D&!GATE&Q  | 5.7461     | 5.7457    | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
-| !D&GATE&!Q  | 9.7566     | 9.7564    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
+| !D&!GATE&!Q | 9.7770     | 9.7769    | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
+| !D&!GATE&Q  | 5.7461     | 5.7460    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| !D&GATE&!Q  | 9.7566     | 9.7565    | +0.00   | 1.0000   | VPWR +0.00   | 0.000    | pass   |
 | D&!GATE&!Q  | 12.3179    | 12.3183   | -0.00   | 1.0000   | VPB +0.00    | 0.000    | pass   |
-| D&!GATE&Q   | 8.2592     | 8.2595    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
-| D&GATE&Q    | 8.2473     | 8.2471    | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| D&!GATE&Q   | 8.2592     | 8.2594    | -0.00   | 1.0000   | VPB +0.00    | 1.800    | pass   |
+| D&GATE&Q    | 8.2473     | 8.2477    | -0.00   | 1.0000   | VPB +0.01    | 1.800    | pass   |
 
-The worst state is !D&!GATE&!Q at +0.01 % (0.0005 pW, 0.00 of its bound).
+The worst state is D&!GATE&!Q at -0.00 % (-0.0004 pW, 0.00 of its bound).
 Every state passes.
 
 ## 6. sky130_fd_sc_hd__dlclkp_1
@@ -122,14 +122,14 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__dlclkp_1.json` and `build/c
 
 | when             | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!GATE&!GCLK | 8.2308     | 8.2305    | +0.00   | 1.0000   | VPB -0.00    | 0.000    | pass   |
-| !CLK&GATE&!GCLK  | 9.7375     | 9.7376    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !CLK&!GATE&!GCLK | 8.2308     | 8.2310    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
+| !CLK&GATE&!GCLK  | 9.7375     | 9.7374    | +0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
 | CLK&!GATE&!GCLK  | 8.2322     | 8.2323    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&!GATE&GCLK   | 12.2728    | 12.2724   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
+| CLK&!GATE&GCLK   | 12.2728    | 12.2727   | +0.00   | 1.0000   | VPWR -0.00   | 1.800    | pass   |
 | CLK&GATE&!GCLK   | 8.2401     | 8.2403    | -0.00   | 1.0000   | VPWR -0.01   | 0.000    | pass   |
-| CLK&GATE&GCLK    | 12.2727    | 12.2720   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&GATE&GCLK    | 12.2727    | 12.2726   | +0.00   | 1.0000   | VPB -0.00    | 1.800    | pass   |
 
-The worst state is CLK&GATE&GCLK at +0.01 % (0.0007 pW, 0.00 of its bound).
+The worst state is CLK&GATE&!GCLK at -0.00 % (-0.0002 pW, 0.00 of its bound).
 Every state passes.
 
 ## 7. sky130_fd_sc_hd__dfxtp_4
@@ -138,14 +138,14 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__dfxtp_4.json` and `build/ce
 
 | when       | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---------- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
-| !CLK&!D&!Q | 24.7252    | 24.7254   | -0.00   | 1.2363   | VPWR +0.00   | 0.000    | pass   |
-| !CLK&!D&Q  | 12.9944    | 12.9949   | -0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| !CLK&D&!Q  | 26.2945    | 26.2941   | +0.00   | 1.3147   | VPWR -0.00   | 0.000    | pass   |
-| !CLK&D&Q   | 14.4674    | 14.4670   | +0.00   | 1.0000   | VPWR +0.00   | 1.800    | pass   |
-| CLK&!D&!Q  | 20.6162    | 20.6156   | +0.00   | 1.0308   | VPB -0.00    | 0.000    | pass   |
+| !CLK&!D&!Q | 24.7252    | 24.7256   | -0.00   | 1.2363   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&!D&Q  | 12.9944    | 12.9948   | -0.00   | 1.0000   | VPWR +0.01   | 1.800    | pass   |
+| !CLK&D&!Q  | 26.2945    | 26.2943   | +0.00   | 1.3147   | VPWR -0.00   | 0.000    | pass   |
+| !CLK&D&Q   | 14.4674    | 14.4667   | +0.00   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&!D&!Q  | 20.6162    | 20.6158   | +0.00   | 1.0308   | VPB -0.00    | 0.000    | pass   |
 | CLK&!D&Q   | 10.5617    | 10.5600   | +0.02   | 1.0000   | VPB -0.02    | 1.800    | pass   |
 | CLK&D&!Q   | 28.7284    | 28.7279   | +0.00   | 1.4364   | VPB -0.00    | 0.000    | pass   |
-| CLK&D&Q    | 18.5774    | 18.5760   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
+| CLK&D&Q    | 18.5774    | 18.5759   | +0.01   | 1.0000   | VPB -0.01    | 1.800    | pass   |
 
 The worst state is CLK&!D&Q at +0.02 % (0.0017 pW, 0.00 of its bound).
 Every state passes.
@@ -157,7 +157,7 @@ The states of `build/records/wpe_p3/sky130_fd_sc_hd__inv_1.json` and `build/cell
 | when | written pW | direct pW | error % | bound pW | worst rail % | output V | result |
 | ---- | ---------- | --------- | ------- | -------- | ------------ | -------- | ------ |
 | !A   | 0.1587     | 0.1587    | +0.02   | 1.0000   | VPB -101.16  | 1.800    | pass   |
-| A    | 2.7219     | 2.7218    | +0.00   | 1.0000   | VPWR +0.07   | 0.000    | pass   |
+| A    | 2.7219     | 2.7219    | +0.00   | 1.0000   | VPWR +0.07   | 0.000    | pass   |
 
 The worst state is !A at +0.02 % (0.0000 pW, 0.00 of its bound).
 Every state passes.
@@ -166,12 +166,12 @@ Every state passes.
 
 The cells compare as follows.
 
-| cell                      | states | worst state        | worst error % | failing states | result |
-| ------------------------- | ------ | ------------------ | ------------- | -------------- | ------ |
-| sky130_fd_sc_hd__dfrtp_1  | 12     | RESET_B&!CLK&!D&Q  | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__sdfxtp_1 | 32     | !CLK&D&SCD&!SCE&!Q | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__edfxtp_1 | 16     | !CLK&!D&DE&!Q      | -0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dlxtp_1  | 6      | !D&!GATE&!Q        | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dlclkp_1 | 6      | CLK&GATE&GCLK      | +0.01         | 0              | pass   |
-| sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&!D&Q           | +0.02         | 0              | pass   |
-| sky130_fd_sc_hd__inv_1    | 2      | !A                 | +0.02         | 0              | pass   |
+| cell                      | states | worst state      | worst error % | failing states | result |
+| ------------------------- | ------ | ---------------- | ------------- | -------------- | ------ |
+| sky130_fd_sc_hd__dfrtp_1  | 12     | RESET_B&CLK&!D&Q | +0.01         | 0              | pass   |
+| sky130_fd_sc_hd__sdfxtp_1 | 32     | CLK&D&SCD&SCE&!Q | -0.01         | 0              | pass   |
+| sky130_fd_sc_hd__edfxtp_1 | 16     | CLK&D&!DE&Q      | +0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dlxtp_1  | 6      | D&!GATE&!Q       | -0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dlclkp_1 | 6      | CLK&GATE&!GCLK   | -0.00         | 0              | pass   |
+| sky130_fd_sc_hd__dfxtp_4  | 8      | CLK&!D&Q         | +0.02         | 0              | pass   |
+| sky130_fd_sc_hd__inv_1    | 2      | !A               | +0.02         | 0              | pass   |
