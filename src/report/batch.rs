@@ -133,6 +133,29 @@ pub fn run_logged(program: &str, args: &[&Path], folder: &Path, log_path: &Path)
 // wrdata tables
 // ----------------------------------------------------------------------
 
+/// Deals `count` items into at most `jobs` groups (item i to group i mod groups), runs `work` on
+/// each group in a thread of its own, and returns one result an item in item order. `work` must
+/// return one result for each member it is given, in the order given.
+pub fn in_groups<T: Send>(count: usize, jobs: usize, work: impl Fn(&[usize]) -> Vec<T> + Sync) -> Vec<T> {
+    let groups = jobs.min(count).max(1);
+    let results: std::sync::Mutex<Vec<Option<T>>> = std::sync::Mutex::new((0..count).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for group in 0..groups {
+            let (results, work) = (&results, &work);
+            scope.spawn(move || {
+                let members: Vec<usize> = (group..count).step_by(groups).collect();
+                let done = work(&members);
+                assert_eq!(done.len(), members.len(), "one result a member");
+                let mut results = results.lock().expect("no panics while held");
+                for (index, result) in members.into_iter().zip(done) {
+                    results[index] = Some(result);
+                }
+            });
+        }
+    });
+    results.into_inner().expect("threads joined").into_iter().map(|result| result.expect("every item run")).collect()
+}
+
 /// Last row of a `wrdata` file written with wr_vecnames, by vector name (lower case).
 pub fn read_last_row(path: &Path) -> Result<BTreeMap<String, f64>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading ngspice output {}", path.display()))?;
@@ -162,6 +185,23 @@ pub fn parse_last_row(text: &str) -> Result<BTreeMap<String, f64>> {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn groups_deal_items_and_keep_their_order() {
+        let seen = std::sync::Mutex::new(Vec::new());
+        let results = in_groups(7, 2, |members| {
+            seen.lock().unwrap().push(members.to_vec());
+            members.iter().map(|index| index * 10).collect()
+        });
+        assert_eq!(results, [0, 10, 20, 30, 40, 50, 60]);
+        let mut seen = seen.into_inner().unwrap();
+        seen.sort();
+        assert_eq!(seen, [vec![0, 2, 4, 6], vec![1, 3, 5]]);
+
+        // fewer items than jobs, and no item at all
+        assert_eq!(in_groups(1, 4, |members| members.to_vec()), [0]);
+        assert!(in_groups(0, 2, |members| members.to_vec()).is_empty());
+    }
+
     use super::*;
 
     #[test]

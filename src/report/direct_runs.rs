@@ -4,7 +4,6 @@
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
 
@@ -329,23 +328,10 @@ pub fn check_cells(
 
 /// The records dealt into at most `jobs` groups, one ngspice run a group.
 fn check_all(args: &Args, liberty_dir: &Path, setup: &Setup, scenario: Option<&Scenario>) -> Vec<CellOutcome> {
-    let groups = args.jobs.min(args.records.len()).max(1);
-    let outcomes: Mutex<Vec<Option<CellOutcome>>> = Mutex::new(vec![None; args.records.len()]);
-    std::thread::scope(|scope| {
-        for group in 0..groups {
-            let outcomes = &outcomes;
-            scope.spawn(move || {
-                let members: Vec<usize> = (group..args.records.len()).step_by(groups).collect();
-                let paths: Vec<&PathBuf> = members.iter().map(|&index| &args.records[index]).collect();
-                let checked = check_cells(&paths, liberty_dir, &args.run_dir, setup, scenario);
-                let mut outcomes = outcomes.lock().expect("no panics while held");
-                for (index, outcome) in members.into_iter().zip(checked) {
-                    outcomes[index] = Some(outcome);
-                }
-            });
-        }
-    });
-    outcomes.into_inner().expect("threads joined").into_iter().map(|outcome| outcome.expect("every cell run")).collect()
+    batch::in_groups(args.records.len(), args.jobs, |members| {
+        let paths: Vec<&PathBuf> = members.iter().map(|&index| &args.records[index]).collect();
+        check_cells(&paths, liberty_dir, &args.run_dir, setup, scenario)
+    })
 }
 
 // ----------------------------------------------------------------------

@@ -4,10 +4,10 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
-use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
 
+use super::batch;
 use super::direct::{self, Measured, Probe, Setup};
 use super::states;
 use super::text::{picowatts, table};
@@ -219,34 +219,23 @@ pub fn measure_all(
     conditions: &Conditions,
     jobs: usize,
 ) -> Vec<Result<Vec<Measurement>>> {
-    let groups = jobs.max(1).min(cells.len());
-    let outcomes: Mutex<Vec<Option<Result<Vec<Measurement>>>>> =
-        Mutex::new((0..cells.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for group in 0..groups {
-            let outcomes = &outcomes;
-            scope.spawn(move || {
-                let members: Vec<usize> = (group..cells.len()).step_by(groups).collect();
-                let probes: Vec<Probe> = members
-                    .iter()
-                    .flat_map(|&index| [true, false].map(|high| probe(&cells[index].cell, high, conditions)))
-                    .collect();
-                let names: Vec<&str> = members.iter().map(|&index| cells[index].cell.as_str()).collect();
-                let folder = run_dir.join(names.join("+"));
-                let measured = direct::measure(&folder, setup, "drive-strength sweep", &probes).and_then(|figures| {
-                    probes.iter().zip(&figures).map(|(probe, figure)| measurement(probe, figure)).collect::<Result<Vec<_>>>()
-                });
-                let mut outcomes = outcomes.lock().expect("no panics while held");
-                for &index in &members {
-                    outcomes[index] = Some(match &measured {
-                        Ok(all) => Ok(all.iter().filter(|measurement| measurement.cell == cells[index].cell).cloned().collect()),
-                        Err(error) => Err(anyhow::anyhow!("{error:#}")),
-                    });
-                }
-            });
-        }
-    });
-    outcomes.into_inner().expect("threads joined").into_iter().map(|outcome| outcome.expect("every cell run")).collect()
+    batch::in_groups(cells.len(), jobs, |members| {
+        let probes: Vec<Probe> = members
+            .iter()
+            .flat_map(|&index| [true, false].map(|high| probe(&cells[index].cell, high, conditions)))
+            .collect();
+        let names: Vec<&str> = members.iter().map(|&index| cells[index].cell.as_str()).collect();
+        let measured = direct::measure(&run_dir.join(names.join("+")), setup, "drive-strength sweep", &probes).and_then(|figures| {
+            probes.iter().zip(&figures).map(|(probe, figure)| measurement(probe, figure)).collect::<Result<Vec<_>>>()
+        });
+        members
+            .iter()
+            .map(|&index| match &measured {
+                Ok(all) => Ok(all.iter().filter(|measurement| measurement.cell == cells[index].cell).cloned().collect()),
+                Err(error) => Err(anyhow::anyhow!("{error:#}")),
+            })
+            .collect()
+    })
 }
 
 // ----------------------------------------------------------------------

@@ -5,7 +5,6 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
 
@@ -495,23 +494,10 @@ fn older_model_group(inputs: &[&CellInput], run_dir: &Path, setup: &Setup) -> Ve
 
 /// Older-model runs of every cell, dealt into at most `jobs` groups.
 fn older_model_runs(inputs: &[CellInput], run_dir: &Path, setup: &Setup, jobs: usize) -> Vec<ModelReason> {
-    let groups = jobs.min(inputs.len()).max(1);
-    let reasons: Mutex<Vec<Option<ModelReason>>> = Mutex::new(vec![None; inputs.len()]);
-    std::thread::scope(|scope| {
-        for group in 0..groups {
-            let reasons = &reasons;
-            scope.spawn(move || {
-                let members: Vec<usize> = (group..inputs.len()).step_by(groups).collect();
-                let group_inputs: Vec<&CellInput> = members.iter().map(|&index| &inputs[index]).collect();
-                let measured = older_model_group(&group_inputs, run_dir, setup);
-                let mut reasons = reasons.lock().expect("no panics while held");
-                for (index, reason) in members.into_iter().zip(measured) {
-                    reasons[index] = Some(reason);
-                }
-            });
-        }
-    });
-    reasons.into_inner().expect("threads joined").into_iter().map(|reason| reason.expect("every cell run")).collect()
+    batch::in_groups(inputs.len(), jobs, |members| {
+        let group: Vec<&CellInput> = members.iter().map(|&index| &inputs[index]).collect();
+        older_model_group(&group, run_dir, setup)
+    })
 }
 
 // ----------------------------------------------------------------------
