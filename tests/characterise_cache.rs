@@ -103,9 +103,9 @@ fn warm_damaged_and_stale_cache_runs() {
     // cold, then warm with the records removed: no simulation, the same files
     let cold = characterise(&folder, &scenario);
     assert_eq!(counts(&cold), "24 states in 2 cases on 2 netlists, 24 simulated, 0 from the cache", "{cold}");
-    assert_eq!(pin_counts(&cold), "16 capacitance runs in 2 cases on 2 netlists, 16 simulated, 0 from the cache", "{cold}");
-    assert_eq!(entries(&folder).len(), 42);
-    assert_eq!(figure_entries(&folder).len(), 40);
+    assert_eq!(pin_counts(&cold), "12 capacitance runs in 2 cases on 2 netlists, 12 simulated, 0 from the cache", "{cold}");
+    assert_eq!(entries(&folder).len(), 38);
+    assert_eq!(figure_entries(&folder).len(), 36);
 
     // one progress line a state, with the written value and the windows used
     for case in ["nominal", "demo_wpe"] {
@@ -126,9 +126,9 @@ fn warm_damaged_and_stale_cache_runs() {
     clear_outputs(&folder);
     let warm = characterise(&folder, &scenario);
     assert_eq!(counts(&warm), "24 states in 2 cases on 2 netlists, 0 simulated, 24 from the cache", "{warm}");
-    assert_eq!(pin_counts(&warm), "16 capacitance runs in 2 cases on 2 netlists, 0 simulated, 16 from the cache", "{warm}");
-    assert_eq!(warm.matches("x 1pf from ").count(), 16, "{warm}");
-    assert_eq!(warm.matches(", output held, from the cache").count(), 16, "{warm}");
+    assert_eq!(pin_counts(&warm), "12 capacitance runs in 2 cases on 2 netlists, 0 simulated, 12 from the cache", "{warm}");
+    assert_eq!(warm.matches("x 1pf from ").count(), 12, "{warm}");
+    assert_eq!(warm.matches(", output held, from the cache").count(), 12, "{warm}");
     assert_eq!(outputs(&folder), first);
     for netlist in ["plain", "extracted"] {
         let log = std::fs::read_to_string(folder.join(format!("run/{netlist}/ngspice.log"))).unwrap();
@@ -154,7 +154,7 @@ fn warm_damaged_and_stale_cache_runs() {
         .expect("a capacitance entry");
     std::fs::write(&pin_entry, "not a cache entry\n").unwrap();
     let damaged_pin = characterise(&folder, &scenario);
-    assert_eq!(pin_counts(&damaged_pin), "16 capacitance runs in 2 cases on 2 netlists, 1 simulated, 15 from the cache", "{damaged_pin}");
+    assert_eq!(pin_counts(&damaged_pin), "12 capacitance runs in 2 cases on 2 netlists, 1 simulated, 11 from the cache", "{damaged_pin}");
     assert_eq!(counts(&damaged_pin), "24 states in 2 cases on 2 netlists, 0 simulated, 24 from the cache", "{damaged_pin}");
     assert_eq!(outputs(&folder), first);
 
@@ -171,7 +171,7 @@ fn warm_damaged_and_stale_cache_runs() {
     std::fs::write(&commented, &text).unwrap();
     let comment = characterise(&folder, &commented);
     assert_eq!(counts(&comment), "24 states in 2 cases on 2 netlists, 0 simulated, 24 from the cache", "{comment}");
-    assert_eq!(pin_counts(&comment), "16 capacitance runs in 2 cases on 2 netlists, 0 simulated, 16 from the cache", "{comment}");
+    assert_eq!(pin_counts(&comment), "12 capacitance runs in 2 cases on 2 netlists, 0 simulated, 12 from the cache", "{comment}");
     let hash = sha256_hex(text.as_bytes());
     let library = std::fs::read_to_string(folder.join(format!("cells/demo_wpe/{CELL}.lib"))).unwrap();
     assert!(library.contains(&format!("SHA-256 {hash}")), "{library}");
@@ -182,7 +182,7 @@ fn warm_damaged_and_stale_cache_runs() {
     std::fs::write(&commented, text.replace("kvth0we = 0.012", "kvth0we = 0.015")).unwrap();
     let stale = characterise(&folder, &commented);
     assert_eq!(counts(&stale), "24 states in 2 cases on 2 netlists, 12 simulated, 12 from the cache", "{stale}");
-    assert_eq!(pin_counts(&stale), "16 capacitance runs in 2 cases on 2 netlists, 8 simulated, 8 from the cache", "{stale}");
+    assert_eq!(pin_counts(&stale), "12 capacitance runs in 2 cases on 2 netlists, 4 simulated, 8 from the cache", "{stale}");
 
     // a cached nominal delvto that the loaded circuit does not hold fails the next run that loads it
     let nominal = entries(&folder)

@@ -78,7 +78,7 @@ fn skeleton(scenario: Option<&Scenario>) -> CellRecord {
         cell_leakage_power: 0.0,
         capacitive_load_unit: "1pf".into(),
         capacitance: Capacitance { rule: String::new(), ramp_time_s: 1e-9, settle_time_s: 20e-9, max_step_s: 20e-12, netlist: String::new(), shifts: Vec::new(), pins: Vec::new() },
-        plain_capacitance: Capacitance { rule: String::new(), ramp_time_s: 1e-9, settle_time_s: 20e-9, max_step_s: 20e-12, netlist: String::new(), shifts: Vec::new(), pins: Vec::new() },
+        plain_capacitance: None,
         extracted_states: Vec::new(),
     }
 }

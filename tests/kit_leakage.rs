@@ -416,7 +416,7 @@ fn pin_capacitance_of_the_fixture_records() {
 
     let femto = |picofarads: f64| format!("{:.4}", picofarads * 1e3);
     let ratio = |picofarads: f64, kit: f64| format!("{:.3}", picofarads * 1e3 / kit);
-    let a = inverter.plain_capacitance.pin("A").unwrap();
+    let a = inverter.plain_capacitance.as_ref().unwrap().pin("A").unwrap();
     for (value, ours, kit, attribute) in [
         ("rise", a.rise.value, 2.6, "rise_capacitance"),
         ("fall", a.fall.value, 2.5, "capacitance"),
@@ -425,7 +425,7 @@ fn pin_capacitance_of_the_fixture_records() {
         let row = row_of(&text, &[INVERTER, "A", value]);
         assert_eq!(row[3..], [femto(ours), femto(ours), format!("{kit:.4}"), attribute.into(), ratio(ours, kit), ratio(ours, kit)]);
     }
-    let plain = support_record(LATCH).plain_capacitance;
+    let plain = support_record(LATCH).plain_capacitance.unwrap();
     for (pin, value, ours, kit, attribute) in [
         ("D", "rise", plain.pin("D").unwrap().rise.value, 1.7, "rise_capacitance"),
         ("D", "fall", plain.pin("D").unwrap().fall.value, 1.5, "fall_capacitance"),
@@ -449,7 +449,7 @@ fn record_missing_a_pin_fails() {
     };
 
     let mut plain = support_record(LATCH);
-    plain.plain_capacitance.pins.retain(|pin| pin.pin != "GATE");
+    plain.plain_capacitance.as_mut().unwrap().pins.retain(|pin| pin.pin != "GATE");
     check(&plain, "record of sky130_fd_sc_hd__dlxtp_1: input GATE has no capacitance on the plain netlist");
     let mut extracted = support_record(LATCH);
     extracted.capacitance.pins.remove(0);
@@ -458,9 +458,12 @@ fn record_missing_a_pin_fails() {
     extra.capacitance.pins[1].pin = "nokit".into();
     check(&extra, "pin nokit on the extracted netlist is not an input");
     let mut twice = support_record(LATCH);
-    let first = twice.plain_capacitance.pins[0].clone();
-    twice.plain_capacitance.pins.push(first);
+    let pins = &mut twice.plain_capacitance.as_mut().unwrap().pins;
+    pins.push(pins[0].clone());
     check(&twice, "pin D is measured twice on the plain netlist");
+    let mut scenario = support_record(LATCH);
+    scenario.plain_capacitance = None;
+    check(&scenario, "record of sky130_fd_sc_hd__dlxtp_1 (nominal) holds no plain-netlist capacitance");
     let mut garbled = support_record(INVERTER);
     garbled.capacitance.pins[0].fall.value = 0.0;
     check(&garbled, "pin A fall capacitance 0 on the extracted netlist is not a positive number");
@@ -477,7 +480,7 @@ fn kit_without_the_pin_fails() {
         let mut record = support_record(INVERTER);
         record.inputs = vec![name.to_string()];
         record.capacitance.pins[0].pin = name.to_string();
-        record.plain_capacitance.pins[0].pin = name.to_string();
+        record.plain_capacitance.as_mut().unwrap().pins[0].pin = name.to_string();
         record
     };
     check(&renamed("nokit"), "kit: cell sky130_fd_sc_hd__inv_1 has no pin nokit");

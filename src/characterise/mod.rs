@@ -567,7 +567,11 @@ fn run_circuit(
             None => Vec::new(),
         };
         let states = context.states(session, &mut loaded, case, &applied, state_counts)?;
-        let pins = context.pins(session, &mut loaded, case, &applied, pin_counts)?;
+        // the plain netlist's pins serve only the kit report, which reads nominal
+        let pins = match (circuit.label, &case.scenario) {
+            ("plain", Some(_)) => Vec::new(),
+            _ => context.pins(session, &mut loaded, case, &applied, pin_counts)?,
+        };
         loaded.finish_case(session)?;
         measured.push(Measurements { applied, states, pins });
     }
@@ -791,7 +795,7 @@ pub fn run(args: Args) -> Result<()> {
             cell_leakage_power: library::mean(&values)?,
             capacitive_load_unit: load_unit.clone(),
             capacitance: capacitance_of(&args.extracted, &layout),
-            plain_capacitance: capacitance_of(&kit.netlist, &plain),
+            plain_capacitance: case.scenario.is_none().then(|| capacitance_of(&kit.netlist, &plain)),
             extracted_states,
         };
 

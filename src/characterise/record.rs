@@ -48,9 +48,10 @@ pub struct CellRecord {
     pub capacitive_load_unit: String,
     /// Pin capacitance on the kit's layout extracted with capacitance, as written to Liberty.
     pub capacitance: Capacitance,
-    /// The same pins measured in the same way on the plain netlist, for the kit report's
-    /// comparison only; never written to Liberty.
-    pub plain_capacitance: Capacitance,
+    /// The same pins measured in the same way on the plain netlist, at nominal only, for the kit
+    /// report's comparison; never written to Liberty.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub plain_capacitance: Option<Capacitance>,
     /// Every state's leakage on the extracted netlist, in the order of `states`, for the
     /// extracted-netlist study only; never written to Liberty.
     pub extracted_states: Vec<ExtractedState>,

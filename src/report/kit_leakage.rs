@@ -559,13 +559,17 @@ pub fn pin_capacitance(record: &CellRecord, kit: &Group, kit_name: &str) -> Resu
     let unit_f = typed::unit_scale(&record.capacitive_load_unit, "f")
         .with_context(|| format!("record of {cell}: capacitive_load_unit"))?;
     let kit_unit_f = typed::header(kit).with_context(|| format!("header of {kit_name}"))?.capacitive_load_unit_f;
-    check_pins(record, &record.plain_capacitance, "plain")?;
+    let plain_capacitance = record
+        .plain_capacitance
+        .as_ref()
+        .with_context(|| format!("record of {cell} ({}) holds no plain-netlist capacitance", record.scenario))?;
+    check_pins(record, plain_capacitance, "plain")?;
     check_pins(record, &record.capacitance, "extracted")?;
     let kit_cell = kit.group("cell", cell).with_context(|| format!("{kit_name} has no cell {cell}"))?;
 
     let mut rows = Vec::new();
     for input in &record.inputs {
-        let plain = record.plain_capacitance.pin(input).expect("pins checked");
+        let plain = plain_capacitance.pin(input).expect("pins checked");
         let extracted = record.capacitance.pin(input).expect("pins checked");
         let kit_pin = kit_cell
             .group("pin", input)
@@ -594,7 +598,7 @@ pub fn pin_capacitance(record: &CellRecord, kit: &Group, kit_name: &str) -> Resu
     }
     Ok(CellCapacitance {
         cell: cell.clone(),
-        plain_netlist: record.plain_capacitance.netlist.clone(),
+        plain_netlist: plain_capacitance.netlist.clone(),
         extracted_netlist: record.capacitance.netlist.clone(),
         rows,
     })

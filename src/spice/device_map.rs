@@ -6,7 +6,7 @@ use std::fmt;
 
 use anyhow::{bail, Context, Result};
 
-use super::netlist::{spice_number, Subcircuit, Transistor, INSTANCE_SCALE_M};
+use super::netlist::{spice_number, terminals, Subcircuit, Transistor, INSTANCE_SCALE_M};
 use crate::wpe::shift::Shift;
 
 /// Largest relative difference between two widths or lengths of the same size.
@@ -108,15 +108,11 @@ impl fmt::Display for Device {
 /// `X6 Q a_1283_21 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ... w=1 l=0.15`: drain, gate, source
 /// and body, the device subcircuit, then parameters.
 fn read_device(line: &str, side: Side) -> Result<Device> {
-    let words: Vec<&str> = line.split_whitespace().collect();
-    let bare: Vec<&str> = words.iter().copied().take_while(|word| !word.contains('=')).collect();
-    let [name, drain, gate, source, _body, device] = bare[..] else {
-        bail!("a transistor line gives its name, drain, gate, source, body and device type");
-    };
+    let [name, drain, gate, source, _body, device] = terminals(line)?;
 
     let mut width_m = None;
     let mut length_m = None;
-    for word in &words[bare.len()..] {
+    for word in line.split_whitespace().skip(6) {
         let Some((parameter, text)) = word.split_once('=') else {
             bail!("{word} follows the parameters");
         };

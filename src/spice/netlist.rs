@@ -114,6 +114,16 @@ pub fn spice_number(text: &str) -> Result<f64> {
     Ok(value)
 }
 
+/// A transistor line's name, drain, gate, source, body and device type, the words before its
+/// parameters.
+pub fn terminals(line: &str) -> Result<[&str; 6]> {
+    let bare: Vec<&str> = line.split_whitespace().take_while(|word| !word.contains('=')).collect();
+    match bare[..] {
+        [name, drain, gate, source, body, device] => Ok([name, drain, gate, source, body, device]),
+        _ => bail!("a transistor line gives its name, drain, gate, source, body and device type"),
+    }
+}
+
 impl Subcircuit {
     /// Every transistor instance with its device type, width and length.
     pub fn transistors(&self) -> Result<Vec<Transistor>> {
@@ -201,6 +211,14 @@ mod tests {
         }
         assert!(spice_number("12x").is_err());
         assert!(spice_number("u").is_err());
+    }
+
+    #[test]
+    fn terminals_before_the_parameters() {
+        let line = "X6 Q a_1283_21 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 w=1 l=0.15";
+        assert_eq!(terminals(line).unwrap(), ["X6", "Q", "a_1283_21", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt"]);
+        assert!(terminals("X6 Q a_1283_21 VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15").is_err());
+        assert!(terminals("X6 Q a_1283_21 VPWR VPB VPB sky130_fd_pr__pfet_01v8_hvt w=1").is_err());
     }
 
     #[test]

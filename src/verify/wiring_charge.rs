@@ -66,16 +66,14 @@ pub fn net_charge(extracted: &Subcircuit, net: &str) -> Result<NetCharge> {
                 }
             }
             Some('x' | 'm') => {
-                let bare: Vec<&str> = words.iter().copied().take_while(|word| !word.contains('=')).collect();
-                if bare.len() != 6 {
-                    bail!("device line of {} not understood: {line}", extracted.name);
-                }
-                for (terminal, node) in [("d", bare[1]), ("s", bare[3])] {
+                let [name, drain, gate, source, _, _] = netlist::terminals(line)
+                    .with_context(|| format!("device line of {} not understood: {line}", extracted.name))?;
+                for (terminal, node) in [("d", drain), ("s", source)] {
                     if same(node) {
-                        charge.diffusions.push(format!("{}.{terminal}", bare[0]));
+                        charge.diffusions.push(format!("{name}.{terminal}"));
                     }
                 }
-                if same(bare[2]) {
+                if same(gate) {
                     charge.gates += 1;
                 }
             }
@@ -143,7 +141,8 @@ pub fn check(record: &CellRecord, extracted: &Subcircuit, pin: &str) -> Result<C
             charge.diffusions.join(" ")
         );
     }
-    let plain_f = pin_f(&record.plain_capacitance, record, pin)?;
+    let plain = record.plain_capacitance.as_ref().with_context(|| format!("record of {} holds no plain-netlist capacitance", record.cell))?;
+    let plain_f = pin_f(plain, record, pin)?;
     let extracted_f = pin_f(&record.capacitance, record, pin)?;
     let difference = compare(extracted_f - plain_f, charge.wiring_f())?;
     Ok(Checked { plain_f, extracted_f, charge, difference })

@@ -72,8 +72,8 @@ stored value nor the output, and the current of its source is integrated over th
 after it. The rise and fall values and their mean are written as `rise_capacitance`,
 `fall_capacitance` and `capacitance`, and the writer refuses an input pin without them, because
 OpenSTA reads a missing capacitance as 0. inv_1 switches its output in every state, so its input
-is measured with the output switching. The same pins are measured on the plain netlist for the
-kit report, and every state is settled again on the extracted netlist for the extracted-leakage
+is measured with the output switching. The same pins are measured on the plain netlist at nominal
+for the kit report, and every state is settled again on the extracted netlist for the extracted-leakage
 study. Neither goes into a library. Each device's nominal `delvto` is cached with the figures, so
 a process whose every figure is in the cache loads no circuit.
 
