@@ -12,8 +12,8 @@ NOMINAL  := alder_leak_nominal__$(CORNER)
 # Sequential cells, every one characterised in CI
 CELLS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
             sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dfxtp_4
-# Support cells, characterised for leakage only until their timing is built
-SUPPORT  := sky130_fd_sc_hd__inv_1
+# Support cells without storage, with NLDM tables for mapping and timed paths
+SUPPORT  := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CHARACTERISED := $(CELLS) $(SUPPORT)
 
 # WPE scenarios, each run after nominal in the same process
@@ -23,6 +23,7 @@ CASES          := nominal $(SCENARIOS)
 CACHE          := $(BUILD)/cache
 
 RECORDS   := $(CHARACTERISED:%=$(BUILD)/records/nominal/%.json)
+TIMING    := $(foreach case,$(CASES),$(SUPPORT:%=$(BUILD)/timing/$(case)/%.json))
 ALL_RECORDS := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/records/$(case)/%.json))
 EXTRACTED := $(CHARACTERISED:%=$(BUILD)/extracted/%.spice)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
@@ -40,7 +41,7 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models kit-leakage direct-runs hand-check capacitance-check wiring-check wpe-hand-check \
+.PHONY: all test unit models kit-leakage direct-runs hand-check capacitance-check wiring-check power-hand-check yosys-counter timing-report timed-paths direct-timing wpe-hand-check \
         wpe-reports extracted-report opensta-states opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
@@ -78,11 +79,33 @@ $(CASE_OUTPUTS) &: cells/%.toml $(BUILD)/extracted/%.spice headers/$(CORNER).lib
 	    echo "== characterise $*: started $$(date -u +%H:%M:%S), nominal and $(words $(SCENARIOS)) scenarios"; \
 	    $(TOOL) characterise --cell $< --header headers/$(CORNER).lib \
 	        --library-name 'alder_leak_{scenario}__$(CORNER)' $(SCENARIO_FILES:%=--scenario %) \
-	        --extracted $(BUILD)/extracted/$*.spice \
+	        --extracted $(BUILD)/extracted/$*.spice --timing-records $(BUILD)/timing \
 	        --cells-dir $(BUILD)/cells --records-dir $(BUILD)/records --cache $(CACHE) \
 	        --run-dir $(BUILD)/run/$* 2>&1; status=$$?; \
 	    echo "== characterise $*: ended after $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status; \
 	} | tee $(BUILD)/log/$*.log
+
+# Delay, slew and internal power of the support cells on the extracted netlist, nominal on the
+# kit's index grown by the between-point rule, each scenario on the nominal's grid
+TIMING_OUTPUTS := $(foreach case,$(CASES),$(BUILD)/timing/$(case)/%.json)
+
+$(TIMING_OUTPUTS) &: cells/%.toml $(BUILD)/extracted/%.spice headers/$(CORNER).lib decks/support_timing.sp \
+                     $(SCENARIO_FILES) $(TOOL)
+	@mkdir -p $(BUILD)/log
+	@set -o pipefail; start=$$(date +%s); { \
+	    echo "== timing $*: started $$(date -u +%H:%M:%S)"; \
+	    $(TOOL) timing --cell $< --header headers/$(CORNER).lib --kit-liberty $(KIT_TT) \
+	        --extracted $(BUILD)/extracted/$*.spice $(SCENARIO_FILES:%=--scenario %) \
+	        --records-dir $(BUILD)/timing --cache $(CACHE) --run-dir $(BUILD)/run/$*/timing 2>&1; status=$$?; \
+	    echo "== timing $*: ended after $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status; \
+	} | tee $(BUILD)/log/$*.timing.log
+
+# A support cell's libraries and records wait for its timing records of every case
+define support_timing
+$(foreach case,$(CASES),$(BUILD)/cells/$(case)/$(1).lib $(BUILD)/records/$(case)/$(1).json): \
+    $(foreach case,$(CASES),$(BUILD)/timing/$(case)/$(1).json)
+endef
+$(foreach cell,$(SUPPORT),$(eval $(call support_timing,$(cell))))
 
 # ----------------------------------------------------------------------
 # Kit comparison decides which cells the libraries hold
@@ -98,37 +121,43 @@ $(PASSING): $(RECORDS) $(TOOL)
 
 kit-leakage: $(PASSING)
 
-# Sequential cells that pass; support cells join with their timing tables
+# Sequential cells that pass, and every support cell with its timing; a support cell whose
+# leakage misses the kit loses its leakage groups
 $(LIBRARIES): $(BUILD)/lib/%.lib: $(PASSING)
 	mkdir -p $(dir $@)
-	$(TOOL) merge --name $(notdir $*) --output $@ \
-	    $$(grep -Fx $(CELLS:%=-e %) $< | sed 's|^\(.*\)$$|$(BUILD)/cells/$(patsubst %/,%,$(dir $*))/\1.lib|')
+	$(TOOL) merge --name $(notdir $*) --output $@ --leakage-left-out $(BUILD)/check/kit_leakage.left_out \
+	    $$(grep -Fx $(CELLS:%=-e %) $< | sed 's|^\(.*\)$$|$(BUILD)/cells/$(patsubst %/,%,$(dir $*))/\1.lib|') \
+	    $(SUPPORT:%=$(BUILD)/cells/$(patsubst %/,%,$(dir $*))/%.lib)
 
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
 
-# Direct runs read the per-cell files and records, never the merged libraries
+# Direct runs read the per-cell files and records, never the merged libraries. Each report keeps
+# a line a cell and every failing state, and its state rows go to a CSV file under build.
 direct-runs: direct-runs-nominal $(SCENARIOS:%=direct-runs-%)
 
 direct-runs-nominal: $(RECORDS)
 	$(TOOL) direct-runs $(RECORDS) --liberty-dir $(BUILD)/cells/nominal \
-	    --report reports/direct_runs.md --run-dir $(BUILD)/direct --jobs $(JOBS)
+	    --report reports/direct_runs.md --csv $(BUILD)/reports/direct_runs.csv \
+	    --run-dir $(BUILD)/direct --jobs $(JOBS)
 
 direct-runs-%: $(RECORDS) scenarios/%.toml
 	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
 	    --liberty-dir $(BUILD)/cells/$* --report reports/direct_runs_$*.md \
-	    --run-dir $(BUILD)/direct/$* --jobs $(JOBS)
+	    --csv $(BUILD)/reports/direct_runs_$*.csv --run-dir $(BUILD)/direct/$* --jobs $(JOBS)
 
 # Nominal direct runs of one cell, report under build, for the planted faults
 direct-nominal-%: $(BUILD)/records/nominal/%.json
 	$(TOOL) direct-runs $< --liberty-dir $(BUILD)/cells/nominal \
-	    --report $(BUILD)/check/direct_runs_$*.md --run-dir $(BUILD)/direct --jobs 1
+	    --report $(BUILD)/check/direct_runs_$*.md --csv $(BUILD)/check/direct_runs_$*.csv \
+	    --run-dir $(BUILD)/direct --jobs 1
 
 # Direct runs of one cell under wpe_p3, report under build, for the planted faults
 direct-wpe_p3-%: $(BUILD)/records/wpe_p3/%.json scenarios/wpe_p3.toml
 	$(TOOL) direct-runs $< --scenario scenarios/wpe_p3.toml --liberty-dir $(BUILD)/cells/wpe_p3 \
-	    --report $(BUILD)/check/direct_runs_wpe_p3_$*.md --run-dir $(BUILD)/direct/wpe_p3 --jobs 1
+	    --report $(BUILD)/check/direct_runs_wpe_p3_$*.md --csv $(BUILD)/check/direct_runs_wpe_p3_$*.csv \
+	    --run-dir $(BUILD)/direct/wpe_p3 --jobs 1
 
 hand-check: $(LIBRARY)
 	$(TOOL) hand-check --library $(LIBRARY) $(CELLS:%=$(BUILD)/records/nominal/%.json)
@@ -145,6 +174,24 @@ capacitance-check: $(RECORDS) $(BUILD)/records/wpe_p3/sky130_fd_sc_hd__dlclkp_1.
 wiring-check: $(RECORDS)
 	$(TOOL) wiring-check --record $(BUILD)/records/nominal/sky130_fd_sc_hd__dfrtp_1.json --pin D
 
+# inv_1's internal energy at its first slew and lightest load against an ngspice -b run of its
+# own deck, both output edges (design review finding 19)
+power-hand-check: $(BUILD)/timing/nominal/sky130_fd_sc_hd__inv_1.json $(TOOL)
+	$(TOOL) power-hand-check --record $< --run-dir $(BUILD)/power_hand_check
+
+# Support-cell tables and their WPE shifts at a grid point and between grid points of every arc
+# against ngspice -b runs of their own deck, one deck a cell holding the unshifted and every
+# scenario's instances; they stand in for signoff's replay, which runs without the shifts
+direct-timing: $(TIMING) $(SCENARIO_FILES) $(TOOL)
+	$(TOOL) direct-timing $(TIMING:%=--record %) $(SCENARIO_FILES:%=--scenario %) \
+	    --run-dir $(BUILD)/direct_timing --report reports/direct_timing.md \
+	    --csv $(BUILD)/reports/direct_timing.csv --jobs $(JOBS)
+
+# Counter mapped by Yosys onto the nominal library and simulated on the kit's models; abc needs
+# buf_1 (design review finding 8)
+yosys-counter: $(LIBRARY) $(TOOL) synth/counter.v synth/counter.ys synth/counter_tb.v
+	$(TOOL) yosys-counter --library $(LIBRARY) --run-dir $(BUILD)/counter --report reports/counter.md
+
 # Channel currents of inv_1 under each scenario against a 10 mV run (design review finding 2)
 wpe-hand-check: $(SCENARIOS:%=wpe-hand-check-%)
 
@@ -160,13 +207,28 @@ wpe-reports: $(SCENARIOS:%=wpe-report-%)
 wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
 	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
 	    --liberty-dir $(BUILD)/cells/$* --library $(BUILD)/lib/$*/alder_leak_$*__$(CORNER).lib \
-	    --report reports/leakage_$*.md --svg reports/leakage_$*.svg \
+	    --report reports/leakage_$*.md --csv $(BUILD)/reports/leakage_$*.csv --svg reports/leakage_$*.svg \
 	    --kit-list $(BUILD)/check/kit_leakage.failing --kit-list $(BUILD)/check/kit_leakage.left_out \
 	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$*
 
+# OpenSTA's path delays on the nominal library against whole-path and stage-wise ngspice runs
+# on the extracted netlists (design review findings 16 and 17)
+TIMED_PATHS := inv_chain mixed_six mixed_eight
+
+timed-paths: $(LIBRARY) $(SUPPORT:%=$(BUILD)/extracted/%.spice) sta/timed_path.tcl decks/timed_path.sp \
+             decks/timed_stage.sp $(TOOL)
+	$(TOOL) timed-paths --library $(LIBRARY) --path $(TIMED_PATHS:%=tests/cases/timed_paths/%.v) \
+	    --extracted-dir $(BUILD)/extracted --script sta/timed_path.tcl --run-dir $(BUILD)/timed_paths \
+	    --report reports/timed_paths.md --jobs $(JOBS)
+
+# Grids and between-point errors of every support-cell arc and case
+timing-report: $(TIMING) $(TOOL)
+	$(TOOL) timing-report $(TIMING) --report reports/support_timing.md
+
 # Every state on the extracted netlist against its written plain value, nominal and every scenario
 extracted-report: $(ALL_RECORDS)
-	$(TOOL) extracted-report $(ALL_RECORDS) --report reports/leakage_extracted.md
+	$(TOOL) extracted-report $(ALL_RECORDS) --report reports/leakage_extracted.md \
+	    --csv $(BUILD)/reports/leakage_extracted.csv
 
 # ----------------------------------------------------------------------
 # Edit operations
@@ -181,14 +243,22 @@ $(NOMINAL_SCALED): $(LIBRARY)
 	mkdir -p $(dir $@)
 	$(TOOL) scale $< --time-unit 1ps --capacitive-load-unit 1ff --leakage-power-unit 1pW --output $@
 
+# The library's cells that hold leakage groups, the source of every replacement; a support cell
+# whose leakage misses the kit has none to give
+LEAKAGE_SOURCE := $(EDIT)/leakage_source.lib
+
+$(LEAKAGE_SOURCE): $(LIBRARY) $(PASSING)
+	mkdir -p $(dir $@)
+	$(TOOL) subset $< --cells $$(paste -sd, $(PASSING)) --output $@
+
 # Leakage sources in 1pW and 1uW, because every installed corner and the header use 1nW
-$(EDIT)/$(NOMINAL)_%.lib: $(LIBRARY)
+$(EDIT)/$(NOMINAL)_%.lib: $(LEAKAGE_SOURCE)
 	mkdir -p $(dir $@)
 	$(TOOL) scale $< --time-unit 1ns --capacitive-load-unit 1pf --leakage-power-unit $* --output $@
 
 .SECONDARY: $(EDIT)/$(NOMINAL)_1pW.lib $(EDIT)/$(NOMINAL)_1uW.lib
 
-$(EDIT)/kit_tt_leakage_from_1nW.lib: $(LIBRARY)
+$(EDIT)/kit_tt_leakage_from_1nW.lib: $(LEAKAGE_SOURCE)
 	mkdir -p $(dir $@)
 	$(TOOL) replace-leakage --target $(KIT_TT) --source $< --output $@
 
@@ -201,9 +271,14 @@ $(EDIT)/kit_tt_leakage_from_%.lib: $(EDIT)/$(NOMINAL)_%.lib
 
 # Every written library by its own values; the scaled and leakage-replaced ones by the merged
 # library's values, so that a wrong conversion shows
+# A merged library holds a support cell's leakage groups only where its leakage passes the kit,
+# so the merged libraries are checked state by state on the cells of the passing list; OpenSTA
+# still reads every cell of them
 opensta-states: $(LIBRARIES) $(NOMINAL_SCALED) $(REPLACED) sta/leakage_states.tcl
-	$(TOOL) opensta-states $(WRITTEN) $(LIBRARIES) --cells-dir cells --run-dir $(BUILD)/opensta \
+	$(TOOL) opensta-states $(WRITTEN) --cells-dir cells --run-dir $(BUILD)/opensta \
 	    --script sta/leakage_states.tcl
+	$(TOOL) opensta-states $(LIBRARIES) --cells $$(paste -sd, $(PASSING)) --cells-dir cells \
+	    --run-dir $(BUILD)/opensta_merged --script sta/leakage_states.tcl
 	$(TOOL) opensta-states $(NOMINAL_SCALED) $(REPLACED) --expected $(LIBRARY) \
 	    --cells $$(paste -sd, $(PASSING)) --cells-dir cells --run-dir $(BUILD)/opensta_edited \
 	    --script sta/leakage_states.tcl
@@ -236,9 +311,10 @@ test:
 	$(call stage,unit tests,unit)
 	$(call stage,models,-j $(JOBS) all)
 	$(call stage,direct runs,direct-runs)
-	$(call stage,hand check,hand-check capacitance-check wiring-check)
+	$(call stage,hand check,hand-check capacitance-check wiring-check power-hand-check)
 	$(call stage,wpe hand check,wpe-hand-check)
 	$(call stage,wpe reports,wpe-reports extracted-report)
+	$(call stage,support timing,timing-report direct-timing yosys-counter timed-paths)
 	$(call stage,opensta states,opensta-states)
 	$(call stage,opensta compare,opensta-compare)
 	$(call stage,signoff,signoff)

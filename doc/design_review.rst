@@ -109,7 +109,11 @@ where the test does not exist yet.
        nand2_1 and nor2_1.
      - medium
      - buf_1 joins the support cells.
-     - Comes with the support cells and the Yosys check (pending ``review:8``).
+     - ``make test`` maps ``synth/counter.v`` with ``dfflibmap`` and ``abc`` onto the merged
+       nominal library (``alder-leak yosys-counter``, ``reports/counter.md``): every mapped cell
+       must come from the library and the four flops must be dfrtp_1, and the mapped netlist
+       must count through 20 cycles and reset in Icarus on the kit's Verilog models. A library
+       without buf_1 fails with abc's "status B" named (``tests/yosys_counter.rs``).
    * - 9
      - The 50 % widening cited the hvt pMOS off-current, but the gap is well current, and a
        pooled median near 40 % leaves only ten points of margin.
@@ -173,7 +177,10 @@ that will bring it, and the part's row in ``signoff/pending`` names the case.
      - A CI check times fixed multi-stage paths (a flop launch through nand2_1 and inv_1 to a
        flop once Phase 2 exists) in OpenSTA and in ngspice on the transistor netlists, and
        fails above 10 %.
-     - Not built (rows ``build:cells:support_timing`` and ``build:phase2:clock_to_q``).
+     - The support-cell paths are built: ``make test`` times three fixed paths in OpenSTA and in
+       ``ngspice -b`` on the extracted netlists and fails above 10 % (the 0.65 ns class at most
+       20 % with NLDM's measured error shown, ``reports/timed_paths.md``). The flop launch
+       comes with Phase 2 (row ``build:phase2:clock_to_q``).
 
 4. Findings of the second review
 ================================
@@ -275,8 +282,9 @@ built yet, so each stands in ``signoff/pending`` under its number.
      - The writer refuses an input pin without a capacitance, or with one that is not positive
        (``tests/cell_group.rs``). inv_1's A is measured with the output switching (2.0576 fF
        rising, 2.0554 fF falling at nominal), and a cell with storage is refused that method
-       (``tests/capacitance_session.rs``). The timed paths come with the support cells
-       (pending ``review:16``).
+       (``tests/capacitance_session.rs``). nand2_1 and nor2_1 take the same rule, which picks
+       the arc's own side state. The timed paths of ``reports/timed_paths.md`` time the six-stage
+       path of this case on the written library.
    * - 17
      - An inv_1 chain timed stage by stage with straight ramps misses the whole-path run by
        2 % at 0.1 ns up to 18 % at 1.5 ns into 0.5 fF, because of the next gate's Miller charge.
@@ -284,20 +292,30 @@ built yet, so each stands in ``signoff/pending`` under its number.
      - Fixed path cases (0.1 and 0.65 ns, 5 and 20 fF). OpenSTA is held to a stage-wise
        ngspice run within 10 %, and the whole path against the stage-wise run is reported.
        Only the 0.65 ns class may take one wider bound of at most 20 %.
-     - Comes with the timed paths (pending ``review:17``).
+     - ``alder-leak timed-paths`` times three fixed paths (a four-stage inv_1 chain, the six-stage
+       path of row 16 and an eight-stage path through the B pins) at 0.1 and 0.65 ns and 5 and
+       20 fF, both edges, in OpenSTA on the nominal library, in a whole-path ``ngspice -b`` run
+       and stage by stage, and fails beyond the bounds (``reports/timed_paths.md``,
+       ``tests/timed_paths.rs``). The NLDM error measured on the extracted netlists in that
+       report is at most 5.9 % at 0.65 ns, under the 11 % found on the plain netlist here.
    * - 18
      - A header without ``lu_table_template`` and ``power_lut_template`` stops abc and makes
        OpenSTA warn on every table.
      - medium
      - One template a table kind in the header, each table with its own index.
-     - Comes with the support cells (pending ``review:18``).
+     - The header carries ``delay_template`` and ``power_template``. signoff's liberty check
+       (OpenSTA and Yosys read every written library with no warning) and the Yosys counter
+       run on libraries whose tables name them.
    * - 19
      - Internal power taken as supply energy less the load's charge on both edges makes
        fall_power -588.7 fJ at 181 fF, and a hand check at heavy load cannot see a factor of 2.
      - medium
      - C V^2 is taken off on the output-rise edge only, and the hand check compares the
        internal part at the lightest load on both edges.
-     - Comes with the internal power tables (pending ``review:19``).
+     - ``alder-leak power-hand-check`` compares inv_1's written internal energy at 0.01 ns and
+       0.5 fF on both edges with an ``ngspice -b`` run of its own deck, within 5 % or 0.02 fJ.
+       Its tests show that a doubled internal part, swapped edges and C V^2 taken on both edges
+       each fail (``tests/power_hand_check.rs``).
 
 6. Findings of the extracted-netlist and Phase 2 review
 =======================================================

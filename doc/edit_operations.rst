@@ -50,10 +50,19 @@ Message                                               Cause
 ========
 
 Merge joins libraries that were split by cell, such as the single-cell libraries of the
-characterisation. The header of each input, meaning every item that is not a cell, must compare
-equal with that of the first input, comments included. Numbers compare as doubles, so an
-operating condition of 1.8 and one of 1.8000000000000003 differ. The merged library holds the
-first header under the given name, followed by the cells of every input in input order.
+characterisation. The header of each input, meaning every item that is not a cell or a table
+template, must compare equal with that of the first input, comments included. Numbers compare as
+doubles, so an operating condition of 1.8 and one of 1.8000000000000003 differ. Each input holds
+the ``lu_table_template`` and ``power_lut_template`` groups of its own table sizes, because
+Yosys's ``abc`` reads a table only where its template's index has the table's size. The merged
+library holds the first header under the given name, then every input's templates once, ordered
+by kind and name, then the cells of every input in input order. A template that two inputs give
+differently is an error.
+
+With ``--leakage-left-out FILE``, each support cell listed in FILE (a line ``CELL<TAB>MEDIAN``, as
+``kit-leakage`` writes it) loses its ``leakage_power`` groups and ``cell_leakage_power`` in the
+merged library, and a comment in its place names the kit median and the pending row. A listed
+cell that is not merged, has no leakage or has a storage group is an error.
 
 The errors are listed in the following table.
 
@@ -65,6 +74,11 @@ Message                                               Cause
                                                       item and D names the attribute and both
                                                       values.
 ``cell C is present in both F and I``                 Two inputs hold the same cell.
+``K T of I differs from that of F: D``                Two inputs give template T of kind K
+                                                      differently.
+``L line N: ...``                                     A line of the left-out list is garbled, or
+                                                      its cell is not merged, has no leakage or
+                                                      has a storage group.
 ====================================================  ============================================
 
 4. Scale

@@ -182,10 +182,15 @@ sky130_fd_sc_hd__dlxtp_1        0.42 um      0.18 um
 sky130_fd_sc_hd__dlclkp_1       0.34 um      0.18 um
 sky130_fd_sc_hd__dfxtp_4        0.42 um      0.18 um
 sky130_fd_sc_hd__inv_1          0.42 um      0.18 um
+sky130_fd_sc_hd__buf_1          0.55 um      0.39 um
+sky130_fd_sc_hd__nand2_1        0.42 um      0.18 um
+sky130_fd_sc_hd__nor2_1         0.42 um      0.18 um
 ==============================  ===========  ===========
 
 The n-well edge of dlclkp_1 is raised by 0.05 um over part of the cell, and its nearest nMOS
-channel lies under that part, so its spacing is taken to the raised edge. The pairing of each
+channel lies under that part, so its spacing is taken to the raised edge. The channels of buf_1
+are narrower (0.52 um nMOS, 0.79 um pMOS) and stand back from the n-well edge at y = 1.305 um,
+so both of its spacings exceed the common ones. The pairing of each
 channel with the well edge above its own span is held by a test that measures every spacing in
 the magic views (``tests/scenarios.rs``).
 
@@ -224,8 +229,10 @@ wpe_p2       15.008           30.058           2.00
 wpe_p3       15.008           45.087           3.00
 ===========  ===============  ===============  =========
 
-In the five cells with a 0.42 um nMOS spacing the same command printed nMOS shifts from 14.984
-to 20.055 mV in every scenario, and in dlclkp_1 from 24.492 to 35.421 mV. The pMOS shifts of
+In the five sequential cells with a 0.42 um nMOS spacing the same command printed nMOS shifts
+from 14.984 to 20.055 mV in every scenario, and in dlclkp_1 from 24.492 to 35.421 mV. nand2_1 and
+nor2_1 take inv_1's shifts. buf_1's wider spacings give 9.740 mV for nMOS and 5.872, 11.744 and
+17.616 mV for pMOS in the three scenarios. The pMOS shifts of
 every sequential cell run from 15.029 to 30.902 mV in wpe_equal, from 30.058 to 61.805 mV in
 wpe_p2 and from 45.087 to 92.707 mV in wpe_p3. The largest are those of the 0.42 um pMOS, whose
 SCA at 0.18 um is about twice that of the 1 um pMOS of inv_1.

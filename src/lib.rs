@@ -8,5 +8,6 @@ pub mod edit;
 pub mod liberty;
 pub mod report;
 pub mod spice;
+pub mod timing;
 pub mod verify;
 pub mod wpe;

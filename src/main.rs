@@ -4,7 +4,7 @@
 
 use clap::{Parser, Subcommand};
 
-use alder_leak::{characterise, check, edit, liberty, report, verify, wpe};
+use alder_leak::{characterise, check, edit, liberty, report, timing, verify, wpe};
 
 #[derive(Parser)]
 #[command(name = "alder-leak", version, about = "Liberty toolkit and leakage characteriser")]
@@ -17,6 +17,8 @@ struct Command {
 enum Action {
     /// Characterise one cell's state-dependent leakage in libngspice
     Characterise(characterise::Args),
+    /// Characterise the NLDM delay, slew and internal power tables of a cell without storage
+    Timing(timing::Args),
     /// Merge single-cell libraries into one library
     Merge(edit::merge::Args),
     /// Keep the named cells of a library with its whole header
@@ -47,6 +49,16 @@ enum Action {
     OpenstaStates(check::opensta_states::Args),
     /// Compare OpenSTA's path timing and power of two libraries on one case
     OpenstaCompare(check::opensta_compare::Args),
+    /// A support cell's internal energy at its lightest point against an ngspice -b run
+    PowerHandCheck(report::power_hand_check::Args),
+    /// Support-cell timing tables and their WPE shifts against ngspice -b runs between grid points
+    DirectTiming(report::direct_timing::Args),
+    /// Grids and between-point errors of the support cells' timing records
+    TimingReport(report::support_timing::Args),
+    /// OpenSTA path delays against whole-path and stage-wise ngspice runs
+    TimedPaths(check::timed_paths::Args),
+    /// Map a counter onto a library in Yosys and simulate it on the kit's models
+    YosysCounter(check::yosys_counter::Args),
     /// Write the WPE scenario files from well spacings and device parameters
     ScenarioGenerate(wpe::generate::Args),
 }
@@ -55,6 +67,7 @@ fn main() {
     let command = Command::parse();
     let outcome = match command.action {
         Action::Characterise(args) => characterise::run(args),
+        Action::Timing(args) => timing::run(args),
         Action::Merge(args) => edit::merge::run(args),
         Action::Subset(args) => edit::subset::run(args),
         Action::Scale(args) => edit::scale::run(args),
@@ -70,6 +83,11 @@ fn main() {
         Action::ExtractedReport(args) => report::extracted_leakage::run(args),
         Action::OpenstaStates(args) => check::opensta_states::run(args),
         Action::OpenstaCompare(args) => check::opensta_compare::run(args),
+        Action::PowerHandCheck(args) => report::power_hand_check::run(args),
+        Action::DirectTiming(args) => report::direct_timing::run(args),
+        Action::TimingReport(args) => report::support_timing::run(args),
+        Action::TimedPaths(args) => check::timed_paths::run(args),
+        Action::YosysCounter(args) => check::yosys_counter::run(args),
         Action::ScenarioGenerate(args) => wpe::generate::run(args),
     };
     if let Err(error) = outcome {

@@ -11,12 +11,12 @@ use std::sync::OnceLock;
 
 use alder_leak::characterise::record::{Capacitance, CellRecord, Corner, StateRecord};
 use alder_leak::report::direct::{self, Alterations, Measured, Probe, Setup};
-use alder_leak::report::direct_runs::{MODELS, NETLIST};
+use alder_leak::report::direct_runs::{MODELS, NETLIST, STATE_HEADINGS};
 use alder_leak::report::direct_wpe;
 use alder_leak::report::text;
 use alder_leak::wpe::scenario::{Polarity, Scenario};
 
-use common::{fails_with, scratch};
+use common::{csv_row, fails_with, scratch, state_csv};
 
 const SCENARIO: &str = "tests/cases/direct_wpe/direct_p3.toml";
 const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -453,6 +453,8 @@ fn direct_runs(record: &Path, liberty_dir: &Path, report: &Path, run: &Path, sce
         liberty_dir.display().to_string(),
         "--report".to_string(),
         report.display().to_string(),
+        "--csv".to_string(),
+        report.with_extension("csv").display().to_string(),
         "--run-dir".to_string(),
         run.display().to_string(),
     ];
@@ -479,13 +481,27 @@ fn direct_runs_under_the_scenario_pass_and_name_it() {
     let deck = std::fs::read_to_string(folder.join(format!("run/direct_p3/{INV}/op.sp"))).unwrap();
     assert!(deck.contains("alter @m.x2.x1.msky130_fd_pr__pfet_01v8_hvt[delvto] = nominal - "), "{deck}");
 
-    // The exchanged records fail on a rail
+    let table = state_csv(&report.with_extension("csv"), &STATE_HEADINGS);
+    assert_eq!(table.rows.len(), 2, "{:?}", table.rows);
+    for when in ["!A", "A"] {
+        assert_eq!(csv_row(&table, INV, when)[8], "pass");
+    }
+    assert!(text.contains("Every state of every cell passes."), "{text}");
+
+    // The exchanged records fail on a rail, in the report and on the terminal
     let output = direct_runs(&built.record("exchanged"), &built.cells("exchanged"), &report, &folder.join("run"), Some(SCENARIO));
     fails_with(&output, "2 of 2 states fail");
     let text = std::fs::read_to_string(&report).unwrap();
-    let fault = |when: &str| text.lines().find(|line| line.starts_with(&format!("- {when}: "))).unwrap_or("").to_string();
+    let fault = |when: &str| text.lines().find(|line| line.starts_with(&format!("- {INV} {when}: "))).unwrap_or("").to_string();
     assert!(fault("A").contains("VPWR "), "{text}");
     assert!(fault("!A").contains("VGND "), "{text}");
+    let table = state_csv(&report.with_extension("csv"), &STATE_HEADINGS);
+    for when in ["!A", "A"] {
+        let row = csv_row(&table, INV, when);
+        assert_eq!(row[8], "fail");
+        let fields = |line: &str| line.trim_matches('|').split('|').map(|field| field.trim().to_string()).collect::<Vec<_>>();
+        assert!(text.lines().any(|line| fields(line) == row), "{when} row {row:?} not in the report:\n{text}");
+    }
 }
 
 #[test]

@@ -53,10 +53,14 @@ fn run_dir(folder: &Path) -> String {
 // Libraries that pass
 // ----------------------------------------------------------------------
 
+/// Cells of the committed library that hold leakage groups; the support cells' groups are left out
+/// where their leakage misses the kit, as merge writes them.
+const WITH_LEAKAGE: &str = "sky130_fd_sc_hd__dfrtp_1,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1";
+
 #[test]
 fn committed_library_passes() {
     let folder = scratch("opensta_states", "committed");
-    let output = opensta_states(&[Path::new(COMMITTED)], &["--run-dir", &run_dir(&folder)], None);
+    let output = opensta_states(&[Path::new(COMMITTED)], &["--cells", WITH_LEAKAGE, "--run-dir", &run_dir(&folder)], None);
     let printed = passes(&output);
     assert!(printed.starts_with("OpenSTA 3.1.0, limit 0.1 % of each Liberty value\n"), "{printed}");
     for (cell, count) in [(DFRTP, 12), (DLXTP, 6), ("sky130_fd_sc_hd__dlclkp_1", 6)] {
@@ -64,12 +68,20 @@ fn committed_library_passes() {
         assert!(line.contains(&format!("{count} states")) && line.ends_with("  pass"), "{line}");
     }
     assert!(printed.contains("1 library, 3 cells, 24 states") && printed.contains(", 0 faults"), "{printed}");
+
+    // a support cell without leakage groups has no state to read, which fails when it is asked for
+    let folder = scratch("opensta_states", "committed_all");
+    let output = opensta_states(&[Path::new(COMMITTED)], &["--run-dir", &run_dir(&folder)], None);
+    assert!(!output.status.success());
+    let line = stdout(&output).lines().find(|line| line.contains("sky130_fd_sc_hd__inv_1")).unwrap().to_string();
+    assert!(line.contains("0 states") && line.ends_with("fail"), "{line}");
 }
 
 #[test]
 fn design_review_finding_6_clock_states_read_their_own_values() {
     let folder = scratch("opensta_states", "finding_6");
-    let check = check_library(Path::new(COMMITTED), Path::new("cells"), &folder, &[], Path::new("sta/leakage_states.tcl"), None);
+    let cells: Vec<String> = WITH_LEAKAGE.split(',').map(str::to_string).collect();
+    let check = check_library(Path::new(COMMITTED), Path::new("cells"), &folder, &cells, Path::new("sta/leakage_states.tcl"), None);
     assert!(check.passes(), "{:?}", check.faults);
 
     // Named pair

@@ -13,7 +13,7 @@ use alder_leak::spice::netlist::{read_subcircuit, Transistor};
 
 use common::{fails_with, scratch};
 
-const CELLS: [&str; 7] = [
+const CELLS: [&str; 10] = [
     "sky130_fd_sc_hd__dfrtp_1",
     "sky130_fd_sc_hd__dlxtp_1",
     "sky130_fd_sc_hd__inv_1",
@@ -21,6 +21,9 @@ const CELLS: [&str; 7] = [
     "sky130_fd_sc_hd__edfxtp_1",
     "sky130_fd_sc_hd__dlclkp_1",
     "sky130_fd_sc_hd__dfxtp_4",
+    "sky130_fd_sc_hd__buf_1",
+    "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__nor2_1",
 ];
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 
@@ -74,9 +77,9 @@ fn shipped_files_are_what_the_generator_writes() {
         assert!(fresh == shipped, "scenarios/{name} differs from what the generator writes now");
     }
 
-    // three scenarios, seven cells, two polarities
+    // three scenarios, ten cells, two polarities
     let rows: Vec<&str> = stdout.lines().filter(|line| line.starts_with("wpe_")).collect();
-    assert_eq!(rows.len(), 42, "{stdout}");
+    assert_eq!(rows.len(), 60, "{stdout}");
     assert!(stdout.lines().next().unwrap().contains("smallest dVth (mV)"), "{stdout}");
 }
 
@@ -115,6 +118,24 @@ fn shipped_files_read_and_assign_every_transistor() {
             let measured = shift.dvth_v * 1e3;
             assert!((measured - target).abs() <= 1.0, "{name} inv_1 {}: {measured} mV against {target} mV", shift.transistor);
         }
+    }
+}
+
+#[test]
+fn every_described_cell_is_in_the_scenarios() {
+    let mut described: Vec<String> = names_in(Path::new("cells"), "sky130_fd_sc_hd__")
+        .into_iter()
+        .map(|name| name.strip_suffix(".toml").unwrap_or_else(|| panic!("cells/{name} is not a .toml file")).to_string())
+        .collect();
+    described.sort();
+    let mut listed: Vec<String> = CELLS.iter().map(|cell| cell.to_string()).collect();
+    listed.sort();
+    assert_eq!(described, listed);
+    for (name, _, _) in TARGETS {
+        let scenario = Scenario::read(Path::new(&format!("scenarios/{name}.toml"))).unwrap();
+        let mut named: Vec<&String> = scenario.cells.keys().collect();
+        named.sort();
+        assert_eq!(named, listed.iter().collect::<Vec<_>>(), "{name}");
     }
 }
 

@@ -10,7 +10,8 @@ use std::process::{Command, Output};
 
 use alder_leak::characterise::record::CellRecord;
 use alder_leak::spice::cache::sha256_hex;
-use common::{fails_with, report_row, CASES};
+use alder_leak::report::wpe_leakage::STATE_HEADINGS;
+use common::{csv_row, fails_with, report_row, state_csv, CASES};
 
 const CELL: &str = "sky130_fd_sc_hd__dlxtp_1";
 
@@ -91,6 +92,8 @@ fn report_with_library(folder: &Path, library: &Path) -> Output {
         .arg(library)
         .arg("--report")
         .arg(folder.join("leakage_demo.md"))
+        .arg("--csv")
+        .arg(folder.join("rows/leakage_demo.csv"))
         .arg("--svg")
         .arg(folder.join("leakage_demo.svg"))
         .arg("--kit-list")
@@ -108,10 +111,21 @@ fn ratios_of_the_written_values_and_the_channel() {
     assert!(text.contains(&format!("SHA-256 `{}`", sha256_hex(SCENARIO.as_bytes()))), "{text}");
 
     // 1.827 / 1.836 = 0.99510; channel (15 - 8) / (20 - 10) = 0.7; ground 1007 / 1010 = 0.99703
-    let row = report_row(&text, "D&!GATE&Q");
-    assert_eq!(&row[1..4], ["1.8360", "1.8270", "0.9951"], "{row:?}");
-    assert_eq!(&row[4..8], ["10.000", "7.000", "0.7000", "0.9970"], "{row:?}");
-    assert_eq!(row[9], "yes");
+    let table = state_csv(&folder.join("rows/leakage_demo.csv"), &STATE_HEADINGS);
+    assert_eq!(table.rows.len(), 1, "{:?}", table.rows);
+    let row = csv_row(&table, CELL, "D&!GATE&Q");
+    assert_eq!(&row[2..5], ["1.8360", "1.8270", "0.9951"], "{row:?}");
+    assert_eq!(&row[5..9], ["10.000", "7.000", "0.7000", "0.9970"], "{row:?}");
+    assert_eq!(&row[9..], ["1000.000", "yes"], "{row:?}");
+    assert!(!text.contains("| when "), "{text}");
+    assert!(text.contains("ratios/rows/leakage_demo.csv` by the same run"), "{text}");
+
+    // the balance line of the cell, nominal 10 fA both ways
+    let balance: Vec<&str> = text.lines().filter(|line| line.starts_with(&format!("| {CELL} "))).collect();
+    assert_eq!(balance.len(), 2, "{text}");
+    let fields: Vec<&str> = balance[1].trim_matches('|').split('|').map(str::trim).collect();
+    assert_eq!(fields, [CELL, "1", "D&!GATE&Q", "nominal", "10.000", "10.000", "1.000", "0.00", "0", "pass"]);
+    assert!(text.contains("The channel current balances in every state.") && !text.contains("do not balance"), "{text}");
     assert!(text.contains("median total ratio is 0.9951 and the median channel ratio is 0.7000"), "{text}");
     assert!(text.contains(&format!("Over the 1 states of the cells that the merged library holds ({CELL})")), "{text}");
     assert!(!text.contains("does not hold this cell"), "{text}");
@@ -139,10 +153,11 @@ fn cell_outside_the_merged_library_is_marked() {
     let output = report_with_library(&folder, &merged);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(folder.join("leakage_demo.md")).unwrap();
-    assert!(text.contains("does not hold this cell, so its figures lie outside the written libraries"), "{text}");
-    assert!(text.contains(&format!("Outside the written libraries: {CELL}.")), "{text}");
+    assert!(text.contains(&format!("Outside the written libraries: {CELL}. The merged library `")), "{text}");
+    assert!(text.contains("outside/merged.lib` does not hold these cells, so their figures lie outside the written libraries."), "{text}");
     assert!(text.contains("The merged library holds none of these cells."), "{text}");
-    assert_eq!(report_row(&text, "D&!GATE&Q")[3], "0.9951");
+    let table = state_csv(&folder.join("rows/leakage_demo.csv"), &STATE_HEADINGS);
+    assert_eq!(csv_row(&table, CELL, "D&!GATE&Q")[4], "0.9951");
     assert_eq!(report_row(&text, CELL)[1], "left out, kit median 57.1 %");
 }
 
@@ -186,9 +201,18 @@ fn unbalanced_channel_fails() {
     let folder = case("unbalanced");
     // 15 - 8 = 7 fA from VPWR against 1009 - 1000 = 9 fA from VGND
     write_case(&folder, Some(SCENARIO), currents(15.0, 1000.0, 1009.0, 8.0), 1.827);
-    fails_with(&report(&folder), "does not balance within 1 % or 1 fA in sky130_fd_sc_hd__dlxtp_1 D&!GATE&Q");
+    let output = report(&folder);
+    fails_with(&output, "does not balance within 1 % or 1 fA in sky130_fd_sc_hd__dlxtp_1 D&!GATE&Q");
+    let figures = "sky130_fd_sc_hd__dlxtp_1 D&!GATE&Q: scenario channel 7.000 fA from VPWR against 9.000 fA from VGND (bound 1.000 fA)";
+    fails_with(&output, figures);
+
+    // named with its figures in the report, and marked in the CSV
     let text = std::fs::read_to_string(folder.join("leakage_demo.md")).unwrap();
-    assert_eq!(report_row(&text, "D&!GATE&Q")[9], "no");
+    assert!(text.contains(&format!("- {figures}\n")), "{text}");
+    assert!(text.contains("The channel current does not balance in sky130_fd_sc_hd__dlxtp_1 D&!GATE&Q."), "{text}");
+    let table = state_csv(&folder.join("rows/leakage_demo.csv"), &STATE_HEADINGS);
+    assert_eq!(table.rows.len(), 1, "{:?}", table.rows);
+    assert_eq!(csv_row(&table, CELL, "D&!GATE&Q")[10], "no");
 }
 
 #[test]
@@ -218,4 +242,12 @@ fn missing_or_garbled_record_fails() {
     let folder = case("garbled");
     std::fs::write(folder.join(format!("records/demo/{CELL}.json")), "{ \"cell\": ").unwrap();
     fails_with(&report(&folder), "parsing record");
+}
+
+#[test]
+fn csv_that_cannot_be_written_fails_before_the_report() {
+    let folder = case("csv_folder");
+    std::fs::create_dir_all(folder.join("rows/leakage_demo.csv")).unwrap();
+    fails_with(&report(&folder), "leakage_demo.csv");
+    assert!(!folder.join("leakage_demo.md").exists());
 }

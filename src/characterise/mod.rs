@@ -65,6 +65,10 @@ pub struct Args {
     /// characterise for its own second process
     #[arg(long, hide = true)]
     pub extracted_part: Option<PathBuf>,
+    /// Parent of the timing records of a cell without storage, SCENARIO/CELL.json, written by
+    /// alder-leak timing; every case's record must be there
+    #[arg(long)]
+    pub timing_records: Option<PathBuf>,
     /// Parent of the written single-cell libraries, SCENARIO/CELL.lib
     #[arg(long)]
     pub cells_dir: PathBuf,
@@ -157,6 +161,9 @@ pub fn read_header(path: &Path) -> Result<crate::liberty::Group> {
     let mut header = parser::parse_str(&(blanked + &text[start..]), &path.display().to_string())
         .map_err(|error| anyhow::anyhow!("{error}"))?;
     header.items.insert(0, crate::liberty::Item::Comment(GENERATED.to_string()));
+    if header.groups("lu_table_template").next().is_some() || header.groups("power_lut_template").next().is_some() {
+        bail!("header {} holds table templates; alder-leak writes them by the size of each library's tables", path.display());
+    }
     Ok(header)
 }
 
@@ -602,6 +609,7 @@ pub fn run(args: Args) -> Result<()> {
     let cells_dir = absolute(&args.cells_dir)?;
     let records_dir = absolute(&args.records_dir)?;
     let cache_dir = args.cache.as_deref().map(absolute).transpose()?;
+    let timing_dir = args.timing_records.as_deref().map(absolute).transpose()?;
 
     // inputs
     let cell = Cell::read(&args.cell)?;
@@ -805,7 +813,18 @@ pub fn run(args: Args) -> Result<()> {
         if let Some(scenario) = &case.scenario {
             library_group.items.insert(1, crate::liberty::Item::Comment(scenario_comment(scenario)));
         }
-        library_group.push_group(library::cell_group(&cell, area, &record)?);
+        let timing = match (&timing_dir, cell.is_combinational()) {
+            (Some(folder), true) => {
+                Some(crate::timing::record::TimingRecord::read(&folder.join(&case.name).join(format!("{}.json", cell.name)))?)
+            }
+            _ => None,
+        };
+        if let Some(timing) = &timing {
+            for template in library::templates_of(timing, units.time_unit_s, units.capacitive_load_unit_f)? {
+                library_group.push_group(template);
+            }
+        }
+        library_group.push_group(library::cell_group_with(&cell, area, &record, timing.as_ref())?);
         let text = writer::write(&library_group);
         let output = cells_dir.join(&case.name).join(format!("{}.lib", cell.name));
         let record_path = records_dir.join(&case.name).join(format!("{}.json", cell.name));

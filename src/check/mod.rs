@@ -5,3 +5,5 @@
 pub mod opensta;
 pub mod opensta_compare;
 pub mod opensta_states;
+pub mod timed_paths;
+pub mod yosys_counter;

@@ -10,7 +10,7 @@ use anyhow::{bail, Context, Result};
 use super::direct::{self, KitArgs, Measured, Probe, Setup, SUPPLIES};
 use super::direct_wpe;
 use super::states::{self, State};
-use super::text::{percent, picowatts, shown, table};
+use super::text::{percent, picowatts, shown, table, write_csv};
 use super::batch;
 use crate::characterise::record::CellRecord;
 use crate::wpe::scenario::{Polarity, Scenario};
@@ -38,6 +38,9 @@ pub struct Args {
     /// Report to write
     #[arg(long)]
     pub report: PathBuf,
+    /// CSV file of the state rows, one line a state of every compared cell (build/reports/NAME.csv)
+    #[arg(long)]
+    pub csv: PathBuf,
     /// Parent of the run folders, one a group of cells named after them (beneath a folder of the
     /// scenario's name)
     #[arg(long, default_value = "build/direct")]
@@ -355,6 +358,7 @@ pub fn command_line(args: &Args, liberty_dir: &Path) -> String {
         words.extend(["--scenario".to_string(), shown(scenario)]);
     }
     words.extend(["--report".to_string(), shown(&args.report)]);
+    words.extend(["--csv".to_string(), shown(&args.csv)]);
     words.extend(["--run-dir".to_string(), shown(&args.run_dir)]);
     words.extend(["--jobs".to_string(), args.jobs.to_string()]);
     words.extend(args.kit.words());
@@ -401,7 +405,46 @@ fn scenario_method(scenario: &Scenario, outcomes: &[CellOutcome]) -> String {
     text + "\n\n"
 }
 
-pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutcome], scenario: Option<&Scenario>) -> String {
+/// Columns of the CSV file, and of the failing states in the report.
+pub const STATE_HEADINGS: [&str; 9] =
+    ["cell", "when", "written pW", "direct pW", "error %", "bound pW", "worst rail %", "output V", "result"];
+
+fn result(passes: bool) -> String {
+    if passes { "pass" } else { "fail" }.to_string()
+}
+
+/// One state's line of the CSV file.
+pub fn state_fields(cell: &str, row: &StateRow) -> Vec<String> {
+    let rail = row
+        .worst_rail()
+        .map(|(name, check)| format!("{name} {}", percent(check.error())))
+        .unwrap_or_else(|| "none".to_string());
+    vec![
+        cell.to_string(),
+        row.when.clone(),
+        picowatts(row.total.ours),
+        picowatts(row.total.direct),
+        percent(row.total.error()),
+        picowatts(row.total.bound),
+        rail,
+        format!("{:.3}", row.output_v),
+        result(row.passes()),
+    ]
+}
+
+/// Every compared state of every cell, in the order of the records.
+pub fn state_lines(outcomes: &[CellOutcome]) -> Vec<Vec<String>> {
+    outcomes.iter().flat_map(|outcome| outcome.rows.iter().map(|row| state_fields(&outcome.cell, row))).collect()
+}
+
+pub fn render(
+    command: &str,
+    version: &str,
+    setup: &Setup,
+    outcomes: &[CellOutcome],
+    scenario: Option<&Scenario>,
+    csv: &Path,
+) -> String {
     let mut text = match scenario {
         Some(scenario) => format!(
             "Scenario {}, file `{}`, SHA-256 {}.\n\n",
@@ -436,87 +479,74 @@ pub fn render(command: &str, version: &str, setup: &Setup, outcomes: &[CellOutco
         text += &scenario_method(scenario, outcomes);
     }
 
-    for (index, outcome) in outcomes.iter().enumerate() {
-        let _ = writeln!(text, "## {}. {}\n", index + 2, outcome.cell);
-        if let Some(problem) = &outcome.problem {
-            let _ = writeln!(
-                text,
-                "The cell was not compared, so it fails. Record `{}`, library `{}`.\n\n```\n{}\n```\n",
-                shown(&outcome.record),
-                shown(&outcome.liberty),
-                problem
-            );
-            continue;
-        }
-        let _ = writeln!(
-            text,
-            "The states of `{}` and `{}` compare as follows. Errors are relative to the direct run, and the \
-             worst rail is the one nearest its bound.\n",
-            shown(&outcome.record),
-            shown(&outcome.liberty)
-        );
-        let rows: Vec<Vec<String>> = outcome
-            .rows
-            .iter()
-            .map(|row| {
-                let rail = row
-                    .worst_rail()
-                    .map(|(name, check)| format!("{name} {}", percent(check.error())))
-                    .unwrap_or_else(|| "none".to_string());
-                vec![
-                    row.when.clone(),
-                    picowatts(row.total.ours),
-                    picowatts(row.total.direct),
-                    percent(row.total.error()),
-                    picowatts(row.total.bound),
-                    rail,
-                    format!("{:.3}", row.output_v),
-                    if row.passes() { "pass" } else { "fail" }.to_string(),
-                ]
-            })
-            .collect();
-        text += &table(
-            &["when", "written pW", "direct pW", "error %", "bound pW", "worst rail %", "output V", "result"],
-            &rows,
-        );
-        if let Some(worst) = worst_state(&outcome.rows) {
-            let _ = writeln!(
-                text,
-                "\nThe worst state is {} at {} % ({} pW, {:.2} of its bound).",
-                worst.when,
-                percent(worst.total.error()),
-                picowatts(worst.total.ours - worst.total.direct),
-                worst.total.load()
-            );
-        }
-        let failing: Vec<&StateRow> = outcome.rows.iter().filter(|row| !row.passes()).collect();
-        if failing.is_empty() {
-            text += "Every state passes.\n\n";
-        } else {
-            text += "The following states fail.\n\n";
-            for row in failing {
-                let _ = writeln!(text, "- {}: {}", row.when, row.faults().join(", "));
-            }
-            text += "\n";
-        }
-    }
-
-    let _ = writeln!(text, "## {}. Summary\n\nThe cells compare as follows.\n", outcomes.len() + 2);
+    // one line a cell
+    text += "## 2. Summary\n\n";
+    text += "The cells compare as follows. A cell's worst state is the one whose total lies nearest its bound, \
+             its error is relative to the direct run, and its load is the difference over the bound.\n\n";
     let rows: Vec<Vec<String>> = outcomes
         .iter()
         .map(|outcome| {
             let worst = worst_state(&outcome.rows);
+            let figure = |value: fn(&StateRow) -> String| worst.map(value).unwrap_or_else(|| "none".to_string());
             vec![
                 outcome.cell.clone(),
                 outcome.rows.len().to_string(),
-                worst.map(|row| row.when.clone()).unwrap_or_else(|| "none".to_string()),
-                worst.map(|row| percent(row.total.error())).unwrap_or_else(|| "none".to_string()),
+                figure(|row| row.when.clone()),
+                figure(|row| picowatts(row.total.ours)),
+                figure(|row| picowatts(row.total.direct)),
+                figure(|row| percent(row.total.error())),
+                figure(|row| format!("{:.2}", row.total.load())),
                 outcome.rows.iter().filter(|row| !row.passes()).count().to_string(),
-                if outcome.passes() { "pass" } else { "fail" }.to_string(),
+                result(outcome.passes()),
             ]
         })
         .collect();
-    text += &table(&["cell", "states", "worst state", "worst error %", "failing states", "result"], &rows);
+    text += &table(
+        &["cell", "states", "worst state", "written pW", "direct pW", "error %", "load", "failing states", "result"],
+        &rows,
+    );
+    let _ = writeln!(
+        text,
+        "\nThe row of every compared state is written to `{}` by the same run, with the cell, the written and direct \
+         power, the error, the bound, the rail current nearest its bound and the output voltage. That file is not \
+         committed.\n",
+        shown(csv)
+    );
+
+    // failing states, with their figures
+    text += "## 3. Failing states\n\n";
+    let unread: Vec<&CellOutcome> = outcomes.iter().filter(|outcome| outcome.problem.is_some()).collect();
+    let failing: Vec<(&str, &StateRow)> = outcomes
+        .iter()
+        .flat_map(|outcome| outcome.rows.iter().filter(|row| !row.passes()).map(|row| (outcome.cell.as_str(), row)))
+        .collect();
+    let empty: Vec<&CellOutcome> =
+        outcomes.iter().filter(|outcome| outcome.problem.is_none() && outcome.rows.is_empty()).collect();
+    if unread.is_empty() && failing.is_empty() && empty.is_empty() {
+        text += "Every state of every cell passes.\n";
+    }
+    for outcome in unread {
+        let _ = writeln!(
+            text,
+            "{} was not compared, so it fails. Record `{}`, library `{}`.\n\n```\n{}\n```\n",
+            outcome.cell,
+            shown(&outcome.record),
+            shown(&outcome.liberty),
+            outcome.problem.as_deref().unwrap_or_default()
+        );
+    }
+    for outcome in empty {
+        let _ = writeln!(text, "{} has no state compared, so it fails.\n", outcome.cell);
+    }
+    if !failing.is_empty() {
+        text += "The following states fail.\n\n";
+        let rows: Vec<Vec<String>> = failing.iter().map(|(cell, row)| state_fields(cell, row)).collect();
+        text += &table(&STATE_HEADINGS, &rows);
+        text += "\nEach misses its limits as follows.\n\n";
+        for (cell, row) in &failing {
+            let _ = writeln!(text, "- {cell} {}: {}", row.when, row.faults().join(", "));
+        }
+    }
     text
 }
 
@@ -549,7 +579,8 @@ pub fn run(args: Args) -> Result<()> {
     let version = batch::version()?;
     let outcomes = check_all(&args, &liberty_dir, &setup, scenario.as_ref());
 
-    let report = render(&command_line(&args, &liberty_dir), &version, &setup, &outcomes, scenario.as_ref());
+    write_csv(&args.csv, &STATE_HEADINGS, &state_lines(&outcomes))?;
+    let report = render(&command_line(&args, &liberty_dir), &version, &setup, &outcomes, scenario.as_ref(), &args.csv);
     if let Some(parent) = args.report.parent().filter(|parent| !parent.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
     }
@@ -557,7 +588,12 @@ pub fn run(args: Args) -> Result<()> {
 
     let failed: Vec<String> = outcomes.iter().filter(|outcome| !outcome.passes()).map(failure_text).collect();
     if !failed.is_empty() {
-        bail!("direct runs fail (report {}):\n  {}", args.report.display(), failed.join("\n  "));
+        bail!(
+            "direct runs fail (report {}, state rows {}):\n  {}",
+            args.report.display(),
+            args.csv.display(),
+            failed.join("\n  ")
+        );
     }
     Ok(())
 }
@@ -699,17 +735,65 @@ mod tests {
         let scenario = Scenario::parse(SCENARIO, Path::new("demo.toml")).unwrap();
         let outcomes = [outcome(&[0.9, 0.95])];
 
-        let report = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, Some(&scenario));
+        let report = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, Some(&scenario), Path::new("rows.csv"));
         let first = format!("Scenario demo, file `demo.toml`, SHA-256 {}.\n\nGenerated by", scenario.sha256);
         assert!(report.starts_with(&first), "{report}");
         assert!(report.contains("only the rail bound can see a wrong shift"), "{report}");
         assert!(report.contains("90.0 to 95.0 % of the direct power is drawn from VPB"), "{report}");
 
-        let nominal = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, None);
+        let nominal = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, None, Path::new("rows.csv"));
         assert!(nominal.starts_with("Generated by"), "{nominal}");
         assert!(!nominal.contains("Scenario") && !nominal.contains("VPB under"), "{nominal}");
         assert_eq!(report.split_once("## 1. Method").unwrap().1.split_once("Under scenario").unwrap().0,
                    nominal.split_once("## 1. Method").unwrap().1.split_once("## 2.").unwrap().0);
+    }
+
+    #[test]
+    fn report_keeps_one_line_a_cell_and_every_failing_state() {
+        let setup = Setup { models: "models.lib".into(), section: "tt".into(), netlist: "cells.spice".into() };
+        let passing = CellOutcome {
+            cell: "demo_pass".into(),
+            record: "demo_pass.json".into(),
+            liberty: "demo_pass.lib".into(),
+            rows: vec![row("A", 10e-12, 10e-12), row("B", 40.8e-12, 40e-12)],
+            problem: None,
+        };
+        let mut rail = row("D", 12.4337e-12, 12.4337e-12);
+        rail.rails[2].1 = Check::rail(3e-12, 2e-12);
+        let failing = CellOutcome {
+            cell: "demo_fail".into(),
+            rows: vec![row("C", 23.891e-12, 12.4337e-12), rail, row("E", 5e-12, 5e-12)],
+            ..passing.clone()
+        };
+        let unread = CellOutcome { cell: "nokit".into(), rows: Vec::new(), problem: Some("reading record nokit.json".into()), ..passing.clone() };
+        let outcomes = [passing, failing, unread];
+        let report = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes, None, Path::new("build/reports/rows.csv"));
+
+        let summary = |cell: &str| report.lines().find(|line| line.starts_with(&format!("| {cell} "))).unwrap().to_string();
+        let fields = |line: String| line.trim_matches('|').split('|').map(|field| field.trim().to_string()).collect::<Vec<_>>();
+        assert_eq!(fields(summary("demo_pass")), ["demo_pass", "2", "B", "40.8000", "40.0000", "+2.00", "0.40", "0", "pass"]);
+        assert_eq!(fields(summary("demo_fail")), ["demo_fail", "3", "C", "23.8910", "12.4337", "+92.15", "11.46", "2", "fail"]);
+        assert_eq!(fields(summary("nokit"))[2..], ["none", "none", "none", "none", "none", "0", "fail"]);
+        assert!(report.contains("is written to `build/reports/rows.csv` by the same run"), "{report}");
+        assert!(report.contains("That file is not committed."), "{report}");
+
+        // failing states stay in the report with their figures, passing ones leave it
+        assert!(report.contains("| demo_fail | C    | 23.8910    | 12.4337   | +92.15  | 1.0000   |"), "{report}");
+        assert!(report.contains("- demo_fail C: total 23.8910 pW against 12.4337 pW (bound 1.0000 pW)\n"), "{report}");
+        assert!(report.contains("- demo_fail D: VGND 3000.00 fA against 2000.00 fA (bound 100.00 fA)\n"), "{report}");
+        assert!(!report.contains("| demo_fail | E ") && !report.contains("| demo_pass | A "), "{report}");
+        assert!(report.contains("nokit was not compared, so it fails.") && report.contains("reading record nokit.json"), "{report}");
+
+        let lines = state_lines(&outcomes);
+        assert_eq!(lines.len(), 5);
+        assert_eq!(lines[0], ["demo_pass", "A", "10.0000", "10.0000", "+0.00", "1.0000", "VPWR +0.00", "1.800", "pass"]);
+        assert_eq!(lines[3][..2], ["demo_fail", "D"]);
+        assert_eq!(lines[3][6], "VGND +50.00");
+        assert_eq!(lines[3][8], "fail");
+        assert!(lines.iter().all(|line| line.len() == STATE_HEADINGS.len()));
+
+        let clean = render("alder-leak direct-runs", "ngspice-45", &setup, &outcomes[..1], None, Path::new("rows.csv"));
+        assert!(clean.ends_with("## 3. Failing states\n\nEvery state of every cell passes.\n"), "{clean}");
     }
 
     #[test]
@@ -720,6 +804,7 @@ mod tests {
             liberty_dir: None,
             scenario: Some("demo.toml".into()),
             report: "report.md".into(),
+            csv: "build/reports/report.csv".into(),
             run_dir: "build/direct".into(),
             jobs: 1,
             kit: KitArgs { netlist: None, models: None, section: "tt".into() },

@@ -73,6 +73,136 @@ pub fn percent(fraction: f64) -> String {
     format!("{:+.2}", fraction * 100.0)
 }
 
+// ----------------------------------------------------------------------
+// CSV
+// ----------------------------------------------------------------------
+
+/// One CSV field, quoted where it holds a comma, a quote or a line break.
+fn field(text: &str) -> String {
+    if text.contains([',', '"', '\n', '\r']) {
+        format!("\"{}\"", text.replace('"', "\"\""))
+    } else {
+        text.to_string()
+    }
+}
+
+/// CSV text of one heading line and one line a row, every row as wide as the headings.
+pub fn csv(headings: &[&str], rows: &[Vec<String>]) -> Result<String> {
+    let mut text = headings.iter().map(|heading| field(heading)).collect::<Vec<_>>().join(",") + "\n";
+    for (index, row) in rows.iter().enumerate() {
+        if row.len() != headings.len() {
+            bail!("CSV row {} has {} fields for {} headings", index + 1, row.len(), headings.len());
+        }
+        text += &row.iter().map(|cell| field(cell)).collect::<Vec<_>>().join(",");
+        text.push('\n');
+    }
+    Ok(text)
+}
+
+/// Writes a CSV file, making its folder first.
+pub fn write_csv(path: &Path, headings: &[&str], rows: &[Vec<String>]) -> Result<()> {
+    let text = csv(headings, rows).with_context(|| format!("writing {}", path.display()))?;
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    crate::edit::write_atomic(path, &text)
+}
+
+/// A CSV file read back: its headings and its rows, each as wide as the headings.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CsvTable {
+    pub headings: Vec<String>,
+    pub rows: Vec<Vec<String>>,
+}
+
+impl CsvTable {
+    pub fn column(&self, heading: &str) -> Result<usize> {
+        self.headings
+            .iter()
+            .position(|known| known == heading)
+            .with_context(|| format!("CSV has no column {heading}"))
+    }
+
+    /// The rows whose `heading` field is `value`.
+    pub fn rows_where(&self, heading: &str, value: &str) -> Result<Vec<&Vec<String>>> {
+        let column = self.column(heading)?;
+        Ok(self.rows.iter().filter(|row| row[column] == value).collect())
+    }
+}
+
+/// Splits CSV text into lines of fields. An open quote at the end, text after a closing quote
+/// or a row of another width fails.
+pub fn parse_csv(text: &str) -> Result<CsvTable> {
+    let mut lines: Vec<Vec<String>> = Vec::new();
+    let mut fields: Vec<String> = Vec::new();
+    let mut current = String::new();
+    let mut quoted = false;
+    let mut closed = false;
+    let mut line = 1;
+    let mut characters = text.chars().peekable();
+    while let Some(character) = characters.next() {
+        if quoted {
+            match character {
+                '"' if characters.peek() == Some(&'"') => {
+                    characters.next();
+                    current.push('"');
+                }
+                '"' => {
+                    quoted = false;
+                    closed = true;
+                }
+                '\n' => {
+                    line += 1;
+                    current.push(character);
+                }
+                _ => current.push(character),
+            }
+            continue;
+        }
+        match character {
+            '"' if current.is_empty() && !closed => quoted = true,
+            ',' => {
+                fields.push(std::mem::take(&mut current));
+                closed = false;
+            }
+            '\r' if characters.peek() == Some(&'\n') => {}
+            '\n' => {
+                fields.push(std::mem::take(&mut current));
+                lines.push(std::mem::take(&mut fields));
+                closed = false;
+                line += 1;
+            }
+            _ if closed => bail!("CSV line {line}: text after a closing quote"),
+            '"' => bail!("CSV line {line}: quote inside an unquoted field"),
+            _ => current.push(character),
+        }
+    }
+    if quoted {
+        bail!("CSV line {line}: quoted field not closed");
+    }
+    if !current.is_empty() || !fields.is_empty() || closed {
+        fields.push(current);
+        lines.push(fields);
+    }
+
+    let mut lines = lines.into_iter();
+    let Some(headings) = lines.next() else { bail!("CSV holds no heading line") };
+    let mut rows = Vec::new();
+    for (index, row) in lines.enumerate() {
+        if row.len() != headings.len() {
+            bail!("CSV row {} has {} fields for {} headings", index + 1, row.len(), headings.len());
+        }
+        rows.push(row);
+    }
+    Ok(CsvTable { headings, rows })
+}
+
+/// A CSV file read and split.
+pub fn read_csv(path: &Path) -> Result<CsvTable> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_csv(&text).with_context(|| format!("in {}", path.display()))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -83,6 +213,40 @@ mod tests {
         let widths: Vec<usize> = text.lines().map(str::len).collect();
         assert!(widths.iter().all(|width| *width == widths[0]), "{text}");
         assert!(text.starts_with("| when     | pW    |\n| -------- | ----- |\n"), "{text}");
+    }
+
+    #[test]
+    fn csv_quotes_and_reads_back() {
+        let rows = vec![
+            vec!["demo".to_string(), "A|B".to_string(), "1.5".to_string()],
+            vec!["demo".to_string(), "x, \"y\"".to_string(), String::new()],
+        ];
+        let text = csv(&["cell", "when", "pW"], &rows).unwrap();
+        assert_eq!(text, "cell,when,pW\ndemo,A|B,1.5\ndemo,\"x, \"\"y\"\"\",\n");
+        let table = parse_csv(&text).unwrap();
+        assert_eq!(table.headings, ["cell", "when", "pW"]);
+        assert_eq!(table.rows, rows);
+        assert_eq!(table.rows_where("when", "A|B").unwrap().len(), 1);
+        assert!(table.column("nokit").unwrap_err().to_string().contains("no column nokit"));
+        assert_eq!(parse_csv("a,b\r\n1,2").unwrap().rows, [vec!["1".to_string(), "2".to_string()]]);
+    }
+
+    #[test]
+    fn csv_row_of_another_width_fails() {
+        let error = csv(&["cell", "when"], &[vec!["demo".into()]]).unwrap_err();
+        assert!(error.to_string().contains("row 1 has 1 fields for 2 headings"), "{error}");
+        let error = parse_csv("cell,when\ndemo,A\ndemo,B,C\n").unwrap_err();
+        assert!(error.to_string().contains("row 2 has 3 fields for 2 headings"), "{error}");
+    }
+
+    #[test]
+    fn garbled_or_empty_csv_fails() {
+        assert!(parse_csv("").unwrap_err().to_string().contains("no heading line"));
+        assert!(parse_csv("a,b\n\"1,2\n").unwrap_err().to_string().contains("not closed"));
+        assert!(parse_csv("a,b\n\"1\"x,2\n").unwrap_err().to_string().contains("after a closing quote"));
+        assert!(parse_csv("a,b\n1\"x,2\n").unwrap_err().to_string().contains("quote inside"));
+        let error = read_csv(Path::new("tests/cases/report/nokit.csv")).unwrap_err();
+        assert!(format!("{error:#}").contains("reading tests/cases/report/nokit.csv"), "{error:#}");
     }
 
     #[test]

@@ -10,7 +10,7 @@ use anyhow::{bail, Context, Result};
 
 use super::direct_runs::liberty_for;
 use super::states::{self, State};
-use super::text::{picowatts, shown, table};
+use super::text::{picowatts, shown, table, write_csv};
 use super::direct::{KitArgs, Probe};
 use super::direct_wpe;
 use super::histogram::{self, Histogram};
@@ -46,6 +46,9 @@ pub struct Args {
     /// Report to write
     #[arg(long)]
     pub report: PathBuf,
+    /// CSV file of the state rows, one line a state of every cell (build/reports/NAME.csv)
+    #[arg(long)]
+    pub csv: PathBuf,
     /// Picture of the two ratio histograms to write
     #[arg(long)]
     pub svg: PathBuf,
@@ -145,12 +148,59 @@ impl Rails {
         self.vgnd - self.vpb
     }
 
+    /// Allowed difference of the two channel figures, 1 % of the larger or 1 fA.
+    pub fn balance_bound(&self) -> f64 {
+        (BALANCE_SHARE * self.channel().abs().max(self.channel_from_ground().abs())).max(BALANCE_FLOOR_A)
+    }
+
     /// Both channel figures within 1 % or 1 fA.
     pub fn balanced(&self) -> bool {
-        let (upper, lower) = (self.channel(), self.channel_from_ground());
-        let bound = (BALANCE_SHARE * upper.abs().max(lower.abs())).max(BALANCE_FLOOR_A);
-        (upper - lower).abs() <= bound
+        (self.channel() - self.channel_from_ground()).abs() <= self.balance_bound()
     }
+
+    /// Difference of the two channel figures over its bound; above 1 does not balance.
+    pub fn balance_load(&self) -> f64 {
+        (self.channel() - self.channel_from_ground()).abs() / self.balance_bound()
+    }
+}
+
+/// The channel balance of one state at nominal or under the scenario.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Balance {
+    pub when: String,
+    /// nominal or scenario
+    pub side: &'static str,
+    pub rails: Rails,
+}
+
+impl Balance {
+    /// Both figures with their bound, in fA.
+    pub fn figures(&self) -> String {
+        format!(
+            "{} channel {} fA from VPWR against {} fA from VGND (bound {} fA)",
+            self.side,
+            femtoamperes(self.rails.channel()),
+            femtoamperes(self.rails.channel_from_ground()),
+            femtoamperes(self.rails.balance_bound())
+        )
+    }
+}
+
+/// Every balance of a cell's states, nominal before scenario in each state.
+fn balances(rows: &[StateRow]) -> impl Iterator<Item = Balance> + '_ {
+    rows.iter().flat_map(|row| {
+        [("nominal", row.nominal), ("scenario", row.shifted)]
+            .map(|(side, rails)| Balance { when: row.when.clone(), side, rails })
+    })
+}
+
+/// The balance furthest out relative to its bound. The comparison is strict, so an equal
+/// load keeps the earlier state.
+pub fn worst_balance(rows: &[StateRow]) -> Option<Balance> {
+    balances(rows).fold(None, |worst: Option<Balance>, balance| match worst {
+        Some(known) if known.rails.balance_load() >= balance.rails.balance_load() => Some(known),
+        _ => Some(balance),
+    })
 }
 
 // ----------------------------------------------------------------------
@@ -350,6 +400,57 @@ fn unbalanced(cells: &[CellRows]) -> Vec<String> {
         .collect()
 }
 
+/// Each balance that fails, as CELL WHEN: its figures.
+pub fn unbalanced_figures(cells: &[CellRows]) -> Vec<String> {
+    cells
+        .iter()
+        .flat_map(|cell| {
+            balances(&cell.rows)
+                .filter(|balance| !balance.rails.balanced())
+                .map(move |balance| format!("{} {}: {}", cell.cell, balance.when, balance.figures()))
+        })
+        .collect()
+}
+
+/// Columns of the CSV file.
+pub const STATE_HEADINGS: [&str; 11] = [
+    "cell",
+    "when",
+    "nominal pW",
+    "scenario pW",
+    "total ratio",
+    "nominal channel fA",
+    "scenario channel fA",
+    "channel ratio",
+    "I(VGND) ratio",
+    "scenario I(VPB) fA",
+    "balanced",
+];
+
+/// Every state of every cell, in the order of the records.
+pub fn state_lines(cells: &[CellRows]) -> Vec<Vec<String>> {
+    cells
+        .iter()
+        .flat_map(|cell| {
+            cell.rows.iter().map(|row| {
+                vec![
+                    cell.cell.clone(),
+                    row.when.clone(),
+                    picowatts(row.nominal_w),
+                    picowatts(row.shifted_w),
+                    ratio(row.total_ratio()),
+                    femtoamperes(row.nominal.channel()),
+                    femtoamperes(row.shifted.channel()),
+                    ratio(row.channel_ratio()),
+                    ratio(row.ground_ratio()),
+                    femtoamperes(row.shifted.vpb),
+                    if row.balanced() { "yes".into() } else { "no".into() },
+                ]
+            })
+        })
+        .collect()
+}
+
 /// What the report leads with: each cell's extremes and the two histograms over every state.
 pub struct Overview {
     pub summaries: Vec<CellSummary>,
@@ -387,6 +488,7 @@ pub fn render(
     cells: &[CellRows],
     second: Option<&SecondRun>,
     overview: &Overview,
+    csv: &Path,
 ) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "Generated by `alder-leak wpe-report`. Run `{command}`.\n");
@@ -449,7 +551,14 @@ its kit median is the one of reports/kit_leakage.md.\n",
     text += &leakage_summary::render(&overview.summaries);
     text.push('\n');
     if !outside.is_empty() {
-        let _ = writeln!(text, "Outside the written libraries: {}.", outside.join(", "));
+        let _ = writeln!(
+            text,
+            "Outside the written libraries: {}. The merged library `{}` does not hold these cells, so their figures \
+lie outside the written libraries. A sequential cell is left out when its nominal leakage misses the kit \
+(reports/kit_leakage.md), and a support cell joins with its timing tables.",
+            outside.join(", "),
+            shown(library)
+        );
     }
     let unbalanced = unbalanced(cells);
     if unbalanced.is_empty() {
@@ -486,61 +595,67 @@ shifts, so its leakage replay does not see the shift. The direct runs under the 
 on inv_1 stand in for it.\n"
     );
 
-    for (index, cell) in cells.iter().enumerate() {
-        let _ = writeln!(text, "## {}. {}\n", index + 4, cell.cell);
-        if !cell.held {
-            let _ = writeln!(
-                text,
-                "The merged library `{}` does not hold this cell, so its figures lie outside the written libraries. \
-A sequential cell is left out when its nominal leakage misses the kit (reports/kit_leakage.md), and a support \
-cell joins with its timing tables.\n",
-                shown(library)
-            );
+    // one line a cell
+    let _ = writeln!(text, "## 4. States\n");
+    let _ = writeln!(
+        text,
+        "The row of every state is written to `{}` by the same run, with the cell, the nominal and scenario power, \
+the total ratio, the channel current at nominal and under the scenario in fA, the channel ratio, the I(VGND) ratio, \
+the scenario's I(VPB) in fA and whether the channel current balances. That file is not committed.\n",
+        shown(csv)
+    );
+    let _ = writeln!(
+        text,
+        "The channel balance of each cell is given in the following table. A cell's worst balance is the state, \
+at nominal or under the scenario, whose two channel figures lie furthest apart relative to their bound, and its \
+load is that difference over the bound. Currents are in fA.\n"
+    );
+    let rows: Vec<Vec<String>> = cells
+        .iter()
+        .map(|cell| {
+            let worst = worst_balance(&cell.rows);
+            let figure = |value: &dyn Fn(&Balance) -> String| worst.as_ref().map(value).unwrap_or_else(|| "none".into());
+            let failing = cell.rows.iter().filter(|row| !row.balanced()).count();
+            vec![
+                cell.cell.clone(),
+                cell.rows.len().to_string(),
+                figure(&|balance| balance.when.clone()),
+                figure(&|balance| balance.side.to_string()),
+                figure(&|balance| femtoamperes(balance.rails.channel())),
+                figure(&|balance| femtoamperes(balance.rails.channel_from_ground())),
+                figure(&|balance| femtoamperes(balance.rails.balance_bound())),
+                figure(&|balance| format!("{:.2}", balance.rails.balance_load())),
+                failing.to_string(),
+                if failing == 0 && !cell.rows.is_empty() { "pass".into() } else { "fail".into() },
+            ]
+        })
+        .collect();
+    text += &table(
+        &[
+            "cell",
+            "states",
+            "worst balance",
+            "case",
+            "from VPWR",
+            "from VGND",
+            "bound",
+            "load",
+            "unbalanced states",
+            "result",
+        ],
+        &rows,
+    );
+    text.push('\n');
+    let failing = unbalanced_figures(cells);
+    if !failing.is_empty() {
+        text += "The following states do not balance.\n\n";
+        for line in &failing {
+            let _ = writeln!(text, "- {line}");
         }
-        let _ = writeln!(
-            text,
-            "The states of `{}` compare with `{}` and `{}` as follows. Currents are in fA.\n",
-            shown(&cell.record),
-            shown(&cell.nominal_liberty),
-            shown(&cell.liberty)
-        );
-        let rows: Vec<Vec<String>> = cell
-            .rows
-            .iter()
-            .map(|row| {
-                vec![
-                    row.when.clone(),
-                    picowatts(row.nominal_w),
-                    picowatts(row.shifted_w),
-                    ratio(row.total_ratio()),
-                    femtoamperes(row.nominal.channel()),
-                    femtoamperes(row.shifted.channel()),
-                    ratio(row.channel_ratio()),
-                    ratio(row.ground_ratio()),
-                    femtoamperes(row.shifted.vpb),
-                    if row.balanced() { "yes".into() } else { "no".into() },
-                ]
-            })
-            .collect();
-        text += &table(
-            &[
-                "when",
-                "nominal pW",
-                "scenario pW",
-                "total ratio",
-                "nominal channel",
-                "scenario channel",
-                "channel ratio",
-                "I(VGND) ratio",
-                "scenario I(VPB)",
-                "balanced",
-            ],
-            &rows,
-        );
         text.push('\n');
     }
 
-    let _ = writeln!(text, "## {}. One polarity shifted\n", cells.len() + 4);
+    let _ = writeln!(text, "## 5. One polarity shifted\n");
     match second {
         Some(second) => {
             let _ = writeln!(
@@ -579,6 +694,7 @@ pub fn command_line(args: &Args) -> String {
     words.push(format!("--nominal-liberty-dir {}", args.nominal_liberty_dir.display()));
     words.push(format!("--library {}", args.library.display()));
     words.push(format!("--report {}", args.report.display()));
+    words.push(format!("--csv {}", args.csv.display()));
     words.push(format!("--svg {}", args.svg.display()));
     words.extend(args.kit_lists.iter().map(|path| format!("--kit-list {}", path.display())));
     if let Some(target) = &args.one_polarity {
@@ -604,13 +720,14 @@ pub fn run(args: Args) -> Result<()> {
         Some(target) => Some(second_run(&args, &scenario, &cells, target)?),
         None => None,
     };
-    let text = render(&command_line(&args), &scenario, &args.library, &cells, second.as_ref(), &overview);
+    let text = render(&command_line(&args), &scenario, &args.library, &cells, second.as_ref(), &overview, &args.csv);
     let drawing = histogram::svg(&[&overview.total, &overview.channel], &format!("Leakage ratios under scenario {}", scenario.name))?;
     let picture = format!("<!-- Generated by alder-leak wpe-report with {}, whose first line names the run -->\n{drawing}", shown(&args.report));
 
     // the summary read back from the text against the written libraries
     let names: Vec<String> = cells.iter().map(|cell| cell.cell.clone()).collect();
     let problems = crate::verify::summary_values::check(&text, &names, &args.liberty_dir)?;
+    write_csv(&args.csv, &STATE_HEADINGS, &state_lines(&cells))?;
     crate::edit::write_atomic(&args.report, &text)?;
     crate::edit::write_atomic(&args.svg, &picture)?;
 
@@ -651,7 +768,11 @@ pub fn run(args: Args) -> Result<()> {
     }
     println!("{}: summary of {} cells matches the written libraries", scenario.name, names.len());
     if !unbalanced.is_empty() {
-        bail!("channel current does not balance within 1 % or 1 fA in {}", unbalanced.join(", "));
+        bail!(
+            "channel current does not balance within 1 % or 1 fA in {}:\n  {}",
+            unbalanced.join(", "),
+            unbalanced_figures(&cells).join("\n  ")
+        );
     }
     if let Some(second) = second.as_ref().filter(|second| !second.passes()) {
         bail!(
@@ -704,6 +825,73 @@ mod tests {
         assert!((row.vpb_share() - 0.980392).abs() < 1e-6);
         assert!((row.ground_ratio() - 1007.0 / 1010.0).abs() < 1e-12);
         assert!(row.balanced());
+    }
+
+    fn state(when: &str, nominal: Rails, shifted: Rails) -> StateRow {
+        StateRow { when: when.into(), nominal_w: 1.836e-12, shifted_w: 1.827e-12, nominal, shifted, vdd_v: 1.8 }
+    }
+
+    #[test]
+    fn worst_balance_in_either_order() {
+        let even = rails(20.0, 1000.0, 1010.0, 10.0);
+        // 0.5 fA apart at nominal, 0.8 fA apart under the scenario, both within 1 fA
+        let near = state("A", rails(20.5, 1000.0, 1010.0, 10.0), even);
+        let nearer = state("B", even, rails(15.8, 1000.0, 1007.0, 8.0));
+        assert_eq!(worst_balance(&[near.clone(), nearer.clone()]).unwrap().when, "B");
+        assert_eq!(worst_balance(&[nearer.clone(), near.clone()]).unwrap().when, "B");
+        let worst = worst_balance(&[near.clone(), nearer.clone()]).unwrap();
+        assert_eq!(worst.side, "scenario");
+        assert!((worst.rails.balance_load() - 0.8).abs() < 1e-9);
+
+        // the same state's nominal side against its scenario side
+        let sides = state("C", rails(21.0, 1000.0, 1010.0, 10.0), rails(15.3, 1000.0, 1007.0, 8.0));
+        assert_eq!(worst_balance(std::slice::from_ref(&sides)).unwrap().side, "nominal");
+        let sides = state("C", rails(20.3, 1000.0, 1010.0, 10.0), rails(16.0, 1000.0, 1007.0, 8.0));
+        assert_eq!(worst_balance(std::slice::from_ref(&sides)).unwrap().side, "scenario");
+
+        // equal loads keep the earlier state
+        let twin = state("D", rails(20.5, 1000.0, 1010.0, 10.0), even);
+        assert_eq!(worst_balance(&[near.clone(), twin.clone()]).unwrap().when, "A");
+        assert_eq!(worst_balance(&[twin, near]).unwrap().when, "D");
+        assert!(worst_balance(&[]).is_none());
+    }
+
+    #[test]
+    fn report_keeps_a_line_a_cell_and_every_unbalanced_state() {
+        let even = rails(20.0, 1000.0, 1010.0, 10.0);
+        let cell = |name: &str, rows: Vec<StateRow>| CellRows {
+            cell: name.into(),
+            record: PathBuf::from(format!("{name}.json")),
+            liberty: PathBuf::from(format!("{name}.lib")),
+            nominal_liberty: PathBuf::from(format!("{name}_nominal.lib")),
+            rows,
+            held: true,
+        };
+        // 15 - 8 = 7 fA from VPWR against 1009 - 1000 = 9 fA from VGND
+        let cells = [
+            cell("demo_even", vec![state("A", even, even), state("B", even, rails(15.0, 1000.0, 1007.0, 8.0))]),
+            cell("demo_odd", vec![state("A", even, even), state("C", even, rails(15.0, 1000.0, 1009.0, 8.0))]),
+        ];
+        let scenario = Scenario::parse(
+            "name = \"demo\"\ndescription = \"Constructed for a test.\"\n[device.sky130_fd_pr__nfet_01v8]\n\
+             kvth0we = 0.004\nweb = 20.0\nwec = 300.0\n[cell.demo_even.nmos]\nsca = 1.0\nscb = 0.0\nscc = 0.0\n",
+            Path::new("demo.toml"),
+        )
+        .unwrap();
+        let overview = overview(&cells, &BTreeMap::new(), Path::new("demo.svg")).unwrap();
+        let text = render("alder-leak wpe-report", &scenario, Path::new("merged.lib"), &cells, None, &overview, Path::new("build/reports/rows.csv"));
+
+        assert!(text.contains("| demo_even | 2      | A             | nominal  | 10.000    | 10.000    | 1.000 | 0.00 | 0                 | pass   |"), "{text}");
+        assert!(text.contains("| demo_odd  | 2      | C             | scenario | 7.000     | 9.000     | 1.000 | 2.00 | 1                 | fail   |"), "{text}");
+        assert!(text.contains("- demo_odd C: scenario channel 7.000 fA from VPWR against 9.000 fA from VGND (bound 1.000 fA)\n"), "{text}");
+        assert!(text.contains("is written to `build/reports/rows.csv` by the same run") && text.contains("That file is not committed."), "{text}");
+        assert!(!text.contains("| when "), "state rows left in the report:\n{text}");
+
+        let lines = state_lines(&cells);
+        assert_eq!(lines.len(), 4);
+        assert!(lines.iter().all(|line| line.len() == STATE_HEADINGS.len()));
+        assert_eq!(lines[3], ["demo_odd", "C", "1.8360", "1.8270", "0.9951", "10.000", "7.000", "0.7000", "0.9990", "1000.000", "no"]);
+        assert_eq!(unbalanced_figures(&cells).len(), 1);
     }
 
     #[test]

@@ -9,6 +9,7 @@ use std::process::Output;
 
 use alder_leak::liberty::ast::Group;
 use alder_leak::liberty::{compare, parser, writer};
+use alder_leak::report::text::{read_csv, CsvTable};
 
 pub const CASES: &str = "tests/cases/report";
 
@@ -33,6 +34,24 @@ pub fn report_row(report: &str, first: &str) -> Vec<String> {
         .find(|line| line.starts_with(&format!("| {first} ")))
         .unwrap_or_else(|| panic!("no row for {first} in:\n{report}"));
     line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect()
+}
+
+/// A CSV file written by a report, its headings checked against `headings`.
+pub fn state_csv(path: &Path, headings: &[&str]) -> CsvTable {
+    let table = read_csv(path).unwrap_or_else(|error| panic!("{error:#}"));
+    assert_eq!(table.headings, headings, "{}", path.display());
+    table
+}
+
+/// The one CSV row of `cell` and `when`.
+pub fn csv_row(table: &CsvTable, cell: &str, when: &str) -> Vec<String> {
+    let rows: Vec<&Vec<String>> = table
+        .rows
+        .iter()
+        .filter(|row| row[0] == cell && row[1] == when)
+        .collect();
+    assert_eq!(rows.len(), 1, "{cell} {when} in {:?}", table.rows);
+    rows[0].clone()
 }
 
 pub fn read(path: PathBuf) -> String {

@@ -3,8 +3,9 @@
 alder-leak is a Liberty toolkit for reliability work on sky130_fd_sc_hd. It parses, edits and
 writes Liberty, and it characterises the state-dependent leakage of sequential cells in
 libngspice, so that each stored state of a flip-flop or latch gets its own `leakage_power` group,
-at nominal and under well edge proximity (WPE) scenarios. Later releases add clock-to-Q and hold
-timing.
+at nominal and under well edge proximity (WPE) scenarios. Four support cells carry NLDM delay,
+slew and internal power tables of its own runs, so that the written libraries map logic and time
+paths. Later releases add clock-to-Q and hold timing.
 
 ## 1. Set-up
 
@@ -30,7 +31,8 @@ The following tools must be on the machine.
 | ngspice 45 with libngspice, pkg-config | characterisation (shared library) and direct runs (`ngspice -b`) |
 | signoff | the project's sign-off, `signoff run signoff/alder_leak.toml` for nominal and `signoff/alder_leak_wpe.toml` for each scenario |
 | OpenSTA (`sta`) | reads every written library state by state (`opensta-states`) and compares scaled libraries (`opensta-compare`); also used by signoff |
-| Yosys | reads the written libraries inside signoff; peer tool of `make bench` |
+| Yosys | maps the counter of `synth/` onto the nominal library (`yosys-counter`); reads the written libraries inside signoff; peer tool of `make bench` |
+| Icarus Verilog (`iverilog`, `vvp`) | simulates the mapped counter on the kit's Verilog models, read in place |
 | patch, bash, GNU time | signoff's planted faults; `make bench` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -83,10 +85,21 @@ __dlclkp_1 (an integrated clock gate, modelled by its `statetable`) and __dfxtp_
 library and decides which cells the merged libraries hold, and `alder-leak merge` joins them for
 nominal and for each scenario. In `make test` dfrtp_1, dlxtp_1 and dlclkp_1 pass, and sdfxtp_1
 (median 71.6 %), edfxtp_1 (57.1 %) and dfxtp_4 (137.2 %) miss the bound, so they are left out of
-every written library and stand in `signoff/pending` with their medians. inv_1 is characterised for leakage as a support cell. Its kit median misses the bound,
-so its `leakage_power` groups are left out and listed, and it joins the written libraries with
-its timing tables in a later release. The kit comparison and its rules are given in "alder-leak
-kit leakage comparison".
+every written library and stand in `signoff/pending` with their medians. The kit comparison and
+its rules are given in "alder-leak kit leakage comparison".
+
+Four support cells without storage, sky130_fd_sc_hd__inv_1, __buf_1, __nand2_1 and __nor2_1,
+join every written library with NLDM tables, so that Yosys's `abc` can map logic onto it and
+OpenSTA can time paths through it. `alder-leak timing` measures `cell_rise`, `cell_fall`,
+`rise_transition`, `fall_transition`, `rise_power` and `fall_power` of every arc on the extracted
+netlist, in one libngspice process a cell, with 13 loaded instances in one transient a row.
+Nominal starts from the kit's index and gains points between grid points where a look-up misses
+its own run by more than 5 % or 2 ps, at most 12 an axis, and each scenario is measured on the
+nominal's grid. The method is given in "alder-leak support-cell timing". A support cell's leakage
+is judged like any other's, and where its kit median misses the bound, merge leaves its
+`leakage_power` groups and `cell_leakage_power` out of the merged libraries and the cell keeps its
+timing. In `make test` all four miss (inv_1 44.4 %, buf_1 136.3 %, nand2_1 25.4 %, nor2_1
+64.7 %), so each stands in `signoff/pending` as `left_out:leakage:CELL`.
 
 The three shipped scenarios are constructed, because no open kit ships WPE parameters.
 `wpe_equal` shifts both polarities of inv_1 by about 15 mV, `wpe_p2` gives its pMOS twice the
@@ -104,7 +117,7 @@ edit operations".
 | command | does |
 |---|---|
 | `alder-leak subset LIB --cells NAME,... --output FILE` | keeps the header and the named cells (names or globs) |
-| `alder-leak merge --name NAME --output FILE LIB...` | joins libraries split by cell; headers must agree |
+| `alder-leak merge --name NAME --output FILE [--leakage-left-out LIST] LIB...` | joins libraries split by cell; headers must agree, table templates are joined, and listed support cells lose their leakage groups |
 | `alder-leak scale LIB --time-unit 1ps --capacitive-load-unit 1ff --leakage-power-unit 1pW --output FILE` | converts units, table indices and `internal_power` energy included |
 | `alder-leak replace-leakage --target LIB --source LIB --output FILE` | puts the source's `leakage_power` groups and `cell_leakage_power` into the target, in the target's unit |
 
@@ -117,9 +130,10 @@ edit operations".
 | unit tests | `cargo test`: parser, writer and round trip over every installed corner, a fuzz test of the parser, edit operations with their hand conversions, state enumeration, settle rule, scenario files and their generator, the sign of the shift, the cache |
 | models | characterisation of the cells at nominal and under each scenario, and the kit comparison (`reports/kit_leakage.md`) |
 | direct runs | every state of every scenario against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`) |
-| hand check | one state a cell and the cell mean against the rail currents; one pin's charge on the extracted netlist against small-signal AC runs over its swing (`capacitance-check`, 5 %); dfrtp_1's D capacitance on the extracted netlist less the plain one against the sum of the capacitors on D (`wiring-check`, 20 %) |
+| hand check | one state a cell and the cell mean against the rail currents; one pin's charge on the extracted netlist against small-signal AC runs over its swing (`capacitance-check`, 5 %); dfrtp_1's D capacitance on the extracted netlist less the plain one against the sum of the capacitors on D (`wiring-check`, 20 %); inv_1's internal energy at its first slew and lightest load on both edges against an `ngspice -b` run of its own deck (`power-hand-check`, 5 % or 0.02 fJ) |
 | wpe hand check | inv_1's channel currents under each scenario against a second run with one device moved by 10 mV |
 | wpe reports | every state on the extracted netlist against its written plain value, nominal and under each scenario (`reports/leakage_extracted.md`); every state's nominal and scenario power, histograms of the total and channel ratios, each cell's highest and lowest state read back from the written one-cell libraries, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md` and `.svg`) |
+| support timing | every support-cell arc's grid and worst between-point error, failing where a point still misses with its axis at the cap (`reports/support_timing.md`); the support cells' tables and their WPE shifts at a grid point and two points between grid points of every arc against `ngspice -b` runs of their own deck with the shifts applied by ngspice's expressions, value within 5 % or 2 ps and shift at the grid point within 10 % or 0.5 ps (`reports/direct_timing.md`); a 4-bit counter mapped by Yosys with `dfflibmap` and `abc` onto the nominal library, every cell from it and the flops as dfrtp_1, counting and resetting in Icarus (`reports/counter.md`); three fixed support-cell paths timed in OpenSTA against whole-path and stage-wise `ngspice -b` runs on the extracted netlists (`reports/timed_paths.md`) |
 | opensta states | OpenSTA reads each written library with no warning, and an instance held in each state reads that state's value within 0.1 %; the scaled library and the kit's tt library with our leakage put in (from 1nW, 1pW and 1uW sources) read the merged library's values |
 | opensta compare | the kit's tt library and its copy scaled to ps, fF and pW give the same path timing and power split on a flop-to-flop path, within one unit of the last printed digit |
 | signoff | `signoff run signoff/alder_leak.toml`, planted faults included, and `signoff run signoff/alder_leak_wpe.toml -D scenario=NAME` for each scenario |
@@ -128,15 +142,22 @@ Both signoff configurations set `parasitics = "c"`, so signoff replays every lib
 layout extracted with capacitance, the netlist of the pin capacitance. Its leakage replay then
 compares plain-netlist leakage with extracted runs inside its factor of 1.35. signoff replays a
 scenario library without per-transistor shifts, so its leakage replay does not see the shift. The direct runs and the WPE hand check stand
-in for it. A shift moves each state's total by about 1 %, because most of it is VPB current that
+in for it. Its replay of the support cells' rise arcs under wpe_p2 and wpe_p3 reads the pMOS
+shift as an error of 5 % to 10 %, which stands in `signoff/pending` with a reason starting
+"tool:", and the direct timing runs under the shifts stand in for it. A shift moves each state's total by about 1 %, because most of it is VPB current that
 a Vth shift does not move, so only the rail and channel currents show a wrong shift.
 
 ## 6. Reports
 
 `reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`,
-`reports/leakage_SCENARIO.md` with its picture `reports/leakage_SCENARIO.svg` and
-`reports/leakage_extracted.md` are written by `make test` and committed. Each names the command and run that made it, and each scenario report
-starts with the scenario's name and file hash.
+`reports/leakage_SCENARIO.md` with its picture `reports/leakage_SCENARIO.svg`,
+`reports/leakage_extracted.md`, `reports/support_timing.md`, `reports/direct_timing.md`,
+`reports/timed_paths.md` and `reports/counter.md` are written by `make test` and committed. Each names the command and run
+that made it, and each scenario report starts with the scenario's name and file hash. The direct
+runs, scenario and extracted-leakage reports give a row a cell and every failing state, and their
+state-by-state rows go to `build/reports/*.csv`, as do the point-by-point checks of the direct
+timing runs. These files are not committed, to keep the committed
+samples and reports under 300 KB (the architecture, section 14).
 
 The kit report gives, beside the kit comparison of every state, the drive-strength sweep of its
 measured reason (inv_1 to inv_16 in both input states, run by `kit-leakage` itself on the plain
@@ -157,5 +178,7 @@ least value of its one-cell library, or where a printed value differs from the w
 signoff fault `summary_swap` exchanges every cell's highest and lowest state in the summary, and
 this check then fails on the values.
 
-`lib/alder_leak_SCENARIO__tt_025C_1v80.lib` are committed copies of the merged libraries, and
-signoff checks that each equals the one just built.
+`lib/alder_leak_nominal__tt_025C_1v80.lib` is a committed copy of the merged nominal library,
+and signoff checks that it equals the one just built. With the support cells' tables each merged
+library is about 73 KB, so the scenario libraries are not committed and their sign-off has no
+rebuilt check. They are written by `make` to `build/lib/SCENARIO/`.
