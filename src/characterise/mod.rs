@@ -108,7 +108,7 @@ impl KitFiles {
     }
 }
 
-fn absolute(path: &Path) -> Result<PathBuf> {
+pub(crate) fn absolute(path: &Path) -> Result<PathBuf> {
     Ok(if path.is_absolute() { path.to_path_buf() } else { std::env::current_dir()?.join(path) })
 }
 
@@ -188,7 +188,7 @@ pub struct CachedCapacitance {
 
 /// The cached entry under `key`, none without a cache or an entry. A rejected entry is reported
 /// under `label` and run again.
-fn cached<T: serde::de::DeserializeOwned>(cache: Option<&Cache>, key: Option<&String>, label: &str) -> Result<Option<T>> {
+pub(crate) fn cached<T: serde::de::DeserializeOwned>(cache: Option<&Cache>, key: Option<&String>, label: &str) -> Result<Option<T>> {
     let (Some(cache), Some(key)) = (cache, key) else {
         return Ok(None);
     };
@@ -671,12 +671,7 @@ pub fn run(args: Args) -> Result<()> {
 
     // one session, its netlist loaded once
     let mut session = Session::start(&run_dir, SPICEINIT)?;
-    let version = session.command("version -s")?;
-    let ngspice = version
-        .iter()
-        .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
-        .with_context(|| format!("ngspice printed no version: {}", version.join(" | ")))?
-        .to_string();
+    let ngspice = session.version()?;
     let states = model.states()?;
 
     // each input pin's state for each edge, the same in every case

@@ -210,6 +210,16 @@ impl Session {
         Ok(lines)
     }
 
+    /// The ngspice version word (`ngspice-45`), as `version -s` prints it.
+    pub fn version(&mut self) -> Result<String> {
+        let printed = self.command("version -s")?;
+        printed
+            .iter()
+            .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
+            .map(str::to_string)
+            .ok_or_else(|| anyhow!("ngspice printed no version: {}", printed.join(" | ")))
+    }
+
     /// A real vector of the current plot; a missing or empty vector is an error.
     pub fn vector(&self, name: &str) -> Result<Vec<f64>> {
         self.alive()?;

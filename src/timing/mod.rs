@@ -8,14 +8,14 @@ pub mod table;
 pub mod waveform;
 
 use std::collections::{BTreeMap, HashMap};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::characterise::{self, cell::Cell, cell::Direction, library, KitFiles};
+use crate::characterise::{self, absolute, cached, cell::Cell, cell::Direction, library, KitFiles};
 use crate::liberty::{parser, typed, Group};
-use crate::spice::cache::{self, Cache, KeyParts, Lookup};
+use crate::spice::cache::{self, Cache, KeyParts};
 use crate::spice::{device_map, netlist, session::Session, template, SPICEINIT};
 use crate::wpe::scenario::Scenario;
 use crate::wpe::shift::{self, Applied, Shift};
@@ -410,20 +410,6 @@ struct Engine<'a> {
     set: bool,
     simulated: usize,
     cached: usize,
-}
-
-fn cached<T: serde::de::DeserializeOwned>(cache: Option<&Cache>, key: Option<&String>, label: &str) -> Result<Option<T>> {
-    let (Some(cache), Some(key)) = (cache, key) else {
-        return Ok(None);
-    };
-    Ok(match cache.get::<T>(key)? {
-        Lookup::Hit(entry) => Some(entry),
-        Lookup::Absent => None,
-        Lookup::Rejected(reason) => {
-            eprintln!("{label}: cache entry rejected, run again: {reason}");
-            None
-        }
-    })
 }
 
 impl Engine<'_> {
@@ -871,10 +857,6 @@ pub struct Units {
     pub energy_j: f64,
 }
 
-fn absolute(path: &Path) -> Result<PathBuf> {
-    Ok(if path.is_absolute() { path.to_path_buf() } else { std::env::current_dir()?.join(path) })
-}
-
 pub fn run(args: Args) -> Result<()> {
     let started = std::time::Instant::now();
     let kit = KitFiles::from_environment()?;
@@ -943,12 +925,7 @@ pub fn run(args: Args) -> Result<()> {
         None => None,
     };
     let mut session = Session::start(&args.run_dir, SPICEINIT)?;
-    let version = session.command("version -s")?;
-    let ngspice = version
-        .iter()
-        .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
-        .with_context(|| format!("ngspice printed no version: {}", version.join(" | ")))?
-        .to_string();
+    let ngspice = session.version()?;
     let mut engine = Engine {
         session,
         deck,

@@ -426,12 +426,7 @@ pub fn stage_part(folder: &Path) -> Result<()> {
     let plan: StagePlan = serde_json::from_str(&text).with_context(|| format!("parsing {}", plan_path.display()))?;
 
     let mut session = Session::start(folder, SPICEINIT)?;
-    let version = session.command("version -s")?;
-    let ngspice = version
-        .iter()
-        .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
-        .with_context(|| format!("ngspice printed no version: {}", version.join(" | ")))?
-        .to_string();
+    let ngspice = session.version()?;
     session.load(&plan.deck)?;
 
     let mut results: Vec<StageResult> = Vec::new();
