@@ -45,7 +45,9 @@ REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW
         wpe-reports extracted-report opensta-states opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
-all: $(LIBRARIES)
+# The two-input cells' timing takes longest, so it starts first
+all: $(BUILD)/timing/nominal/sky130_fd_sc_hd__nand2_1.json $(BUILD)/timing/nominal/sky130_fd_sc_hd__nor2_1.json \
+     $(LIBRARIES)
 
 # ----------------------------------------------------------------------
 # Tool

@@ -30,6 +30,7 @@ use waveform::Wave;
 // ----------------------------------------------------------------------
 
 /// Instances in the deck, one a load, so a row of up to this many loads is one transient.
+/// Thirteen holds the kit's seven loads with their six midpoints, and a grid axis at its cap.
 pub const INSTANCES: usize = 13;
 /// Quiet time before the first edge.
 pub const DELAY_S: f64 = 0.5e-9;

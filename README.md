@@ -92,7 +92,7 @@ Four support cells without storage, sky130_fd_sc_hd__inv_1, __buf_1, __nand2_1 a
 join every written library with NLDM tables, so that Yosys's `abc` can map logic onto it and
 OpenSTA can time paths through it. `alder-leak timing` measures `cell_rise`, `cell_fall`,
 `rise_transition`, `fall_transition`, `rise_power` and `fall_power` of every arc on the extracted
-netlist, in one libngspice process a cell, with 13 loaded instances in one transient a row.
+netlist, in one libngspice process a cell, with 13 loaded instances in one transient.
 Nominal starts from the kit's index and gains points between grid points where a look-up misses
 its own run by more than 5 % or 2 ps, at most 12 an axis, and each scenario is measured on the
 nominal's grid. The method is given in "alder-leak support-cell timing". A support cell's leakage
