@@ -25,6 +25,11 @@ input transition costs one transient. Between runs only the pulse and the load c
 altered, and under a scenario each instance's devices take their shifts through the device map.
 Each run is cached under a hash of the deck, the commands and every file ngspice opens.
 
+Each table names a template of its own size, ``delay_template_RxC`` or ``power_template_RxC``,
+and gives its own index. Yosys's ``abc`` (0.69) crashes on a template without an index and stops
+on a table whose size differs from its template's, so ``characterise`` writes into each library
+the templates of the sizes that its tables hold, and ``merge`` joins them.
+
 2. Arcs
 =======
 
@@ -65,8 +70,8 @@ the state after the edge times the window, less C V^2 of the load on an output r
 because a falling output discharges its load to ground and draws nothing from the supply for it.
 The leakage power of both states comes from an operating point. ``rise_power`` and
 ``fall_power`` are written in the header's derived energy unit (capacitive load unit times
-voltage unit squared, pJ for pF and V). A fall energy can be negative, because the drain
-junctions return charge to VPB, and it is written as measured.
+voltage unit squared, pJ for pF and V). A fall energy can be negative (inv_1 at 0.01 ns and
+0.5 fF: -0.567 fJ in ``make test``), and it is written as measured.
 
 4. Grid
 =======
