@@ -3,11 +3,18 @@
 # ----------------------------------------------------------------------
 
 SHELL    := /bin/bash
-JOBS     ?= 2
 CORNER   := tt_025C_1v80
-TOOL     := target/release/alder-leak
 BUILD    := build
 NOMINAL  := alder_leak_nominal__$(CORNER)
+
+# Every core that the process may use, without a -j of the user's; nproc honours an affinity
+# mask, so CI pinned to two cores runs two jobs
+JOBS     ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
+
+# The planted faults build the tool with PROFILE=fault (level 0, no incremental data)
+PROFILE  ?= release
+TOOL     := target/$(PROFILE)/alder-leak
 
 # Sequential cells, every one characterised in CI
 CELLS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
@@ -16,10 +23,13 @@ CELLS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__
 SUPPORT  := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CHARACTERISED := $(CELLS) $(SUPPORT)
 
-# WPE scenarios, each run after nominal in the same process
-SCENARIOS      := wpe_equal wpe_p2 wpe_p3
+# Cases: nominal and the WPE scenarios, each scenario run after nominal in the same process.
+# make builds every case; make test builds, checks and signs off the CI sample of TEST_CASES.
+ALL_SCENARIOS  := wpe_equal wpe_p2 wpe_p3
+CASES          ?= nominal $(ALL_SCENARIOS)
+TEST_CASES     := nominal wpe_p3
+SCENARIOS      := $(filter-out nominal,$(CASES))
 SCENARIO_FILES := $(SCENARIOS:%=scenarios/%.toml)
-CASES          := nominal $(SCENARIOS)
 CACHE          := $(BUILD)/cache
 
 RECORDS   := $(CHARACTERISED:%=$(BUILD)/records/nominal/%.json)
@@ -41,21 +51,33 @@ NOMINAL_SCALED := $(EDIT)/$(NOMINAL)_ps_ff_pw.lib
 REPLACED  := $(EDIT)/kit_tt_leakage_from_1nW.lib $(EDIT)/kit_tt_leakage_from_1pW.lib \
              $(EDIT)/kit_tt_leakage_from_1uW.lib
 
-.PHONY: all test unit models kit-leakage direct-runs hand-check capacitance-check wiring-check power-hand-check yosys-counter timing-report timed-paths direct-timing wpe-hand-check \
+.PHONY: all tool fault-tool budget test unit models kit-leakage direct-runs hand-check capacitance-check wiring-check power-hand-check yosys-counter timing-report timed-paths direct-timing wpe-hand-check \
         wpe-reports extracted-report opensta-states opensta-compare signoff bench clean
 .DELETE_ON_ERROR:
 
-# The two-input cells' timing takes longest, so it starts first
+ifeq ($(filter nominal,$(CASES)),)
+$(error CASES must hold nominal, got '$(CASES)')
+endif
+ifneq ($(filter-out $(ALL_SCENARIOS),$(SCENARIOS)),)
+$(error CASES names no scenario file: $(filter-out $(ALL_SCENARIOS),$(SCENARIOS)))
+endif
+
+# The two-input cells' timing takes longest, so it starts first. The scenario reports of the cases
+# outside the CI sample are written here, because make test writes those of its own cases.
+PRODUCT_ONLY := $(filter-out $(TEST_CASES),$(SCENARIOS))
+
 all: $(BUILD)/timing/nominal/sky130_fd_sc_hd__nand2_1.json $(BUILD)/timing/nominal/sky130_fd_sc_hd__nor2_1.json \
-     $(LIBRARIES)
+     $(LIBRARIES) $(PRODUCT_ONLY:%=reports/direct_runs_%.md) $(PRODUCT_ONLY:%=reports/leakage_%.md)
 
 # ----------------------------------------------------------------------
 # Tool
 # ----------------------------------------------------------------------
 
 $(TOOL): $(SOURCES)
-	cargo build --release --locked -j $(JOBS)
+	cargo build --profile $(PROFILE) --locked -j $(JOBS)
 	touch $@
+
+tool: $(TOOL)
 
 # ----------------------------------------------------------------------
 # Extracted netlists: the kit's layout extracted with capacitance by signoff
@@ -144,10 +166,18 @@ direct-runs-nominal: $(RECORDS)
 	    --report reports/direct_runs.md --csv $(BUILD)/reports/direct_runs.csv \
 	    --run-dir $(BUILD)/direct --jobs $(JOBS)
 
+define direct_runs_scenario
+	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$(1)/%.json) --scenario scenarios/$(1).toml \
+	    --liberty-dir $(BUILD)/cells/$(1) --report reports/direct_runs_$(1).md \
+	    --csv $(BUILD)/reports/direct_runs_$(1).csv --run-dir $(BUILD)/direct/$(1) --jobs $(2)
+endef
+
 direct-runs-%: $(RECORDS) scenarios/%.toml
-	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
-	    --liberty-dir $(BUILD)/cells/$* --report reports/direct_runs_$*.md \
-	    --csv $(BUILD)/reports/direct_runs_$*.csv --run-dir $(BUILD)/direct/$* --jobs $(JOBS)
+	$(call direct_runs_scenario,$*,$(JOBS))
+
+# In make these run beside other jobs, so each takes one
+reports/direct_runs_%.md: $(RECORDS) scenarios/%.toml
+	$(call direct_runs_scenario,$*,1)
 
 # Nominal direct runs of one cell, report under build, for the planted faults
 direct-nominal-%: $(BUILD)/records/nominal/%.json
@@ -206,12 +236,19 @@ wpe-hand-check-%: $(BUILD)/records/nominal/sky130_fd_sc_hd__inv_1.json $(BUILD)/
 wpe-reports: $(SCENARIOS:%=wpe-report-%)
 
 # Cells outside the libraries take their kit median from kit-leakage's lists
-wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
-	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$*/%.json) --scenario scenarios/$*.toml \
-	    --liberty-dir $(BUILD)/cells/$* --library $(BUILD)/lib/$*/alder_leak_$*__$(CORNER).lib \
-	    --report reports/leakage_$*.md --csv $(BUILD)/reports/leakage_$*.csv --svg reports/leakage_$*.svg \
+define wpe_report
+	$(TOOL) wpe-report $(CHARACTERISED:%=$(BUILD)/records/$(1)/%.json) --scenario scenarios/$(1).toml \
+	    --liberty-dir $(BUILD)/cells/$(1) --library $(BUILD)/lib/$(1)/alder_leak_$(1)__$(CORNER).lib \
+	    --report reports/leakage_$(1).md --csv $(BUILD)/reports/leakage_$(1).csv --svg reports/leakage_$(1).svg \
 	    --kit-list $(BUILD)/check/kit_leakage.failing --kit-list $(BUILD)/check/kit_leakage.left_out \
-	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$*
+	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$(1)
+endef
+
+wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
+	$(call wpe_report,$*)
+
+reports/leakage_%.md: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
+	$(call wpe_report,$*)
 
 # OpenSTA's path delays on the nominal library against whole-path and stage-wise ngspice runs
 # on the extracted netlists (design review findings 16 and 17)
@@ -292,38 +329,77 @@ opensta-compare: $(KIT_SCALED) sta/compare_libraries.tcl
 
 signoff: signoff-nominal $(SCENARIOS:%=signoff-%)
 
-signoff-nominal: $(LIBRARY)
-	signoff run signoff/alder_leak.toml
+# The nominal run's lines are kept, because the planted faults' time is read from them. Its
+# planted faults copy the project with the fault profile's first build in it.
+signoff-nominal: $(LIBRARY) fault-tool
+	@mkdir -p $(BUILD)/log
+	set -o pipefail; signoff run signoff/alder_leak.toml 2>&1 | tee $(BUILD)/log/signoff_nominal.log
 
 signoff-%: $(LIBRARIES)
 	signoff run signoff/alder_leak_wpe.toml -D scenario=$*
 
 # ----------------------------------------------------------------------
-# Test: every test and check, each stage timed
+# Test: every test and check on the CI sample, each stage timed
 # ----------------------------------------------------------------------
 
+# Every stage runs on the cases of TEST_CASES and prints its time against its line of the CI
+# budget (architecture, section 14). Nothing fails on time, because limits are set by count.
+# Stages whose commands start a job a core themselves (--jobs) run their targets one at a time.
+# Each stage line runs under make -n too (+), so a dry run lists every stage's commands.
+STAGES := $(BUILD)/test_stages.txt
+
 define stage
-	@start=$$(date +%s); echo "== stage $(1): started $$(date -u +%H:%M:%S)"; \
-	$(MAKE) -k --no-print-directory $(2); status=$$?; \
-	echo "== stage $(1): $$(( $$(date +%s) - start )) s wall, exit $$status"; exit $$status
+	+@start=$$(date +%s); echo "== stage $(1): started $$(date -u +%H:%M:%S)"; \
+	$(MAKE) -k --no-print-directory CASES="$(TEST_CASES)" $(3); status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); echo "$(2)|$(1)|$$seconds" >> $(STAGES); \
+	echo "== stage $(1): $$seconds s wall, line '$(2)', exit $$status"; exit $$status
 endef
 
 test:
-	$(call stage,build,$(TOOL))
-	$(call stage,unit tests,unit)
-	$(call stage,models,-j $(JOBS) all)
-	$(call stage,direct runs,direct-runs)
-	$(call stage,hand check,hand-check capacitance-check wiring-check power-hand-check)
-	$(call stage,wpe hand check,wpe-hand-check)
-	$(call stage,wpe reports,wpe-reports extracted-report)
-	$(call stage,support timing,timing-report direct-timing yosys-counter timed-paths)
-	$(call stage,opensta states,opensta-states)
-	$(call stage,opensta compare,opensta-compare)
-	$(call stage,signoff,signoff)
+	@mkdir -p $(BUILD) && : > $(STAGES)
+	@echo "== test: $(JOBS) jobs, cases $(TEST_CASES)"
+	$(call stage,build,build,-j1 tool fault-tool)
+	$(call stage,unit tests,unit tests,unit)
+	$(call stage,models,models,all)
+	$(call stage,direct runs,checks,-j1 direct-runs)
+	$(call stage,hand check,checks,hand-check capacitance-check wiring-check power-hand-check)
+	$(call stage,wpe hand check,checks,wpe-hand-check)
+	$(call stage,wpe reports,checks,wpe-reports extracted-report)
+	$(call stage,support timing,checks,-j1 timing-report direct-timing yosys-counter timed-paths)
+	$(call stage,opensta states,checks,opensta-states)
+	$(call stage,opensta compare,checks,opensta-compare)
+	$(call stage,signoff,signoff,-j1 signoff)
+	@$(MAKE) --no-print-directory budget
+
+# The fault profile's first build, which every copy of a planted fault then carries
+fault-tool:
+	$(MAKE) --no-print-directory PROFILE=fault tool
 
 # Tests that run ngspice take one thread each, so the test threads are the job count too
 unit:
 	cargo test --release --locked -j $(JOBS) -- --test-threads $(JOBS)
+
+# Stage times against their lines, the planted faults' share read from signoff's own line, and
+# the size of the committed samples and reports
+budget:
+	@faults=$$(sed -n 's/^PASS *faults .*, \([0-9.]*\) s$$/\1/p; s/^FAIL *faults .*, \([0-9.]*\) s$$/\1/p' \
+	    $(BUILD)/log/signoff_nominal.log 2>/dev/null | head -1); \
+	awk -F'|' -v faults="$$faults" -v checks="direct runs, hand checks, reports, timed paths, OpenSTA" ' \
+	    { seconds[$$1] += $$3; total += $$3 } \
+	    END { \
+	        seconds["planted faults"] = faults + 0; seconds["signoff runs"] = seconds["signoff"] - faults; \
+	        if (faults == "") { shown_of["planted faults"] = "not read"; shown_of["signoff runs"] = "not read" } \
+	        shown_of["Phase 2 sample"] = "not built"; \
+	        print "== budget: stage lines of the CI budget (architecture, section 14), printed and not enforced"; \
+	        printf "   %-56s %9s %9s\n", "line", "measured", "budget"; \
+	        n = split("build|unit tests|models|checks|signoff runs|planted faults|Phase 2 sample", names, "|"); \
+	        split("3|5|8|5|1|8|22", minutes, "|"); \
+	        for (i = 1; i <= n; i++) { \
+	            shown = (names[i] in shown_of) ? shown_of[names[i]] : sprintf("%d s", seconds[names[i]]); \
+	            printf "   %-56s %9s %6d min\n", (names[i] == "checks") ? checks : names[i], shown, minutes[i] } \
+	        printf "   %-56s %9s %6d min\n", "total", sprintf("%d s", total), 52 }' $(STAGES)
+	@lib=$$(cat lib/* | wc -c); reports=$$(cat reports/* | wc -c); \
+	echo "== size: lib/ $$lib bytes, reports/ $$reports bytes, $$((lib + reports)) bytes in all against 300 KB (307200 bytes)"
 
 # ----------------------------------------------------------------------
 # Benchmark: parse of the kit's tt library and the cache, never part of test

@@ -11,15 +11,27 @@ paths. Later releases add clock-to-Q and hold timing.
 
 The kit is read in place from `$PDK_ROOT` (sky130A). On a fresh machine two commands are needed:
 
-    make          # builds build/lib/SCENARIO/alder_leak_SCENARIO__tt_025C_1v80.lib, nominal and each scenario
-    make test     # runs every test and check, ending with signoff
+    make          # builds build/lib/CASE/alder_leak_CASE__tt_025C_1v80.lib for nominal and every scenario
+    make test     # runs every test and check on the CI sample, ending with signoff
+
+`make` builds the whole product: every cell at nominal and under the three scenarios, and the
+direct-run and leakage reports of wpe_equal and wpe_p2. `make test` builds, checks and signs off
+the CI sample, which is every cell at nominal and under wpe_p3 (the make variable `TEST_CASES`).
+Every step of `make test` iterates over those two cases, and so do the reports that it writes
+afresh. `make signoff` signs off every case of the whole product. The cases that a command builds
+can be narrowed with `CASES`, which must hold nominal (for example `make CASES="nominal wpe_p3"`).
+
+`make` and `make test` run as many jobs at once as the cores that the process may use (`nproc`,
+which honours an affinity mask, so `taskset -c 0,1 make` runs two), without a `-j` of the user's.
+`make JOBS=N` sets another count. A characterisation or timing job is one process with one
+ngspice thread. The stages of `make test` whose commands start a process a core themselves (the
+direct runs, the direct timing runs, the timed paths and signoff) run their targets one at a time,
+each with `--jobs` set to the job count, and the unit tests run that many test threads.
 
 `make bench` times the parse of the kit's tt library against Yosys and OpenSTA, and the
 characterisation with an empty and with a warm cache, with the count of simulations in each. It
-is a benchmark and is not part of `make test`.
-
-`make JOBS=N` runs N characterisation processes at once, each with one ngspice thread. CI runs
-`.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
+is a benchmark and is not part of `make test`. CI runs `.ci/run`, which installs what is missing,
+calls `make test` and prints `signoff/pending`.
 
 ## 2. Tools
 
@@ -123,20 +135,33 @@ edit operations".
 
 ## 5. Checks
 
-`make test` runs the following stages in order and prints the wall time of each.
+`make test` runs the following stages in order on the CI sample (nominal and wpe_p3). Each stage
+prints its wall time and the line of the CI budget that it counts against.
 
 | stage | what it proves |
 |---|---|
 | unit tests | `cargo test`: parser, writer and round trip over every installed corner, a fuzz test of the parser, edit operations with their hand conversions, state enumeration, settle rule, scenario files and their generator, the sign of the shift, the cache |
-| models | characterisation of the cells at nominal and under each scenario, and the kit comparison (`reports/kit_leakage.md`) |
-| direct runs | every state of every scenario against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`) |
+| build | the tool in the release profile, and the first build of the fault profile that the planted faults rebuild from |
+| models | characterisation of the cells at nominal and under wpe_p3, and the kit comparison (`reports/kit_leakage.md`) |
+| direct runs | every state of nominal and wpe_p3 against an `ngspice -b` operating point whose deck applies the shift with ngspice's own expressions (`reports/direct_runs.md`, `reports/direct_runs_wpe_p3.md`) |
 | hand check | one state a cell and the cell mean against the rail currents; one pin's charge on the extracted netlist against small-signal AC runs over its swing (`capacitance-check`, 5 %); dfrtp_1's D capacitance on the extracted netlist less the plain one against the sum of the capacitors on D (`wiring-check`, 20 %); inv_1's internal energy at its first slew and lightest load on both edges against an `ngspice -b` run of its own deck (`power-hand-check`, 5 % or 0.02 fJ) |
-| wpe hand check | inv_1's channel currents under each scenario against a second run with one device moved by 10 mV |
-| wpe reports | every state on the extracted netlist against its written plain value, nominal and under each scenario (`reports/leakage_extracted.md`); every state's nominal and scenario power, histograms of the total and channel ratios, each cell's highest and lowest state read back from the written one-cell libraries, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_SCENARIO.md` and `.svg`) |
+| wpe hand check | inv_1's channel currents under wpe_p3 against a second run with one device moved by 10 mV |
+| wpe reports | every state on the extracted netlist against its written plain value, nominal and under wpe_p3 (`reports/leakage_extracted.md`); every state's nominal and scenario power, histograms of the total and channel ratios, each cell's highest and lowest state read back from the written one-cell libraries, the channel current balance and one state against a run with one polarity shifted (`reports/leakage_wpe_p3.md` and `.svg`) |
 | support timing | every support-cell arc's grid and worst between-point error, failing where a point still misses with its axis at the cap (`reports/support_timing.md`); the support cells' tables and their WPE shifts at a grid point and two points between grid points of every arc against `ngspice -b` runs of their own deck with the shifts applied by ngspice's expressions, value within 5 % or 2 ps and shift at the grid point within 10 % or 0.5 ps (`reports/direct_timing.md`); a 4-bit counter mapped by Yosys with `dfflibmap` and `abc` onto the nominal library, every cell from it and the flops as dfrtp_1, counting and resetting in Icarus (`reports/counter.md`); three fixed support-cell paths timed in OpenSTA against whole-path and stage-wise `ngspice -b` runs on the extracted netlists (`reports/timed_paths.md`) |
 | opensta states | OpenSTA reads each written library with no warning, and an instance held in each state reads that state's value within 0.1 %; the scaled library and the kit's tt library with our leakage put in (from 1nW, 1pW and 1uW sources) read the merged library's values |
 | opensta compare | the kit's tt library and its copy scaled to ps, fF and pW give the same path timing and power split on a flop-to-flop path, within one unit of the last printed digit |
-| signoff | `signoff run signoff/alder_leak.toml`, planted faults included, and `signoff run signoff/alder_leak_wpe.toml -D scenario=NAME` for each scenario |
+| signoff | `signoff run signoff/alder_leak.toml`, planted faults included, and `signoff run signoff/alder_leak_wpe.toml -D scenario=wpe_p3`; `make signoff` runs the second for every scenario |
+
+`make test` ends with the time of each budget line against its minutes (the architecture, section
+14) and the size of `lib/` and `reports/` against 300 KB. It does not fail on time, because its
+limits are set by count. The planted faults' share is read from signoff's own faults line.
+
+Each planted fault is a patch that signoff applies to a copy of the project at a new path, where
+the tool must be built again. The faults build it with the cargo profile `fault`, which inherits
+the release profile at optimisation level 0 and writes no incremental data, because incremental
+data does not carry to a new path. The build stage makes the profile's first build, so that every
+copy carries the compiled dependencies, and each fault's command makes only the cases and cells
+that its checks read, because signoff runs it twice (clean and planted).
 
 Both signoff configurations set `parasitics = "c"`, so signoff replays every library on the kit's
 layout extracted with capacitance, the netlist of the pin capacitance. Its leakage replay then
@@ -149,11 +174,15 @@ a Vth shift does not move, so only the rail and channel currents show a wrong sh
 
 ## 6. Reports
 
-`reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_SCENARIO.md`,
-`reports/leakage_SCENARIO.md` with its picture `reports/leakage_SCENARIO.svg`,
+`reports/kit_leakage.md`, `reports/direct_runs.md`, `reports/direct_runs_wpe_p3.md`,
+`reports/leakage_wpe_p3.md` with its picture `reports/leakage_wpe_p3.svg`,
 `reports/leakage_extracted.md`, `reports/support_timing.md`, `reports/direct_timing.md`,
-`reports/timed_paths.md` and `reports/counter.md` are written by `make test` and committed. Each names the command and run
-that made it, and each scenario report starts with the scenario's name and file hash. The direct
+`reports/timed_paths.md` and `reports/counter.md` are written afresh by `make test` on the CI
+sample and committed, so the last four and the extracted-leakage report cover nominal and wpe_p3.
+`reports/direct_runs_wpe_equal.md`, `reports/direct_runs_wpe_p2.md` and `reports/leakage_wpe_equal.md`
+and `reports/leakage_wpe_p2.md` with their pictures are written by `make` and committed, and CI does
+not write them. Each report names the command and run that made it, and each scenario report
+starts with the scenario's name and file hash. The direct
 runs, scenario and extracted-leakage reports give a row a cell and every failing state, and their
 state-by-state rows go to `build/reports/*.csv`, as do the point-by-point checks of the direct
 timing runs. These files are not committed, to keep the committed
