@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// capacitance_session.rs  dlxtp_1 pin capacitance runs in libngspice
+// capacitance_session.rs  Latch pin capacitance runs in libngspice
 // ----------------------------------------------------------------------
 
 use std::path::Path;
@@ -11,18 +11,25 @@ use alder_leak::characterise::{leakage_deck, KitFiles, SPICEINIT, STEPPING};
 use alder_leak::liberty::typed::OperatingConditions;
 use alder_leak::spice::{netlist, session::Session};
 
-const CELL: &str = "sky130_fd_sc_hd__dlxtp_1";
+const CELL: &str = "nokit_dlxtp_1";
+const SMALL: &str = "tests/cases/small_cell";
 
 // One libngspice instance a process, so both runs share this test, in order.
 #[test]
 fn latch_d_is_refused_with_gate_high_and_measured_with_gate_low() {
-    let kit = KitFiles::from_environment().expect("PDK_ROOT with sky130A is needed");
-    let model = Model::new(&Cell::read(Path::new(&format!("cells/{CELL}.toml"))).unwrap()).unwrap();
-    let subcircuit = netlist::read_subcircuit(&kit.netlist, CELL).unwrap();
+    let small = Path::new(SMALL);
+    let files = KitFiles::chosen(
+        Some(&small.join("models.lib.spice")),
+        Some(&small.join("cells.spice")),
+        Some(&small.join("nokit.lef")),
+    )
+    .unwrap();
+    let model = Model::new(&Cell::read(&small.join(format!("{CELL}.toml"))).unwrap()).unwrap();
+    let subcircuit = netlist::read_subcircuit(&files.netlist, CELL).unwrap();
     let conditions =
         OperatingConditions { name: "tt_025C_1v80".into(), process: 1.0, voltage: 1.8, temperature: 25.0 };
     let template = std::fs::read_to_string("decks/leakage_state.sp").unwrap();
-    let deck = leakage_deck(&template, &kit, "tt", &conditions, 1.8, &subcircuit, &model.inputs).unwrap();
+    let deck = leakage_deck(&template, &files, "tt", &conditions, 1.8, &subcircuit, &model.inputs).unwrap();
 
     let run_dir = std::env::temp_dir().join(format!("alder-leak-capacitance-{}", std::process::id()));
     let mut session = Session::start(&run_dir, SPICEINIT).unwrap();
@@ -48,7 +55,9 @@ fn latch_d_is_refused_with_gate_high_and_measured_with_gate_low() {
     let run = Run::new(&model, &choice).unwrap();
     let measured = capacitance::measure(&mut session, &run, 1.8, STEPPING).unwrap();
     eprintln!("D rise with GATE low: {measured:?}");
-    assert!(measured.capacitance_f > 0.5e-15 && measured.capacitance_f < 5e-15, "{measured:?}");
+
+    // C0 on D holds 1 pF x 1.8 V = 1.8 pC; the one inverter gate behind D adds a few fF
+    assert!((measured.capacitance_f - 1e-12).abs() <= 0.01e-12, "{measured:?}");
     assert!(measured.output_extremes_v[1] < 0.18, "{measured:?}");
     assert!(measured.ramp_points >= capacitance::MIN_POINTS && measured.settle_points >= capacitance::MIN_POINTS);
     std::fs::remove_dir_all(&run_dir).ok();

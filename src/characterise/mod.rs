@@ -81,9 +81,19 @@ pub struct Args {
     /// Folder of cached state results; without it every state is simulated
     #[arg(long)]
     pub cache: Option<PathBuf>,
+    /// Model library [default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice]
+    #[arg(long)]
+    pub models: Option<PathBuf>,
+    /// Cell netlist, read in place [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    #[arg(long)]
+    pub netlist: Option<PathBuf>,
+    /// LEF that gives the cell's area [default: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
+    #[arg(long)]
+    pub lef: Option<PathBuf>,
 }
 
-/// Kit files, read in place under $PDK_ROOT.
+/// The model library, cell netlist and LEF, either the kit's read in place under $PDK_ROOT or files
+/// given in their place.
 pub struct KitFiles {
     pub models: PathBuf,
     pub netlist: PathBuf,
@@ -92,16 +102,35 @@ pub struct KitFiles {
 
 impl KitFiles {
     pub fn from_environment() -> Result<KitFiles> {
-        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
-        let kit = Path::new(&root).join("sky130A");
-        let files = KitFiles {
-            models: kit.join("libs.tech/combined/sky130.lib.spice"),
-            netlist: kit.join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
-            lef: kit.join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"),
+        KitFiles::chosen(None, None, None)
+    }
+
+    /// The kit's files, each one in place of a path not given. A given path is made absolute,
+    /// because ngspice opens the model library from the run folder.
+    pub fn chosen(models: Option<&Path>, netlist: Option<&Path>, lef: Option<&Path>) -> Result<KitFiles> {
+        let kit = || -> Result<PathBuf> {
+            let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+            Ok(Path::new(&root).join("sky130A"))
         };
-        for path in [&files.models, &files.netlist, &files.lef] {
+        let pick = |given: Option<&Path>, default: &str| -> Result<PathBuf> {
+            match given {
+                Some(path) => absolute(path),
+                None => Ok(kit()?.join(default)),
+            }
+        };
+        let files = KitFiles {
+            models: pick(models, "libs.tech/combined/sky130.lib.spice")?,
+            netlist: pick(netlist, "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")?,
+            lef: pick(lef, "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")?,
+        };
+        for (path, given, what) in
+            [(&files.models, models, "model library"), (&files.netlist, netlist, "cell netlist"), (&files.lef, lef, "LEF")]
+        {
             if !path.is_file() {
-                bail!("kit file {} is missing", path.display());
+                match given {
+                    Some(_) => bail!("{what} {} is missing", path.display()),
+                    None => bail!("kit file {} is missing", path.display()),
+                }
             }
         }
         Ok(files)
@@ -605,7 +634,7 @@ fn extracted_part(run_dir: &Path) -> Result<Part> {
 }
 
 pub fn run(args: Args) -> Result<()> {
-    let kit = KitFiles::from_environment()?;
+    let kit = KitFiles::chosen(args.models.as_deref(), args.netlist.as_deref(), args.lef.as_deref())?;
     let cells_dir = absolute(&args.cells_dir)?;
     let records_dir = absolute(&args.records_dir)?;
     let cache_dir = args.cache.as_deref().map(absolute).transpose()?;
@@ -865,6 +894,22 @@ X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
 
     fn plain() -> netlist::Subcircuit {
         netlist::find_subcircuit(PLAIN, "sky130_fd_sc_hd__inv_1").unwrap()
+    }
+
+    #[test]
+    fn given_files_are_taken_absolute_and_must_exist() {
+        let small = Path::new("tests/cases/small_cell");
+        let files =
+            KitFiles::chosen(Some(&small.join("models.lib.spice")), Some(&small.join("cells.spice")), Some(&small.join("nokit.lef")))
+                .unwrap();
+        assert!(files.models.is_absolute() && files.models.ends_with("tests/cases/small_cell/models.lib.spice"));
+        assert!(files.netlist.is_absolute() && files.lef.is_absolute());
+
+        let error = KitFiles::chosen(Some(&small.join("nokit.lib.spice")), Some(&small.join("cells.spice")), Some(&small.join("nokit.lef")))
+            .err()
+            .expect("a missing model library fails")
+            .to_string();
+        assert!(error.starts_with("model library ") && error.ends_with("small_cell/nokit.lib.spice is missing"), "{error}");
     }
 
     #[test]
