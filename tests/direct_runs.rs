@@ -10,6 +10,10 @@ use std::process::{Command, Output};
 use alder_leak::report::direct_runs::STATE_HEADINGS;
 use common::{csv_row, fails_with, report_row, state_csv, CASES};
 
+// Small model library and the resistor stand-in of dlxtp_1, so that a run loads in milliseconds
+const SMALL_MODELS: &str = "tests/cases/small_direct/models.lib";
+const SMALL_NETLIST: &str = "tests/cases/small_direct/resistor_cells.spice";
+
 fn direct_runs(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_alder-leak"))
         .arg("direct-runs")
@@ -94,14 +98,24 @@ fn missing_netlist_fails() {
 #[test]
 fn missing_model_section_fails() {
     let folder = common::scratch("direct_runs", "missing_section");
-    let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &["--section", "nokit"]);
+    let output = direct_runs(
+        &folder,
+        "dlxtp_1_one.json",
+        "ours",
+        &["--netlist", SMALL_NETLIST, "--models", SMALL_MODELS, "--section", "nokit"],
+    );
     fails_with(&output, "section definition nokit not found");
 }
 
 #[test]
 fn unknown_model_name_fails() {
     let folder = common::scratch("direct_runs", "unknown_model");
-    let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &["--netlist", "tests/cases/report/nokit_netlist.spice"]);
+    let output = direct_runs(
+        &folder,
+        "dlxtp_1_one.json",
+        "ours",
+        &["--netlist", "tests/cases/report/nokit_netlist.spice", "--models", SMALL_MODELS],
+    );
     fails_with(&output, "printed errors");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("nokit_pfet") || stderr.contains("nokit_nfet"), "{stderr}");
@@ -111,13 +125,14 @@ fn unknown_model_name_fails() {
 // Real run against a hand computation
 // ----------------------------------------------------------------------
 
-/// One latch state run for real. The written value (100 pW) and the recorded currents
-/// are made up far off, so the check must fail on value while the direct figure
-/// matches the currents that ngspice printed.
+/// One latch state run for real on the resistor stand-in. With Q high it draws
+/// 1.8^2 / 18G twice from VPWR and 1.8^2 / 1.8G from VPB: 0.18 + 0.18 + 1.8 = 2.16 nW.
+/// The written value (100 pW) and the recorded currents are made up far off, so the check
+/// must fail on value while the direct figure matches the currents that ngspice printed.
 #[test]
 fn direct_value_matches_printed_currents() {
     let folder = common::scratch("direct_runs", "real_run");
-    let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &[]);
+    let output = direct_runs(&folder, "dlxtp_1_one.json", "ours", &["--netlist", SMALL_NETLIST, "--models", SMALL_MODELS]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "a made-up 100 pW value passed");
     assert!(stderr.contains("1 of 1 states fail"), "{stderr}");
@@ -130,14 +145,13 @@ fn direct_value_matches_printed_currents() {
     let values: Vec<f64> = lines.next().unwrap().split_whitespace().map(|word| word.parse().unwrap()).collect();
     let current = |name: &str| values[names.iter().position(|known| *known == name).unwrap()];
     let hand = -1.8 * (current("i(v1_vpwr)") + current("i(v1_vpb)")) - 1.8 * current("i(v1_d)");
-    assert!(hand.is_finite() && hand > 0.0, "{hand}");
+    assert!((hand - 2.16e-9).abs() <= 1e-4 * 2.16e-9, "printed currents give {hand:e} W, resistors 2.16 nW");
 
     // one CSV row a state, with every column
     let table = state_csv(&folder.join("rows/direct_runs.csv"), &STATE_HEADINGS);
     assert_eq!(table.rows.len(), 1, "{:?}", table.rows);
     let row = csv_row(&table, "sky130_fd_sc_hd__dlxtp_1", "D&!GATE&Q");
     let direct: f64 = row[3].parse::<f64>().unwrap() * 1e-12;
-    assert!(direct.is_finite() && direct > 0.0, "{row:?}");
     assert!((direct - hand).abs() <= 0.005 * hand, "CSV {direct} W, hand {hand} W");
     assert_eq!(row[2], "100.0000");
     assert_eq!(row[8], "fail");

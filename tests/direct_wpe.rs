@@ -16,17 +16,59 @@ use alder_leak::report::direct_wpe;
 use alder_leak::report::text;
 use alder_leak::wpe::scenario::{Polarity, Scenario};
 
-use common::{csv_row, fails_with, scratch, state_csv};
+use common::{csv_row, fails_with, read, scratch, state_csv};
 
 const SCENARIO: &str = "tests/cases/direct_wpe/direct_p3.toml";
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 
+// BSIM4 stand-ins of inv_1 and dlxtp_1, whose transistors and device names are placed as the
+// kit's are, on a model library that loads in milliseconds
+const SMALL_MODELS: &str = "tests/cases/small_direct/models.lib";
+const SMALL_NETLIST: &str = "tests/cases/small_direct/bsim4_cells.spice";
+
+/// Thermal voltage kT/q at 25 C, in V.
+const THERMAL_V: f64 = 8.617333e-5 * 298.15;
+
+/// The scenario's shifts of inv_1, kvth0we (sca + web scb + wec scc) from direct_p3.toml:
+/// 12e-3 * (3.5 + 25 * 4e-3 + 400 * 5e-5) for the pMOS, 4e-3 * (3.5 + 20 * 3e-3 + 300 * 6e-5)
+/// for the nMOS.
+const PMOS_SHIFT_V: f64 = 43.44e-3;
+const NMOS_SHIFT_V: f64 = 14.31e-3;
+
 fn setup() -> Setup {
     Setup {
-        models: text::kit_file(&None, MODELS).unwrap(),
+        models: text::existing(Path::new(SMALL_MODELS)).unwrap(),
         section: "tt".to_string(),
-        netlist: text::kit_file(&None, NETLIST).unwrap(),
+        netlist: text::existing(Path::new(SMALL_NETLIST)).unwrap(),
     }
+}
+
+/// The kit's netlist, with the tt section of its combined model library in a file of its own
+/// whose includes name the kit's files in place. ngspice reads the includes of every section of
+/// a library given to `.lib`, about 10 s a load, while this file loads the same model cards in
+/// under a second.
+fn kit_setup(folder: &Path) -> Setup {
+    let library = text::kit_file(&None, MODELS).unwrap();
+    let base = library.parent().unwrap();
+    let source = read(library.clone());
+    let mut lines = Vec::new();
+    for line in source.lines().skip_while(|line| !line.trim().eq_ignore_ascii_case(".lib tt")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let keyword = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
+        match (keyword.as_str(), words.as_slice()) {
+            (".include", [_, path]) => lines.push(format!(".include \"{}\"", base.join(path.trim_matches('"')).display())),
+            (".lib", _) if !lines.is_empty() => panic!("nested .lib in the tt section of {}: {line}", library.display()),
+            _ => lines.push(line.to_string()),
+        }
+        if keyword == ".endl" {
+            break;
+        }
+    }
+    assert!(lines.last().is_some_and(|line| line.trim().to_ascii_lowercase().starts_with(".endl")), "no tt section in {}", library.display());
+    let models = folder.join("kit_tt.lib.spice");
+    std::fs::create_dir_all(folder).unwrap();
+    std::fs::write(&models, lines.join("\n") + "\n").unwrap();
+    Setup { models, section: "tt".to_string(), netlist: text::kit_file(&None, NETLIST).unwrap() }
 }
 
 fn scenario() -> Scenario {
@@ -131,9 +173,10 @@ fn exchanged_text() -> String {
         .replace("[cell.sky130_fd_sc_hd__inv_1.SWAP]", "[cell.sky130_fd_sc_hd__inv_1.pmos]")
 }
 
-/// Records and libraries in the layout the Makefile uses.
+/// Records and libraries in the layout the Makefile uses, with the files they were run on.
 struct Built {
     folder: PathBuf,
+    setup: Setup,
     nominal: CellRecord,
     shifted: CellRecord,
 }
@@ -145,6 +188,16 @@ impl Built {
 
     fn cells(&self, scenario: &str) -> PathBuf {
         self.folder.join(format!("cells/{scenario}"))
+    }
+
+    /// --netlist and --models of the files the records were run on.
+    fn files(&self) -> Vec<String> {
+        vec![
+            "--netlist".to_string(),
+            self.setup.netlist.display().to_string(),
+            "--models".to_string(),
+            self.setup.models.display().to_string(),
+        ]
     }
 }
 
@@ -158,44 +211,50 @@ fn write(built_folder: &Path, scenario: &str, record: &CellRecord) {
 }
 
 /// inv_1 at nominal, under the test scenario, and under the exchanged scenario labelled
-/// as the test scenario (what the planted exchange in the shift function would write).
+/// as the test scenario (what the planted exchange in the shift function would write). The
+/// shifted records run beside the other two, two runs at most at once.
+fn build(folder: PathBuf, setup: Setup) -> Built {
+    let scenario = scenario();
+    let both = [Polarity::Nmos, Polarity::Pmos];
+    let exchanged_file = folder.join("exchanged/direct_p3.toml");
+    std::fs::create_dir_all(exchanged_file.parent().unwrap()).unwrap();
+    std::fs::write(&exchanged_file, exchanged_text()).unwrap();
+    let exchanged_scenario = Scenario::read(&exchanged_file).unwrap();
+
+    let run = |name: &str, shift: Option<&Scenario>, label: Option<&Scenario>| {
+        let record = skeleton(label);
+        let run_folder = folder.join("run").join(name);
+        let measured = match shift {
+            None => direct::measure(&run_folder, &setup, INV, &probes(&record)),
+            Some(shift) => direct_wpe::measure_scenario(&run_folder, &setup, INV, &probes(&record), shift, &both),
+        };
+        let record = filled(record, &measured.unwrap());
+        write(&folder, name, &record);
+        record
+    };
+    let (nominal, shifted) = std::thread::scope(|scope| {
+        let shifted = scope.spawn(|| run("direct_p3", Some(&scenario), Some(&scenario)));
+        let nominal = run("nominal", None, None);
+        run("exchanged", Some(&exchanged_scenario), Some(&scenario));
+        (nominal, shifted.join().unwrap())
+    });
+
+    Built { folder, setup, nominal, shifted }
+}
+
+/// inv_1 built on the BSIM4 stand-in.
 fn built() -> &'static Built {
     static BUILT: OnceLock<Built> = OnceLock::new();
+    BUILT.get_or_init(|| build(scratch("direct_wpe", "built"), setup()))
+}
+
+/// inv_1 built on the kit's netlist and models, six ngspice runs shared by the kit checks.
+fn kit_built() -> &'static Built {
+    static BUILT: OnceLock<Built> = OnceLock::new();
     BUILT.get_or_init(|| {
-        let folder = scratch("direct_wpe", "built");
-        let setup = setup();
-        let scenario = scenario();
-        let both = [Polarity::Nmos, Polarity::Pmos];
-
-        let nominal = skeleton(None);
-        let measured = direct::measure(&folder.join("run/nominal"), &setup, INV, &probes(&nominal)).unwrap();
-        let nominal = filled(nominal, &measured);
-        write(&folder, "nominal", &nominal);
-
-        let shifted = skeleton(Some(&scenario));
-        let measured =
-            direct_wpe::measure_scenario(&folder.join("run/direct_p3"), &setup, INV, &probes(&shifted), &scenario, &both)
-                .unwrap();
-        let shifted = filled(shifted, &measured);
-        write(&folder, "direct_p3", &shifted);
-
-        let exchanged_file = folder.join("exchanged/direct_p3.toml");
-        std::fs::create_dir_all(exchanged_file.parent().unwrap()).unwrap();
-        std::fs::write(&exchanged_file, exchanged_text()).unwrap();
-        let exchanged_scenario = Scenario::read(&exchanged_file).unwrap();
-        let labelled = skeleton(Some(&scenario));
-        let measured = direct_wpe::measure_scenario(
-            &folder.join("run/exchanged"),
-            &setup,
-            INV,
-            &probes(&labelled),
-            &exchanged_scenario,
-            &both,
-        )
-        .unwrap();
-        write(&folder, "exchanged", &filled(labelled, &measured));
-
-        Built { folder, nominal, shifted }
+        let folder = scratch("direct_wpe", "kit_built");
+        let setup = kit_setup(&folder);
+        build(folder, setup)
     })
 }
 
@@ -203,18 +262,22 @@ fn tool(arguments: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_alder-leak")).args(arguments).output().unwrap()
 }
 
-fn hand_check(nominal: &Path, record: &Path, scenario: &str, run: &Path) -> Output {
-    tool(&[
-        "wpe-hand-check",
-        "--nominal",
-        nominal.to_str().unwrap(),
-        "--record",
-        record.to_str().unwrap(),
-        "--scenario",
-        scenario,
-        "--run-dir",
-        run.to_str().unwrap(),
-    ])
+/// The hand check on the files that `built` was run on.
+fn hand_check(built: &Built, nominal: &Path, record: &Path, scenario: &str, run: &Path) -> Output {
+    let mut arguments = vec![
+        "wpe-hand-check".to_string(),
+        "--nominal".to_string(),
+        nominal.display().to_string(),
+        "--record".to_string(),
+        record.display().to_string(),
+        "--scenario".to_string(),
+        scenario.to_string(),
+        "--run-dir".to_string(),
+        run.display().to_string(),
+    ];
+    arguments.extend(built.files());
+    let arguments: Vec<&str> = arguments.iter().map(String::as_str).collect();
+    tool(&arguments)
 }
 
 fn channel(record: &CellRecord, polarity: Polarity) -> f64 {
@@ -291,20 +354,22 @@ fn scenario_deck_alters_every_transistor_of_every_instance() {
     }
 }
 
+/// The stand-in latch holds ten transistors: five nMOS, two of them special_nfet_01v8 pass
+/// devices, and five hvt pMOS. Each of the six instances takes ten pairs, five raising with +.
 #[test]
 fn scenario_deck_of_a_latch_holds_one_pair_a_transistor() {
     let scenario = scenario();
     let record = CellRecord::read(Path::new("tests/cases/report/dlxtp_1_six.json")).unwrap();
     let (transient, _, count) = transient_deck(Some(&scenario), &probes(&record));
-    assert_eq!(count, 18);
+    assert_eq!(count, 10);
     let instances = record.states.len();
     let lines = before_analysis(&transient, "tran ");
     assert_eq!(lines.iter().filter(|line| line.starts_with("let nominal = @m.x")).count(), instances * count);
     let alters: Vec<&String> = lines.iter().filter(|line| line.starts_with("alter ")).collect();
     assert_eq!(alters.len(), instances * count);
-    assert_eq!(alters.iter().filter(|line| line.contains(" = nominal + ")).count(), instances * 9);
-    assert_eq!(alters.iter().filter(|line| line.contains(" = nominal - ") && line.contains("pfet_01v8_hvt")).count(), instances * 9);
-    assert_eq!(alters.iter().filter(|line| line.contains("special_nfet_01v8[delvto] = nominal + wpe_kvth0we_special_nfet_01v8*")).count(), instances * 3);
+    assert_eq!(alters.iter().filter(|line| line.contains(" = nominal + ")).count(), instances * 5);
+    assert_eq!(alters.iter().filter(|line| line.contains(" = nominal - ") && line.contains("pfet_01v8_hvt")).count(), instances * 5);
+    assert_eq!(alters.iter().filter(|line| line.contains("special_nfet_01v8[delvto] = nominal + wpe_kvth0we_special_nfet_01v8*")).count(), instances * 2);
 }
 
 #[test]
@@ -345,15 +410,29 @@ fn scenario_lacking_a_transistor_or_device_type_fails_before_any_run() {
 // Runs on inv_1
 // ----------------------------------------------------------------------
 
-#[test]
-fn positive_shift_lowers_each_off_channel_current() {
-    let built = built();
-    for polarity in [Polarity::Pmos, Polarity::Nmos] {
+/// An off channel current goes as exp(-dVth / (n kT/q)), so with a slope factor n between 1 and
+/// 2 the ratio lies between exp(-dVth / 25.69 mV) and exp(-dVth / 51.38 mV): 0.184 to 0.429 for
+/// the pMOS's 43.44 mV and 0.573 to 0.757 for the nMOS's 14.31 mV.
+fn shift_lowers_each_off_channel_current(built: &Built) {
+    for (polarity, shift) in [(Polarity::Pmos, PMOS_SHIFT_V), (Polarity::Nmos, NMOS_SHIFT_V)] {
         let nominal = channel(&built.nominal, polarity);
         let shifted = channel(&built.shifted, polarity);
         assert!(nominal > 0.0 && shifted > 0.0, "{} {nominal} {shifted}", polarity.name());
         assert!(shifted < nominal, "{} channel {shifted} A shifted against {nominal} A nominal", polarity.name());
+        let ratio = shifted / nominal;
+        let (least, most) = ((-shift / THERMAL_V).exp(), (-shift / (2.0 * THERMAL_V)).exp());
+        assert!(ratio > least && ratio < most, "{} ratio {ratio} outside {least} to {most}", polarity.name());
     }
+}
+
+#[test]
+fn positive_shift_lowers_each_off_channel_current() {
+    shift_lowers_each_off_channel_current(built());
+}
+
+#[test]
+fn positive_shift_lowers_each_off_channel_current_of_the_kit() {
+    shift_lowers_each_off_channel_current(kit_built());
 }
 
 #[test]
@@ -388,9 +467,9 @@ fn one_polarity_run_moves_only_its_own_device() {
 
 #[test]
 fn hand_check_passes_on_direct_records() {
-    let built = built();
+    let built = kit_built();
     let run = scratch("direct_wpe", "hand_check_pass");
-    let output = hand_check(&built.record("nominal"), &built.record("direct_p3"), SCENARIO, &run);
+    let output = hand_check(built, &built.record("nominal"), &built.record("direct_p3"), SCENARIO, &run);
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
@@ -403,9 +482,9 @@ fn hand_check_passes_on_direct_records() {
 
 #[test]
 fn hand_check_fails_on_exchanged_shift() {
-    let built = built();
+    let built = kit_built();
     let run = scratch("direct_wpe", "hand_check_exchanged");
-    let output = hand_check(&built.record("nominal"), &built.record("exchanged"), SCENARIO, &run);
+    let output = hand_check(built, &built.record("nominal"), &built.record("exchanged"), SCENARIO, &run);
     fails_with(&output, "WPE hand check fails: pMOS +");
     fails_with(&output, "nMOS -");
 }
@@ -429,23 +508,25 @@ fn hand_check_fails_on_missing_state_current_or_garbled_record() {
     ] {
         let path = folder.join(format!("{name}.json"));
         record.write(&path).unwrap();
-        fails_with(&hand_check(&nominal, &path, SCENARIO, &folder.join("run")), expected);
+        fails_with(&hand_check(built, &nominal, &path, SCENARIO, &folder.join("run")), expected);
         assert!(!folder.join("run").exists(), "{name} ran ngspice");
     }
 
     let garbled = folder.join("garbled.json");
     let text = std::fs::read_to_string(built.record("direct_p3")).unwrap();
     std::fs::write(&garbled, text.replacen("\"VGND\":", "\"VGND\"", 1)).unwrap();
-    fails_with(&hand_check(&nominal, &garbled, SCENARIO, &folder.join("run")), "parsing record");
-    fails_with(&hand_check(&garbled, &built.record("direct_p3"), SCENARIO, &folder.join("run")), "parsing record");
-    fails_with(&hand_check(&folder.join("nokit.json"), &built.record("direct_p3"), SCENARIO, &folder.join("run")), "reading record");
+    fails_with(&hand_check(built, &nominal, &garbled, SCENARIO, &folder.join("run")), "parsing record");
+    fails_with(&hand_check(built, &garbled, &built.record("direct_p3"), SCENARIO, &folder.join("run")), "parsing record");
+    let missing = folder.join("nokit.json");
+    fails_with(&hand_check(built, &missing, &built.record("direct_p3"), SCENARIO, &folder.join("run")), "reading record");
 }
 
 // ----------------------------------------------------------------------
 // Direct-run report under the scenario
 // ----------------------------------------------------------------------
 
-fn direct_runs(record: &Path, liberty_dir: &Path, report: &Path, run: &Path, scenario: Option<&str>) -> Output {
+/// The direct-run check on the files that `built` was run on.
+fn direct_runs(built: &Built, record: &Path, liberty_dir: &Path, report: &Path, run: &Path, scenario: Option<&str>) -> Output {
     let mut arguments = vec![
         "direct-runs".to_string(),
         record.display().to_string(),
@@ -461,6 +542,7 @@ fn direct_runs(record: &Path, liberty_dir: &Path, report: &Path, run: &Path, sce
     if let Some(scenario) = scenario {
         arguments.extend(["--scenario".to_string(), scenario.to_string()]);
     }
+    arguments.extend(built.files());
     let arguments: Vec<&str> = arguments.iter().map(String::as_str).collect();
     tool(&arguments)
 }
@@ -470,7 +552,7 @@ fn direct_runs_under_the_scenario_pass_and_name_it() {
     let built = built();
     let folder = scratch("direct_wpe", "direct_runs");
     let report = folder.join("direct_runs_direct_p3.md");
-    let output = direct_runs(&built.record("direct_p3"), &built.cells("direct_p3"), &report, &folder.join("run"), Some(SCENARIO));
+    let output = direct_runs(built, &built.record("direct_p3"), &built.cells("direct_p3"), &report, &folder.join("run"), Some(SCENARIO));
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(&report).unwrap();
     let first = format!("Scenario direct_p3, file `{SCENARIO}`, SHA-256 {}.\n\nGenerated by", scenario().sha256);
@@ -489,7 +571,7 @@ fn direct_runs_under_the_scenario_pass_and_name_it() {
     assert!(text.contains("Every state of every cell passes."), "{text}");
 
     // The exchanged records fail on a rail, in the report and on the terminal
-    let output = direct_runs(&built.record("exchanged"), &built.cells("exchanged"), &report, &folder.join("run"), Some(SCENARIO));
+    let output = direct_runs(built, &built.record("exchanged"), &built.cells("exchanged"), &report, &folder.join("run"), Some(SCENARIO));
     fails_with(&output, "2 of 2 states fail");
     let text = std::fs::read_to_string(&report).unwrap();
     let fault = |when: &str| text.lines().find(|line| line.starts_with(&format!("- {INV} {when}: "))).unwrap_or("").to_string();
@@ -517,10 +599,10 @@ fn record_hash_differing_from_the_file_fails_naming_both() {
     record.write(&path).unwrap();
 
     let expected = format!("scenario SHA-256 {recorded} differs from {} of the file given", scenario().sha256);
-    let output = direct_runs(&path, &built.cells("direct_p3"), &folder.join("report.md"), &folder.join("run"), Some(SCENARIO));
+    let output = direct_runs(built, &path, &built.cells("direct_p3"), &folder.join("report.md"), &folder.join("run"), Some(SCENARIO));
     fails_with(&output, &expected);
     assert!(!folder.join("run").exists());
-    fails_with(&hand_check(&built.record("nominal"), &path, SCENARIO, &folder.join("run")), &expected);
+    fails_with(&hand_check(built, &built.record("nominal"), &path, SCENARIO, &folder.join("run")), &expected);
 
     let error = direct_wpe::check_record(&record, &scenario()).unwrap_err().to_string();
     assert!(error.contains(&recorded) && error.contains(&scenario().sha256), "{error}");
@@ -548,9 +630,9 @@ fn record_name_or_file_differing_fails_naming_which() {
 
     // A nominal record given with the scenario, and a scenario record given without one
     let folder = scratch("direct_wpe", "labels");
-    let output = direct_runs(&built.record("nominal"), &built.cells("nominal"), &folder.join("a.md"), &folder.join("run"), Some(SCENARIO));
+    let output = direct_runs(built, &built.record("nominal"), &built.cells("nominal"), &folder.join("a.md"), &folder.join("run"), Some(SCENARIO));
     fails_with(&output, "scenario name nominal differs from direct_p3 of the file given");
-    let output = direct_runs(&built.record("direct_p3"), &built.cells("direct_p3"), &folder.join("b.md"), &folder.join("run"), None);
+    let output = direct_runs(built, &built.record("direct_p3"), &built.cells("direct_p3"), &folder.join("b.md"), &folder.join("run"), None);
     fails_with(&output, "was made under scenario direct_p3, so it needs --scenario");
     assert!(!folder.join("run").exists());
 }

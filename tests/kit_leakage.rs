@@ -9,15 +9,25 @@ use std::process::{Command, Output};
 
 use alder_leak::characterise::record::CellRecord;
 use alder_leak::liberty::Group;
-use alder_leak::report::direct::KitArgs;
+use alder_leak::report::direct::Setup;
+use alder_leak::report::direct_runs::{MODELS, NETLIST};
 use alder_leak::report::drive_sweep::{self, Conditions};
 use alder_leak::report::kit_leakage::{capacitance_section, pin_capacitance};
-use alder_leak::report::states;
+use alder_leak::report::{states, text};
 use common::{fails_with, read, report_row, CASES};
 
-// The drive-strength sweep is ten ngspice processes on the combined models, so the checks of
-// the comparison leave it out and the sweep has checks of its own.
+// The checks of the comparison leave the drive-strength sweep out, and the sweep has checks of
+// its own.
 const SKIP_SWEEP: &str = "--skip-drive-sweep";
+
+// The resistor stand-ins of inv_1 and dlxtp_1 and their model library, which stand in for the
+// older model set where the comparison is tested. Every state draws 1.98 nW with its output
+// low and 2.16 nW with it high (resistor_cells.spice gives the arithmetic).
+const SMALL_MODELS: &str = "tests/cases/small_direct/models.lib";
+const SMALL_NETLIST: &str = "tests/cases/small_direct/resistor_cells.spice";
+const SMALL_ARGS: [&str; 4] = ["--netlist", SMALL_NETLIST, "--old-models", SMALL_MODELS];
+const LOW_W: f64 = 1.98e-9;
+const HIGH_W: f64 = 2.16e-9;
 
 fn kit_leakage_command(folder: &Path, record: &str, liberty_dir: &str) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_alder-leak"));
@@ -39,14 +49,44 @@ fn kit_leakage_command(folder: &Path, record: &str, liberty_dir: &str) -> Comman
 }
 
 fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
-    kit_leakage_command(folder, record, liberty_dir).arg(SKIP_SWEEP).args(extra).output().unwrap()
+    kit_leakage_command(folder, record, liberty_dir).arg(SKIP_SWEEP).args(SMALL_ARGS).args(extra).output().unwrap()
 }
 
-/// The combined models stand in for the older set where only the comparison is tested,
-/// because they load several times faster.
-fn combined_models() -> String {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for these tests");
-    format!("{root}/sky130A/libs.tech/combined/sky130.lib.spice")
+/// The tt section of the kit's combined model library in a file of its own, whose includes
+/// name the kit's files in place. ngspice reads the includes of every section of a library
+/// given to `.lib`, about 10 s a load, while this file loads the same model cards in under a
+/// second.
+fn kit_models(folder: &Path) -> PathBuf {
+    let library = text::kit_file(&None, MODELS).unwrap();
+    let base = library.parent().unwrap();
+    let source = read(library.clone());
+    let mut lines = Vec::new();
+    for line in source.lines().skip_while(|line| !line.trim().eq_ignore_ascii_case(".lib tt")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let keyword = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
+        match (keyword.as_str(), words.as_slice()) {
+            (".include", [_, path]) => lines.push(format!(".include \"{}\"", base.join(path.trim_matches('"')).display())),
+            (".lib", _) if !lines.is_empty() => panic!("nested .lib in the tt section of {}: {line}", library.display()),
+            _ => lines.push(line.to_string()),
+        }
+        if keyword == ".endl" {
+            break;
+        }
+    }
+    assert!(lines.last().is_some_and(|line| line.trim().to_ascii_lowercase().starts_with(".endl")), "no tt section in {}", library.display());
+    let path = folder.join("kit_tt.lib.spice");
+    std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+    path
+}
+
+/// Older pW of each state in the older-model table, by state.
+fn older_rows(report: &str, cell: &str) -> Vec<(String, f64)> {
+    let start = report.find("| older pW ").expect("older-model table");
+    rows_of(&report[start..], cell)
+        .iter()
+        .take_while(|row| row.len() == 7)
+        .map(|row| (row[1].clone(), row[2].parse().unwrap()))
+        .collect()
 }
 
 // ----------------------------------------------------------------------
@@ -58,7 +98,7 @@ fn combined_models() -> String {
 #[test]
 fn error_matches_hand_calculation() {
     let folder = common::scratch("kit_leakage", "hand");
-    let output = kit_leakage(&folder, "dlxtp_1_six.json", "ours", &["--old-models", &combined_models()]);
+    let output = kit_leakage(&folder, "dlxtp_1_six.json", "ours", &[]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
 
     let report = read(folder.join("kit_leakage.md"));
@@ -88,12 +128,21 @@ fn error_matches_hand_calculation() {
     assert_eq!(row_of(&report, &["sky130_fd_sc_hd__dlxtp_1", "GATE", "mean"])[6], "capacitance");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(stderr, "sky130_fd_sc_hd__dlxtp_1: median |error| 13.2 % against 25 %, pass\n");
+
+    // Each state's older-model figure is the stand-in's, 2.16 nW with Q high and 1.98 nW with Q low
+    let older = older_rows(&report, "sky130_fd_sc_hd__dlxtp_1");
+    let whens: Vec<&str> = older.iter().map(|(when, _)| when.as_str()).collect();
+    assert_eq!(whens, ["D&GATE&Q", "!D&GATE&!Q", "D&!GATE&Q", "!D&!GATE&!Q", "D&!GATE&!Q", "!D&!GATE&Q"]);
+    for (when, picowatts) in &older {
+        let hand = if when.ends_with("&Q") { HIGH_W } else { LOW_W } * 1e12;
+        assert!((picowatts - hand).abs() < 0.1, "{when}: older {picowatts} pW, hand {hand} pW");
+    }
 }
 
 #[test]
 fn cell_past_its_bound_is_listed() {
     let folder = common::scratch("kit_leakage", "double");
-    let output = kit_leakage(&folder, "dlxtp_1_six.json", "double", &["--old-models", &combined_models()]);
+    let output = kit_leakage(&folder, "dlxtp_1_six.json", "double", &[]);
     fails_with(&output, "no cell passes");
     assert_eq!(read(folder.join("passing")), "");
     // Doubled values put D&!GATE&Q (18 pW against 8.4088) and !D&!GATE&!Q (16 pW against
@@ -101,7 +150,8 @@ fn cell_past_its_bound_is_listed() {
     let hand = ((18.0 / 8.4088 - 1.0) + (16.0 / 7.1637 - 1.0)) / 2.0 * 100.0;
     assert_eq!(read(folder.join("failing")), format!("sky130_fd_sc_hd__dlxtp_1 {hand:.1}\n"));
 
-    // the median is printed before the run stops
+    // The bound is 50 %, because the record puts 90 % on VPB and the stand-in's 1.98 to 2.16 nW
+    // misses the kit's 7 to 9 pW by far. The median is printed before the run stops.
     let stderr = String::from_utf8_lossy(&output.stderr);
     let line = format!("sky130_fd_sc_hd__dlxtp_1: median |error| {hand:.1} % against 50 %, fail\n");
     let stop = stderr.find("no cell passes").unwrap();
@@ -163,6 +213,37 @@ fn failed_older_model_run_fails() {
     assert!(report.contains("The older-model runs failed for some cells, so this part of the reason does not hold"), "{report}");
 }
 
+/// The older-model runs of inv_1 and dlxtp_1 on the kit's netlist, with the tt section of the
+/// combined models standing in for the older set. Both inv_1 states give back the characteriser's
+/// figures of the same models within 0.1 %. Against the made-up kit's 0.5 and 5.0 pW those are
+/// -55.0 % and -45.4 %, so the older-model part of the reason holds, and the latch's six states
+/// are each found on their rail.
+#[test]
+fn older_model_run_on_the_kit() {
+    let folder = common::scratch("kit_leakage", "older_kit");
+    let output = support_command(&folder, "over")
+        .arg("--old-models")
+        .arg(kit_models(&folder))
+        .arg("--leakage-left-out")
+        .arg(folder.join("left_out"))
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    let report = read(folder.join("kit_leakage.md"));
+    let record = nominal_inv_1();
+    let older = older_rows(&report, INVERTER);
+    assert_eq!(older.len(), 2, "{report}");
+    for (when, picowatts) in &older {
+        let expected = nominal_power(&record, when) * 1e12;
+        assert!((picowatts / expected - 1.0).abs() < 1e-3, "{when}: older {picowatts} pW, characteriser {expected} pW");
+    }
+    assert_eq!(cell_tables(&report, INVERTER).older[3], "holds");
+    let whens: Vec<String> = older_rows(&report, LATCH).into_iter().map(|(when, _)| when).collect();
+    let recorded: Vec<String> = support_record(LATCH).states.iter().map(|state| state.when.clone()).collect();
+    assert_eq!(whens, recorded);
+}
+
 // ----------------------------------------------------------------------
 // Support cells
 // ----------------------------------------------------------------------
@@ -171,8 +252,18 @@ const SUPPORT: &str = "tests/cases/kit_support";
 const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
 const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
 
-/// inv_1 and dlxtp_1 against a made-up kit library, with `left_out` as the left-out list.
+/// inv_1 and dlxtp_1 against a made-up kit library, with `left_out` as the left-out list, on the
+/// resistor stand-ins.
 fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Output {
+    let mut command = support_command(folder, liberty_dir);
+    command.args(SMALL_ARGS);
+    if let Some(path) = left_out {
+        command.arg("--leakage-left-out").arg(path);
+    }
+    command.output().unwrap()
+}
+
+fn support_command(folder: &Path, liberty_dir: &str) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_alder-leak"));
     command
         .arg("kit-leakage")
@@ -180,7 +271,6 @@ fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Out
         .arg(format!("{SUPPORT}/{LATCH}.json"))
         .args(["--liberty-dir", &format!("{SUPPORT}/{liberty_dir}")])
         .args(["--kit", &format!("{SUPPORT}/kit_pins.lib")])
-        .args(["--old-models", &combined_models()])
         .arg("--report")
         .arg(folder.join("kit_leakage.md"))
         .arg("--passing")
@@ -190,10 +280,7 @@ fn support_run(folder: &Path, liberty_dir: &str, left_out: Option<&Path>) -> Out
         .arg("--run-dir")
         .arg(folder.join("run"))
         .arg(SKIP_SWEEP);
-    if let Some(path) = left_out {
-        command.arg("--leakage-left-out").arg(path);
-    }
-    command.output().unwrap()
+    command
 }
 
 /// Every table row of the report whose first cell is `first`, in report order.
@@ -242,8 +329,8 @@ fn cell_tables(report: &str, cell: &str) -> CellTables {
 }
 
 /// Kit !A 0.5 pW and A 5.0 pW, ours 0.6255 and 3.745 pW: both states 25.1 % out. The record
-/// puts 90 % of each state on VPB and the older set misses the made-up kit by far, so a
-/// sequential cell with these figures would take the 50 % bound.
+/// puts 90 % of each state on VPB and the stand-in's 2160 and 1980 pW miss the made-up kit by
+/// far, so a sequential cell with these figures would take the 50 % bound.
 #[test]
 fn support_cell_just_past_the_bound_is_left_out() {
     let folder = common::scratch("kit_leakage", "support_over");
@@ -331,15 +418,30 @@ fn left_out_list_naming_a_folder_fails() {
 // Drive-strength sweep
 // ----------------------------------------------------------------------
 
+const NOMINAL_INV_1: &str = "tests/cases/drive_sweep/sky130_fd_sc_hd__inv_1.json";
+
+/// The characteriser's nominal record of inv_1 on the combined models, read as plain JSON.
+fn nominal_inv_1() -> serde_json::Value {
+    serde_json::from_str(&read(PathBuf::from(NOMINAL_INV_1))).unwrap()
+}
+
+fn number(value: &serde_json::Value) -> f64 {
+    value.as_f64().unwrap_or_else(|| panic!("{value} is not a number"))
+}
+
+/// State power of the nominal record with the input high or low.
+fn nominal_power(record: &serde_json::Value, when: &str) -> f64 {
+    let state = record["states"].as_array().unwrap().iter().find(|state| state["when"] == when).unwrap();
+    number(&state["power_w"])
+}
+
 /// inv_1 with A high against the characteriser's nominal record of inv_1, whose A-high value
 /// the direct runs reproduce within 0.01 %.
 #[test]
 fn sweep_of_inv_1_with_a_high_agrees_with_the_direct_run() {
-    let text = read(PathBuf::from("tests/cases/drive_sweep/sky130_fd_sc_hd__inv_1.json"));
-    let record: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let record = nominal_inv_1();
     let state = record["states"].as_array().unwrap().iter().find(|state| state["when"] == "A").unwrap();
-    let number = |value: &serde_json::Value| value.as_f64().unwrap();
-    let expected_w = number(&state["power_w"]);
+    let expected_w = nominal_power(&record, "A");
     let voltage = number(&record["corner"]["voltage"]);
     let expected_vpb = -voltage * number(&state["currents"]["VPB"]) / expected_w;
 
@@ -349,8 +451,12 @@ fn sweep_of_inv_1_with_a_high_agrees_with_the_direct_run() {
         step_time_s: number(&record["step_time_s"]),
         edge_time_s: number(&record["edge_time_s"]),
     };
-    let setup = KitArgs { netlist: None, models: None, section: "tt".into() }.setup().unwrap();
     let folder = common::scratch("kit_leakage", "sweep_inv_1");
+    let setup = Setup {
+        models: kit_models(&folder),
+        section: "tt".into(),
+        netlist: text::kit_file(&None, NETLIST).unwrap(),
+    };
     let measured =
         drive_sweep::measure_cell(&folder, &setup, "sky130_fd_sc_hd__inv_1", &[true], &conditions).unwrap();
 
