@@ -195,25 +195,79 @@ fn parse_command_counts_cells_and_reports_errors() {
 }
 
 // ----------------------------------------------------------------------
-// The kit's shipped tt library, read in place
+// The kit's shipped corner files, read in place
 // ----------------------------------------------------------------------
+
+const TT: &str = "sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+fn kit_folder() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
+    Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib")
+}
+
+/// Parsed, written, parsed again, compared and checked against the dimension table.
+fn corner_round_trips(path: &Path) -> Group {
+    let start = Instant::now();
+    let library = parser::parse_file(path).unwrap_or_else(|error| panic!("{error:#}"));
+    let parsed = start.elapsed();
+    round_trip(&library);
+    let written = start.elapsed();
+    if let Err(error) = scale::check_dimensions(&library) {
+        panic!("{}: {error}", path.display());
+    }
+    eprintln!(
+        "{}: {} cells, parse {:.2} s, round trip {:.2} s, dimensions {:.2} s",
+        path.display(),
+        library.groups("cell").count(),
+        parsed.as_secs_f64(),
+        (written - parsed).as_secs_f64(),
+        (start.elapsed() - written).as_secs_f64()
+    );
+    library
+}
+
+/// Every installed corner file with its size, largest first.
+fn corner_files() -> Vec<(u64, PathBuf)> {
+    let folder = kit_folder();
+    let mut corners: Vec<(u64, PathBuf)> = std::fs::read_dir(&folder)
+        .unwrap_or_else(|error| panic!("cannot list {}: {error}", folder.display()))
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "lib"))
+        .map(|path| (std::fs::metadata(&path).unwrap().len(), path))
+        .collect();
+    assert!(corners.iter().any(|(_, path)| path.ends_with(TT)), "{TT} is missing from {}", folder.display());
+    corners.sort_by(|a, b| b.0.cmp(&a.0).then_with(|| a.1.cmp(&b.1)));
+    corners
+}
+
+/// The corner files but the tt one, which its own test takes, dealt by size into two halves so
+/// that the harness's two threads share them.
+fn installed_corners(half: usize) -> Vec<PathBuf> {
+    let mut halves: [(u64, Vec<PathBuf>); 2] = Default::default();
+    for (size, path) in corner_files().into_iter().filter(|(_, path)| !path.ends_with(TT)) {
+        let lighter = usize::from(halves[1].0 < halves[0].0);
+        halves[lighter].0 += size;
+        halves[lighter].1.push(path);
+    }
+    std::mem::take(&mut halves[half].1)
+}
+
+#[test]
+fn installed_corners_are_dealt_once() {
+    let mut dealt = installed_corners(0);
+    dealt.extend(installed_corners(1));
+    dealt.push(kit_folder().join(TT));
+    dealt.sort();
+    let mut listed: Vec<PathBuf> = corner_files().into_iter().map(|(_, path)| path).collect();
+    listed.sort();
+    assert_eq!(dealt, listed);
+}
 
 #[test]
 fn kit_tt_library_round_trips() {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
-    let path = Path::new(&root)
-        .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    let path = kit_folder().join(TT);
     assert!(path.is_file(), "{} is missing", path.display());
-
-    let start = Instant::now();
-    let library = parser::parse_file(&path).unwrap_or_else(|error| panic!("{error:#}"));
-    let parsed = start.elapsed();
-    round_trip(&library);
-    eprintln!(
-        "parse {:.2} s, write and compare {:.2} s",
-        parsed.as_secs_f64(),
-        (start.elapsed() - parsed).as_secs_f64()
-    );
+    let library = corner_round_trips(&path);
 
     let header = typed::header(&library).unwrap();
     assert_eq!(header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
@@ -240,24 +294,18 @@ fn kit_tt_library_round_trips() {
 }
 
 #[test]
-fn every_installed_corner_round_trips() {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
-    let folder = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib");
-    let mut corners: Vec<PathBuf> = std::fs::read_dir(&folder)
-        .unwrap_or_else(|error| panic!("cannot list {}: {error}", folder.display()))
-        .map(|entry| entry.unwrap().path())
-        .filter(|path| path.extension().is_some_and(|extension| extension == "lib"))
-        .collect();
-    corners.sort();
-    assert!(!corners.is_empty(), "no corner files in {}", folder.display());
+fn every_installed_corner_round_trips_first_half() {
+    let corners = installed_corners(0);
+    assert!(!corners.is_empty());
     for path in &corners {
-        let start = Instant::now();
-        let library = parser::parse_file(path).unwrap_or_else(|error| panic!("{error:#}"));
-        round_trip(&library);
-        if let Err(error) = scale::check_dimensions(&library) {
-            panic!("{}: {error}", path.display());
-        }
-        let cells = library.groups("cell").count();
-        eprintln!("{}: {cells} cells, {:.2} s", path.display(), start.elapsed().as_secs_f64());
+        corner_round_trips(path);
+    }
+}
+
+#[test]
+fn every_installed_corner_round_trips_second_half() {
+    let corners = installed_corners(1);
+    for path in &corners {
+        corner_round_trips(path);
     }
 }

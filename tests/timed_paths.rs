@@ -19,6 +19,9 @@ const CASES: &str = "tests/cases/timed_paths";
 const MADE_UP: &str = "tests/cases/timed_paths/made_up.lib";
 const NOKIT_MODELS: &str = "tests/cases/timed_paths/nokit_models.spice";
 const FIXTURES: &str = "tests/fixtures/extracted";
+const RC: &str = "tests/cases/timed_paths_rc";
+const RC_LIBRARY: &str = "tests/cases/timed_paths_rc/rc_inv.lib";
+const RC_MODELS: &str = "tests/cases/timed_paths_rc/models.spice";
 
 fn case_file(name: &str) -> String {
     format!("{CASES}/{name}")
@@ -318,34 +321,106 @@ fn garbled_or_missing_opensta_output_fails() {
 }
 
 // ----------------------------------------------------------------------
-// One whole run: the inv_1 chain on the fixture netlist
+// Hand values of the RC stand-in for inv_1
+// ----------------------------------------------------------------------
+
+// Stand-in output resistance and input capacitance
+const RC_OHM: f64 = 20e3;
+const RC_INPUT_FF: f64 = 2.0;
+
+/// The stand-in's switch falls between two time points of the 2 ps step, so a stage's delay is
+/// known to half a step. Its slew is read off a smooth exponential and is far closer.
+const RC_DELAY_PS: f64 = 1.0;
+const RC_SLEW_PS: f64 = 0.05;
+
+/// 50 % delay and 20 % to 80 % slew in ps of one stand-in stage into `load_ff`.
+fn rc_stage(load_ff: f64) -> (f64, f64) {
+    // ohm times fF is 1e-3 ps
+    let tau_ps = RC_OHM * load_ff * 1e-3;
+    (std::f64::consts::LN_2 * tau_ps, 4f64.ln() * tau_ps)
+}
+
+/// Path delay in ps of `stages` stand-ins, each loaded by `next_input_ff` of the edge leaving it
+/// and the last by the port load.
+fn rc_chain(stages: usize, load_ff: f64, edge: Edge, next_input_ff: impl Fn(Edge) -> f64) -> f64 {
+    let (mut total, mut arriving) = (0.0, edge);
+    for stage in 0..stages {
+        let output = opposite(arriving);
+        let load = if stage + 1 == stages { load_ff } else { next_input_ff(output) };
+        total += rc_stage(load).0;
+        arriving = output;
+    }
+    total
+}
+
+/// The made-up library's edge capacitances in fF, which the stage-wise run takes as loads.
+fn made_up_input_ff(edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => 2.1,
+        Edge::Fall => 1.9,
+    }
+}
+
+#[test]
+fn hand_values_of_the_rc_stand_in() {
+    // tau = 20 kohm * 2 fF = 40 ps, delay 0.693 * 40 = 27.73 ps, slew 1.386 * 40 = 55.45 ps
+    let (delay, slew) = rc_stage(RC_INPUT_FF);
+    assert!((delay - 27.7259).abs() < 1e-4 && (slew - 55.4518).abs() < 1e-4, "{delay} {slew}");
+
+    // whole path into 5 fF: 0.693 * 20 kohm * (3 * 2 fF + 5 fF) = 0.693 * 220 ps = 152.49 ps
+    let whole = rc_chain(4, 5.0, Edge::Rise, |_| RC_INPUT_FF);
+    assert!((whole - 152.492).abs() < 1e-3, "{whole}");
+
+    // stage-wise with a rising input: u1 to u3 leave falling, rising, falling edges, so their
+    // loads are 1.9, 2.1 and 1.9 fF, and 0.693 * 20 kohm * 10.9 fF = 151.11 ps
+    let stage_wise = rc_chain(4, 5.0, Edge::Rise, made_up_input_ff);
+    assert!((stage_wise - 151.106).abs() < 1e-3, "{stage_wise}");
+}
+
+/// The report's rows of inv_chain, each split into its cells.
+fn chain_rows(report: &str) -> Vec<Vec<String>> {
+    let rows: Vec<Vec<String>> = report
+        .lines()
+        .filter(|line| line.starts_with("| inv_chain ") && !line.contains('`'))
+        .map(|line| line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect())
+        .collect();
+    assert_eq!(rows.len(), 8, "{report}");
+    rows
+}
+
+fn number(cells: &[String], column: usize) -> f64 {
+    cells[column].parse::<f64>().unwrap_or_else(|_| panic!("{cells:?}"))
+}
+
+// ----------------------------------------------------------------------
+// Whole runs of the inv_1 chain on the RC stand-in
 // ----------------------------------------------------------------------
 
 #[test]
 fn inv_chain_runs_every_part() {
     let folder = scratch("timed_paths", "inv_chain");
-    let output = timed_paths(&folder, MADE_UP, &[&case_file("inv_chain.v")], &["--extracted-dir", FIXTURES, "--jobs", "1"], None);
+    let extra = ["--extracted-dir", RC, "--models", RC_MODELS, "--jobs", "1"];
+    let output = timed_paths(&folder, MADE_UP, &[&case_file("inv_chain.v")], &extra, None);
 
-    // made-up tables miss the transistor-level runs, and nothing else fails
+    // made-up tables miss the stand-in's delays, and nothing else fails
     let errors = stderr(&output);
     assert!(!output.status.success(), "{}", stdout(&output));
     let faults: Vec<&str> = errors.lines().skip(1).map(str::trim).collect();
     assert!(!faults.is_empty() && faults.iter().all(|fault| fault.contains("OpenSTA misses")), "{errors}");
 
+    // OpenSTA on the made-up planes, both ngspice parts on the stand-in
     let report = read(folder.join("timed_paths.md"));
-    let rows: Vec<&str> = report.lines().filter(|line| line.starts_with("| inv_chain ") && !line.contains('`')).collect();
-    assert_eq!(rows.len(), 8, "{report}");
+    let rows = chain_rows(&report);
     for (index, case) in cases().iter().enumerate() {
         for (turn, edge) in Edge::BOTH.into_iter().enumerate() {
-            let cells: Vec<String> = rows[2 * index + turn].trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect();
+            let cells = &rows[2 * index + turn];
             assert_eq!(cells[1..4], [format!("{}", case.ramp_ns), format!("{}", case.load_ff), edge.name().to_string()]);
-            let number = |column: usize| cells[column].parse::<f64>().unwrap_or_else(|_| panic!("{}", rows[2 * index + turn]));
             let expected = made_up_chain(4, case.ramp_ns, case.load_ff, edge);
-            assert!((number(4) - expected).abs() < 0.051, "OpenSTA {} against {expected}", number(4));
-            // the NLDM error of an inverter chain is a few per cent on these ramps
-            let (stage_wise, whole) = (number(5), number(6));
-            assert!(stage_wise > 50.0 && whole > 50.0, "{stage_wise} {whole}");
-            assert!((whole - stage_wise).abs() < 0.08 * stage_wise, "{stage_wise} {whole}");
+            assert!((number(cells, 4) - expected).abs() < 0.051, "OpenSTA {} against {expected}", number(cells, 4));
+            let stage_wise = rc_chain(4, case.load_ff, edge, made_up_input_ff);
+            assert!((number(cells, 5) - stage_wise).abs() < 4.0 * RC_DELAY_PS, "stage-wise {cells:?} against {stage_wise}");
+            let whole = rc_chain(4, case.load_ff, edge, |_| RC_INPUT_FF);
+            assert!((number(cells, 6) - whole).abs() < 4.0 * RC_DELAY_PS, "whole {cells:?} against {whole}");
         }
     }
     assert_eq!(report_row(&report, "OpenSTA against stage-wise")[1], "10 %");
@@ -355,6 +430,48 @@ fn inv_chain_runs_every_part() {
     for value in ["1.900000e-15", "2.100000e-15", "5.000000e-15", "2.000000e-14"] {
         assert!(deck.contains(&format!(" 0 {value}\n")), "{value}");
     }
+
+    // every stage of the stage-wise run against its own load
     let stages = read(folder.join("run/inv_chain/stages.md"));
-    assert_eq!(stages.lines().filter(|line| line.starts_with("| 0.")).count(), 32, "{stages}");
+    let stage_rows: Vec<Vec<String>> = stages
+        .lines()
+        .filter(|line| line.starts_with("| 0."))
+        .map(|line| line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect())
+        .collect();
+    assert_eq!(stage_rows.len(), 32, "{stages}");
+    for (row, cells) in stage_rows.iter().enumerate() {
+        let (chain, stage) = (row / 4, row % 4);
+        let case = cases()[chain / 2];
+        let mut leaving = Edge::BOTH[chain % 2];
+        for _ in 0..=stage {
+            leaving = opposite(leaving);
+        }
+        let load = if stage == 3 { case.load_ff } else { made_up_input_ff(leaving) };
+        assert_eq!(number(cells, 5), load, "{cells:?}");
+        let (delay, slew) = rc_stage(load);
+        assert!((number(cells, 6) - delay).abs() < RC_DELAY_PS, "delay {cells:?} against {delay}");
+        assert!((number(cells, 7) - slew).abs() < RC_SLEW_PS, "slew {cells:?} against {slew}");
+    }
+}
+
+#[test]
+fn rc_chain_passes_when_every_part_agrees() {
+    let folder = scratch("timed_paths", "rc_chain");
+    let extra = ["--extracted-dir", RC, "--models", RC_MODELS, "--jobs", "1"];
+    let output = timed_paths(&folder, RC_LIBRARY, &[&case_file("inv_chain.v")], &extra, None);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(stdout(&output).contains("timed-paths: 8 cases, 0 faults"), "{}", stdout(&output));
+
+    // the tables meet the stand-in, so all three delays are the hand value
+    let rows = chain_rows(&read(folder.join("timed_paths.md")));
+    for (index, case) in cases().iter().enumerate() {
+        for (turn, edge) in Edge::BOTH.into_iter().enumerate() {
+            let cells = &rows[2 * index + turn];
+            let expected = rc_chain(4, case.load_ff, edge, |_| RC_INPUT_FF);
+            assert!((number(cells, 4) - expected).abs() < 0.051, "OpenSTA {cells:?} against {expected}");
+            assert!((number(cells, 5) - expected).abs() < 4.0 * RC_DELAY_PS, "stage-wise {cells:?} against {expected}");
+            assert!((number(cells, 6) - expected).abs() < 4.0 * RC_DELAY_PS, "whole {cells:?} against {expected}");
+            assert_eq!(cells.last().unwrap(), "pass", "{cells:?}");
+        }
+    }
 }

@@ -43,6 +43,12 @@ pub fn compare(a: &Group, b: &Group) -> Result<(), Difference> {
 
 /// Equal as doubles, as number lists, or as text with quotes ignored.
 pub fn values_equal(a: &Value, b: &Value) -> bool {
+    // Same text reads as the same numbers, so the lists of a round trip are not parsed. A
+    // number is left out, because its value need not match its text.
+    let numbers = matches!(a, Value::Number { .. }) || matches!(b, Value::Number { .. });
+    if !numbers && a.text() == b.text() {
+        return true;
+    }
     if let (Some(x), Some(y)) = (a.as_f64(), b.as_f64()) {
         return x == y || (x.is_nan() && y.is_nan());
     }
@@ -280,6 +286,16 @@ mod tests {
         assert_eq!(compare(&base, &changed("\"1ns\"", "1ns")), Ok(()));
         assert_eq!(compare(&base, &changed("/* Units */", "/*   Units\n */")), Ok(()));
         assert!(compare(&base, &changed("area : 3.75;\n", "")).is_err());
+    }
+
+    #[test]
+    fn same_text_of_a_number_is_not_enough() {
+        let stale = Value::Number { text: "1".into(), value: 2.0 };
+        assert!(!values_equal(&stale, &Value::quoted("1")));
+        assert!(!values_equal(&Value::bare("1"), &stale));
+        assert!(values_equal(&Value::quoted("1, 2"), &Value::bare("1, 2")));
+        assert!(values_equal(&Value::quoted("NaN, 1"), &Value::quoted("NaN, 1")));
+        assert!(!values_equal(&Value::quoted("1, 2"), &Value::quoted("1, 2.5")));
     }
 
     #[test]
