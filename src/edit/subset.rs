@@ -12,6 +12,9 @@ use crate::liberty::{parser, writer};
 
 /// Whole-name match with `*` for any run of characters and `?` for one.
 pub fn glob_match(pattern: &str, name: &str) -> bool {
+    if !pattern.contains(['*', '?']) {
+        return pattern == name;
+    }
     let pattern: Vec<char> = pattern.chars().collect();
     let name: Vec<char> = name.chars().collect();
     let (mut at_pattern, mut at_name) = (0, 0);
@@ -126,6 +129,10 @@ mod tests {
         assert!(!glob_match("*_1", "sky130_fd_sc_hd__dfrtp_2"));
         assert!(glob_match("*a*b", "xaab"));
         assert!(!glob_match("dfrtp_1", "dfrtp_12"));
+        assert!(!glob_match("dfrtp_12", "dfrtp_1"));
+        assert!(glob_match("dfrtp_1", "dfrtp_1"));
+        assert!(glob_match("", ""));
+        assert!(!glob_match("", "a"));
     }
 
     #[test]
