@@ -99,10 +99,10 @@ check                  what it compares                                         
 ``timing-report``      every point between grid points against its own run         5 % or 2 ps
 ``power-hand-check``   inv_1's internal energy at its first slew and lightest       5 % or 0.02 fJ
                        load, both edges, against an ``ngspice -b`` run
-``direct-timing``      every arc at a grid point and two points between grid       value 5 % or
-                       points, nominal and under each scenario, against            2 ps; shift at
-                       ``ngspice -b`` runs with the shifts applied by ngspice's    the grid point
-                       expressions                                                 10 % or 0.5 ps
+``direct-timing``      every arc at a grid point, two points between grid          value 5 % or
+                       points and each drawn point, nominal and under each         2 ps; shift at
+                       scenario, against ``ngspice -b`` runs with the shifts       the grid point
+                       applied by ngspice's expressions                            10 % or 0.5 ps
 ``timed-paths``        three fixed paths in OpenSTA against whole-path and         10 %, the 0.65 ns
                        stage-wise ``ngspice -b`` runs                              class 20 %
 ``yosys-counter``      a 4-bit counter mapped with ``dfflibmap`` and ``abc``,      every cell from
@@ -113,5 +113,9 @@ signoff replays a scenario library without the per-transistor shifts, so ``direc
 stands in for its arcs check under the scenarios. Between grid points the written shift is a
 difference of two look-ups, and its interpolation error can pass 0.5 ps on a slew of a few
 hundred picoseconds, so a shift over its bound there is listed in the report and does not fail
-the check. In ``make test`` this lists inv_1's fall transition in the last interval of both
-axes under every scenario (1.9 ps).
+the check. A fixed list in ``src/report/direct_timing.rs`` adds points drawn at random to their
+arcs, and each is checked in all four tables like a point between grid points. It holds
+nor2_1's B arc at 1.3403 ns and 16.888 fF, where the shift of the rise transition under a
+scenario bends inside its interval. On the records of ``make test`` the check lists inv_1's fall
+transition in the last interval of both axes under every scenario (1.9 ps), and nor2_1's rise
+transition at the drawn point under wpe_p2 and wpe_p3 (1.3 ps and 2.3 ps).

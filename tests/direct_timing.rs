@@ -10,7 +10,8 @@ use std::process::{Command, Output};
 
 use alder_leak::report::batch;
 use alder_leak::report::direct_timing::{
-    self as timing, CellInputs, Check, DvthCheck, Edges, Group, Levels, Place, Shift, Table, Times,
+    self as timing, CellInputs, Check, DvthCheck, Edges, Group, Levels, Outcome, Place, ScenarioCase, Shift, Sources, Table,
+    Times, DRAWN,
 };
 use alder_leak::report::power_hand_check::Files;
 use alder_leak::report::text;
@@ -23,6 +24,7 @@ const CASES: &str = "tests/cases/direct_timing";
 const HEADER: &str = "headers/tt_025C_1v80.lib";
 const SCENARIO: &str = "scenarios/wpe_p3.toml";
 const PS: f64 = 1e-12;
+const KIT_LIBERTY: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 
 fn record(case: &str) -> TimingRecord {
     TimingRecord::read(&Path::new(CASES).join(format!("inv_1_{case}.json"))).unwrap()
@@ -85,6 +87,8 @@ fn value_check(written_ps: f64, run_ps: f64) -> Check {
         arc: "A to Y".to_string(),
         place: Place::Grid,
         table: Table::CellRise,
+        slew_s: 0.0230506e-9,
+        load_f: 0.917585e-15,
         written_s: written_ps * PS,
         run_s: run_ps * PS,
         shift: None,
@@ -156,6 +160,15 @@ fn shift_between_grid_points_is_listed_not_gated() {
     }
     let grid = shift_check(2.51, 2.0);
     assert!(!grid.passes() && !grid.listed_shift_miss());
+}
+
+#[test]
+fn drawn_shift_is_listed_not_gated() {
+    let mut check = shift_check(2.51, 2.0);
+    check.place = Place::Drawn;
+    assert!(check.passes() && check.listed_shift_miss());
+    check.written_s = 106.0 * PS;
+    assert!(!check.passes());
 }
 
 #[test]
@@ -268,6 +281,108 @@ fn written_value_is_bilinear_in_both_axes() {
     let high = corner(3, 2) + 0.75 * (corner(3, 3) - corner(3, 2));
     let swapped = (low + 0.25 * (high - low)) * 1e-9;
     assert!((written - swapped).abs() > 0.1e-12, "{written:e} and {swapped:e}");
+}
+
+// ----------------------------------------------------------------------
+// Drawn points
+// ----------------------------------------------------------------------
+
+const NOR2: &str = "sky130_fd_sc_hd__nor2_1";
+
+/// The inverter's nominal record as a two-input cell with arcs from A and B on one grid.
+fn two_input(cell: &str, index_1: &[f64], index_2: &[f64]) -> TimingRecord {
+    let mut record = record("nominal");
+    record.cell = cell.to_string();
+    let mut first = record.arcs[0].clone();
+    first.index_1 = index_1.to_vec();
+    first.index_2 = index_2.to_vec();
+    first.arc.side.insert("B".to_string(), false);
+    let mut second = first.clone();
+    second.arc.related_pin = "B".to_string();
+    second.arc.side = BTreeMap::from([("A".to_string(), false)]);
+    record.arcs = vec![first, second];
+    record
+}
+
+/// Axes of the build's nor2_1 B arc around the drawn point, in ns and pF.
+const SLEWS: [f64; 4] = [0.01, 0.650743, 1.07537, 1.5];
+const LOADS: [f64; 4] = [0.0005, 0.0110162, 0.0154724, 0.0259824];
+
+#[test]
+fn drawn_point_joins_the_b_arc_of_nor2_1_only() {
+    assert_eq!(DRAWN.len(), 1);
+    let drawn = DRAWN[0];
+    assert_eq!((drawn.cell, drawn.related_pin, drawn.output), (NOR2, "B", "Y"));
+    assert_eq!((drawn.slew_s, drawn.load_f), (1.3403e-9, 16.888e-15));
+
+    let groups = timing::groups(&two_input(NOR2, &SLEWS, &LOADS)).unwrap();
+    let places = |pin: &str| -> Vec<Place> {
+        groups.iter().filter(|group| group.arc.related_pin == pin).map(|group| group.place).collect()
+    };
+    assert_eq!(places("A"), vec![Place::Grid, Place::Second, Place::Last]);
+    assert_eq!(places("B"), vec![Place::Grid, Place::Second, Place::Last, Place::Drawn]);
+    let found = groups.iter().find(|group| group.place == Place::Drawn).unwrap();
+    assert_eq!((found.arc_index, found.slew_s, found.load_f), (1, 1.3403e-9, 16.888e-15));
+    assert!((found.index_1 - 1.3403).abs() < 1e-12 && (found.index_2 - 0.016888).abs() < 1e-15, "{found:?}");
+
+    // the same arcs of another cell, and the inverter, take none
+    for record in [two_input("sky130_fd_sc_hd__nand2_1", &SLEWS, &LOADS), record("nominal")] {
+        assert!(timing::groups(&record).unwrap().iter().all(|group| group.place != Place::Drawn), "{}", record.cell);
+    }
+
+    // the deck gives the drawn point an instance of its own, and the ramp covers its slew
+    let levels = levels();
+    let times = Times::new(&groups, &levels);
+    assert!(times.down_s - times.up_s > levels.ramp_s(1.3403e-9) + 1e-9, "{times:?}");
+    let files = Files { models: "models.lib".into(), section: "tt".to_string(), netlist: "nor2_1.spice".into() };
+    let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
+    let deck = timing::deck(NOR2, &groups, &[], &[], &levels, &times, &files, &ports).unwrap();
+    let instance = "* B to Y drawn point, unshifted\nx7 g7_a g7_b vgnd vnb vpb vpwr y7 sky130_fd_sc_hd__nor2_1\nc7 y7 0 1.6888e-14\n";
+    assert!(deck.contains(instance), "{deck}");
+}
+
+#[test]
+fn drawn_point_off_the_grid_fails_clearly() {
+    // 1.3403 ns and 0.016888 pF against axes that end or start just past them
+    let just = |value: f64, by: f64| value + by;
+    for (index_1, index_2, held) in [
+        ([0.01, 0.65, 1.0, just(1.3403, 1e-6)], LOADS, true),
+        ([0.01, 0.65, 1.0, just(1.3403, -1e-6)], LOADS, false),
+        (SLEWS, [0.0005, 0.011, 0.0154, just(0.016888, 1e-9)], true),
+        (SLEWS, [0.0005, 0.011, 0.0154, just(0.016888, -1e-9)], false),
+        (SLEWS, [just(0.016888, 1e-9), 0.02, 0.03, 0.04], false),
+    ] {
+        let result = timing::groups(&two_input(NOR2, &index_1, &index_2));
+        assert_eq!(result.is_ok(), held, "{index_1:?} {index_2:?}");
+        if let Err(error) = result {
+            let error = error.to_string();
+            let expected = "drawn point of sky130_fd_sc_hd__nor2_1 B to Y at 1.3403 ns and 0.016888 pF lies outside the grid";
+            assert!(error.contains(expected), "{error}");
+        }
+    }
+    let error = timing::groups(&two_input(NOR2, &[0.01, 0.65, 1.0, 1.3], &LOADS)).unwrap_err().to_string();
+    assert!(error.ends_with("index_1 1.340300 is not within 0.01 to 1.3"), "{error}");
+
+    // a record of the cell without the arc
+    let mut lacking = two_input(NOR2, &SLEWS, &LOADS);
+    lacking.arcs.pop();
+    let error = timing::groups(&lacking).unwrap_err().to_string();
+    assert!(error.contains("record of sky130_fd_sc_hd__nor2_1 holds no arc B to Y for its drawn point"), "{error}");
+}
+
+#[test]
+fn kit_index_of_the_arc_holds_the_drawn_point() {
+    // the timing engine starts each arc from the kit's index and only adds midpoints, so every
+    // grid it writes spans the kit's
+    let kit = alder_leak::liberty::parser::parse_file(&text::kit_file(&None, KIT_LIBERTY).unwrap()).unwrap();
+    for drawn in DRAWN {
+        let cell = alder_leak::characterise::cell::Cell::read(Path::new(&format!("cells/{}.toml", drawn.cell))).unwrap();
+        let arcs = alder_leak::timing::arcs::arcs(&cell).unwrap();
+        let arc = arcs.iter().find(|arc| arc.related_pin == drawn.related_pin && arc.output == drawn.output).unwrap();
+        let (slews, loads) = alder_leak::timing::kit_grid(&kit, drawn.cell, arc).unwrap();
+        let point = drawn.on_grid(&slews, &loads, 1.0, 1.0).unwrap();
+        assert_eq!(point, (drawn.slew_s, drawn.load_f));
+    }
 }
 
 // ----------------------------------------------------------------------
@@ -607,4 +722,65 @@ fn exchanged_polarities_miss_on_the_inverter() {
     let misses = timing::misses(std::slice::from_ref(&outcome));
     assert!(misses.iter().any(|miss| miss.contains("cell_rise: shift written")), "{misses:?}");
     assert!(outcome.dvth.iter().all(|check| !check.passes()), "{:?}", outcome.dvth);
+}
+
+#[test]
+fn report_gives_a_listed_drawn_point_in_full() {
+    // the review's figures: shift written +15.79 ps, run +13.52 ps, so 2.27 ps over a bound of
+    // 10 % of 13.52 ps, 1.352 ps, a ratio of 1.679
+    let nominal = two_input(NOR2, &SLEWS, &LOADS);
+    let mut shifted = nominal.clone();
+    shifted.scenario = "wpe_p3".to_string();
+    let groups = timing::groups(&nominal).unwrap();
+    let drawn = groups.iter().find(|group| group.place == Place::Drawn).unwrap().clone();
+    let check = Check {
+        cell: NOR2.to_string(),
+        case: "wpe_p3".to_string(),
+        arc: drawn.arc_name(),
+        place: Place::Drawn,
+        table: Table::RiseTransition,
+        slew_s: drawn.slew_s,
+        load_f: drawn.load_f,
+        written_s: 1015.79 * PS,
+        run_s: 1014.52 * PS,
+        shift: Some(Shift { written_s: 15.79 * PS, run_s: 13.52 * PS }),
+    };
+    assert!(check.passes() && check.listed_shift_miss());
+    let outcome = Outcome { cell: NOR2.to_string(), groups: groups.clone(), checks: vec![check.clone()], dvth: Vec::new() };
+    let cells = vec![CellInputs {
+        nominal,
+        nominal_path: "nominal/sky130_fd_sc_hd__nor2_1.json".into(),
+        cases: vec![ScenarioCase { scenario: scenario(), record: shifted, path: "wpe_p3/sky130_fd_sc_hd__nor2_1.json".into() }],
+    }];
+    let sources = Sources {
+        command: "alder-leak direct-timing".to_string(),
+        version: "ngspice-45".to_string(),
+        cells: &cells,
+        levels: levels(),
+        csv: "checks.csv".to_string(),
+    };
+    let report = timing::report(std::slice::from_ref(&outcome), &sources).unwrap();
+
+    // the table row, cell by cell
+    let row = report.lines().find(|line| line.starts_with("| nor2_1 ") && line.contains("| drawn ") && line.contains("| listed ")).unwrap();
+    let cells: Vec<&str> = row.trim_matches('|').split('|').map(str::trim).collect();
+    assert_eq!(
+        cells,
+        [
+            "nor2_1", "wpe_p3", "B to Y", "drawn", "rise_transition", "1.340300", "0.016888", "1015.79", "1014.52", "+1.27", "+15.79",
+            "+13.52", "+2.27", "1.679", "listed"
+        ],
+        "{report}"
+    );
+
+    // the listed line, the method and the points table name it, and the run still passes
+    let line = "- nor2_1 wpe_p3 B to Y drawn point rise_transition: shift written +15.79 ps, run +13.52 ps, \
+                error +2.27 ps over 1.35 ps, ratio 1.679, at 1.340300 ns and 0.016888 pF\n";
+    assert!(report.contains(line), "{report}");
+    assert!(report.contains("joins them on their arcs (drawn): nor2_1 B to Y at 1.3403 ns and 16.888 fF."), "{report}");
+    assert!(report.contains("| nor2_1 | B to Y | drawn  | 1.340300 | 0.016888 |"), "{report}");
+    assert!(report.contains("Every check passes."), "{report}");
+    let (headings, rows) = timing::check_rows(std::slice::from_ref(&outcome));
+    assert_eq!(headings[5..7], ["slew ns", "load pF"]);
+    assert_eq!(rows[0][..7], ["nor2_1", "wpe_p3", "B to Y", "drawn", "rise_transition", "1.340300", "0.016888"]);
 }

@@ -174,12 +174,12 @@ fn tables(arc: &Arc) -> ArcTables {
         added_index_2: 0,
         between: Between {
             points: 0,
-            worst_ratio: 0.0,
-            worst_table: String::new(),
-            worst_index_1: 0.0,
-            worst_index_2: 0.0,
-            worst_measured: 0.0,
-            worst_looked_up: 0.0,
+            worst_ratio: None,
+            worst_table: "not checked: a scenario is measured on the nominal grid".to_string(),
+            worst_index_1: None,
+            worst_index_2: None,
+            worst_measured: None,
+            worst_looked_up: None,
             misses: 0,
         },
     }
@@ -295,9 +295,16 @@ fn with_ratio(cell: &Cell, ratios: [f64; 2]) -> TimingRecord {
     let mut arcs = Vec::new();
     for (arc, ratio) in found.iter().zip(ratios) {
         let mut item = tables(arc);
-        item.between.points = 5;
-        item.between.worst_ratio = ratio;
-        item.between.worst_table = "cell_fall".into();
+        item.between = Between {
+            points: 5,
+            worst_ratio: Some(ratio),
+            worst_table: "cell_fall".into(),
+            worst_index_1: Some(0.02),
+            worst_index_2: Some(0.0015),
+            worst_measured: Some(0.051),
+            worst_looked_up: Some(0.05),
+            misses: 0,
+        };
         arcs.push(item);
     }
     timing_record(cell, arcs)
@@ -310,7 +317,7 @@ fn report_names_the_worst_arc_in_either_order() {
     for ratios in [[0.4, 0.7], [0.7, 0.4]] {
         let rows = support_timing::rows(&[with_ratio(&cell, ratios)]).unwrap();
         let worst = support_timing::worst(&rows, "case_nand2").unwrap();
-        assert_eq!(worst.worst_ratio, 0.7);
+        assert_eq!(worst.worst_ratio, Some(0.7));
         let expected = if ratios[0] == 0.7 { "A to Y" } else { "B to Y" };
         assert_eq!(worst.arc, expected);
     }
@@ -341,4 +348,42 @@ fn report_fails_on_a_miss_a_garbled_record_or_none() {
     assert!(support_timing::run(args(vec![garbled])).is_err());
     assert!(support_timing::run(args(vec![folder.join("absent.json")])).is_err());
     std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_scenario_gives_no_between_point_figure() {
+    use alder_leak::report::support_timing;
+    let cell = nand2();
+    let found = arcs::arcs(&cell).unwrap();
+
+    // the engine's line of a scenario arc, and of a nominal one
+    let scenario = tables(&found[0]);
+    let line = timing::arc_line("case_nand2", "wpe_p3", &scenario);
+    assert!(line.ends_with("7 by 8 grid (0 and 0 points added), not checked between grid points"), "{line}");
+    let nominal = &with_ratio(&cell, [0.4, 0.7]).arcs[1];
+    let line = timing::arc_line("case_nand2", "nominal", nominal);
+    assert!(line.ends_with("worst between-point error 0.7 times the bound"), "{line}");
+
+    // the record leaves the figures out, and one with zeros from before reads as not checked
+    let mut record = timing_record(&cell, found.iter().map(tables).collect());
+    record.scenario = "wpe_p3".into();
+    let text = serde_json::to_string(&record).unwrap();
+    assert!(!text.contains("worst_ratio") && !text.contains("worst_measured"), "{text}");
+    let zeros = text.replace("\"points\":0,", "\"points\":0,\"worst_ratio\":0.0,\"worst_measured\":0.0,");
+    let read: TimingRecord = serde_json::from_str(&zeros).unwrap();
+    assert_eq!(read.arcs[0].between.worst_ratio, Some(0.0));
+    for row in support_timing::rows(&[read, with_ratio(&cell, [0.4, 0.7])]).unwrap() {
+        let checked = row.case == "nominal";
+        assert_eq!(row.worst_ratio.is_some(), checked, "{row:?}");
+        assert_eq!(row.worst_where == "not checked", !checked, "{row:?}");
+    }
+    let (report, _) = support_timing::report(&[record, with_ratio(&cell, [0.4, 0.7])], &[]).unwrap();
+    let row = report.lines().find(|line| line.contains("wpe_p3") && line.contains("A to Y")).unwrap();
+    assert!(row.contains("| -  ") && row.contains("not checked") && !row.contains("0.000"), "{row}");
+
+    // points checked with no worst figure is a garbled record
+    let mut garbled = with_ratio(&cell, [0.4, 0.7]);
+    garbled.arcs[0].between.worst_ratio = None;
+    let error = support_timing::rows(&[garbled]).unwrap_err().to_string();
+    assert!(error.contains("5 points between grid points give a worst ratio of None"), "{error}");
 }

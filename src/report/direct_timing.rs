@@ -137,13 +137,14 @@ impl Table {
     }
 }
 
-/// Where a point sits: the second grid point of both axes, or the midpoint of the second
-/// interval of both axes, or of the last.
+/// Where a point sits: the second grid point of both axes, the midpoint of the second interval
+/// of both axes or of the last, or a point of DRAWN.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Place {
     Grid,
     Second,
     Last,
+    Drawn,
 }
 
 impl Place {
@@ -152,6 +153,7 @@ impl Place {
             Place::Grid => "grid",
             Place::Second => "second",
             Place::Last => "last",
+            Place::Drawn => "drawn",
         }
     }
 
@@ -182,6 +184,49 @@ pub fn points(index_1: &[f64], index_2: &[f64]) -> Result<[(Place, f64, f64); 3]
         (Place::Last, middle(index_1, last_1), middle(index_2, last_2)),
     ])
 }
+
+/// One fixed point of one arc, checked besides the three of `points`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DrawnPoint {
+    pub cell: &'static str,
+    pub related_pin: &'static str,
+    pub output: &'static str,
+    pub slew_s: f64,
+    pub load_f: f64,
+}
+
+impl DrawnPoint {
+    pub fn arc_name(&self) -> String {
+        format!("{} to {}", self.related_pin, self.output)
+    }
+
+    /// The point in the record's units, which must lie on the arc's grid.
+    pub fn on_grid(&self, index_1: &[f64], index_2: &[f64], time_s: f64, load_f: f64) -> Result<(f64, f64)> {
+        let point = (self.slew_s / time_s, self.load_f / load_f);
+        for (value, axis, name) in [(point.0, index_1, "index_1"), (point.1, index_2, "index_2")] {
+            let (Some(first), Some(last)) = (axis.first(), axis.last()) else {
+                bail!("drawn point of {} {} finds an empty {name}", self.cell, self.arc_name());
+            };
+            if !(*first <= value && value <= *last) {
+                bail!(
+                    "drawn point of {} {} at {} ns and {} pF lies outside the grid: {name} {value:.6} is not within {first} to {last}",
+                    self.cell,
+                    self.arc_name(),
+                    self.slew_s * 1e9,
+                    self.load_f * 1e12
+                );
+            }
+        }
+        Ok(point)
+    }
+}
+
+// Drawn at random over the support arcs (seed 20261221). The shift of nor2_1's B rise transition
+// under wpe_p3 bends inside its interval here, so its written shift read +15.79 ps against
+// +13.52 ps in a run of its own, while the four grid points around it agreed with that run to
+// 0.02 ps.
+pub const DRAWN: [DrawnPoint; 1] =
+    [DrawnPoint { cell: "sky130_fd_sc_hd__nor2_1", related_pin: "B", output: "Y", slew_s: 1.3403e-9, load_f: 16.888e-15 }];
 
 /// The four figures of one instance, in s.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -217,6 +262,9 @@ pub struct Check {
     pub arc: String,
     pub place: Place,
     pub table: Table,
+    /// The point's slew and load
+    pub slew_s: f64,
+    pub load_f: f64,
     pub written_s: f64,
     pub run_s: f64,
     pub shift: Option<Shift>,
@@ -278,7 +326,14 @@ impl Check {
                 ps(shift_bound_s(shift.run_s))
             ));
         }
-        format!("{}: {}", self.label(), parts.join(", "))
+        format!(
+            "{}: {}, ratio {:.3}, at {:.6} ns and {:.6} pF",
+            self.label(),
+            parts.join(", "),
+            self.worst().0,
+            self.slew_s * 1e9,
+            self.load_f * 1e12
+        )
     }
 }
 
@@ -609,6 +664,25 @@ pub fn groups(record: &TimingRecord) -> Result<Vec<Group>> {
                 slew_s: index_1 * time_s,
                 load_f: index_2 * load_f,
             });
+        }
+        let arc = &tables.arc;
+        let on_arc = |drawn: &&DrawnPoint| drawn.cell == record.cell && drawn.related_pin == arc.related_pin && drawn.output == arc.output;
+        for drawn in DRAWN.iter().filter(on_arc) {
+            let (index_1, index_2) = drawn.on_grid(&tables.index_1, &tables.index_2, time_s, load_f)?;
+            groups.push(Group {
+                arc_index,
+                arc: arc.clone(),
+                place: Place::Drawn,
+                index_1,
+                index_2,
+                slew_s: drawn.slew_s,
+                load_f: drawn.load_f,
+            });
+        }
+    }
+    for drawn in DRAWN.iter().filter(|drawn| drawn.cell == record.cell) {
+        if !groups.iter().any(|group| group.place == Place::Drawn && group.arc_name() == drawn.arc_name()) {
+            bail!("record of {} holds no arc {} for its drawn point", record.cell, drawn.arc_name());
         }
     }
     Ok(groups)
@@ -990,6 +1064,8 @@ pub fn outcome(
                 arc: group.arc_name(),
                 place: group.place,
                 table,
+                slew_s: group.slew_s,
+                load_f: group.load_f,
                 written_s: nominal_s,
                 run_s: table.of(&unshifted),
                 shift: None,
@@ -1003,6 +1079,8 @@ pub fn outcome(
                     arc: group.arc_name(),
                     place: group.place,
                     table,
+                    slew_s: group.slew_s,
+                    load_f: group.load_f,
                     written_s: written,
                     run_s: table.of(&shifted),
                     shift: Some(Shift { written_s: written - nominal_s, run_s: table.of(&shifted) - table.of(&unshifted) }),
@@ -1201,9 +1279,9 @@ pub struct Sources<'a> {
     pub csv: String,
 }
 
-const CHECK_HEADINGS: [&str; 13] = [
-    "cell", "case", "arc", "point", "table", "written ps", "run ps", "error ps", "written shift ps", "run shift ps",
-    "shift error ps", "ratio", "result",
+const CHECK_HEADINGS: [&str; 15] = [
+    "cell", "case", "arc", "point", "table", "slew ns", "load pF", "written ps", "run ps", "error ps", "written shift ps",
+    "run shift ps", "shift error ps", "ratio", "result",
 ];
 
 fn check_row(cell: &str, check: &Check) -> Vec<String> {
@@ -1217,6 +1295,8 @@ fn check_row(cell: &str, check: &Check) -> Vec<String> {
         check.arc.clone(),
         check.place.name().to_string(),
         check.table.name().to_string(),
+        format!("{:.6}", check.slew_s * 1e9),
+        format!("{:.6}", check.load_f * 1e12),
         ps(check.written_s),
         ps(check.run_s),
         signed_ps(check.error_s()),
@@ -1281,17 +1361,23 @@ slew, up and back down, and the side pins hold the arc's levels. Delay is taken 
         levels.upper * 100.0,
         MAX_STEP_S * 1e12
     );
+    let drawn: Vec<String> = DRAWN
+        .iter()
+        .map(|point| format!("{} {} at {} ns and {} fF", short(point.cell), point.arc_name(), point.slew_s * 1e9, point.load_f * 1e15))
+        .collect();
     let _ = writeln!(
         text,
         "Three points are taken on every arc: the second grid point of both axes (grid), the midpoint of the second interval of \
 index_1 by the midpoint of the second interval of index_2 (second), and the midpoint of the last interval of each axis \
-(last). The written value is the bilinear look-up of the table at the point. It passes when it lies within {:.0} % of the \
-run or {:.1} ps, whichever is larger. Under a scenario its shift (scenario table less nominal table, both looked up) is \
-held within {:.0} % of the run's shift (shifted instance less unshifted instance) or {:.1} ps, whichever is larger, at the \
-grid point. Between grid points the written shift is a difference of two look-ups, whose interpolation error can exceed \
-0.5 ps on a slew of a few hundred ps, so a shift over its bound there is listed and does not fail the check. The ratio is \
-the larger error over its bound, so a ratio above 1 is a miss. Each record's dVth of each extracted device must lie within \
-{:.0} uV of the one that ngspice evaluated.\n",
+(last). A fixed list of points drawn at random joins them on their arcs (drawn): {}. The written value is the bilinear \
+look-up of the table at the point, and all four tables are checked at every point. It passes when it lies within {:.0} % \
+of the run or {:.1} ps, whichever is larger. Under a scenario its shift (scenario table less nominal table, both looked up) \
+is held within {:.0} % of the run's shift (shifted instance less unshifted instance) or {:.1} ps, whichever is larger, at \
+the grid point. Between grid points, drawn points included, the written shift is a difference of two look-ups, whose \
+interpolation error can exceed 0.5 ps on a slew of a few hundred ps, so a shift over its bound there is listed and does \
+not fail the check. The ratio is the larger error over its bound, so a ratio above 1 is a miss. Each record's dVth of \
+each extracted device must lie within {:.0} uV of the one that ngspice evaluated.\n",
+        drawn.join(", "),
         VALUE_SHARE * 100.0,
         VALUE_FLOOR_S * 1e12,
         SHIFT_SHARE * 100.0,
@@ -1354,7 +1440,8 @@ is given in the following table.\n\n";
     let _ = writeln!(
         text,
         "Every check at every point is written to `{}`, a row a check, which is not committed. The checks over a bound are \
-given in the following table, in ps: those that fail, and the shifts between grid points that are listed only.\n",
+given in the following table, the point in ns and pF and the figures in ps: those that fail, and the shifts between grid \
+points that are listed only.\n",
         context.csv
     );
     let over: Vec<Vec<String>> = outcomes
@@ -1371,6 +1458,15 @@ given in the following table, in ps: those that fail, and the shifts between gri
         text += "No check is over its bound.\n\n";
     } else {
         text += &text::table(&CHECK_HEADINGS, &over);
+        text += "\n";
+    }
+    let listed: Vec<String> =
+        outcomes.iter().flat_map(|outcome| &outcome.checks).filter(|check| check.listed_shift_miss()).map(Check::miss_text).collect();
+    if !listed.is_empty() {
+        text += "The listed shifts are given below, one a line with the point and its error.\n\n";
+        for line in &listed {
+            let _ = writeln!(text, "- {line}");
+        }
         text += "\n";
     }
 

@@ -30,7 +30,8 @@ pub struct Row {
     pub grid: String,
     pub added: String,
     pub points: usize,
-    pub worst_ratio: f64,
+    /// None where no point between grid points was simulated
+    pub worst_ratio: Option<f64>,
     pub worst_where: String,
     pub misses: usize,
     pub simulated: usize,
@@ -49,28 +50,34 @@ pub fn rows(records: &[TimingRecord]) -> Result<Vec<Row>> {
         }
         for (index, tables) in record.arcs.iter().enumerate() {
             let between = &tables.between;
-            if !(between.worst_ratio.is_finite() && between.worst_ratio >= 0.0) {
-                bail!("{} {}: worst between-point ratio {} is not a number", record.cell, record.scenario, between.worst_ratio);
-            }
+            let arc = format!("{} to {}", tables.arc.related_pin, tables.arc.output);
+            let worst = match (between.points, between.worst_ratio) {
+                (0, _) => None,
+                (_, Some(ratio)) if ratio.is_finite() && ratio >= 0.0 => Some(ratio),
+                (points, ratio) => bail!(
+                    "{} {} arc {arc}: {points} points between grid points give a worst ratio of {ratio:?}",
+                    record.cell,
+                    record.scenario
+                ),
+            };
             rows.push(Row {
                 cell: record.cell.clone(),
                 case: record.scenario.clone(),
-                arc: format!("{} to {}", tables.arc.related_pin, tables.arc.output),
+                arc,
                 grid: format!("{} by {}", tables.index_1.len(), tables.index_2.len()),
                 added: format!("{} and {}", tables.added_index_1, tables.added_index_2),
                 points: between.points,
-                worst_ratio: between.worst_ratio,
-                worst_where: if between.points == 0 {
-                    "not checked".to_string()
-                } else {
-                    format!(
+                worst_ratio: worst,
+                worst_where: match worst {
+                    None => "not checked".to_string(),
+                    Some(_) => format!(
                         "{} at {} ns, {} pF: {} ns against {} ns",
                         between.worst_table,
-                        between.worst_index_1,
-                        between.worst_index_2,
-                        between.worst_looked_up,
-                        between.worst_measured
-                    )
+                        shown_figure(between.worst_index_1),
+                        shown_figure(between.worst_index_2),
+                        shown_figure(between.worst_looked_up),
+                        shown_figure(between.worst_measured)
+                    ),
                 },
                 misses: between.misses,
                 // a record's runs cover all its arcs, so they are given on its first row
@@ -82,12 +89,21 @@ pub fn rows(records: &[TimingRecord]) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+fn shown_figure(value: Option<f64>) -> String {
+    value.map_or("-".to_string(), |value| value.to_string())
+}
+
 /// The row with the largest between-point ratio of one cell; the first in record order on a tie.
 pub fn worst<'a>(rows: &'a [Row], cell: &str) -> Option<&'a Row> {
-    rows.iter().filter(|row| row.cell == cell && row.points > 0).fold(None, |best: Option<&Row>, row| match best {
-        Some(best) if best.worst_ratio >= row.worst_ratio => Some(best),
-        _ => Some(row),
-    })
+    let mut found: Option<(&Row, f64)> = None;
+    for row in rows.iter().filter(|row| row.cell == cell) {
+        if let Some(ratio) = row.worst_ratio {
+            if found.is_none_or(|(_, best)| ratio > best) {
+                found = Some((row, ratio));
+            }
+        }
+    }
+    found.map(|(row, _)| row)
 }
 
 pub fn report(records: &[TimingRecord], sources: &[PathBuf]) -> Result<(String, Vec<String>)> {
@@ -126,7 +142,7 @@ is a miss.\n",
                 row.grid.clone(),
                 row.added.clone(),
                 row.points.to_string(),
-                if row.points == 0 { "-".to_string() } else { format!("{:.3}", row.worst_ratio) },
+                row.worst_ratio.map_or("-".to_string(), |ratio| format!("{ratio:.3}")),
                 row.worst_where.clone(),
                 row.misses.to_string(),
                 if row.simulated + row.cached == 0 { String::new() } else { format!("{} run, {} cached", row.simulated, row.cached) },
@@ -142,13 +158,13 @@ is a miss.\n",
     let mut lines = Vec::new();
     let mut worst_rows = Vec::new();
     for cell in &cells {
-        match worst(&rows, cell) {
-            Some(row) => {
+        match worst(&rows, cell).and_then(|row| row.worst_ratio.map(|ratio| (row, ratio))) {
+            Some((row, ratio)) => {
                 lines.push(format!(
-                    "{}: worst between-point error {:.3} times the bound, arc {} ({}), {}",
-                    row.cell, row.worst_ratio, row.arc, row.case, row.worst_where
+                    "{}: worst between-point error {ratio:.3} times the bound, arc {} ({}), {}",
+                    row.cell, row.arc, row.case, row.worst_where
                 ));
-                worst_rows.push(vec![short(cell).to_string(), row.arc.clone(), format!("{:.3}", row.worst_ratio), row.worst_where.clone()]);
+                worst_rows.push(vec![short(cell).to_string(), row.arc.clone(), format!("{ratio:.3}"), row.worst_where.clone()]);
             }
             None => bail!("{cell}: no case of its records checked points between grid points"),
         }

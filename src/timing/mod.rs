@@ -706,12 +706,12 @@ fn grid_values(memo: &Memo, slews: &[f64], loads: &[f64], table: &str) -> Result
 fn between(memo: &Memo, slews: &[f64], loads: &[f64]) -> Result<(Between, Vec<(usize, f64)>, Vec<(usize, f64)>)> {
     let mut summary = Between {
         points: 0,
-        worst_ratio: 0.0,
+        worst_ratio: None,
         worst_table: String::new(),
-        worst_index_1: 0.0,
-        worst_index_2: 0.0,
-        worst_measured: 0.0,
-        worst_looked_up: 0.0,
+        worst_index_1: None,
+        worst_index_2: None,
+        worst_measured: None,
+        worst_looked_up: None,
         misses: 0,
     };
     let (mut slew_flags, mut load_flags): (BTreeMap<usize, f64>, BTreeMap<usize, f64>) = Default::default();
@@ -739,13 +739,13 @@ fn between(memo: &Memo, slews: &[f64], loads: &[f64]) -> Result<(Between, Vec<(u
                 let measured = table_value(point, name);
                 let ratio = RULE.ratio(looked_up, measured);
                 worst_here = worst_here.max(ratio);
-                if ratio > summary.worst_ratio {
-                    summary.worst_ratio = ratio;
+                if summary.worst_ratio.is_none_or(|worst| ratio > worst) {
+                    summary.worst_ratio = Some(ratio);
                     summary.worst_table = name.to_string();
-                    summary.worst_index_1 = *slew;
-                    summary.worst_index_2 = *load;
-                    summary.worst_measured = measured;
-                    summary.worst_looked_up = looked_up;
+                    summary.worst_index_1 = Some(*slew);
+                    summary.worst_index_2 = Some(*load);
+                    summary.worst_measured = Some(measured);
+                    summary.worst_looked_up = Some(looked_up);
                 }
             }
             if worst_here > 1.0 {
@@ -796,11 +796,11 @@ fn arc_tables(
             break Some(summary);
         }
         eprintln!(
-            "{} {} arc {}: worst between-point error {:.2} times the bound in {}, grid grows to {} by {}",
+            "{} {} arc {}: worst between-point error {} times the bound in {}, grid grows to {} by {}",
             run.cell,
             run.case.name,
             run.arc.related_pin,
-            summary.worst_ratio,
+            summary.worst_ratio.map_or("no".to_string(), |ratio| format!("{ratio:.2}")),
             summary.worst_table,
             grown_slews.len(),
             grown_loads.len()
@@ -815,22 +815,25 @@ fn arc_tables(
             .collect())
     };
     let between = match summary {
-        Some(summary) => Between {
-            worst_index_1: library::significant(summary.worst_index_1 / units.time_s),
-            worst_index_2: library::significant(summary.worst_index_2 / units.capacitance_f),
-            worst_measured: library::significant(summary.worst_measured / units.time_s),
-            worst_looked_up: library::significant(summary.worst_looked_up / units.time_s),
-            worst_ratio: library::significant(summary.worst_ratio),
-            ..summary
-        },
+        Some(summary) => {
+            let scaled = |value: Option<f64>, unit: f64| value.map(|value| library::significant(value / unit));
+            Between {
+                worst_index_1: scaled(summary.worst_index_1, units.time_s),
+                worst_index_2: scaled(summary.worst_index_2, units.capacitance_f),
+                worst_measured: scaled(summary.worst_measured, units.time_s),
+                worst_looked_up: scaled(summary.worst_looked_up, units.time_s),
+                worst_ratio: scaled(summary.worst_ratio, 1.0),
+                ..summary
+            }
+        }
         None => Between {
             points: 0,
-            worst_ratio: 0.0,
+            worst_ratio: None,
             worst_table: "not checked: a scenario is measured on the nominal grid".to_string(),
-            worst_index_1: 0.0,
-            worst_index_2: 0.0,
-            worst_measured: 0.0,
-            worst_looked_up: 0.0,
+            worst_index_1: None,
+            worst_index_2: None,
+            worst_measured: None,
+            worst_looked_up: None,
             misses: 0,
         },
     };
@@ -849,6 +852,26 @@ fn arc_tables(
         between,
     };
     Ok((tables, (slews, loads)))
+}
+
+/// Progress line of one arc. A scenario's points between grid points are not simulated, so its
+/// line gives no figure for them.
+pub fn arc_line(cell: &str, case: &str, tables: &ArcTables) -> String {
+    let between = &tables.between;
+    let checked = match between.worst_ratio {
+        Some(ratio) if between.points > 0 => format!("worst between-point error {ratio} times the bound"),
+        _ => "not checked between grid points".to_string(),
+    };
+    format!(
+        "{cell} {case} arc {} to {}: {} by {} grid ({} and {} points added), {checked}{}",
+        tables.arc.related_pin,
+        tables.arc.output,
+        tables.index_1.len(),
+        tables.index_2.len(),
+        tables.added_index_1,
+        tables.added_index_2,
+        if between.misses > 0 { format!(", {} points still over it", between.misses) } else { String::new() }
+    )
 }
 
 /// Library units of the tables, in SI.
@@ -956,19 +979,7 @@ pub fn run(args: Args) -> Result<()> {
         for (arc, grid) in arcs.iter().zip(&grids) {
             let run = ArcRun { cell: &cell.name, case, arc, inputs: &inputs, vdd, thresholds };
             let (arc_table, final_grid) = arc_tables(&run, &mut engine, grid.clone(), case.scenario.is_none(), &units)?;
-            eprintln!(
-                "{} {} arc {} to {}: {} by {} grid ({} and {} points added), worst between-point error {} times the bound{}",
-                cell.name,
-                case.name,
-                arc.related_pin,
-                arc.output,
-                arc_table.index_1.len(),
-                arc_table.index_2.len(),
-                arc_table.added_index_1,
-                arc_table.added_index_2,
-                arc_table.between.worst_ratio,
-                if arc_table.between.misses > 0 { format!(", {} points still over it", arc_table.between.misses) } else { String::new() }
-            );
+            eprintln!("{}", arc_line(&cell.name, &case.name, &arc_table));
             tables.push(arc_table);
             next_grids.push(final_grid);
         }

@@ -63,13 +63,19 @@ pub struct ArcTables {
 pub struct Between {
     /// Points off the grid that were simulated and looked up, each in four tables
     pub points: usize,
-    /// Largest look-up error over the bound of 5 % or 2 ps, and where it fell
-    pub worst_ratio: f64,
+    /// Largest look-up error over the bound of 5 % or 2 ps, and where it fell. A scenario
+    /// simulates no point between grid points, so its record leaves the figures out.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_ratio: Option<f64>,
     pub worst_table: String,
-    pub worst_index_1: f64,
-    pub worst_index_2: f64,
-    pub worst_measured: f64,
-    pub worst_looked_up: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_index_1: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_index_2: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_measured: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_looked_up: Option<f64>,
     /// Points still over the bound once an axis reached its cap
     pub misses: usize,
 }
