@@ -738,6 +738,9 @@ fn between(memo: &Memo, slews: &[f64], loads: &[f64]) -> Result<(Between, Vec<(u
                 let looked_up = table::interpolate(slews, loads, values, *slew, *load)?;
                 let measured = table_value(point, name);
                 let ratio = RULE.ratio(looked_up, measured);
+                if !ratio.is_finite() {
+                    bail!("{name} at {slew:e} s and {load:e} F: look-up {looked_up:e} against run {measured:e} gives no ratio");
+                }
                 worst_here = worst_here.max(ratio);
                 if summary.worst_ratio.is_none_or(|worst| ratio > worst) {
                     summary.worst_ratio = Some(ratio);
@@ -1046,6 +1049,43 @@ pub fn energy_unit_name(load_unit: &str) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Points of a 2 by 2 grid and its midpoints whose figures are planes, so every look-up
+    /// equals its run; `broken` names a point whose cell_fall is NaN.
+    fn plane_memo(broken: Option<(f64, f64)>) -> (Memo, Vec<f64>, Vec<f64>) {
+        let (slews, loads) = (vec![1e-11, 3e-11], vec![1e-15, 5e-15]);
+        let mut memo = Memo::new();
+        for slew in [1e-11, 2e-11, 3e-11] {
+            for load in [1e-15, 3e-15, 5e-15] {
+                let figure = 1e-11 + 0.5 * slew + 2e3 * load;
+                let edge = EdgePoint { delay_s: figure, transition_s: 2.0 * figure, supply_j: 0.0, leakage_j: 0.0, load_j: 0.0, internal_j: 0.0 };
+                let mut fall = edge.clone();
+                if broken == Some((slew, load)) {
+                    fall.delay_s = f64::NAN;
+                }
+                memo.insert((f64::to_bits(slew), f64::to_bits(load)), Point { load_f: load, rise: edge, fall });
+            }
+        }
+        (memo, slews, loads)
+    }
+
+    #[test]
+    fn between_points_of_planes_agree() {
+        let (memo, slews, loads) = plane_memo(None);
+        let (summary, slew_flags, load_flags) = between(&memo, &slews, &loads).unwrap();
+        assert_eq!(summary.points, 5);
+        assert!(summary.worst_ratio.unwrap() < 1e-6);
+        assert!(slew_flags.is_empty() && load_flags.is_empty());
+    }
+
+    #[test]
+    fn run_without_a_figure_fails_at_any_point() {
+        for broken in [(2e-11, 1e-15), (2e-11, 3e-15), (3e-11, 3e-15)] {
+            let (memo, slews, loads) = plane_memo(Some(broken));
+            let error = between(&memo, &slews, &loads).unwrap_err().to_string();
+            assert!(error.contains("cell_fall") && error.contains("gives no ratio"), "{error}");
+        }
+    }
 
     #[test]
     fn energy_unit_follows_the_load_unit() {
