@@ -12,6 +12,7 @@ use alder_leak::characterise::capacitance::Edge;
 use alder_leak::characterise::record::CellRecord;
 use alder_leak::report::capacitance_check;
 use alder_leak::report::direct::KitArgs;
+use alder_leak::report::text;
 
 use common::{fails_with, scratch, CASES};
 
@@ -62,6 +63,13 @@ fn passes(output: &Output) -> String {
 // The kit
 // ----------------------------------------------------------------------
 
+/// The tt section of the kit's combined models, which the kit runs load in place of the whole
+/// library.
+fn kit_models() -> &'static str {
+    static MODELS: OnceLock<String> = OnceLock::new();
+    MODELS.get_or_init(|| common::kit_models(&scratch("capacitance_check", "models")).display().to_string())
+}
+
 /// Records of inv_1 at nominal, or of dlxtp_1 at nominal and under the test scenario, written
 /// once by the first test that needs them. In name order the inverter's test and the latch's
 /// first test take the two test threads at the start, so the two cells are characterised side
@@ -77,6 +85,7 @@ fn kit_record(scenario: &str, cell: &str) -> PathBuf {
     let folder = records.get_or_init(|| {
         let folder = scratch("capacitance_check", cell);
         let mut command = characterise(&format!("cells/{cell}.toml"), &folder, cell);
+        command.args(["--models", kit_models()]);
         for scenario in scenarios {
             command.args(["--scenario", scenario]);
         }
@@ -89,19 +98,19 @@ fn kit_record(scenario: &str, cell: &str) -> PathBuf {
 
 #[test]
 fn latch_d_agrees_at_nominal() {
-    let stdout = passes(&check(&kit_record("nominal", LATCH), "D", "rise", "latch_d_rise", None));
+    let stdout = passes(&check(&kit_record("nominal", LATCH), "D", "rise", "latch_d_rise", Some(kit_models())));
     assert!(stdout.contains("from !D&!GATE&!Q (output held, nominal)"), "{stdout}");
 }
 
 #[test]
 fn latch_gate_agrees_under_the_scenario() {
-    let stdout = passes(&check(&kit_record("demo_wpe", LATCH), "GATE", "fall", "latch_gate_fall", None));
+    let stdout = passes(&check(&kit_record("demo_wpe", LATCH), "GATE", "fall", "latch_gate_fall", Some(kit_models())));
     assert!(stdout.contains("from !D&GATE&!Q (output held, demo_wpe)"), "{stdout}");
 }
 
 #[test]
 fn inverter_agrees_with_its_output_switching() {
-    let stdout = passes(&check(&kit_record("nominal", INV), "A", "fall", "inverter_fall", None));
+    let stdout = passes(&check(&kit_record("nominal", INV), "A", "fall", "inverter_fall", Some(kit_models())));
     assert!(stdout.contains("from A (output switching, nominal)"), "{stdout}");
 }
 
@@ -165,6 +174,13 @@ fn small_inverter_agrees_on_both_edges() {
         let from = if edge == "rise" { "!A" } else { "A" };
         assert!(stdout.contains(&format!("from {from} (output switching, nominal)")), "{stdout}");
     }
+}
+
+/// Without --models the check takes the kit's combined library.
+#[test]
+fn models_default_to_the_kit_combined_library() {
+    let setup = KitArgs { netlist: None, models: None, section: "tt".to_string() }.setup().unwrap();
+    assert_eq!(text::shown(&setup.models), "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
 }
 
 // ----------------------------------------------------------------------

@@ -11,12 +11,12 @@ use std::sync::OnceLock;
 
 use alder_leak::characterise::record::{Capacitance, CellRecord, Corner, StateRecord};
 use alder_leak::report::direct::{self, Alterations, Measured, Probe, Setup};
-use alder_leak::report::direct_runs::{MODELS, NETLIST, STATE_HEADINGS};
+use alder_leak::report::direct_runs::{NETLIST, STATE_HEADINGS};
 use alder_leak::report::direct_wpe;
 use alder_leak::report::text;
 use alder_leak::wpe::scenario::{Polarity, Scenario};
 
-use common::{csv_row, fails_with, read, scratch, state_csv};
+use common::{csv_row, fails_with, kit_models, scratch, state_csv};
 
 const SCENARIO: &str = "tests/cases/direct_wpe/direct_p3.toml";
 const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -43,32 +43,9 @@ fn setup() -> Setup {
     }
 }
 
-/// The kit's netlist, with the tt section of its combined model library in a file of its own
-/// whose includes name the kit's files in place. ngspice reads the includes of every section of
-/// a library given to `.lib`, about 10 s a load, while this file loads the same model cards in
-/// under a second.
+/// The kit's netlist, with the tt section of its combined model library in a file of its own.
 fn kit_setup(folder: &Path) -> Setup {
-    let library = text::kit_file(&None, MODELS).unwrap();
-    let base = library.parent().unwrap();
-    let source = read(library.clone());
-    let mut lines = Vec::new();
-    for line in source.lines().skip_while(|line| !line.trim().eq_ignore_ascii_case(".lib tt")) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let keyword = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
-        match (keyword.as_str(), words.as_slice()) {
-            (".include", [_, path]) => lines.push(format!(".include \"{}\"", base.join(path.trim_matches('"')).display())),
-            (".lib", _) if !lines.is_empty() => panic!("nested .lib in the tt section of {}: {line}", library.display()),
-            _ => lines.push(line.to_string()),
-        }
-        if keyword == ".endl" {
-            break;
-        }
-    }
-    assert!(lines.last().is_some_and(|line| line.trim().to_ascii_lowercase().starts_with(".endl")), "no tt section in {}", library.display());
-    let models = folder.join("kit_tt.lib.spice");
-    std::fs::create_dir_all(folder).unwrap();
-    std::fs::write(&models, lines.join("\n") + "\n").unwrap();
-    Setup { models, section: "tt".to_string(), netlist: text::kit_file(&None, NETLIST).unwrap() }
+    Setup { models: kit_models(folder), section: "tt".to_string(), netlist: text::kit_file(&None, NETLIST).unwrap() }
 }
 
 fn scenario() -> Scenario {

@@ -2,6 +2,8 @@
 // early_settle.rs  Slow stack node of nand2_1 against its operating point
 // ----------------------------------------------------------------------
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -15,7 +17,8 @@ use alder_leak::spice::{netlist, session::Session};
 // the 0.5 % agreement rule.
 #[test]
 fn nand2_stack_node_settles_to_the_operating_point() {
-    let kit = KitFiles::from_environment().expect("PDK_ROOT with sky130A is needed");
+    let models = common::kit_models(&common::scratch("early_settle", "models"));
+    let kit = KitFiles::chosen(Some(&models), None, None).expect("PDK_ROOT with sky130A is needed");
     let subcircuit = netlist::read_subcircuit(&kit.netlist, "sky130_fd_sc_hd__nand2_1").unwrap();
     let conditions = OperatingConditions {
         name: "tt_025C_1v80".into(),

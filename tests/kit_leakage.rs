@@ -10,11 +10,11 @@ use std::process::{Command, Output};
 use alder_leak::characterise::record::CellRecord;
 use alder_leak::liberty::Group;
 use alder_leak::report::direct::Setup;
-use alder_leak::report::direct_runs::{MODELS, NETLIST};
+use alder_leak::report::direct_runs::NETLIST;
 use alder_leak::report::drive_sweep::{self, Conditions};
 use alder_leak::report::kit_leakage::{capacitance_section, pin_capacitance};
-use alder_leak::report::{states, text};
-use common::{fails_with, read, report_row, CASES};
+use alder_leak::report::{batch, states, text};
+use common::{fails_with, kit_models, read, report_row, CASES};
 
 // The checks of the comparison leave the drive-strength sweep out, and the sweep has checks of
 // its own.
@@ -50,33 +50,6 @@ fn kit_leakage_command(folder: &Path, record: &str, liberty_dir: &str) -> Comman
 
 fn kit_leakage(folder: &Path, record: &str, liberty_dir: &str, extra: &[&str]) -> Output {
     kit_leakage_command(folder, record, liberty_dir).arg(SKIP_SWEEP).args(SMALL_ARGS).args(extra).output().unwrap()
-}
-
-/// The tt section of the kit's combined model library in a file of its own, whose includes
-/// name the kit's files in place. ngspice reads the includes of every section of a library
-/// given to `.lib`, about 10 s a load, while this file loads the same model cards in under a
-/// second.
-fn kit_models(folder: &Path) -> PathBuf {
-    let library = text::kit_file(&None, MODELS).unwrap();
-    let base = library.parent().unwrap();
-    let source = read(library.clone());
-    let mut lines = Vec::new();
-    for line in source.lines().skip_while(|line| !line.trim().eq_ignore_ascii_case(".lib tt")) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let keyword = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
-        match (keyword.as_str(), words.as_slice()) {
-            (".include", [_, path]) => lines.push(format!(".include \"{}\"", base.join(path.trim_matches('"')).display())),
-            (".lib", _) if !lines.is_empty() => panic!("nested .lib in the tt section of {}: {line}", library.display()),
-            _ => lines.push(line.to_string()),
-        }
-        if keyword == ".endl" {
-            break;
-        }
-    }
-    assert!(lines.last().is_some_and(|line| line.trim().to_ascii_lowercase().starts_with(".endl")), "no tt section in {}", library.display());
-    let path = folder.join("kit_tt.lib.spice");
-    std::fs::write(&path, lines.join("\n") + "\n").unwrap();
-    path
 }
 
 /// Older pW of each state in the older-model table, by state.
@@ -594,4 +567,78 @@ fn kit_without_the_pin_fails() {
     let mut cell = support_record(INVERTER);
     cell.cell = "sky130_fd_sc_hd__nokit_1".into();
     check(&cell, "kit has no cell sky130_fd_sc_hd__nokit_1");
+}
+
+// ----------------------------------------------------------------------
+// tt section of a model library
+// ----------------------------------------------------------------------
+
+const SECTIONS: &str = "tests/cases/kit_section";
+
+/// The file written from `library`, in a scratch folder named `name`.
+fn tt_section(library: &str, name: &str) -> Result<PathBuf, String> {
+    let path = common::scratch("kit_leakage", name).join("tt.lib.spice");
+    common::tt_section(Path::new(&format!("{SECTIONS}/{library}")), &path)?;
+    Ok(path)
+}
+
+/// The tt section alone, loaded from another folder. The tt_mm and ff sections include files that
+/// do not exist, so the library itself fails to load. R1 is scale x load = 2 x 1 kOhm on a 1 V
+/// supply, so 0.5 mA flows.
+#[test]
+fn tt_section_loads_from_another_folder() {
+    let written = tt_section("sections.lib.spice", "tt_section").unwrap();
+    let text = read(written.clone());
+    let base = std::path::absolute(SECTIONS).unwrap();
+    let includes: Vec<&str> = text.lines().filter(|line| line.starts_with(".include")).collect();
+    assert_eq!(
+        includes,
+        [
+            format!(".include \"{}\"", base.join("tt/load.spice").display()),
+            format!(".include \"{}\"", base.join("shared/supply.spice").display()),
+        ],
+        "{text}"
+    );
+    assert!(text.starts_with(".lib tt\n.param scale=2\n") && text.ends_with(".endl tt\n"), "{text}");
+
+    let folder = written.parent().unwrap();
+    let deck = |library: &Path| {
+        format!(
+            "* tt section\n.lib \"{}\" tt\nV1 supply 0 {{supply}}\nR1 supply 0 {{scale*load}}\n.control\nop\nprint i(V1)\n.endc\n.end\n",
+            library.display()
+        )
+    };
+    let log = batch::run(&folder.join("section"), "section", &deck(&written), &[]).unwrap();
+    let current: f64 = log
+        .iter()
+        .find_map(|line| line.trim().strip_prefix("i(v1) = "))
+        .unwrap_or_else(|| panic!("no i(v1) in {log:?}"))
+        .parse()
+        .unwrap();
+    assert!((current + 0.5e-3).abs() < 1e-12, "i(V1) = {current}");
+
+    let error = batch::run(&folder.join("library"), "library", &deck(&base.join("sections.lib.spice")), &[]).unwrap_err();
+    assert!(format!("{error:#}").contains("tt_mm/nokit.spice"), "{error:#}");
+}
+
+#[test]
+fn library_without_a_tt_section_fails() {
+    let error = tt_section("no_tt.lib.spice", "no_tt").unwrap_err();
+    assert!(error.starts_with("no tt section in ") && error.ends_with("no_tt.lib.spice"), "{error}");
+    let error = tt_section("nokit.lib.spice", "no_library").unwrap_err();
+    assert!(error.contains("nokit.lib.spice"), "{error}");
+}
+
+#[test]
+fn nested_lib_in_the_tt_section_fails() {
+    let error = tt_section("nested.lib.spice", "nested").unwrap_err();
+    assert!(error.starts_with("nested .lib in the tt section of ") && error.ends_with(": .lib sections.lib.spice ff"), "{error}");
+}
+
+#[test]
+fn unterminated_section_or_missing_include_fails() {
+    let error = tt_section("unterminated.lib.spice", "unterminated").unwrap_err();
+    assert!(error.ends_with("unterminated.lib.spice has no .endl"), "{error}");
+    let error = tt_section("missing_include.lib.spice", "missing_include").unwrap_err();
+    assert!(error.contains("tt/nokit.spice included in the tt section of ") && error.ends_with(" is missing"), "{error}");
 }

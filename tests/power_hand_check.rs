@@ -4,7 +4,7 @@
 
 mod common;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use alder_leak::report::power_hand_check::{
@@ -433,9 +433,19 @@ fn side_pins_hold_their_levels() {
 // Direct runs
 // ----------------------------------------------------------------------
 
+/// `record` with its models moved to the tt section of the kit's combined library, written to
+/// `folder`. The direct run loads the models that the record names.
+fn on_kit_section(mut record: TimingRecord, folder: &Path) -> PathBuf {
+    record.models = common::kit_models(folder).display().to_string();
+    let path = folder.join(format!("{}.json", record.cell));
+    record.write(&path).unwrap();
+    path
+}
+
 #[test]
 fn inverter_record_passes() {
-    let output = run(&Path::new(CASES).join("inv_1.json"), "inverter");
+    let folder = scratch("power_hand_check", "inverter_record");
+    let output = run(&on_kit_section(fixture(), &folder), "inverter");
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{}{stdout}", String::from_utf8_lossy(&output.stderr));
     eprintln!("{stdout}");
@@ -452,9 +462,7 @@ fn swapped_record_fails_with_its_lines() {
     let tables = &mut record.arcs[0];
     std::mem::swap(&mut tables.rise_power, &mut tables.fall_power);
     let folder = scratch("power_hand_check", "swapped_record");
-    let path = folder.join("swapped.json");
-    record.write(&path).unwrap();
-    let output = run(&path, "swapped");
+    let output = run(&on_kit_section(record, &folder), "swapped");
     fails_with(&output, "Power hand check fails: output rise -7.");
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert_eq!(stdout.lines().filter(|line| line.ends_with(": fails")).count(), 2, "{stdout}");

@@ -2,6 +2,8 @@
 // wpe_sign.rs  Sign of the delvto shift on inv_1 in libngspice
 // ----------------------------------------------------------------------
 
+mod common;
+
 use std::path::Path;
 
 use alder_leak::characterise::{leakage_deck, KitFiles, SPICEINIT};
@@ -28,7 +30,8 @@ fn channel(session: &mut Session, level: f64) -> (f64, f64) {
 // One libngspice instance a process, so every case runs in this one test, in order.
 #[test]
 fn raising_shift_lowers_the_off_channel_for_each_polarity() {
-    let kit = KitFiles::from_environment().unwrap();
+    let models = common::kit_models(&common::scratch("wpe_sign", "models"));
+    let kit = KitFiles::chosen(Some(&models), None, None).unwrap();
     let subcircuit = netlist::read_subcircuit(&kit.netlist, CELL).unwrap();
     let transistors = subcircuit.transistors().unwrap();
     let template = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/leakage_state.sp")).unwrap();

@@ -1,0 +1,2 @@
+* supply.spice   Supply of every section
+.param supply=1

@@ -1,0 +1,2 @@
+* load.spice   Load resistance of the tt section
+.param load=1k

@@ -1,0 +1,4 @@
+* unterminated.lib.spice   tt section without its .endl
+
+.lib tt
+.include tt/load.spice
