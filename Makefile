@@ -29,6 +29,8 @@ ALL_SCENARIOS  := wpe_equal wpe_p2 wpe_p3
 CASES          ?= nominal $(ALL_SCENARIOS)
 TEST_CASES     := nominal wpe_p3
 SCENARIOS      := $(filter-out nominal,$(CASES))
+# Named on the first line of the reports that a run writes
+MADE_BY        ?= `make`
 SCENARIO_FILES := $(SCENARIOS:%=scenarios/%.toml)
 CACHE          := $(BUILD)/cache
 
@@ -67,7 +69,8 @@ endif
 PRODUCT_ONLY := $(filter-out $(TEST_CASES),$(SCENARIOS))
 
 all: $(BUILD)/timing/nominal/sky130_fd_sc_hd__nand2_1.json $(BUILD)/timing/nominal/sky130_fd_sc_hd__nor2_1.json \
-     $(LIBRARIES) $(PRODUCT_ONLY:%=reports/direct_runs_%.md) $(PRODUCT_ONLY:%=reports/leakage_%.md)
+     $(LIBRARIES) $(PRODUCT_ONLY:%=reports/direct_runs_%.md) $(PRODUCT_ONLY:%=reports/leakage_%.md) \
+     $(PRODUCT_ONLY:%=reports/direct_timing_%.md)
 
 # ----------------------------------------------------------------------
 # Tool
@@ -164,20 +167,21 @@ direct-runs: direct-runs-nominal $(SCENARIOS:%=direct-runs-%)
 direct-runs-nominal: $(RECORDS)
 	$(TOOL) direct-runs $(RECORDS) --liberty-dir $(BUILD)/cells/nominal \
 	    --report reports/direct_runs.md --csv $(BUILD)/reports/direct_runs.csv \
-	    --run-dir $(BUILD)/direct --jobs $(JOBS)
+	    --run-dir $(BUILD)/direct --jobs $(JOBS) --made-by '$(MADE_BY)'
 
 define direct_runs_scenario
 	$(TOOL) direct-runs $(CHARACTERISED:%=$(BUILD)/records/$(1)/%.json) --scenario scenarios/$(1).toml \
 	    --liberty-dir $(BUILD)/cells/$(1) --report reports/direct_runs_$(1).md \
-	    --csv $(BUILD)/reports/direct_runs_$(1).csv --run-dir $(BUILD)/direct/$(1) --jobs $(2)
+	    --csv $(BUILD)/reports/direct_runs_$(1).csv --run-dir $(BUILD)/direct/$(1) --jobs $(2) \
+	    --made-by '$(3)'
 endef
 
 direct-runs-%: $(RECORDS) scenarios/%.toml
-	$(call direct_runs_scenario,$*,$(JOBS))
+	$(call direct_runs_scenario,$*,$(JOBS),$(MADE_BY))
 
 # In make these run beside other jobs, so each takes one
 reports/direct_runs_%.md: $(RECORDS) scenarios/%.toml
-	$(call direct_runs_scenario,$*,1)
+	$(call direct_runs_scenario,$*,1,`make` on every case)
 
 # Nominal direct runs of one cell, report under build, for the planted faults
 direct-nominal-%: $(BUILD)/records/nominal/%.json
@@ -217,7 +221,16 @@ power-hand-check: $(BUILD)/timing/nominal/sky130_fd_sc_hd__inv_1.json $(TOOL)
 direct-timing: $(TIMING) $(SCENARIO_FILES) $(TOOL)
 	$(TOOL) direct-timing $(TIMING:%=--record %) $(SCENARIO_FILES:%=--scenario %) \
 	    --run-dir $(BUILD)/direct_timing --report reports/direct_timing.md \
-	    --csv $(BUILD)/reports/direct_timing.csv --jobs $(JOBS)
+	    --csv $(BUILD)/reports/direct_timing.csv --jobs $(JOBS) --made-by '$(MADE_BY)'
+
+# The same runs for a scenario outside the CI sample, with nominal, written by make
+define product_direct_timing
+reports/direct_timing_$(1).md: $(foreach case,nominal $(1),$(SUPPORT:%=$(BUILD)/timing/$(case)/%.json)) scenarios/$(1).toml $(TOOL)
+	$(TOOL) direct-timing $(foreach case,nominal $(1),$(SUPPORT:%=--record $(BUILD)/timing/$(case)/%.json)) \
+	    --scenario scenarios/$(1).toml --run-dir $(BUILD)/direct_timing/$(1) --report $$@ \
+	    --csv $(BUILD)/reports/direct_timing_$(1).csv --jobs 1 --made-by '`make` on every case'
+endef
+$(foreach scenario,$(PRODUCT_ONLY),$(eval $(call product_direct_timing,$(scenario))))
 
 # Counter mapped by Yosys onto the nominal library and simulated on the kit's models; abc needs
 # buf_1 (design review finding 8)
@@ -241,14 +254,14 @@ define wpe_report
 	    --liberty-dir $(BUILD)/cells/$(1) --library $(BUILD)/lib/$(1)/alder_leak_$(1)__$(CORNER).lib \
 	    --report reports/leakage_$(1).md --csv $(BUILD)/reports/leakage_$(1).csv --svg reports/leakage_$(1).svg \
 	    --kit-list $(BUILD)/check/kit_leakage.failing --kit-list $(BUILD)/check/kit_leakage.left_out \
-	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$(1)
+	    --one-polarity sky130_fd_sc_hd__inv_1:A:pmos --run-dir $(BUILD)/wpe_report/$(1) --made-by '$(2)'
 endef
 
 wpe-report-%: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
-	$(call wpe_report,$*)
+	$(call wpe_report,$*,$(MADE_BY))
 
 reports/leakage_%.md: $(RECORDS) scenarios/%.toml $(LIBRARIES) $(PASSING)
-	$(call wpe_report,$*)
+	$(call wpe_report,$*,`make` on every case)
 
 # OpenSTA's path delays on the nominal library against whole-path and stage-wise ngspice runs
 # on the extracted netlists (design review findings 16 and 17)
@@ -350,7 +363,8 @@ STAGES := $(BUILD)/test_stages.txt
 
 define stage
 	+@start=$$(date +%s); echo "== stage $(1): started $$(date -u +%H:%M:%S)"; \
-	$(MAKE) -k --no-print-directory CASES="$(TEST_CASES)" $(3); status=$$?; \
+	$(MAKE) -k --no-print-directory CASES="$(TEST_CASES)" MADE_BY='`make test` on the CI cases ($(TEST_CASES))' $(3); \
+	status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "$(2)|$(1)|$$seconds" >> $(STAGES); \
 	echo "== stage $(1): $$seconds s wall, line '$(2)', exit $$status"; exit $$status
 endef

@@ -48,6 +48,9 @@ pub struct Args {
     /// Groups of cells run at once, each one ngspice run with one thread
     #[arg(long, default_value_t = 1)]
     pub jobs: usize,
+    /// Run that writes the report, named on its first line (for example `make test` on the CI sample)
+    #[arg(long)]
+    pub made_by: Option<String>,
     #[command(flatten)]
     pub kit: KitArgs,
 }
@@ -580,7 +583,10 @@ pub fn run(args: Args) -> Result<()> {
     let outcomes = check_all(&args, &liberty_dir, &setup, scenario.as_ref());
 
     write_csv(&args.csv, &STATE_HEADINGS, &state_lines(&outcomes))?;
-    let report = render(&command_line(&args, &liberty_dir), &version, &setup, &outcomes, scenario.as_ref(), &args.csv);
+    let report = super::text::made_by(
+        render(&command_line(&args, &liberty_dir), &version, &setup, &outcomes, scenario.as_ref(), &args.csv),
+        &args.made_by,
+    );
     if let Some(parent) = args.report.parent().filter(|parent| !parent.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
     }

@@ -64,6 +64,9 @@ pub struct Args {
     /// Report to write
     #[arg(long)]
     pub report: PathBuf,
+    /// Run that writes the report, named on its first line (for example `make test` on the CI sample)
+    #[arg(long)]
+    pub made_by: Option<String>,
     /// Every check at every point, one a row, written with the report and not committed
     #[arg(long)]
     pub csv: PathBuf,
@@ -1247,7 +1250,7 @@ pub fn run(args: Args) -> Result<()> {
     let (headings, rows) = check_rows(&outcomes);
     text::write_csv(&args.csv, &headings, &rows)?;
     let context = Sources { command: command_line(&args), version, cells: &cells, levels, csv: text::shown(&args.csv) };
-    let report = report(&outcomes, &context)?;
+    let report = text::made_by(report(&outcomes, &context)?, &args.made_by);
     if let Some(parent) = args.report.parent().filter(|parent| !parent.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent)?;
     }

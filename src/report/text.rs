@@ -28,6 +28,14 @@ pub fn existing(path: &Path) -> Result<PathBuf> {
 }
 
 /// A path as a report shows it: under $PDK_ROOT or relative to the working folder.
+/// The report with a first line naming the run that wrote it, where one is given.
+pub fn made_by(report: String, run: &Option<String>) -> String {
+    match run {
+        Some(run) => format!("Written by {run}.\n\n{report}"),
+        None => report,
+    }
+}
+
 pub fn shown(path: &Path) -> String {
     if let Some(root) = std::env::var_os("PDK_ROOT").filter(|root| !root.is_empty()) {
         let root = std::fs::canonicalize(&root).unwrap_or_else(|_| PathBuf::from(&root));
