@@ -13,7 +13,7 @@ Before design work, the plan was put to a design review. The reviewers had only 
 specification, the plan and the measured facts of the machine, and worked concrete cases in
 ngspice on the kit. A second reading of the plan and the specification, without simulation,
 added three cases on timing and scaling (section 3). The later work items each had a review of
-their own before they were built (sections 4 to 6). Each finding is kept here with its failing case, its severity,
+their own before they were built (sections 4 to 7). Each finding is kept here with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose part is not built yet names the part
 that will bring it, and its row stands in ``signoff/pending`` until then.
 
@@ -74,8 +74,7 @@ where the test does not exist yet.
        replays and the faults exceed 60 minutes.
      - high
      - A budget a stage, constraints on the kit's 3 by 3 grid, Phase 2 in CI on a fixed sample.
-     - ``.ci/run`` prints each stage's wall time. The Phase 2 budget comes with Phase 2
-       (pending ``review:4``).
+     - CI_RUN
    * - 5
      - Doubling dfrtp_1's X19 length with ``alter`` stops ngspice, so the planted fault fails by
        a crash and not on value.
@@ -388,3 +387,76 @@ these parts is built yet, so each finding stands in ``signoff/pending`` under it
        ``build/`` as CSV.
      - The size of ``lib/`` and ``reports/`` is stated in each closing note of Phase 2
        (pending ``review:24``).
+
+7. Findings of the review of the room for Phase 2
+==================================================
+
+The plan gained a repair of CI time, a CI sample of two cases and the shifted netlist through
+which signoff replays every scenario library, and Phase 2 was filed again on it. One reviewer,
+with the specification, the plan, the earlier findings and the four work items, looked for faults
+between the parts, rebuilt the tool at two paths, ran signoff's lock and replay on scratch copies
+and compared a derived special_nfet_01v8 with ``alter``. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 25
+     - With the plan's unit costs, dfrtp_1's hold of D at nominal and wpe_p3 on the 3 by 3 grid
+       is 36 searches, about 14 min on two cores before added points, and CLK to Q, RESET_B to
+       Q and the left-out cells' shift sample add about 11 min more, against a Phase 2 line of
+       15 min. Other lines were already over by measurement, and the work items' CI targets
+       disagreed with finding 4's 45 min.
+     - high
+     - CI runs nominal and wpe_p3 only, one make variable (``TEST_CASES``) naming them. Every
+       stage has a line of the CI budget, 52 min in all, which ``make test`` prints without
+       failing on time. The first table of each Phase 2 kind is timed before the rest is sized.
+     - ``tests/makefile.rs`` holds that ``make test`` names no other case. The stage lines are
+       printed by every ``make test`` (row 4). The Phase 2 sample and the timing of its first
+       tables come with Phase 2 (pending ``review:25``).
+   * - 26
+     - The level-0 fault rebuild took 3.5 s only in place. signoff plants each fault in a copy
+       at a new path, where incremental data does not carry, so the patched rebuild took 20.2 s
+       there (45.2 s for the first build), and the incremental data added 205 MB to every copy.
+     - high
+     - The cargo profile ``fault`` inherits release at optimisation level 0 without incremental
+       data, and the release profile writes none either. The build stage makes the profile's
+       first build, so that every copy carries the compiled dependencies. Each fault's command
+       makes only the cases and cells that its checks read.
+     - FAULT_RUN
+   * - 27
+     - The drawn miss row ``draw:...`` failed ``signoff lock``, and listing a between-point shift
+       miss without failing contradicted the plan's verification table, which holds the shift
+       bound at unseen points.
+     - high
+     - Scenario tables are checked between grid points on value and shift like nominal's, and a
+       miss grows the shared grid. Until then a miss stands under a locked ``miss:`` row, and
+       the drawn point joins the direct timing runs' fixed points.
+     - The drawn point (nor2_1 B to Y at 1.3403 ns and 16.888 fF) is a fixed point of
+       ``alder-leak direct-timing`` (``tests/direct_timing.rs``), and every listed miss stands
+       under a ``miss:`` row with its measured error. The scenario grid growth comes with
+       Phase 2 (pending ``review:27``).
+   * - 28
+     - The planted ``hold_setup_swap`` needs a setup table that the CI sample would not hold, so
+       the fault would change nothing, and the path scripts ran on each merged library built,
+       two of which had no dfrtp_1 arcs.
+     - medium
+     - The hold fault reverses the sign of the hold of D, a table that the sample always holds,
+       and scripts and reports iterate over the CI cases.
+     - The checks of ``make test`` run on nominal and wpe_p3 only (``tests/makefile.rs``). The
+       hold table and its fault come with Phase 2 (pending ``review:28``).
+   * - 29
+     - ``lib/`` and ``reports/`` held 242 KB, not 196 KB. A committed copy of the whole product
+       and seven more reports would pass the 300 KB budget, and ``make signoff`` on the whole
+       product would compare it with the sample and fail.
+     - medium
+     - ``lib/`` holds the sample's nominal library. The whole product has no rebuilt view, and
+       ``make test`` prints the size of ``lib/`` and ``reports/``.
+     - ``make test`` ends with the size line (SIZE_RUN). The whole product's configuration
+       without a rebuilt view comes with Phase 2 (pending ``review:29``).

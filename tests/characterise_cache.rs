@@ -196,9 +196,11 @@ fn warm_damaged_and_stale_cache_runs() {
     assert_eq!(counts(&damaged_pin), "8 states in 2 cases on 2 netlists, 0 simulated, 8 from the cache", "{damaged_pin}");
     assert_eq!(outputs(&folder), first);
 
-    // an entry stored under another key's name is rejected too
-    let list = figure_entries(&folder);
-    std::fs::copy(&list[2], &list[3]).unwrap();
+    // an entry stored under another key's name is rejected too; both are state entries, because
+    // the names are hashes of decks that hold the checkout's path, so their order is not fixed
+    let list: Vec<PathBuf> =
+        figure_entries(&folder).into_iter().filter(|path| std::fs::read_to_string(path).unwrap().contains("\"windows\"")).collect();
+    std::fs::copy(&list[0], &list[1]).unwrap();
     let moved = characterise(&folder, &scenario);
     assert_eq!(simulated(&moved), 1, "{moved}");
     assert!(moved.contains("holds key"), "{moved}");

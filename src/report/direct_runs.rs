@@ -813,6 +813,7 @@ mod tests {
             csv: "build/reports/report.csv".into(),
             run_dir: "build/direct".into(),
             jobs: 1,
+            made_by: None,
             kit: KitArgs { netlist: None, models: None, section: "tt".into() },
         };
         assert_eq!(liberty_dir(&args, Some(&scenario)), PathBuf::from("build/cells/demo"));
