@@ -91,6 +91,25 @@ $(BUILD)/extracted/%.spice:
 	test -s $@
 
 # ----------------------------------------------------------------------
+# Shifted netlists: each scenario's Vth shifts written into the extracted netlists
+# ----------------------------------------------------------------------
+
+SHIFTED         := $(BUILD)/shifted
+SHIFTED_DEVICES := $(SHIFTED)/devices.spice
+
+# The kit's device subcircuits, read in place, each with a dvth parameter in its delvto
+$(SHIFTED_DEVICES): $(TOOL)
+	$(TOOL) shifted-netlist devices --output $@
+
+define shifted_netlists
+$(SHIFTED)/$(1)/%.spice: $(BUILD)/extracted/%.spice scenarios/$(1).toml $(TOOL)
+	$(TOOL) shifted-netlist cell --scenario scenarios/$(1).toml --extracted $$< --cell $$* --output $$@
+
+signoff-$(1): $(SHIFTED_DEVICES) $(CHARACTERISED:%=$(SHIFTED)/$(1)/%.spice)
+endef
+$(foreach scenario,$(SCENARIOS),$(eval $(call shifted_netlists,$(scenario))))
+
+# ----------------------------------------------------------------------
 # Characterisation, one ngspice process a cell for nominal and every scenario
 # ----------------------------------------------------------------------
 
@@ -348,6 +367,7 @@ signoff-nominal: $(LIBRARY) fault-tool
 	@mkdir -p $(BUILD)/log
 	set -o pipefail; signoff run signoff/alder_leak.toml 2>&1 | tee $(BUILD)/log/signoff_nominal.log
 
+# Each scenario's run also waits for its shifted netlists, which signoff replays
 signoff-%: $(LIBRARIES)
 	signoff run signoff/alder_leak_wpe.toml -D scenario=$*
 

@@ -61,6 +61,8 @@ enum Action {
     YosysCounter(check::yosys_counter::Args),
     /// Write the WPE scenario files from well spacings and device parameters
     ScenarioGenerate(wpe::generate::Args),
+    /// Kit device subcircuits with a Vth shift parameter, and cell netlists that use them
+    ShiftedNetlist(wpe::shifted::Args),
 }
 
 fn main() {
@@ -89,6 +91,7 @@ fn main() {
         Action::TimedPaths(args) => check::timed_paths::run(args),
         Action::YosysCounter(args) => check::yosys_counter::run(args),
         Action::ScenarioGenerate(args) => wpe::generate::run(args),
+        Action::ShiftedNetlist(args) => wpe::shifted::run(args),
     };
     if let Err(error) = outcome {
         eprintln!("alder-leak: {error:#}");

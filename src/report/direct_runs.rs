@@ -814,6 +814,7 @@ mod tests {
             run_dir: "build/direct".into(),
             jobs: 1,
             kit: KitArgs { netlist: None, models: None, section: "tt".into() },
+            made_by: None,
         };
         assert_eq!(liberty_dir(&args, Some(&scenario)), PathBuf::from("build/cells/demo"));
         assert_eq!(liberty_dir(&args, None), PathBuf::from("build/cells/nominal"));

@@ -5,3 +5,4 @@
 pub mod generate;
 pub mod scenario;
 pub mod shift;
+pub mod shifted;

@@ -165,12 +165,24 @@ that its checks read, because signoff runs it twice (clean and planted).
 
 Both signoff configurations set `parasitics = "c"`, so signoff replays every library on the kit's
 layout extracted with capacitance, the netlist of the pin capacitance. Its leakage replay then
-compares plain-netlist leakage with extracted runs inside its factor of 1.35. signoff replays a
-scenario library without per-transistor shifts, so its leakage replay does not see the shift. The direct runs and the WPE hand check stand
-in for it. Its replay of the support cells' rise arcs under wpe_p2 and wpe_p3 reads the pMOS
-shift as an error of 5 % to 10 %, which stands in `signoff/pending` with a reason starting
-"tool:", and the direct timing runs under the shifts stand in for it. A shift moves each state's total by about 1 %, because most of it is VPB current that
-a Vth shift does not move, so only the rail and channel currents show a wrong shift.
+compares plain-netlist leakage with extracted runs inside its factor of 1.35.
+
+A scenario library is replayed on the shifted netlist of its scenario (architecture, section
+12.7), so every scenario item of signoff, the support cells' arcs included, is judged with each
+device's Vth shift in the circuit. `make` writes the netlists with `alder-leak shifted-netlist`.
+`build/shifted/devices.spice` holds a copy of the kit's subcircuit of each device type, read in
+place from the files that the combined models' tt section opens, with a parameter `dvth` added to
+its `delvto`. `build/shifted/SCENARIO/CELL.spice` is the extracted netlist with every device on
+that copy and its own `dvth` (+dVth for nMOS, -dVth for pMOS), taken through the device map.
+`signoff/alder_leak_wpe.toml` names both (`[library] netlist` and `[spice] include`). The
+characterisation still alters `delvto` on the loaded circuit. On inv_1 under wpe_p3, with a
+0.2 ns ramp into 5 fF, both routes give the same `delvto` and the same 50 % crossings
+(`tests/shifted_netlist.rs`).
+
+A shift moves each state's total leakage by about 1 %, because most of it is VPB current that a
+Vth shift does not move, so signoff's leakage replay, inside its factor of 1.35, cannot tell a
+wrong shift. Only the rail and channel currents show one, and the direct runs and the WPE hand
+check compare them.
 
 ## 6. Reports
 
