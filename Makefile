@@ -39,6 +39,9 @@ TIMING    := $(foreach case,$(CASES),$(SUPPORT:%=$(BUILD)/timing/$(case)/%.json)
 ALL_RECORDS := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/records/$(case)/%.json))
 EXTRACTED := $(CHARACTERISED:%=$(BUILD)/extracted/%.spice)
 LIBRARY   := $(BUILD)/lib/nominal/$(NOMINAL).lib
+SHIFTED   := $(BUILD)/shifted
+SHIFTED_DEVICES := $(SHIFTED)/devices.spice
+SHIFTED_NETLISTS := $(SHIFTED_DEVICES) $(foreach case,$(SCENARIOS),$(CHARACTERISED:%=$(SHIFTED)/$(case)/%.spice))
 LIBRARIES := $(foreach case,$(CASES),$(BUILD)/lib/$(case)/alder_leak_$(case)__$(CORNER).lib)
 WRITTEN   := $(foreach case,$(CASES),$(CHARACTERISED:%=$(BUILD)/cells/$(case)/%.lib))
 SOURCES   := $(shell find src -name '*.rs') $(wildcard decks/*.sp) Cargo.toml Cargo.lock build.rs
@@ -70,7 +73,7 @@ PRODUCT_ONLY := $(filter-out $(TEST_CASES),$(SCENARIOS))
 
 all: $(BUILD)/timing/nominal/sky130_fd_sc_hd__nand2_1.json $(BUILD)/timing/nominal/sky130_fd_sc_hd__nor2_1.json \
      $(LIBRARIES) $(PRODUCT_ONLY:%=reports/direct_runs_%.md) $(PRODUCT_ONLY:%=reports/leakage_%.md) \
-     $(PRODUCT_ONLY:%=reports/direct_timing_%.md)
+     $(PRODUCT_ONLY:%=reports/direct_timing_%.md) $(SHIFTED_NETLISTS)
 
 # ----------------------------------------------------------------------
 # Tool
@@ -94,8 +97,6 @@ $(BUILD)/extracted/%.spice:
 # Shifted netlists: each scenario's Vth shifts written into the extracted netlists
 # ----------------------------------------------------------------------
 
-SHIFTED         := $(BUILD)/shifted
-SHIFTED_DEVICES := $(SHIFTED)/devices.spice
 
 # The kit's device subcircuits, read in place, each with a dvth parameter in its delvto
 $(SHIFTED_DEVICES): $(TOOL)
@@ -236,7 +237,7 @@ power-hand-check: $(BUILD)/timing/nominal/sky130_fd_sc_hd__inv_1.json $(TOOL)
 
 # Support-cell tables and their WPE shifts at a grid point and between grid points of every arc
 # against ngspice -b runs of their own deck, one deck a cell holding the unshifted and every
-# scenario's instances; they stand in for signoff's replay, which runs without the shifts
+# scenario's instances; signoff's replay on the shifted netlists holds each value, these the shift
 direct-timing: $(TIMING) $(SCENARIO_FILES) $(TOOL)
 	$(TOOL) direct-timing $(TIMING:%=--record %) $(SCENARIO_FILES:%=--scenario %) \
 	    --run-dir $(BUILD)/direct_timing --report reports/direct_timing.md \

@@ -109,8 +109,8 @@ check                  what it compares                                         
                        simulated in Icarus on the kit's Verilog models             the library
 =====================  ==========================================================  =================
 
-signoff replays a scenario library without the per-transistor shifts, so ``direct-timing``
-stands in for its arcs check under the scenarios. Between grid points the written shift is a
+signoff replays a scenario library on the scenario's shifted netlist, so its arcs check holds
+each scenario table's values, and ``direct-timing`` holds the shift itself. Between grid points the written shift is a
 difference of two look-ups, and its interpolation error can pass 0.5 ps on a slew of a few
 hundred picoseconds, so a shift over its bound there is listed in the report and does not fail
 the check. A fixed list in ``src/report/direct_timing.rs`` adds points drawn at random to their

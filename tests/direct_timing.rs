@@ -7,6 +7,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use std::sync::OnceLock;
 
 use alder_leak::report::batch;
 use alder_leak::report::direct_timing::{
@@ -18,7 +19,7 @@ use alder_leak::report::text;
 use alder_leak::timing::record::TimingRecord;
 use alder_leak::wpe::scenario::Scenario;
 
-use common::{fails_with, scratch};
+use common::{fails_with, kit_models, scratch};
 
 const CASES: &str = "tests/cases/direct_timing";
 const HEADER: &str = "headers/tt_025C_1v80.lib";
@@ -26,8 +27,18 @@ const SCENARIO: &str = "scenarios/wpe_p3.toml";
 const PS: f64 = 1e-12;
 const KIT_LIBERTY: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 
+/// The kit's tt section in a file of its own, written once: a load of the whole combined library
+/// reads the includes of every section.
+fn models() -> &'static Path {
+    static MODELS: OnceLock<PathBuf> = OnceLock::new();
+    MODELS.get_or_init(|| kit_models(&scratch("direct_timing", "models")))
+}
+
+/// A fixture record whose runs load the tt section alone.
 fn record(case: &str) -> TimingRecord {
-    TimingRecord::read(&Path::new(CASES).join(format!("inv_1_{case}.json"))).unwrap()
+    let mut record = TimingRecord::read(&Path::new(CASES).join(format!("inv_1_{case}.json"))).unwrap();
+    record.models = models().display().to_string();
+    record
 }
 
 fn scenario() -> Scenario {
@@ -628,8 +639,22 @@ fn failed_measurement_fails_the_run() {
 // Command
 // ----------------------------------------------------------------------
 
+/// The fixture records as `record` gives them, written once.
 fn fixture_paths() -> Vec<PathBuf> {
-    ["nominal", "wpe_p3"].iter().map(|case| Path::new(CASES).join(format!("inv_1_{case}.json"))).collect()
+    static PATHS: OnceLock<Vec<PathBuf>> = OnceLock::new();
+    PATHS
+        .get_or_init(|| {
+            let folder = scratch("direct_timing", "fixtures");
+            ["nominal", "wpe_p3"]
+                .iter()
+                .map(|case| {
+                    let path = folder.join(format!("inv_1_{case}.json"));
+                    record(case).write(&path).unwrap();
+                    path
+                })
+                .collect()
+        })
+        .clone()
 }
 
 #[test]

@@ -815,7 +815,6 @@ mod tests {
             jobs: 1,
             made_by: None,
             kit: KitArgs { netlist: None, models: None, section: "tt".into() },
-            made_by: None,
         };
         assert_eq!(liberty_dir(&args, Some(&scenario)), PathBuf::from("build/cells/demo"));
         assert_eq!(liberty_dir(&args, None), PathBuf::from("build/cells/nominal"));

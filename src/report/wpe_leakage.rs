@@ -593,9 +593,9 @@ I(VGND) alone is the ground return. It carries the VPB well current back and mov
     );
     let _ = writeln!(
         text,
-        "signoff replays a scenario library against the kit netlist without the scenario's per-transistor Vth \
-shifts, so its leakage replay does not see the shift. The direct runs under the shifts and the WPE hand check \
-on inv_1 stand in for it.\n"
+        "signoff replays a scenario library on the scenario's shifted netlist, where its leakage replay holds three \
+states of a cell within a factor of 1.35, too loose to see a shift that moves a total by about 1 %. The direct runs \
+under the shifts and the WPE hand check on inv_1 hold the shift itself.\n"
     );
 
     // one line a cell
