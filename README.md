@@ -15,7 +15,8 @@ The kit is read in place from `$PDK_ROOT` (sky130A). On a fresh machine two comm
     make test     # runs every test and check on the CI sample, ending with signoff
 
 `make` builds the whole product: every cell at nominal and under the three scenarios, and the
-direct-run and leakage reports of wpe_equal and wpe_p2. `make test` builds, checks and signs off
+direct-run, direct timing and leakage reports of wpe_equal and wpe_p2, and the shifted netlists
+of every scenario. `make test` builds, checks and signs off
 the CI sample, which is every cell at nominal and under wpe_p3 (the make variable `TEST_CASES`).
 Every step of `make test` iterates over those two cases, and so do the reports that it writes
 afresh. `make signoff` signs off every case of the whole product. The cases that a command builds
@@ -24,7 +25,8 @@ can be narrowed with `CASES`, which must hold nominal (for example `make CASES="
 `make` and `make test` run as many jobs at once as the cores that the process may use (`nproc`,
 which honours an affinity mask, so `taskset -c 0,1 make` runs two), without a `-j` of the user's.
 `make JOBS=N` sets another count. A characterisation or timing job is one process with one
-ngspice thread. The stages of `make test` whose commands start a process a core themselves (the
+ngspice thread. The kit comparison starts as many ngspice processes as the job count itself once
+every nominal record is written, beside any timing job that is still running. The stages of `make test` whose commands start a process a core themselves (the
 direct runs, the direct timing runs, the timed paths and signoff) run their targets one at a time,
 each with `--jobs` set to the job count, and the unit tests run that many test threads.
 
@@ -191,9 +193,11 @@ check compare them.
 `reports/leakage_extracted.md`, `reports/support_timing.md`, `reports/direct_timing.md`,
 `reports/timed_paths.md` and `reports/counter.md` are written afresh by `make test` on the CI
 sample and committed, so the last four and the extracted-leakage report cover nominal and wpe_p3.
-`reports/direct_runs_wpe_equal.md`, `reports/direct_runs_wpe_p2.md` and `reports/leakage_wpe_equal.md`
-and `reports/leakage_wpe_p2.md` with their pictures are written by `make` and committed, and CI does
-not write them. Each report names the command and run that made it, and each scenario report
+`reports/direct_runs_wpe_equal.md`, `reports/direct_runs_wpe_p2.md`,
+`reports/direct_timing_wpe_equal.md`, `reports/direct_timing_wpe_p2.md`, and
+`reports/leakage_wpe_equal.md` and `reports/leakage_wpe_p2.md` with their pictures are written by
+`make` and committed, and CI does not write them. Each report's first line names the run that
+wrote it (`make test` on the CI cases, or `make` on every case). Each report names the command and run that made it, and each scenario report
 starts with the scenario's name and file hash. The direct
 runs, scenario and extracted-leakage reports give a row a cell and every failing state, and their
 state-by-state rows go to `build/reports/*.csv`, as do the point-by-point checks of the direct
