@@ -3,7 +3,7 @@
 * capacitance_ac.sp   Small-signal pin capacitance over a bias sweep
 * ----------------------------------------------------------------------
 
-.lib {{models}} {{section}}
+{{models}}
 .include {{netlist}}
 
 * The default gmin would add about 1.8 pA a reverse-biased junction.

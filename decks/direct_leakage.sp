@@ -3,7 +3,7 @@
 * direct_leakage.sp   Independent ngspice -b leakage run of cell states
 * ----------------------------------------------------------------------
 
-.lib {{models}} {{section}}
+{{models}}
 .include {{netlist}}
 
 * The default gmin would add about 1.8 pA a reverse-biased junction, and the

@@ -3,7 +3,7 @@
 * direct_power.sp   Independent ngspice -b run of one arc's supply energy
 * ----------------------------------------------------------------------
 
-.lib {{models}} {{section}}
+{{models}}
 .include {{netlist}}
 
 * The default gmin would add about 1.8 pA a reverse-biased junction, and the

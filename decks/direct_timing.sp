@@ -3,7 +3,7 @@
 * direct_timing.sp  Independent ngspice -b run of support-cell timing
 * ----------------------------------------------------------------------
 
-.lib {{models}} {{section}}
+{{models}}
 .include {{netlist}}
 
 .options gmin=1e-15

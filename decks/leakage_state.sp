@@ -3,7 +3,7 @@
 * leakage_state.sp   Leakage deck filled by alder-leak characterise
 * ----------------------------------------------------------------------
 
-.lib "{{models}}" {{section}}
+{{models}}
 
 * kit subcircuit, read in place
 {{subcircuit}}

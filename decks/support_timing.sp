@@ -3,7 +3,7 @@
 * support_timing.sp  Timing deck filled by alder-leak timing
 * ----------------------------------------------------------------------
 
-.lib "{{models}}" {{section}}
+{{models}}
 
 * kit layout extracted with capacitance
 {{subcircuit}}

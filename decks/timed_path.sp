@@ -3,7 +3,7 @@
 * timed_path.sp   Whole support-cell path in ngspice -b, every case
 * ----------------------------------------------------------------------
 
-.lib {{models}} {{section}}
+{{models}}
 {{includes}}
 
 * Junction conductance as the characterisation sets it

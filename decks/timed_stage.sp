@@ -3,7 +3,7 @@
 * timed_stage.sp  Every stage of a path alone, loaded into libngspice
 * ----------------------------------------------------------------------
 
-.lib {{models}} {{section}}
+{{models}}
 {{includes}}
 
 * Junction conductance as the characterisation sets it

@@ -8,6 +8,7 @@ use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
 use alder_leak::spice::cache::{self, Cache, KeyParts, Lookup, OpenedFiles};
+use alder_leak::spice::models::section_lines;
 use serde::{Deserialize, Serialize};
 
 use common::scratch;
@@ -34,6 +35,12 @@ const FF_FILES: [&str; 6] = [
 
 fn deck(section: &str) -> String {
     format!("* cache test deck\n.lib \"models/models.lib.spice\" {section}\nR1 a 0 1k\n.end\n")
+}
+
+/// The tt section written into the deck in place of `.lib`, as the product fills its decks
+fn inlined_deck(root: &Path) -> String {
+    let lines = section_lines(&root.join("models/models.lib.spice"), "tt").unwrap();
+    format!("* cache test deck\n{lines}\nR1 a 0 1k\n.end\n")
 }
 
 /// Paths of the opened files relative to the models folder of `root`
@@ -89,6 +96,16 @@ fn tt_section_opens_tt_files_only() {
 fn ff_section_opens_ff_files_only() {
     let files = cache::opened_files(&deck("ff"), Path::new(CASES)).unwrap();
     let expected: BTreeSet<String> = FF_FILES.iter().map(|name| name.to_string()).collect();
+    assert_eq!(relative_names(&files, Path::new(CASES)), expected);
+}
+
+/// The library itself is no longer opened, and the deck's names are absolute, so the base
+/// folder plays no part.
+#[test]
+fn inlined_section_opens_tt_files_only() {
+    let files = cache::opened_files(&inlined_deck(Path::new(CASES)), &std::env::temp_dir()).unwrap();
+    let expected: BTreeSet<String> =
+        TT_FILES.iter().filter(|name| **name != "models.lib.spice").map(|name| name.to_string()).collect();
     assert_eq!(relative_names(&files, Path::new(CASES)), expected);
 }
 
@@ -268,6 +285,31 @@ fn key_changes_with_included_file() {
     let text = std::fs::read_to_string(&nested).unwrap().replace("1.0", "1.01");
     std::fs::write(&nested, text).unwrap();
     assert_ne!(Inputs::new(&folder).key(), before);
+}
+
+/// The same for the section written into the deck: a file that it includes, and one that an
+/// included file includes.
+#[test]
+fn inlined_key_changes_with_included_file() {
+    let folder = copied_cases("inlined_included_file");
+    let key = |folder: &Path| {
+        let deck = inlined_deck(folder);
+        let files = cache::opened_files(&deck, &std::env::temp_dir()).unwrap();
+        cache::key(&KeyParts { deck: &deck, commands: &[], spiceinit: "", ngspice: "ngspice-45", files: &files })
+    };
+    let before = key(&folder);
+    assert_eq!(key(&folder), before);
+
+    let included = folder.join("models/tt/params.spice");
+    let text = std::fs::read_to_string(&included).unwrap().replace("vth0_shift=0", "vth0_shift=0.001");
+    std::fs::write(&included, text).unwrap();
+    let changed = key(&folder);
+    assert_ne!(changed, before);
+
+    let nested = folder.join("models/shared/tt_extra.spice");
+    let text = std::fs::read_to_string(&nested).unwrap().replace("1.0", "1.01");
+    std::fs::write(&nested, text).unwrap();
+    assert_ne!(key(&folder), changed);
 }
 
 #[test]

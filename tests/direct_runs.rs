@@ -104,7 +104,7 @@ fn missing_model_section_fails() {
         "ours",
         &["--netlist", SMALL_NETLIST, "--models", SMALL_MODELS, "--section", "nokit"],
     );
-    fails_with(&output, "section definition nokit not found");
+    fails_with(&output, "section nokit is missing from ");
 }
 
 #[test]

@@ -24,6 +24,8 @@ use common::{fails_with, kit_models, scratch};
 const CASES: &str = "tests/cases/direct_timing";
 const HEADER: &str = "headers/tt_025C_1v80.lib";
 const SCENARIO: &str = "scenarios/wpe_p3.toml";
+/// Small library of the deck test
+const SECTIONS: &str = "tests/cases/kit_section/sections.lib.spice";
 const PS: f64 = 1e-12;
 const KIT_LIBERTY: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 
@@ -345,7 +347,7 @@ fn drawn_point_joins_the_b_arc_of_nor2_1_only() {
     let levels = levels();
     let times = Times::new(&groups, &levels);
     assert!(times.down_s - times.up_s > levels.ramp_s(1.3403e-9) + 1e-9, "{times:?}");
-    let files = Files { models: "models.lib".into(), section: "tt".to_string(), netlist: "nor2_1.spice".into() };
+    let files = Files { models: SECTIONS.into(), section: "tt".to_string(), netlist: "nor2_1.spice".into() };
     let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
     let deck = timing::deck(NOR2, &groups, &[], &[], &levels, &times, &files, &ports).unwrap();
     let instance = "* B to Y drawn point, unshifted\nx7 g7_a g7_b vgnd vnb vpb vpwr y7 sky130_fd_sc_hd__nor2_1\nc7 y7 0 1.6888e-14\n";
@@ -469,7 +471,7 @@ fn deck_parts() -> (CellInputs, Vec<Group>, Vec<timing::DeviceShift>, String) {
     let groups = timing::groups(&inputs.nominal).unwrap();
     let levels = levels();
     let times = Times::new(&groups, &levels);
-    let files = Files { models: "models.lib".into(), section: "tt".to_string(), netlist: "inv_1.spice".into() };
+    let files = Files { models: SECTIONS.into(), section: "tt".to_string(), netlist: "inv_1.spice".into() };
     let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
     let scenarios = vec![("wpe_p3".to_string(), devices.clone())];
     let deck = timing::deck(inputs.cell(), &groups, &scenarios, &devices, &levels, &times, &files, &ports).unwrap();
@@ -481,8 +483,12 @@ fn deck_shifts_every_scenario_instance_by_expression() {
     let (_, groups, devices, deck) = deck_parts();
     assert_eq!(groups.len(), 3);
     assert_eq!(devices.len(), 2);
+    let models = std::path::absolute(SECTIONS).unwrap();
+    let section = format!("* section tt of {}\n.param scale=2\n", models.display());
+    let netlist = "/shared/supply.spice\"\n.include inv_1.spice\n".to_string();
     for expected in [
-        ".lib models.lib tt\n.include inv_1.spice\n",
+        section.as_str(),
+        netlist.as_str(),
         ".param wpe1_kvth0we_nfet_01v8=5.07e-3 wpe1_web_nfet_01v8=3.7e2 wpe1_wec_nfet_01v8=3.6e4\n",
         ".csparam wpe1_kvth0we_nfet_01v8=wpe1_kvth0we_nfet_01v8 ",
         "alter @m.x2.x0.msky130_fd_pr__nfet_01v8[delvto] = nominal + wpe1_kvth0we_nfet_01v8*(wpe1_sca_x0+wpe1_web_nfet_01v8*wpe1_scb_x0+wpe1_wec_nfet_01v8*wpe1_scc_x0)",
@@ -517,7 +523,7 @@ fn deck_drives_side_pins_and_refuses_unknown_ports() {
     let (inputs, mut groups, devices, _) = deck_parts();
     let levels = levels();
     let times = Times::new(&groups, &levels);
-    let files = Files { models: "models.lib".into(), section: "tt".to_string(), netlist: "nand2_1.spice".into() };
+    let files = Files { models: SECTIONS.into(), section: "tt".to_string(), netlist: "nand2_1.spice".into() };
     let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
     for group in &mut groups {
         group.arc.side.insert("B".to_string(), true);

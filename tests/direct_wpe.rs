@@ -14,6 +14,7 @@ use alder_leak::report::direct::{self, Alterations, Measured, Probe, Setup};
 use alder_leak::report::direct_runs::{NETLIST, STATE_HEADINGS};
 use alder_leak::report::direct_wpe;
 use alder_leak::report::text;
+use alder_leak::spice::models::section_lines;
 use alder_leak::wpe::scenario::{Polarity, Scenario};
 
 use common::{csv_row, fails_with, kit_models, scratch, state_csv};
@@ -351,8 +352,12 @@ fn scenario_deck_of_a_latch_holds_one_pair_a_transistor() {
 
 #[test]
 fn nominal_deck_holds_no_parameter_or_alter() {
+    // the small library's own model names start with wpe_, so its section is left out
+    let models = section_lines(&setup().models, "tt").unwrap();
     let (transient, operating_point, _) = decks(None);
     for deck in [transient, operating_point] {
+        assert!(deck.contains(&models), "{deck}");
+        let deck = deck.replace(&models, "");
         for word in [".param", ".csparam", "let ", "alter ", "wpe_"] {
             assert!(!deck.contains(word), "{word} in:\n{deck}");
         }

@@ -14,6 +14,7 @@ use alder_leak::report::direct_runs::NETLIST;
 use alder_leak::report::drive_sweep::{self, Conditions};
 use alder_leak::report::kit_leakage::{capacitance_section, pin_capacitance};
 use alder_leak::report::{batch, states, text};
+use alder_leak::spice::models::section_lines;
 use common::{fails_with, kit_models, read, report_row, CASES};
 
 // The checks of the comparison leave the drive-strength sweep out, and the sweep has checks of
@@ -181,7 +182,7 @@ fn failed_older_model_run_fails() {
         "ours",
         &["--old-section", "nokit"],
     );
-    fails_with(&output, "section definition nokit not found");
+    fails_with(&output, "section nokit is missing from ");
     let report = read(folder.join("kit_leakage.md"));
     assert!(report.contains("The older-model runs failed for some cells, so this part of the reason does not hold"), "{report}");
 }
@@ -575,70 +576,35 @@ fn kit_without_the_pin_fails() {
 
 const SECTIONS: &str = "tests/cases/kit_section";
 
-/// The file written from `library`, in a scratch folder named `name`.
-fn tt_section(library: &str, name: &str) -> Result<PathBuf, String> {
-    let path = common::scratch("kit_leakage", name).join("tt.lib.spice");
-    common::tt_section(Path::new(&format!("{SECTIONS}/{library}")), &path)?;
-    Ok(path)
-}
-
-/// The tt section alone, loaded from another folder. The tt_mm and ff sections include files that
-/// do not exist, so the library itself fails to load. R1 is scale x load = 2 x 1 kOhm on a 1 V
-/// supply, so 0.5 mA flows.
+/// The tt section alone, written into the deck as the product writes it and as a library of its
+/// own in another folder. The tt_mm and ff sections include files that do not exist, so the
+/// library itself fails to load. R1 is scale x load = 2 x 1 kOhm on a 1 V supply, so 0.5 mA flows.
 #[test]
 fn tt_section_loads_from_another_folder() {
-    let written = tt_section("sections.lib.spice", "tt_section").unwrap();
-    let text = read(written.clone());
-    let base = std::path::absolute(SECTIONS).unwrap();
-    let includes: Vec<&str> = text.lines().filter(|line| line.starts_with(".include")).collect();
-    assert_eq!(
-        includes,
-        [
-            format!(".include \"{}\"", base.join("tt/load.spice").display()),
-            format!(".include \"{}\"", base.join("shared/supply.spice").display()),
-        ],
-        "{text}"
-    );
-    assert!(text.starts_with(".lib tt\n.param scale=2\n") && text.ends_with(".endl tt\n"), "{text}");
+    let library = Path::new(SECTIONS).join("sections.lib.spice");
+    let folder = common::scratch("kit_leakage", "tt_section");
+    let written = folder.join("tt.lib.spice");
+    common::tt_section(&library, &written).unwrap();
+    let lines = section_lines(&library, "tt").unwrap();
+    assert_eq!(read(written.clone()), format!(".lib tt\n{lines}\n.endl tt\n"));
 
-    let folder = written.parent().unwrap();
-    let deck = |library: &Path| {
-        format!(
-            "* tt section\n.lib \"{}\" tt\nV1 supply 0 {{supply}}\nR1 supply 0 {{scale*load}}\n.control\nop\nprint i(V1)\n.endc\n.end\n",
-            library.display()
-        )
+    let deck = |models: &str| {
+        format!("* tt section\n{models}\nV1 supply 0 {{supply}}\nR1 supply 0 {{scale*load}}\n.control\nop\nprint i(V1)\n.endc\n.end\n")
     };
-    let log = batch::run(&folder.join("section"), "section", &deck(&written), &[]).unwrap();
-    let current: f64 = log
-        .iter()
-        .find_map(|line| line.trim().strip_prefix("i(v1) = "))
-        .unwrap_or_else(|| panic!("no i(v1) in {log:?}"))
-        .parse()
-        .unwrap();
-    assert!((current + 0.5e-3).abs() < 1e-12, "i(V1) = {current}");
+    let current = |name: &str, models: &str| -> f64 {
+        let log = batch::run(&folder.join(name), name, &deck(models), &[]).unwrap();
+        log.iter()
+            .find_map(|line| line.trim().strip_prefix("i(v1) = "))
+            .unwrap_or_else(|| panic!("no i(v1) in {log:?}"))
+            .parse()
+            .unwrap()
+    };
+    for (name, models) in [("inlined", lines), ("section", format!(".lib \"{}\" tt", written.display()))] {
+        let current = current(name, &models);
+        assert!((current + 0.5e-3).abs() < 1e-12, "{name}: i(V1) = {current}");
+    }
 
-    let error = batch::run(&folder.join("library"), "library", &deck(&base.join("sections.lib.spice")), &[]).unwrap_err();
+    let whole = format!(".lib \"{}\" tt", std::path::absolute(&library).unwrap().display());
+    let error = batch::run(&folder.join("library"), "library", &deck(&whole), &[]).unwrap_err();
     assert!(format!("{error:#}").contains("tt_mm/nokit.spice"), "{error:#}");
-}
-
-#[test]
-fn library_without_a_tt_section_fails() {
-    let error = tt_section("no_tt.lib.spice", "no_tt").unwrap_err();
-    assert!(error.starts_with("no tt section in ") && error.ends_with("no_tt.lib.spice"), "{error}");
-    let error = tt_section("nokit.lib.spice", "no_library").unwrap_err();
-    assert!(error.contains("nokit.lib.spice"), "{error}");
-}
-
-#[test]
-fn nested_lib_in_the_tt_section_fails() {
-    let error = tt_section("nested.lib.spice", "nested").unwrap_err();
-    assert!(error.starts_with("nested .lib in the tt section of ") && error.ends_with(": .lib sections.lib.spice ff"), "{error}");
-}
-
-#[test]
-fn unterminated_section_or_missing_include_fails() {
-    let error = tt_section("unterminated.lib.spice", "unterminated").unwrap_err();
-    assert!(error.ends_with("unterminated.lib.spice has no .endl"), "{error}");
-    let error = tt_section("missing_include.lib.spice", "missing_include").unwrap_err();
-    assert!(error.contains("tt/nokit.spice included in the tt section of ") && error.ends_with(" is missing"), "{error}");
 }

@@ -53,6 +53,11 @@ fn key_changes_with_the_loaded_subcircuit_text() {
     assert!(changed.contains("sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=300000u"), "{changed}");
     assert_eq!(characterise::prepare_netlist(&subcircuit), subcircuit.text);
 
+    // kit files named in place, nothing under the checkout, so that copies elsewhere share keys
+    let checkout = std::env::current_dir().unwrap().display().to_string();
+    assert!(!plain.contains(&checkout) && !plain.contains(".lib "), "{plain}");
+    assert!(plain.contains(&format!("\n* section tt of {}\n", kit.models.display())), "{plain}");
+
     // the model files opened are the same, so only the deck text moves the key
     let files = cache::opened_files(&plain, Path::new(".")).unwrap();
     assert_eq!(cache::opened_files(&changed, Path::new(".")).unwrap(), files);

@@ -17,6 +17,8 @@ use common::{fails_with, scratch};
 
 const CASES: &str = "tests/cases/power_hand_check";
 const HEADER: &str = "headers/tt_025C_1v80.lib";
+/// Small library of the deck tests
+const SECTIONS: &str = "tests/cases/kit_section/sections.lib.spice";
 const FJ: f64 = 1e-15;
 
 // Figures of the direct run of inv_1 at 0.01 ns and 0.5 fF, in fJ
@@ -380,10 +382,13 @@ fn wrong_slew_or_negative_leakage_fails() {
 fn deck_drives_the_arc_on_separate_supplies() {
     let (point, corner) = (inverter_point(), corner());
     let plan = Plan::new(point.slew_s, &corner);
-    let files = power::Files { models: "models.lib".into(), section: "tt".to_string(), netlist: "inv_1.spice".into() };
+    let files = power::Files { models: SECTIONS.into(), section: "tt".to_string(), netlist: "inv_1.spice".into() };
     let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
     let deck = power::deck(&point, &corner, &plan, &files, &ports).unwrap();
+    let section = format!("\n* section tt of {}\n.param scale=2\n", std::path::absolute(SECTIONS).unwrap().display());
     for expected in [
+        section.as_str(),
+        "/shared/supply.spice\"\n.include inv_1.spice\n",
         "vvpwr vpwr 0 1.8e0\nvvpb vpb 0 1.8e0\n",
         "vin_a in_a 0 pwl(0 0 1e-9 0 1.0166666666666667e-9 1.8e0 1.3016666666666667e-8 1.8e0 1.3033333333333334e-8 0)",
         "x1 in_a vgnd vnb vpb vpwr out sky130_fd_sc_hd__inv_1\ncload out 0 5e-16",
@@ -411,7 +416,7 @@ fn side_pins_hold_their_levels() {
     point.cell = "sky130_fd_sc_hd__nand2_1".to_string();
     point.arc.side.insert("B".to_string(), true);
     let plan = Plan::new(point.slew_s, &corner);
-    let files = power::Files { models: "models.lib".into(), section: "tt".to_string(), netlist: "nand2_1.spice".into() };
+    let files = power::Files { models: SECTIONS.into(), section: "tt".to_string(), netlist: "nand2_1.spice".into() };
     let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
     let deck = power::deck(&point, &corner, &plan, &files, &ports).unwrap();
     assert!(deck.contains("vin_b in_b 0 1.8e0\n"), "{deck}");

@@ -310,7 +310,7 @@ fn garbled_or_missing_opensta_output_fails() {
         let extra = ["--extracted-dir", FIXTURES, "--models", NOKIT_MODELS];
         let output = timed_paths(&folder, MADE_UP, &[&case_file("inv_chain.v")], &extra, Some(&search));
         fails_with(&output, expected);
-        fails_with(&output, "section definition tt not found");
+        fails_with(&output, "section tt is missing from ");
 
         // every case is still reported, and fails
         let report = read(folder.join("timed_paths.md"));

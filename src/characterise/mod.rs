@@ -17,6 +17,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::liberty::{parser, typed, writer, Value};
 use crate::spice::cache::{self, Cache, KeyParts, Lookup};
+use crate::spice::models::section_lines;
 use crate::spice::{device_map, netlist, session::Session, template};
 
 use crate::wpe::scenario::Scenario;
@@ -164,8 +165,7 @@ pub fn leakage_deck(
     let values: BTreeMap<&str, String> = [
         ("cell", subcircuit.name.clone()),
         ("corner", conditions.name.clone()),
-        ("models", kit.models.display().to_string()),
-        ("section", section.to_string()),
+        ("models", section_lines(&kit.models, section)?),
         ("subcircuit", prepare_netlist(subcircuit)),
         ("temperature", format!("{}", conditions.temperature)),
         ("vdd", format!("{vdd}")),

@@ -20,6 +20,7 @@ use super::direct::{self, KitArgs, Ports, Probe, Setup};
 use crate::characterise::capacitance::{integrate, Edge, Method};
 use crate::characterise::record::{CellRecord, EdgeCapacitance};
 use crate::liberty::typed;
+use crate::spice::models::section_lines;
 use crate::spice::template;
 
 pub const TEMPLATE: &str = include_str!("../../decks/capacitance_ac.sp");
@@ -172,8 +173,7 @@ pub fn ac_deck(
 
     let values: BTreeMap<&str, String> = [
         ("title", format!("{} {pin}", probe.cell)),
-        ("models", setup.models.display().to_string()),
-        ("section", setup.section.clone()),
+        ("models", section_lines(&setup.models, &setup.section)?),
         ("netlist", setup.netlist.display().to_string()),
         ("temperature", format!("{}", probe.temperature)),
         ("state", state),

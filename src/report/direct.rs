@@ -10,6 +10,7 @@ use anyhow::{bail, Context, Result};
 
 use super::batch;
 use crate::characterise::record::{CellRecord, StateRecord};
+use crate::spice::models::section_lines;
 use crate::spice::template;
 
 pub const TEMPLATE: &str = include_str!("../../decks/direct_leakage.sp");
@@ -396,8 +397,7 @@ fn fill(setup: &Setup, filling: Filling, alterations: &Alterations, probes: usiz
     let Filling { title, temperature, states, nodesets, analysis, outputs } = filling;
     let values: BTreeMap<&str, String> = [
         ("title", title),
-        ("models", setup.models.display().to_string()),
-        ("section", setup.section.clone()),
+        ("models", section_lines(&setup.models, &setup.section)?),
         ("netlist", setup.netlist.display().to_string()),
         ("temperature", format!("{temperature}")),
         ("parameters", alterations.parameter_lines()?),
@@ -628,9 +628,11 @@ mod tests {
         }
     }
 
+    const MODELS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/small_direct/models.lib");
+
     fn setup() -> Setup {
         Setup {
-            models: "models.lib".into(),
+            models: MODELS.into(),
             section: "tt".into(),
             netlist: "cells.spice".into(),
         }
@@ -660,6 +662,8 @@ mod tests {
         let probes = [probe()];
         let deck = transient_deck(&setup(), "demo", &probes, &ports, &Alterations::none()).unwrap();
         assert!(deck.starts_with("* alder-leak direct leakage run: demo transient\n"), "{deck}");
+        let section = format!("\n* section tt of {MODELS}\n\n* Level-1 switches of the resistor cells");
+        assert!(deck.contains(&section) && deck.contains("\n.ends\n\n.include cells.spice\n"), "{deck}");
         assert!(deck.contains("x1 s1_d s1_gate s1_vgnd s1_vnb s1_vpb s1_vpwr s1_q demo_latch\n"), "{deck}");
         assert!(deck.contains("v1_vpb s1_vpb 0 1.8\n"), "{deck}");
         assert!(deck.contains("wrdata transient_1.txt v(s1_q) v(x1.n1) v(x1.n2)\n"), "{deck}");

@@ -13,6 +13,7 @@ use super::{batch, direct, direct_runs, direct_wpe, text};
 use crate::characterise;
 use crate::liberty::typed;
 use crate::spice::device_map::{self, DeviceMap};
+use crate::spice::models::section_lines;
 use crate::spice::netlist::{self, Subcircuit};
 use crate::spice::template;
 use crate::timing::arcs::Arc;
@@ -957,8 +958,7 @@ pub fn deck(
                 if names.is_empty() { String::new() } else { format!(" and under {}", names.join(", ")) }
             ),
         ),
-        ("models", files.models.display().to_string()),
-        ("section", files.section.clone()),
+        ("models", section_lines(&files.models, &files.section)?),
         ("netlist", files.netlist.display().to_string()),
         ("temperature", format!("{}", levels.temperature)),
         ("parameters", parameters),

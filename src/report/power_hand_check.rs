@@ -11,6 +11,7 @@ use anyhow::{bail, Context, Result};
 use super::{batch, direct, text};
 use crate::characterise;
 use crate::liberty::typed;
+use crate::spice::models::section_lines;
 use crate::spice::template;
 use crate::timing::arcs::{Arc, Sense};
 use crate::timing::record::TimingRecord;
@@ -454,8 +455,7 @@ pub fn deck(point: &Point, corner: &Corner, plan: &Plan, files: &Files, ports: &
                 point.load_f
             ),
         ),
-        ("models", files.models.display().to_string()),
-        ("section", files.section.clone()),
+        ("models", section_lines(&files.models, &files.section)?),
         ("netlist", files.netlist.display().to_string()),
         ("temperature", format!("{}", corner.temperature)),
         ("supplies", supply_lines.trim_end().to_string()),

@@ -106,7 +106,7 @@ pub fn opened_files(deck: &str, base: &Path) -> Result<OpenedFiles> {
 
 /// One directive line, its arguments unquoted
 #[derive(Debug, PartialEq)]
-enum Directive {
+pub(crate) enum Directive {
     Include(String),
     Library(String, String),
     Section(String),
@@ -114,16 +114,17 @@ enum Directive {
     Other,
 }
 
-/// A logical line that starts with a dot, continuations joined
+/// A logical line that starts with a dot, continuations joined, from line `number` to `last`
 #[derive(Debug)]
-struct Line {
-    number: usize,
-    text: String,
+pub(crate) struct Line {
+    pub number: usize,
+    pub last: usize,
+    pub text: String,
 }
 
 /// Dot lines of a file. Comment and blank lines are dropped before `+` continuations are
 /// joined, as ngspice does, so a comment between a line and its continuation is harmless.
-fn dot_lines(text: &str) -> Vec<Line> {
+pub(crate) fn dot_lines(text: &str) -> Vec<Line> {
     let mut lines: Vec<Line> = Vec::new();
     let mut continuing = false;
     for (index, raw) in text.lines().enumerate() {
@@ -136,12 +137,13 @@ fn dot_lines(text: &str) -> Vec<Line> {
                 let line = lines.last_mut().expect("continued line exists");
                 line.text.push(' ');
                 line.text.push_str(rest.trim());
+                line.last = index + 1;
             }
             continue;
         }
         continuing = trimmed.starts_with('.');
         if continuing {
-            lines.push(Line { number: index + 1, text: trimmed.to_string() });
+            lines.push(Line { number: index + 1, last: index + 1, text: trimmed.to_string() });
         }
     }
     lines
@@ -178,7 +180,7 @@ fn arguments(text: &str) -> Result<Vec<String>> {
 }
 
 /// Keywords are matched on their start, as ngspice does, so `.incl` is an include too.
-fn directive(line: &str) -> Result<Directive> {
+pub(crate) fn directive(line: &str) -> Result<Directive> {
     let keyword_end = line.find(char::is_whitespace).unwrap_or(line.len());
     let keyword = line[..keyword_end].to_ascii_lowercase();
     let kind = [".inc", ".lib", ".endl"].into_iter().find(|start| keyword.starts_with(start));
@@ -312,7 +314,7 @@ impl Walk {
     }
 }
 
-fn check_end(open: &str, name: Option<&str>) -> Result<()> {
+pub(crate) fn check_end(open: &str, name: Option<&str>) -> Result<()> {
     match name {
         Some(name) if !name.eq_ignore_ascii_case(open) => bail!(".endl {name} closes section {open}"),
         _ => Ok(()),
@@ -479,7 +481,8 @@ mod tests {
         let lines = dot_lines("+ x\n.lib a.spice\n* note\n\n+ tt\nR1 a b 1\n+ 2\n.include b\n");
         let texts: Vec<&str> = lines.iter().map(|line| line.text.as_str()).collect();
         assert_eq!(texts, [".lib a.spice tt", ".include b"]);
-        assert_eq!(lines[1].number, 8);
+        assert_eq!((lines[0].number, lines[0].last), (2, 5));
+        assert_eq!((lines[1].number, lines[1].last), (8, 8));
     }
 
     /// ngspice expands an include before it takes the first line as the title.

@@ -5,6 +5,7 @@
 pub mod cache;
 pub mod device_map;
 pub mod ffi;
+pub mod models;
 pub mod netlist;
 pub mod session;
 pub mod settle;

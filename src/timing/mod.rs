@@ -16,6 +16,7 @@ use serde::{Deserialize, Serialize};
 use crate::characterise::{self, absolute, cached, cell::Cell, cell::Direction, library, KitFiles};
 use crate::liberty::{parser, typed, Group};
 use crate::spice::cache::{self, Cache, KeyParts};
+use crate::spice::models::section_lines;
 use crate::spice::{device_map, netlist, session::Session, template, SPICEINIT};
 use crate::wpe::scenario::Scenario;
 use crate::wpe::shift::{self, Applied, Shift};
@@ -250,8 +251,7 @@ pub fn timing_deck(
     let values: BTreeMap<&str, String> = [
         ("cell", subcircuit.name.clone()),
         ("corner", conditions.name.clone()),
-        ("models", kit.models.display().to_string()),
-        ("section", section.to_string()),
+        ("models", section_lines(&kit.models, section)?),
         ("subcircuit", subcircuit.text.clone()),
         ("temperature", format!("{}", conditions.temperature)),
         ("input_sources", sources.join("\n")),

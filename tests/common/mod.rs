@@ -11,6 +11,7 @@ use alder_leak::liberty::ast::Group;
 use alder_leak::liberty::{compare, parser, writer};
 use alder_leak::report::direct_runs::MODELS;
 use alder_leak::report::text::{kit_file, read_csv, CsvTable};
+use alder_leak::spice::models::section_lines;
 
 pub const CASES: &str = "tests/cases/report";
 
@@ -76,9 +77,9 @@ pub fn round_trip(library: &Group) -> Result<String, String> {
 // Kit models
 // ----------------------------------------------------------------------
 
-/// The tt section of the kit's combined model library, written to `folder` as a file of its own.
-/// ngspice reads the includes of every section of a library given to `.lib`, about 10 s a load,
-/// while this file loads the same model cards in under a second.
+/// The tt section of the kit's combined model library, written to `folder` as a library of its
+/// own. ngspice reads the includes of every section of a library given to `.lib`, about 10 s a
+/// load, while this file loads the same model cards in under a second.
 pub fn kit_models(folder: &Path) -> PathBuf {
     let library = kit_file(&None, MODELS).unwrap_or_else(|error| panic!("{error:#}"));
     let path = folder.join("kit_tt.lib.spice");
@@ -87,45 +88,9 @@ pub fn kit_models(folder: &Path) -> PathBuf {
     path
 }
 
-/// Writes the `.lib tt` section of `library` to `target`, each include made absolute so that it
-/// names the library's own file in place. A nested `.lib` fails, since its sections would be
-/// read from the wrong folder.
+/// Writes the `.lib tt` section of `library` to `target` as the product writes it into a deck,
+/// each file name made absolute, between `.lib tt` and `.endl tt`.
 pub fn tt_section(library: &Path, target: &Path) -> Result<(), String> {
-    let text = std::fs::read_to_string(library).map_err(|error| format!("{}: {error}", library.display()))?;
-    let library = std::path::absolute(library).map_err(|error| format!("{}: {error}", library.display()))?;
-    let base = library.parent().unwrap();
-    let mut lines = Vec::new();
-    let mut ended = false;
-    let start = |line: &&str| matches!(lowered(line).as_slice(), [lib, name] if lib == ".lib" && name == "tt");
-    for line in text.lines().skip_while(|line| !start(line)) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let keyword = lowered(line).first().cloned().unwrap_or_default();
-        match (keyword.as_str(), words.as_slice()) {
-            (".include" | ".inc", [_, name]) => {
-                let included = base.join(name.trim_matches(|quote| quote == '"' || quote == '\''));
-                if !included.is_file() {
-                    return Err(format!("{} included in the tt section of {} is missing", included.display(), library.display()));
-                }
-                lines.push(format!(".include \"{}\"", included.display()));
-            }
-            (".include" | ".inc", _) => return Err(format!("include of the tt section of {} is not one file: {line}", library.display())),
-            (".lib", _) if !lines.is_empty() => return Err(format!("nested .lib in the tt section of {}: {line}", library.display())),
-            _ => lines.push(line.to_string()),
-        }
-        if keyword == ".endl" {
-            ended = true;
-            break;
-        }
-    }
-    if lines.is_empty() {
-        return Err(format!("no tt section in {}", library.display()));
-    }
-    if !ended {
-        return Err(format!("the tt section of {} has no .endl", library.display()));
-    }
-    std::fs::write(target, lines.join("\n") + "\n").map_err(|error| format!("{}: {error}", target.display()))
-}
-
-fn lowered(line: &str) -> Vec<String> {
-    line.split_whitespace().map(str::to_ascii_lowercase).collect()
+    let lines = section_lines(library, "tt").map_err(|error| format!("{error:#}"))?;
+    std::fs::write(target, format!(".lib tt\n{lines}\n.endl tt\n")).map_err(|error| format!("{}: {error}", target.display()))
 }

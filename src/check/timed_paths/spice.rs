@@ -14,6 +14,7 @@ use super::waveform::{full_ramp, settled, transition, SLEW_HIGH_SHARE, SLEW_LOW_
 use super::Case;
 use crate::characterise::capacitance::Edge;
 use crate::report::batch;
+use crate::spice::models::section_lines;
 use crate::spice::netlist::read_subcircuit;
 use crate::spice::session::Session;
 use crate::spice::{template, SPICEINIT};
@@ -121,8 +122,7 @@ impl Setup {
     fn values(&self, title: String, path: &TimedPath) -> Result<BTreeMap<&'static str, String>> {
         Ok([
             ("title", title),
-            ("models", self.models.display().to_string()),
-            ("section", self.section.clone()),
+            ("models", section_lines(&self.models, &self.section)?),
             ("includes", self.includes(path)?),
             ("temperature", format!("{}", self.temperature_c)),
             ("supplies", self.supplies()),
@@ -602,8 +602,10 @@ mod tests {
             let ports = ports.split_whitespace().map(str::to_string).collect();
             extracted.insert(cell, ExtractedCell { file: PathBuf::from(format!("/x/{cell}.spice")), ports });
         }
-        Setup { models: PathBuf::from("/x/models.lib"), section: "tt".into(), supply_v: 1.8, temperature_c: 25.0, extracted }
+        Setup { models: PathBuf::from(MODELS), section: "tt".into(), supply_v: 1.8, temperature_c: 25.0, extracted }
     }
+
+    const MODELS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/timed_paths_rc/models.spice");
 
     const THREE: &str = "module three (a, y);\n input a;\n output y;\n wire n1, n2;\n\
                          sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));\n sky130_fd_sc_hd__nand2_1 u2 (.B(n1), .A(1'b1), .Y(n2));\n\
@@ -651,6 +653,7 @@ mod tests {
         assert!(deck.contains("\ncload1 c1_y 0 20f\n"), "{deck}");
         assert!(deck.contains("\nwrdata whole.txt v(vpwr) v(c0_a) v(c0_y) v(c1_a) v(c1_y)"), "{deck}");
         assert!(deck.contains(".include /x/sky130_fd_sc_hd__inv_1.spice\n.include /x/sky130_fd_sc_hd__nand2_1.spice\n"), "{deck}");
+        assert!(deck.contains(&format!("\n* section tt of {MODELS}\n")), "{deck}");
     }
 
     #[test]
