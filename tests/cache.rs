@@ -99,7 +99,7 @@ fn ff_section_opens_ff_files_only() {
     assert_eq!(relative_names(&files, Path::new(CASES)), expected);
 }
 
-/// The library itself is no longer opened, and the deck's names are absolute, so the base
+/// The library itself is not opened, and the deck's names are absolute, so the base
 /// folder plays no part.
 #[test]
 fn inlined_section_opens_tt_files_only() {
