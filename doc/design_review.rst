@@ -74,7 +74,11 @@ where the test does not exist yet.
        replays and the faults exceed 60 minutes.
      - high
      - A budget a stage, constraints on the kit's 3 by 3 grid, Phase 2 in CI on a fixed sample.
-     - CI_RUN
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``. ``make test``
+       prints each stage's wall time against its line of the CI budget, and the total. At
+       71eaf5b it took 1,364 s against 55 min: build 206 s, unit tests 206 s, models 502 s
+       (over its 8 min line), the checks 138 s, signoff runs 29 s and the planted faults 282 s.
+       The Phase 2 line comes with Phase 2.
    * - 5
      - Doubling dfrtp_1's X19 length with ``alter`` stops ngspice, so the planted fault fails by
        a crash and not on value.
@@ -429,7 +433,11 @@ table.
        data, and the release profile writes none either. The build stage makes the profile's
        first build, so that every copy carries the compiled dependencies. Each fault's command
        makes only the cases and cells that its checks read.
-     - FAULT_RUN
+     - signoff's own log of each planted fault (``build/signoff/alder_leak/faults/NAME/``)
+       gives the patched rebuild at its new path. In the CI run at 71eaf5b each took 30.7 to
+       32.2 s on one core at level 0, and the faults 282 s in all, against 102 to 182 s a
+       rebuild at level 1 and 737 s in all in ``signoff run signoff/alder_leak.toml --only
+       faults`` on two cores at 051d801.
    * - 27
      - The drawn miss row ``draw:...`` failed ``signoff lock``, and listing a between-point shift
        miss without failing contradicted the plan's verification table, which holds the shift
@@ -458,5 +466,6 @@ table.
      - medium
      - ``lib/`` holds the sample's nominal library. The whole product has no rebuilt view, and
        ``make test`` prints the size of ``lib/`` and ``reports/``.
-     - ``make test`` ends with the size line (SIZE_RUN). The whole product's configuration
+     - ``make test`` ends with the size line (235,297 bytes in the CI
+       run at 71eaf5b, 250,735 bytes with the two direct timing reports that ``make`` adds). The whole product's configuration
        without a rebuilt view comes with Phase 2 (pending ``review:29``).

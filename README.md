@@ -66,6 +66,15 @@ the `.spiceinit`, the ngspice version and every model file that the deck opens, 
 unchanged inputs simulates nothing. The scenario's name and file hash in a library are read
 from the scenario file, never from the cache.
 
+Every deck that the tool fills, for characterisation and for its own checks alike, carries the
+lines of the model library's section (tt of the combined models, or of the older set for the
+kit comparison) with their include paths made absolute, in place of `.lib FILE tt`. ngspice reads
+the includes of every section of a library given to `.lib`, so an `ngspice -b` operating point of
+one nfet_01v8 took 10.4 s that way and 0.43 s from the section's lines, with the same model cards
+(`tests/model_section.rs` holds three device currents equal to 16 digits). Records and reports
+still name the kit's library and section, and the deck holds no path of the checkout, so copies
+of the project at other paths hit the same cache entries.
+
 While it runs, the process prints one line a state to standard error (cell, case, state i of n,
 value and settle windows used), and make frames each cell with a line at its start and end.
 `build/log/CELL.log` keeps the same lines.

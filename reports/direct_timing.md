@@ -1,10 +1,12 @@
+Written by `make test` on the CI cases (nominal wpe_p3).
+
 # Direct timing runs
 
 ## 1. Method
 
 Each cell is run in one `ngspice -b` deck of its own template, on the extracted netlist that its records name, with the combined models, 25 C and 1.8 V. For every arc and point, one instance is unshifted and one more is placed for each scenario, so that all of them share one model load and the same time points. The scenario decks declare the scenario's numbers (KVTH0WE, WEB and WEC of each device type, SCA, SCB and SCC of each kit transistor) as parameters, and the control block alters each extracted device's delvto to its loaded value plus dVth for nMOS and minus dVth for pMOS, with dVth = KVTH0WE (SCA + WEB SCB + WEC SCC) evaluated by ngspice. A kit transistor reaches its extracted device through the device map. The related pin takes a straight ramp whose 20 % to 80 % time is the point's slew, up and back down, and the side pins hold the arc's levels. Delay is taken at 50 % of the supply, transition between 20 % and 80 %, with a largest time step of 2 ps. The run uses neither libngspice, the timing engine nor its cache.
 
-Three points are taken on every arc: the second grid point of both axes (grid), the midpoint of the second interval of index_1 by the midpoint of the second interval of index_2 (second), and the midpoint of the last interval of each axis (last). The written value is the bilinear look-up of the table at the point. It passes when it lies within 5 % of the run or 2.0 ps, whichever is larger. Under a scenario its shift (scenario table less nominal table, both looked up) is held within 10 % of the run's shift (shifted instance less unshifted instance) or 0.5 ps, whichever is larger, at the grid point. Between grid points the written shift is a difference of two look-ups, whose interpolation error can exceed 0.5 ps on a slew of a few hundred ps, so a shift over its bound there is listed and does not fail the check. The ratio is the larger error over its bound, so a ratio above 1 is a miss. Each record's dVth of each extracted device must lie within 1 uV of the one that ngspice evaluated.
+Three points are taken on every arc: the second grid point of both axes (grid), the midpoint of the second interval of index_1 by the midpoint of the second interval of index_2 (second), and the midpoint of the last interval of each axis (last). A fixed list of points drawn at random joins them on their arcs (drawn): nor2_1 B to Y at 1.3403 ns and 16.888 fF. The written value is the bilinear look-up of the table at the point, and all four tables are checked at every point. It passes when it lies within 5 % of the run or 2.0 ps, whichever is larger. Under a scenario its shift (scenario table less nominal table, both looked up) is held within 10 % of the run's shift (shifted instance less unshifted instance) or 0.5 ps, whichever is larger, at the grid point. Between grid points, drawn points included, the written shift is a difference of two look-ups, whose interpolation error can exceed 0.5 ps on a slew of a few hundred ps, so a shift over its bound there is listed and does not fail the check. The ratio is the larger error over its bound, so a ratio above 1 is a miss. Each record's dVth of each extracted device must lie within 1 uV of the one that ngspice evaluated.
 
 ## 2. Points
 
@@ -30,57 +32,50 @@ The points of every arc are given in the following table.
 | nor2_1  | B to Y | grid   | 0.023051 | 0.000840 |
 | nor2_1  | B to Y | second | 0.038092 | 0.001009 |
 | nor2_1  | B to Y | last   | 1.287685 | 0.061281 |
+| nor2_1  | B to Y | drawn  | 1.340300 | 0.016888 |
 
 ## 3. Shifts
 
 The dVth of each extracted device as ngspice evaluated it, and its largest difference from the record's, is given in the following table.
 
-| cell    | case      | dVth mV                                        | difference uV | result |
-| ------- | --------- | ---------------------------------------------- | ------------- | ------ |
-| inv_1   | wpe_equal | X0 15.0084, X1 15.0289                         | 0.0000        | pass   |
-| inv_1   | wpe_p2    | X0 15.0084, X1 30.0577                         | 0.0000        | pass   |
-| inv_1   | wpe_p3    | X0 15.0084, X1 45.0866                         | 0.0000        | pass   |
-| buf_1   | wpe_equal | X0 5.8720, X1 9.7398, X2 5.8720, X3 9.7398     | 0.0000        | pass   |
-| buf_1   | wpe_p2    | X0 11.7439, X1 9.7398, X2 11.7439, X3 9.7398   | 0.0000        | pass   |
-| buf_1   | wpe_p3    | X0 17.6159, X1 9.7398, X2 17.6159, X3 9.7398   | 0.0000        | pass   |
-| nand2_1 | wpe_equal | X0 15.0289, X1 15.0084, X2 15.0084, X3 15.0289 | 0.0000        | pass   |
-| nand2_1 | wpe_p2    | X0 30.0577, X1 15.0084, X2 15.0084, X3 30.0577 | 0.0000        | pass   |
-| nand2_1 | wpe_p3    | X0 45.0866, X1 15.0084, X2 15.0084, X3 45.0866 | 0.0000        | pass   |
-| nor2_1  | wpe_equal | X0 15.0289, X1 15.0084, X2 15.0289, X3 15.0084 | 0.0000        | pass   |
-| nor2_1  | wpe_p2    | X0 30.0577, X1 15.0084, X2 30.0577, X3 15.0084 | 0.0000        | pass   |
-| nor2_1  | wpe_p3    | X0 45.0866, X1 15.0084, X2 45.0866, X3 15.0084 | 0.0000        | pass   |
+| cell    | case   | dVth mV                                        | difference uV | result |
+| ------- | ------ | ---------------------------------------------- | ------------- | ------ |
+| inv_1   | wpe_p3 | X0 15.0084, X1 45.0866                         | 0.0000        | pass   |
+| buf_1   | wpe_p3 | X0 17.6159, X1 9.7398, X2 17.6159, X3 9.7398   | 0.0000        | pass   |
+| nand2_1 | wpe_p3 | X0 45.0866, X1 15.0084, X2 15.0084, X3 45.0866 | 0.0000        | pass   |
+| nor2_1  | wpe_p3 | X0 45.0866, X1 15.0084, X2 45.0866, X3 15.0084 | 0.0000        | pass   |
 
 ## 4. Checks over a bound
 
-Every check at every point is written to `build/reports/direct_timing.csv`, a row a check, which is not committed. The checks over a bound are given in the following table, in ps: those that fail, and the shifts between grid points that are listed only.
+Every check at every point is written to `build/reports/direct_timing.csv`, a row a check, which is not committed. The checks over a bound are given in the following table, the point in ns and pF and the figures in ps: those that fail, and the shifts between grid points that are listed only.
 
-| cell  | case      | arc    | point | table           | written ps | run ps | error ps | written shift ps | run shift ps | shift error ps | ratio | result |
-| ----- | --------- | ------ | ----- | --------------- | ---------- | ------ | -------- | ---------------- | ------------ | -------------- | ----- | ------ |
-| inv_1 | wpe_equal | A to Y | last  | fall_transition | 690.62     | 680.05 | +10.58   | +5.55            | +3.69        | +1.86          | 3.721 | listed |
-| inv_1 | wpe_p2    | A to Y | last  | fall_transition | 690.68     | 680.09 | +10.59   | +5.61            | +3.74        | +1.88          | 3.754 | listed |
-| inv_1 | wpe_p3    | A to Y | last  | fall_transition | 690.74     | 680.13 | +10.61   | +5.67            | +3.78        | +1.89          | 3.783 | listed |
+| cell   | case   | arc    | point | table           | slew ns  | load pF  | written ps | run ps | error ps | written shift ps | run shift ps | shift error ps | ratio | result |
+| ------ | ------ | ------ | ----- | --------------- | -------- | -------- | ---------- | ------ | -------- | ---------------- | ------------ | -------------- | ----- | ------ |
+| inv_1  | wpe_p3 | A to Y | last  | fall_transition | 1.287685 | 0.124586 | 690.74     | 680.13 | +10.61   | +5.67            | +3.78        | +1.89          | 3.783 | listed |
+| nor2_1 | wpe_p3 | B to Y | drawn | rise_transition | 1.340300 | 0.016888 | 569.56     | 568.69 | +0.86    | +15.79           | +13.52       | +2.27          | 1.678 | listed |
+
+The listed shifts are given below, one a line with the point and its error.
+
+- inv_1 wpe_p3 A to Y last point fall_transition: shift written +5.67 ps, run +3.78 ps, error +1.89 ps over 0.50 ps, ratio 3.783, at 1.287685 ns and 0.124586 pF
+- nor2_1 wpe_p3 B to Y drawn point rise_transition: shift written +15.79 ps, run +13.52 ps, error +2.27 ps over 1.35 ps, ratio 1.678, at 1.340300 ns and 0.016888 pF
 
 ## 5. Worst check of each cell
 
 The check of each cell nearest its bound is given in the following table.
 
-| cell    | case      | arc    | point | table           | check | error ps | bound ps | ratio |
-| ------- | --------- | ------ | ----- | --------------- | ----- | -------- | -------- | ----- |
-| inv_1   | wpe_p3    | A to Y | last  | fall_transition | shift | +1.89    | 0.50     | 3.783 |
-| buf_1   | wpe_equal | A to X | last  | cell_fall       | shift | -0.24    | 0.88     | 0.275 |
-| nand2_1 | wpe_equal | A to Y | last  | cell_fall       | shift | +2.25    | 2.38     | 0.946 |
-| nor2_1  | nominal   | B to Y | last  | cell_fall       | value | -18.04   | 30.34    | 0.594 |
+| cell    | case   | arc    | point | table           | check | error ps | bound ps | ratio |
+| ------- | ------ | ------ | ----- | --------------- | ----- | -------- | -------- | ----- |
+| inv_1   | wpe_p3 | A to Y | last  | fall_transition | shift | +1.89    | 0.50     | 3.783 |
+| buf_1   | wpe_p3 | A to X | last  | cell_fall       | shift | -0.38    | 1.74     | 0.217 |
+| nand2_1 | wpe_p3 | A to Y | last  | cell_fall       | shift | +2.21    | 2.37     | 0.931 |
+| nor2_1  | wpe_p3 | B to Y | drawn | rise_transition | shift | +2.27    | 1.35     | 1.678 |
 
 Every check passes.
 
 ## 6. Runs
 
-Records read: `build/timing/nominal/sky130_fd_sc_hd__inv_1.json`, `build/timing/wpe_equal/sky130_fd_sc_hd__inv_1.json`, `build/timing/wpe_p2/sky130_fd_sc_hd__inv_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__inv_1.json`, `build/timing/nominal/sky130_fd_sc_hd__buf_1.json`, `build/timing/wpe_equal/sky130_fd_sc_hd__buf_1.json`, `build/timing/wpe_p2/sky130_fd_sc_hd__buf_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__buf_1.json`, `build/timing/nominal/sky130_fd_sc_hd__nand2_1.json`, `build/timing/wpe_equal/sky130_fd_sc_hd__nand2_1.json`, `build/timing/wpe_p2/sky130_fd_sc_hd__nand2_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__nand2_1.json`, `build/timing/nominal/sky130_fd_sc_hd__nor2_1.json`, `build/timing/wpe_equal/sky130_fd_sc_hd__nor2_1.json`, `build/timing/wpe_p2/sky130_fd_sc_hd__nor2_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__nor2_1.json`.
-
-Scenario wpe_equal, file `scenarios/wpe_equal.toml`, SHA-256 a0321cfbbe1d88e4970c4cf679928f9f338acb22418ab333b89d8a573a4b3828.
-
-Scenario wpe_p2, file `scenarios/wpe_p2.toml`, SHA-256 90bff7fd77ce82f8ff33ca85fafee5f1cd4e7482efd4279c60186ed4acb95815.
+Records read: `build/timing/nominal/sky130_fd_sc_hd__inv_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__inv_1.json`, `build/timing/nominal/sky130_fd_sc_hd__buf_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__buf_1.json`, `build/timing/nominal/sky130_fd_sc_hd__nand2_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__nand2_1.json`, `build/timing/nominal/sky130_fd_sc_hd__nor2_1.json`, `build/timing/wpe_p3/sky130_fd_sc_hd__nor2_1.json`.
 
 Scenario wpe_p3, file `scenarios/wpe_p3.toml`, SHA-256 2da6f953e5c8c47a98015563f1126d01f4dae97709fc314cf08a0cc753e5c3e1.
 
-Generated by `alder-leak direct-timing`. Run `alder-leak direct-timing --record build/timing/nominal/sky130_fd_sc_hd__inv_1.json --record build/timing/nominal/sky130_fd_sc_hd__buf_1.json --record build/timing/nominal/sky130_fd_sc_hd__nand2_1.json --record build/timing/nominal/sky130_fd_sc_hd__nor2_1.json --record build/timing/wpe_equal/sky130_fd_sc_hd__inv_1.json --record build/timing/wpe_equal/sky130_fd_sc_hd__buf_1.json --record build/timing/wpe_equal/sky130_fd_sc_hd__nand2_1.json --record build/timing/wpe_equal/sky130_fd_sc_hd__nor2_1.json --record build/timing/wpe_p2/sky130_fd_sc_hd__inv_1.json --record build/timing/wpe_p2/sky130_fd_sc_hd__buf_1.json --record build/timing/wpe_p2/sky130_fd_sc_hd__nand2_1.json --record build/timing/wpe_p2/sky130_fd_sc_hd__nor2_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__inv_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__buf_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__nand2_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__nor2_1.json --scenario scenarios/wpe_equal.toml --scenario scenarios/wpe_p2.toml --scenario scenarios/wpe_p3.toml --header headers/tt_025C_1v80.lib --run-dir build/direct_timing --report reports/direct_timing.md --csv build/reports/direct_timing.csv --jobs 2` with ngspice-45, models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (section tt).
+Generated by `alder-leak direct-timing`. Run `alder-leak direct-timing --record build/timing/nominal/sky130_fd_sc_hd__inv_1.json --record build/timing/nominal/sky130_fd_sc_hd__buf_1.json --record build/timing/nominal/sky130_fd_sc_hd__nand2_1.json --record build/timing/nominal/sky130_fd_sc_hd__nor2_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__inv_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__buf_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__nand2_1.json --record build/timing/wpe_p3/sky130_fd_sc_hd__nor2_1.json --scenario scenarios/wpe_p3.toml --header headers/tt_025C_1v80.lib --run-dir build/direct_timing --report reports/direct_timing.md --csv build/reports/direct_timing.csv --jobs 2` with ngspice-45, models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (section tt).
