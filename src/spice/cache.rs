@@ -279,21 +279,7 @@ impl Walk {
         let origin = path.display().to_string();
         let lines = dot_lines(&text);
 
-        // section start, once only
-        let mut starts = Vec::new();
-        for (index, line) in lines.iter().enumerate() {
-            let place = || format!("{origin} line {}", line.number);
-            if let Directive::Section(name) = directive(&line.text).with_context(place)? {
-                if name.eq_ignore_ascii_case(section) {
-                    starts.push(index);
-                }
-            }
-        }
-        let start = match starts.as_slice() {
-            [] => bail!("section {section} is missing from {origin}"),
-            [start] => *start,
-            _ => bail!("section {section} is defined {} times in {origin}", starts.len()),
-        };
+        let start = section_start(&lines, section, &origin)?;
 
         // block
         for line in &lines[start + 1..] {
@@ -311,6 +297,24 @@ impl Walk {
             }
         }
         bail!("section {section} of {origin} has no .endl")
+    }
+}
+
+/// Index of the one line that starts `section`.
+pub(crate) fn section_start(lines: &[Line], section: &str, origin: &str) -> Result<usize> {
+    let mut starts = Vec::new();
+    for (index, line) in lines.iter().enumerate() {
+        let place = || format!("{origin} line {}", line.number);
+        if let Directive::Section(name) = directive(&line.text).with_context(place)? {
+            if name.eq_ignore_ascii_case(section) {
+                starts.push(index);
+            }
+        }
+    }
+    match starts.as_slice() {
+        [] => bail!("section {section} is missing from {origin}"),
+        [start] => Ok(*start),
+        _ => bail!("section {section} is defined {} times in {origin}", starts.len()),
     }
 }
 

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use super::cache::{check_end, directive, dot_lines, Directive};
+use super::cache::{check_end, directive, dot_lines, section_start, Directive};
 
 /// The lines of section `section` of `library`, to stand in a deck where `.lib LIBRARY SECTION`
 /// would. ngspice opens the includes of every section of a library that `.lib` names, which
@@ -21,21 +21,7 @@ pub fn section_lines(library: &Path, section: &str) -> Result<String> {
     let folder = library.parent().unwrap_or(Path::new("/"));
     let lines = dot_lines(&text);
 
-    // section start, once only
-    let mut starts = Vec::new();
-    for (index, line) in lines.iter().enumerate() {
-        let place = || format!("{origin} line {}", line.number);
-        if let Directive::Section(name) = directive(&line.text).with_context(place)? {
-            if name.eq_ignore_ascii_case(section) {
-                starts.push(index);
-            }
-        }
-    }
-    let start = match starts.as_slice() {
-        [] => bail!("section {section} is missing from {origin}"),
-        [start] => *start,
-        _ => bail!("section {section} is defined {} times in {origin}", starts.len()),
-    };
+    let start = section_start(&lines, section, &origin)?;
 
     // body, each file name rewritten in place of its line and continuations
     let mut written: Vec<Option<String>> = text.lines().map(|line| Some(line.to_string())).collect();
