@@ -172,16 +172,7 @@ fn tables(arc: &Arc) -> ArcTables {
         fall_power,
         added_index_1: 0,
         added_index_2: 0,
-        between: Between {
-            points: 0,
-            worst_ratio: None,
-            worst_table: "not checked: a scenario is measured on the nominal grid".to_string(),
-            worst_index_1: None,
-            worst_index_2: None,
-            worst_measured: None,
-            worst_looked_up: None,
-            misses: 0,
-        },
+        between: Between::not_checked(),
     }
 }
 

@@ -829,16 +829,7 @@ fn arc_tables(
                 ..summary
             }
         }
-        None => Between {
-            points: 0,
-            worst_ratio: None,
-            worst_table: "not checked: a scenario is measured on the nominal grid".to_string(),
-            worst_index_1: None,
-            worst_index_2: None,
-            worst_measured: None,
-            worst_looked_up: None,
-            misses: 0,
-        },
+        None => Between::not_checked(),
     };
     let tables = ArcTables {
         arc: run.arc.clone(),

@@ -80,6 +80,22 @@ pub struct Between {
     pub misses: usize,
 }
 
+impl Between {
+    /// A scenario's summary, which simulates no point between grid points.
+    pub fn not_checked() -> Between {
+        Between {
+            points: 0,
+            worst_ratio: None,
+            worst_table: "not checked: a scenario is measured on the nominal grid".to_string(),
+            worst_index_1: None,
+            worst_index_2: None,
+            worst_measured: None,
+            worst_looked_up: None,
+            misses: 0,
+        }
+    }
+}
+
 impl TimingRecord {
     pub fn read(path: &Path) -> Result<TimingRecord> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading timing record {}", path.display()))?;
