@@ -283,8 +283,10 @@ built yet, so each stands in ``signoff/pending`` under its number.
      - Support-cell inputs are measured with the output switching, on the arc's own side
        state, and the writer refuses an input pin without a capacitance.
      - The writer refuses an input pin without a capacitance, or with one that is not positive
-       (``tests/cell_group.rs``). inv_1's A is measured with the output switching (2.0576 fF
-       rising, 2.0554 fF falling at nominal), and a cell with storage is refused that method
+       (``tests/cell_group.rs``). inv_1's A is measured with the output switching (2.4236 fF
+       rising, 2.4225 fF falling as written at nominal on the extracted netlist, and 2.0576 and
+       2.0554 fF on the plain netlist, in ``reports/kit_leakage.md`` of the CI run at 71eaf5b),
+       and a cell with storage is refused that method
        (``tests/capacitance_session.rs``). nand2_1 and nor2_1 take the same rule, which picks
        the arc's own side state. The timed paths of ``reports/timed_paths.md`` time the six-stage
        path of this case on the written library.

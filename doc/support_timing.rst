@@ -15,7 +15,9 @@ OpenSTA can time paths through it. ``alder-leak timing`` measures them in one li
 a cell on the kit's layout extracted with capacitance (``build/extracted/CELL.spice``), the
 netlist that signoff replays with ``parasitics = "c"``. It writes one record a case to
 ``build/timing/CASE/CELL.json``, and ``characterise`` writes the tables from it into the cell's
-output pin. Pin capacitance and leakage come from ``characterise`` as for every other cell.
+output pin. Leakage and pin capacitance come from ``characterise``. Each input pin is ramped
+from the first state in which its edge switches the output, as on its timing arc, so its
+capacitance is measured with the output switching.
 
 The deck (``decks/support_timing.sp``) holds 13 instances of the cell. Each drives its own load
 capacitor and has its own VPWR and VPB sources, so that its supply energy is measured apart. All

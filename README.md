@@ -90,17 +90,18 @@ group and take one shift. A device that pairs with nothing, or a map that is not
 such twins, stops the run before any simulation. Scenario files keep naming kit instances, and
 each shift reaches its extracted device through the map.
 
-Characterise runs the extracted netlist in a second process of its own before the plain one,
-because a second circuit loaded into one libngspice took 38 s here against 13 s for the first.
-Every input pin is ramped from rail to rail in 1 ns from a state where the edge moves neither the
-stored value nor the output, and the current of its source is integrated over the ramp and 20 ns
-after it. The rise and fall values and their mean are written as `rise_capacitance`,
-`fall_capacitance` and `capacitance`, and the writer refuses an input pin without them, because
-OpenSTA reads a missing capacitance as 0. inv_1 switches its output in every state, so its input
-is measured with the output switching. The same pins are measured on the plain netlist at nominal
-for the kit report, and every state is settled again on the extracted netlist for the extracted-leakage
-study. Neither goes into a library. Each device's nominal `delvto` is cached with the figures, so
-a process whose every figure is in the cache loads no circuit.
+Characterise runs the extracted netlist in a second process of its own before the plain one, because
+a second circuit loaded into one libngspice took 38 s here against 13 s for the first. Every input
+pin is ramped from rail to rail in 1 ns, and the current of its source is integrated over the ramp
+and 20 ns after it. A sequential cell's pin is ramped from the first state where the edge moves
+neither the stored value nor the output. A support cell's pin is ramped from the first state in
+which its edge switches the output, as on its timing arc. The rise and fall values and their mean
+are written as `rise_capacitance`, `fall_capacitance` and `capacitance`, and the writer refuses an
+input pin without them, because OpenSTA reads a missing capacitance as 0. The same pins are measured
+on the plain netlist at nominal for the kit report, and every state is settled again on the
+extracted netlist for the extracted-leakage study. Neither goes into a library. Each device's
+nominal `delvto` is cached with the figures, so a process whose every figure is in the cache loads
+no circuit.
 
 The six sequential cells are sky130_fd_sc_hd__dfrtp_1, __sdfxtp_1, __edfxtp_1, __dlxtp_1,
 __dlclkp_1 (an integrated clock gate, modelled by its `statetable`) and __dfxtp_4, with 12, 32,
